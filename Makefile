@@ -1,0 +1,47 @@
+# cacimo: layouts and netlists from the dicts in cells/
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CELLS := mirror_n mirror_p
+LIBRARY := $(wildcard cacimo/*.tcl)
+
+# xschem wants a writable ~/.xschem; keep it inside build/ so an empty HOME works
+XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all mag netlists lef test check-tests signoff clean
+.DELETE_ON_ERROR:
+
+all: mag netlists lef
+
+mag: $(CELLS:%=build/mag/%.mag)
+
+netlists: $(CELLS:%=build/spice/%.spice)
+
+lef: $(CELLS:%=build/lef/%.lef)
+
+build/mag/%.mag: cells/%.tcl $(LIBRARY)
+	@mkdir -p build/mag
+	CACIMO_ARGS="$< $* build/mag" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/build.tcl > build/mag/$*.out
+
+build/lef/%.lef: build/mag/%.mag cacimo/lef.tcl
+	@mkdir -p build/lef
+	CACIMO_ARGS="build/mag $* build/lef" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/lef.tcl > build/lef/$*.out 2>&1 || { cat build/lef/$*.out; exit 1; }
+
+build/spice/%.spice: xschem/%.sch cells/%.tcl xschem/xschemrc
+	@mkdir -p build/spice build/home/.xschem
+	$(XSCHEM) -o build/spice $< > build/spice/$*.out 2>&1 || { cat build/spice/$*.out; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+test: all check-tests signoff
+
+check-tests:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/cccs.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,284 @@
+# Arrays of unit transistors, wired to tracks and spines
+#
+# A unit is one island of diffusion with `fingers` gates, whose strips alternate
+# source and drain. Every row has its own metal2 tracks below the diffusion, one
+# for each net, and a poly bar above it that ties the gates. Tracks and gate
+# bars reach metal3 spines on the right, which carry the ports.
+
+namespace eval cacimo {
+    variable strip 290
+    variable track_height 290
+    variable track_pitch 440
+    variable spine_width 400
+    variable spine_pitch 700
+    variable ring_width 290
+    variable margin 600
+    variable bar_gap 150
+    variable bar_height 350
+}
+
+# Layer names of one device type
+proc cacimo::layers {device} {
+    set model [device $device]
+    dict create diff [dict get $model diff] gate [dict get $model gate] \
+        contact [dict get $model contact] tap [dict get $model tap] \
+        tapcontact [dict get $model tapcontact] well [dict get $model well]
+}
+
+# A contacted strip of diffusion from y0 to y1 at x, up to metal1
+proc cacimo::strip_contact {layers x y0 y1} {
+    variable strip
+    set inset [expr {($strip - [rule licon.size]) / 2}]
+    set cy0 [expr {$y0 + [rule licon.diff.enc1]}]
+    set cy1 [expr {$y1 - [rule licon.diff.enc1]}]
+    rect [dict get $layers contact] [expr {$x + $inset}] $cy0 [expr {$x + $strip - $inset}] $cy1
+    rect li [expr {$x + $inset}] [expr {$cy0 - [rule li.licon.enc1]}] \
+        [expr {$x + $strip - $inset}] [expr {$cy1 + [rule li.licon.enc1]}]
+    rect mcon [expr {$x + $inset}] $cy0 [expr {$x + $strip - $inset}] $cy1
+    list $cy0 $cy1
+}
+
+# A poly bar from x0 to x1 with its contact, li and metal1 along its length
+proc cacimo::gate_bar {x0 y0 x1} {
+    variable bar_height
+    set y1 [expr {$y0 + $bar_height}]
+    set yc [expr {($y0 + $y1) / 2}]
+    set half [expr {[rule licon.size] / 2}]
+    rect poly $x0 $y0 $x1 $y1
+    set cx0 [expr {$x0 + [rule licon.poly.enc1]}]
+    set cx1 [expr {$x1 - [rule licon.poly.enc1]}]
+    rect pc $cx0 [expr {$yc - $half}] $cx1 [expr {$yc + $half}]
+    rect li $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
+    rect mcon $cx0 [expr {$yc - $half}] $cx1 [expr {$yc + $half}]
+    set m1 [expr {$half + [rule met1.mcon.enc1]}]
+    set edge [expr {[rule licon.poly.enc1] - [rule met1.mcon.enc1]}]
+    rect m1 [expr {$x0 + $edge}] [expr {$yc - $m1}] [expr {$x1 - $edge}] [expr {$yc + $m1}]
+    dict create x0 [expr {$x0 + $edge}] x1 [expr {$x1 - $edge}] y0 [expr {$yc - $m1}] y1 [expr {$yc + $m1}] yc $yc
+}
+
+# Via1 centred at (x, y)
+proc cacimo::via1 {x y} {
+    rect via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
+}
+
+# Via2 centred at (x, y)
+proc cacimo::via2 {x y} {
+    rect via2 [expr {$x - 140}] [expr {$y - 140}] [expr {$x + 140}] [expr {$y + 140}]
+}
+
+# Draw an array of unit islands.
+#   device, l, fingers, dummies: as in the dict (lengths in nm)
+#   rows: list of strings of letters, top row first
+#   widths: letter -> unit width in nm (the first letter is the reference)
+#   drains: letter -> drain net; gate, source, ring: nets
+# Dummy units (a frame `dummies` wide) have every terminal on the ring net.
+# Returns net -> {layer x0 y0 x1 y1} of the metal that carries each port.
+proc cacimo::draw_array {device l fingers dummies rows widths drains gate source ring} {
+    variable strip
+    variable track_height
+    variable track_pitch
+    variable spine_width
+    variable spine_pitch
+    variable ring_width
+    variable margin
+    variable bar_gap
+    variable bar_height
+
+    set layers [layers $device]
+    set pitch [expr {$l + $strip}]
+    set gap [rule [expr {[string match *03v3* $device] ? "mvdiff.space" : "diff.space"}]]
+    set unitwidth [expr {$fingers * $pitch + $strip}]
+    set unitpitch [expr {$unitwidth + $gap}]
+    set columns [expr {[string length [lindex $rows 0]] + 2 * $dummies}]
+    set reference [dict get $widths [lindex [dict keys $widths] 0]]
+    set tallest [tcl::mathfunc::max {*}[dict values $widths]]
+
+    # Tracks from the bottom: drains, then the source; spines from the left
+    set drainnets [lsort -unique [dict values $drains]]
+    set tracknets [concat $drainnets [list $source]]
+    set spinenets [concat [list $gate $source] $drainnets]
+
+    # Pattern rows inside a frame of dummy units; "" is a dummy row
+    set allrows {}
+    set blank [string repeat . [string length [lindex $rows 0]]]
+    set frame [string repeat . $dummies]
+    for {set i 0} {$i < $dummies} {incr i} { lappend allrows "" }
+    foreach row [lreverse $rows] { lappend allrows $frame$row$frame }
+    for {set i 0} {$i < $dummies} {incr i} { lappend allrows "" }
+
+    set x0 0
+    set rowright [expr {$x0 + ($columns - 1) * $unitpitch + $unitwidth}]
+    set spinex [expr {$rowright + $margin}]
+    set spinexs [dict create]
+    set spineys [dict create]
+    set i 0
+    foreach net $spinenets {
+        dict set spinexs $net [expr {$spinex + $i * $spine_pitch + $spine_width / 2}]
+        dict set spineys $net {}
+        incr i
+    }
+    set right [expr {$spinex + ($i - 1) * $spine_pitch + $spine_width}]
+    set ringx0 [expr {$x0 - $margin - $ring_width}]
+    set ringx1 [expr {$right + $margin + $ring_width}]
+    set ringmid0 [expr {$ringx0 + $ring_width / 2}]
+    set ringmid1 [expr {$ringx1 - $ring_width / 2}]
+
+    set y $margin
+    foreach row $allrows {
+        if {$row eq ""} {
+            set row [string repeat . $columns]
+        }
+        set trackbase $y
+        set top [expr {$trackbase + ([llength $tracknets] - 1) * $track_pitch + $track_height}]
+        set axis [expr {$top + 300 + $tallest / 2}]
+        set bary0 [expr {$axis + $tallest / 2 + $bar_gap}]
+        set active [expr {[string trim $row .] ne ""}]
+
+        # Each unit: its island, gates, contacted strips and their nets
+        set strips {}
+        for {set c 0} {$c < $columns} {incr c} {
+            set letter [string index $row $c]
+            set h [expr {$letter eq "." ? $reference : [dict get $widths $letter]}]
+            set ux [expr {$x0 + $c * $unitpitch}]
+            rect [dict get $layers diff] $ux [expr {$axis - $h / 2}] [expr {$ux + $unitwidth}] [expr {$axis + $h / 2}]
+            for {set j 0} {$j < $fingers} {incr j} {
+                set gx [expr {$ux + $j * $pitch + $strip}]
+                rect [dict get $layers gate] $gx [expr {$axis - $h / 2}] [expr {$gx + $l}] [expr {$axis + $h / 2}]
+                rect poly $gx [expr {$axis - $h / 2 - [rule poly.endcap]}] [expr {$gx + $l}] [expr {$axis - $h / 2}]
+                rect poly $gx [expr {$axis + $h / 2}] [expr {$gx + $l}] $bary0
+            }
+            for {set k 0} {$k <= $fingers} {incr k} {
+                set sx [expr {$ux + $k * $pitch}]
+                lassign [strip_contact $layers $sx [expr {$axis - $h / 2}] [expr {$axis + $h / 2}]] cy0 cy1
+                if {$letter eq "."} {
+                    set net $ring
+                } elseif {$k % 2} {
+                    set net [dict get $drains $letter]
+                } else {
+                    set net $source
+                }
+                lappend strips [list $sx $cy0 $cy1 $net]
+            }
+        }
+
+        # Tracks below the row
+        set trackys [dict create]
+        if {$active} {
+            set i 0
+            foreach net $tracknets {
+                set ty [expr {$trackbase + $i * $track_pitch + $track_height / 2}]
+                dict set trackys $net $ty
+                set sx [dict get $spinexs $net]
+                rect m2 [expr {$x0 - 60}] [expr {$ty - $track_height / 2}] [expr {$sx + $spine_width / 2}] [expr {$ty + $track_height / 2}]
+                via2 $sx $ty
+                dict lappend spineys $net $ty
+                incr i
+            }
+        }
+
+        # Gate bars: one over the active units, one over each run of dummies
+        set bars {}
+        set start 0
+        for {set c 1} {$c <= $columns} {incr c} {
+            set here [expr {[string index $row $start] eq "."}]
+            if {$c == $columns || [expr {[string index $row $c] eq "."}] != $here} {
+                set bx0 [expr {$x0 + $start * $unitpitch}]
+                set bx1 [expr {$x0 + ($c - 1) * $unitpitch + $unitwidth}]
+                lappend bars [list $here [gate_bar $bx0 $bary0 $bx1]]
+                set start $c
+            }
+        }
+
+        # Strips down to their track, or up into a dummy bar
+        foreach s $strips {
+            lassign $s sx cy0 cy1 net
+            if {$net eq $ring} {
+                rect m1 $sx [expr {$cy0 - [rule met1.mcon.enc1]}] [expr {$sx + $strip}] [expr {$bary0 + $bar_height / 2}]
+            } else {
+                set ty [dict get $trackys $net]
+                rect m1 $sx [expr {$ty - 160}] [expr {$sx + $strip}] [expr {$cy1 + [rule met1.mcon.enc1]}]
+                via1 [expr {$sx + $strip / 2}] $ty
+            }
+        }
+
+        # Dummy bars reach the ring sideways; the active bar climbs to metal2
+        foreach b $bars {
+            lassign $b dummy bar
+            if {$dummy} {
+                if {[dict get $bar x0] < $x0 + $unitwidth} {
+                    rect m1 $ringmid0 [dict get $bar y0] [dict get $bar x0] [dict get $bar y1]
+                } else {
+                    rect m1 [dict get $bar x1] [dict get $bar y0] $ringmid1 [dict get $bar y1]
+                }
+            } else {
+                set vx [expr {[dict get $bar x1] - 30 - 130}]
+                set vy [dict get $bar yc]
+                via1 $vx $vy
+                set gx [dict get $spinexs $gate]
+                rect m2 [expr {$vx - 130 - 60}] [expr {$vy - 145}] [expr {$gx + $spine_width / 2}] [expr {$vy + 145}]
+                via2 $gx $vy
+                dict lappend spineys $gate $vy
+            }
+        }
+        set y [expr {$bary0 + $bar_height + 200}]
+    }
+
+    # Spines on metal3
+    set portrects [dict create]
+    foreach net $spinenets {
+        set ys [dict get $spineys $net]
+        set sx [dict get $spinexs $net]
+        set r [list [expr {$sx - $spine_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 140 - 60}] \
+            [expr {$sx + $spine_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 140 + 60}]]
+        rect m3 {*}$r
+        dict set portrects $net [list m3 {*}$r]
+    }
+
+    # Guard ring around everything
+    set ringy0 [expr {-$ring_width}]
+    set ringy1 [expr {$y - 200 + $margin + $ring_width}]
+    dict set portrects $ring [list m1 {*}[guard_ring $layers $ringx0 $ringy0 $ringx1 $ringy1]]
+    return $portrects
+}
+
+# A closed tap ring contacted up to metal1; returns its bottom side for a label.
+proc cacimo::guard_ring {layers x0 y0 x1 y1} {
+    variable ring_width
+    set w $ring_width
+    set inset [expr {($w - [rule licon.size]) / 2}]
+    set tap [dict get $layers tap]
+    set cut [dict get $layers tapcontact]
+
+    rect $tap $x0 $y0 $x1 [expr {$y0 + $w}]
+    rect $tap $x0 [expr {$y1 - $w}] $x1 $y1
+    rect $tap $x0 $y0 [expr {$x0 + $w}] $y1
+    rect $tap [expr {$x1 - $w}] $y0 $x1 $y1
+
+    # Contacts on each side stop short of the corners, clear of their neighbours
+    set along [expr {$w - $inset + [rule licon.tap.enc1]}]
+    set across [expr {$w + 200}]
+    foreach {cx0 cy0 cx1 cy1} [list \
+        [expr {$x0 + $along}] [expr {$y0 + $inset}] [expr {$x1 - $along}] [expr {$y0 + $w - $inset}] \
+        [expr {$x0 + $along}] [expr {$y1 - $w + $inset}] [expr {$x1 - $along}] [expr {$y1 - $inset}] \
+        [expr {$x0 + $inset}] [expr {$y0 + $across}] [expr {$x0 + $w - $inset}] [expr {$y1 - $across}] \
+        [expr {$x1 - $w + $inset}] [expr {$y0 + $across}] [expr {$x1 - $inset}] [expr {$y1 - $across}]] {
+        rect $cut $cx0 $cy0 $cx1 $cy1
+        rect mcon $cx0 $cy0 $cx1 $cy1
+    }
+    rect li [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y0 + $w - $inset}]
+    rect li [expr {$x0 + $inset}] [expr {$y1 - $w + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    rect li [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x0 + $w - $inset}] [expr {$y1 - $inset}]
+    rect li [expr {$x1 - $w + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+
+    rect m1 $x0 $y0 $x1 [expr {$y0 + $w}]
+    rect m1 $x0 [expr {$y1 - $w}] $x1 $y1
+    rect m1 $x0 $y0 [expr {$x0 + $w}] $y1
+    rect m1 [expr {$x1 - $w}] $y0 $x1 $y1
+
+    set well [dict get $layers well]
+    if {$well ne ""} {
+        set enc [rule nwell.ntap.enc]
+        rect $well [expr {$x0 - $enc}] [expr {$y0 - $enc}] [expr {$x1 + $enc}] [expr {$y1 + $enc}]
+    }
+    list $x0 $y0 $x1 [expr {$y0 + $w}]
+}

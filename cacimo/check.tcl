@@ -1,0 +1,191 @@
+# Cell dicts: reading and checking before anything is drawn
+
+namespace eval cacimo {
+    variable keys [dict create \
+        fet    {primitive device w l fingers ring} \
+        mirror {primitive device w l fingers units ratio pattern dummies ring} \
+    ]
+}
+
+# Source a dict file in a safe interpreter and return its cells as name -> dict.
+proc cacimo::read_cells {path} {
+    if {![file readable $path]} {
+        error "$path: no such file"
+    }
+    set interp [interp create -safe]
+    set code [catch {
+        $interp invokehidden source $path
+        $interp eval {array get ::cells}
+    } result]
+    interp delete $interp
+    if {$code} {
+        error "$path: cannot read: [lindex [split $result \n] 0]"
+    }
+    if {[llength $result] == 0} {
+        error "$path: sets no cells(NAME)"
+    }
+    set cells [dict create]
+    foreach {name value} $result {
+        if {[catch {dict size $value}]} {
+            error "$path: cells($name) is not a dict"
+        }
+        dict set cells $name $value
+    }
+    return $cells
+}
+
+proc cacimo::fail {cell key value why} {
+    error "$cell: $key = $value $why"
+}
+
+# A length in um as an integer number of nm on the 5 nm grid.
+# Plain decimals only: Tcl would also take NaN, Inf, hex and octal.
+proc cacimo::decimal {value} {
+    regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+proc cacimo::length_nm {cell key value} {
+    variable grid
+    if {![decimal $value] || $value <= 0} {
+        fail $cell $key $value "is not a positive length in um"
+    }
+    set nm [expr {$value * 1000.0}]
+    set rounded [expr {round($nm)}]
+    if {abs($nm - $rounded) > 1e-6 || $rounded % $grid != 0} {
+        fail $cell $key $value "is off the $grid nm grid"
+    }
+    return $rounded
+}
+
+proc cacimo::count {cell key value low high} {
+    if {![regexp {^(0|[1-9][0-9]{0,5})$} $value] || $value < $low || $value > $high} {
+        fail $cell $key $value "is not a whole number from $low to $high"
+    }
+    return [expr {$value}]
+}
+
+# Check one cell dict and return it with lengths in nm (w_nm, l_nm, wout_nm).
+proc cacimo::check_cell {cell spec} {
+    variable keys
+    variable devices
+
+    if {[catch {dict size $spec}]} {
+        error "$cell: the cell is not a dict"
+    }
+    if {![dict exists $spec primitive]} {
+        error "$cell: key primitive is missing"
+    }
+    set primitive [dict get $spec primitive]
+    if {![dict exists $keys $primitive]} {
+        fail $cell primitive $primitive "is not a known primitive ([join [dict keys $keys] {, }])"
+    }
+    set wanted [dict get $keys $primitive]
+    dict for {key value} $spec {
+        if {$key ni $wanted} {
+            fail $cell $key $value "is not a key of $primitive"
+        }
+    }
+    foreach key $wanted {
+        if {![dict exists $spec $key]} {
+            error "$cell: key $key is missing"
+        }
+    }
+
+    set device [dict get $spec device]
+    if {![dict exists $devices $device]} {
+        fail $cell device $device "is not a known device ([join [dict keys $devices] {, }])"
+    }
+    set model [dict get $devices $device]
+
+    set w [length_nm $cell w [dict get $spec w]]
+    set l [length_nm $cell l [dict get $spec l]]
+    set um [list apply {{nm} {format %g [expr {$nm / 1000.0}]}}]
+    if {$l < [dict get $model lmin] || $l > [dict get $model lmax]} {
+        fail $cell l [dict get $spec l] "is outside the model range of $device\
+            ([{*}$um [dict get $model lmin]] to [{*}$um [dict get $model lmax]] um)"
+    }
+    if {$w < [dict get $model wmin] || $w > [dict get $model wmax]} {
+        fail $cell w [dict get $spec w] "is outside the range of $device\
+            ([{*}$um [dict get $model wmin]] to [{*}$um [dict get $model wmax]] um)"
+    }
+    set fingers [count $cell fingers [dict get $spec fingers] 1 64]
+    set ring [dict get $spec ring]
+    if {![regexp {^[a-z][a-z0-9_]*$} $ring]} {
+        fail $cell ring $ring "is not a net name"
+    }
+
+    set result [dict merge $spec [dict create w_nm $w l_nm $l]]
+    if {$primitive eq "mirror"} {
+        set result [check_mirror $cell $result]
+    }
+    return $result
+}
+
+proc cacimo::check_mirror {cell spec} {
+    set w [dict get $spec w_nm]
+
+    # Rows are centred on their axis, so both widths need a whole 5 nm half.
+    if {$w % 10} {
+        fail $cell w [dict get $spec w] "has a half off the 5 nm grid, and units are centred on their row"
+    }
+
+    set units [count $cell units [dict get $spec units] 1 64]
+    set dummies [count $cell dummies [dict get $spec dummies] 1 4]
+
+    set ratio [dict get $spec ratio]
+    if {![decimal $ratio]} {
+        fail $cell ratio $ratio "is not a number"
+    }
+    if {$ratio < 1.0} {
+        fail $cell ratio $ratio "is below 1"
+    }
+    set wout [expr {$w * $ratio}]
+    set rounded [expr {round($wout)}]
+    if {abs($wout - $rounded) > 1e-6 || $rounded % 10} {
+        fail $cell ratio $ratio "gives an output unit width of\
+            [format %g [expr {$wout / 1000.0}]] um, whose half is off the 5 nm grid"
+    }
+
+    set pattern [dict get $spec pattern]
+    set rows [split $pattern /]
+    set columns [string length [lindex $rows 0]]
+    set counts [dict create A 0 B 0]
+    set sums [dict create A {0 0} B {0 0}]
+    set y 0
+    foreach row $rows {
+        if {[string length $row] != $columns || $columns == 0} {
+            fail $cell pattern $pattern "has rows of unequal or zero length"
+        }
+        set x 0
+        foreach letter [split $row ""] {
+            if {$letter ni {A B}} {
+                fail $cell pattern $pattern "has the letter '$letter' (only A and B; dummies come from the dummies key)"
+            }
+            dict incr counts $letter
+            lassign [dict get $sums $letter] sx sy
+            dict set sums $letter [list [expr {$sx + $x}] [expr {$sy + $y}]]
+            incr x
+        }
+        incr y
+    }
+    foreach letter {A B} {
+        if {[dict get $counts $letter] != $units} {
+            fail $cell pattern $pattern "has [dict get $counts $letter] units of $letter, not $units"
+        }
+    }
+
+    # Equal counts, so equal sums mean equal centroids.
+    if {[dict get $sums A] ne [dict get $sums B]} {
+        fail $cell pattern $pattern "does not put A and B on a common centroid"
+    }
+
+    set wmax [dict get [device [dict get $spec device]] wmax]
+    if {$rounded > $wmax} {
+        fail $cell ratio $ratio "gives an output unit width of\
+            [format %g [expr {$rounded / 1000.0}]] um, above the range of [dict get $spec device]"
+    }
+
+    dict set spec wout_nm $rounded
+    dict set spec rows $rows
+    return $spec
+}

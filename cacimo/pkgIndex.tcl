@@ -1,0 +1,6 @@
+package ifneeded cacimo 0.1 [list apply {{dir} {
+    foreach file {rules check draw array primitives} {
+        source [file join $dir $file.tcl]
+    }
+    package provide cacimo 0.1
+}} $dir]

@@ -1,0 +1,38 @@
+# Primitive cells: each takes a checked dict and draws one cell
+
+# One unit transistor in its own ring (ports d g s and the ring net)
+proc cacimo::draw_fet {name spec} {
+    set ring [dict get $spec ring]
+    set ports [draw_array [dict get $spec device] [dict get $spec l_nm] \
+        [dict get $spec fingers] 0 {A} [dict create A [dict get $spec w_nm]] \
+        [dict create A d] g s $ring]
+    list $ports [list d g s $ring]
+}
+
+# Common-centroid current mirror: A is the reference, B the output, widened by
+# the ratio. Gates and sources are common (ports da db g s and the ring net).
+proc cacimo::draw_mirror {name spec} {
+    set ring [dict get $spec ring]
+    set ports [draw_array [dict get $spec device] [dict get $spec l_nm] \
+        [dict get $spec fingers] [dict get $spec dummies] [dict get $spec rows] \
+        [dict create A [dict get $spec w_nm] B [dict get $spec wout_nm]] \
+        [dict create A da B db] g s $ring]
+    list $ports [list da db g s $ring]
+}
+
+# Check the dict, draw the cell and save it; nothing is written on an error.
+proc cacimo::generate {path name outdir} {
+    set cells [read_cells $path]
+    if {![dict exists $cells $name]} {
+        error "$path: sets no cells($name)"
+    }
+    set spec [check_cell $name [dict get $cells $name]]
+    open_cell $name
+    lassign [draw_[dict get $spec primitive] $name $spec] rects order
+    set index 1
+    foreach net $order {
+        port $net {*}[lrange [dict get $rects $net] 0 0] $index {*}[lrange [dict get $rects $net] 1 end]
+        incr index
+    }
+    save_cell $name $outdir
+}

@@ -1,0 +1,87 @@
+Design review of the CCCS
+=========================
+
+This table lists every finding of the design review of the CCCS, which was made on the architecture before any design work started. Each row gives the case that fails, how severe it is, the fix that went into the architecture (or why there is none), and the test or run that covers it. Figures in the failing cases are the review's own, from hand calculation and from single-device or half-circuit ngspice probes on the kit models, and the operating-point study will replace them with ours.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - R1
+     - The signal-ground buffer could not produce the input level first planned (0.95 V). An nfet_01v8_lvt follower with its source there needs 0.73 to 0.82 V of Vgs over the corners, so its gate would sit at 1.68 to 1.77 V, above vdd. An n-channel flipped follower can put out at most Vgs(M2) - Vdsat(M1), which is about 0.5 V.
+     - High. The block has no valid operating point.
+     - The DC levels are now set by four written conditions (the architecture, section DC levels). Both buffers use a native nfet_03v3_nvt follower by default, which puts the input near 0.5 to 0.6 V.
+     - Issue 4, operating-point study (doc/operating_point.md) and the tune/supply/startup benches. The study tabulates the levels at every corner and crossing, and an operating-point test fails when any of the four conditions is broken. Not built yet.
+   * - R2
+     - With the buffer output only 50 mV above Vdsat2 (0.27 V), the negative peak of a 10 uA input pulls it down by 75 to 98 mV while M2 carries Ib plus 12.5 uA. M2 enters triode, but M3 does not because the cascode holds its drain. In the review's probe the M3/M2 ratio moved from 1.03 to 1.13 and then 1.16 at ss 85 C, a forced mirror pair gave -26 dB THD against the -45 dB limit, and the fundamental came out 30 % above the hand formula.
+     - High. The mirror alone misses the THD limit by a wide margin.
+     - Condition 1 now asks for Vds2 of at least Vdsat2 at peak current, plus the peak swing at the highest Rin, plus 50 mV (about 0.4 V). Rin is lowered to 5 to 10 kOhm. Mirror tracking is counted in the THD budget and in the hand-sizing model.
+     - Item 4 of the order of work, dynamic benches (thd rows at ff and gain 2.1). Issue 4 hand-sizing comparison with ngspice, within 10 %. Issue 4, operating-point study (doc/operating_point.md), for the Vds2 margin at the negative peak. Not built yet.
+   * - R3
+     - The benches held the outputs at vdd/2 (0.7 V), which leaves the PMOS side 0.7 V. In the filter an output sits at the next stage's input level (0.95 V as first planned) with 0.1 V of swing. That leaves the PMOS source and cascode 0.45 V at 1.4 V, while they need 0.5 V. No bench would have shown it.
+     - Medium. The block passes alone and fails as soon as one stage drives another.
+     - Condition 3 keeps the input level and its swing inside the output window at every corner. Every bench holds the outputs at the block's input level, read from the operating point with zero input (the architecture, section DC levels). S1 below finds that the swing in this condition is still too small.
+     - Issue 4, operating-point study (doc/operating_point.md) and the tune/supply/startup benches, with a compliance sweep in the study. The dynamic benches of item 4 load the outputs the same way. Not built yet.
+   * - R4
+     - The outputs are held by ideal voltage sources, which have no noise voltage, so .noise reads 0 or nan and the 20 pA/rtHz row passes with nothing measured. A floating source between the inputs also reads a factor of 2 off against iin+ - iin-.
+     - High. The noise row would pass whatever the circuit does.
+     - Current-controlled voltage sources turn the output currents into a free node voltage, and .noise is referred to iin+ - iin-. The reading is compared once with the hand estimate of 4 to 5 pA/rtHz at gain 2.1 (the architecture, section Benches).
+     - Item 4 of the order of work, dynamic benches (noise), with a test against the hand estimate within a factor of 1.5 and a test that a reading of 0 or nan fails. Not built yet.
+   * - R5
+     - The invariant script finds devices as poly over diffusion and groups them by drain. A res_high_po body is xhrpoly over field, with no diffusion and no drain, so the script finds nothing in the resistor pair. The pair also had dummies on two sides, while the invariant asks for four.
+     - Medium. The matching of Rin would go unchecked.
+     - Resistor bodies are recognised and grouped by their terminal nets. Bar arrays get dummy bars at both ends as well as at both sides. A device the script cannot classify fails the cell (the architecture, section Layout invariants).
+     - Issue 3, layout invariant script (tests/test_invariants.tcl). Its tcltest cases are a clean res_high_po pair, the same pair with one bar moved, the pair with one end dummy missing, and a device the script cannot classify. Not built yet.
+   * - R6
+     - The offset budget had no term for the follower pair and named no gain. The follower mismatch reaches the output as 2 sqrt2 sigmaVth1 / Rmos, which the review puts at 0.29 uA with Rmos of 12 kOhm and M1 of 20 um2, and up to 0.9 uA at ff with vctrl = vdd. The 0.8 uA sigma budget, raised by 15 % for the higher gm/Id at ff and by the 18 % that a 40-sample sigma can read high, comes to 3.3 uA before the mean is added.
+     - Medium. The offset rows could fail inside the tuning range.
+     - The offset rows are judged at a gain of 2.5, with each sample trimmed to it first. The sigma budget is 0.65 uA at ff -40 C with every term counted, the follower pair included (the architecture, section Budgets).
+     - Item 4 of the order of work, dynamic benches (mc, rows offset_diff and offset_cm). Issue 4, operating-point study (doc/operating_point.md), for the offset budget by term. Not built yet.
+   * - R7
+     - At vctrl = vdd an nfet_01v8 resistor gives 102.6 uS at ss 85 C and 259 uS at ff -40 C, a spread of 2.5. Sized to reach a gain of 2.5 at ss, it is left with about 0.15 V of overdrive at gain 2.1 at ff. With a 20 kOhm Rin a balanced DC sweep then gave -40.1 dB THD for nfet_01v8 and -48.4 dB for nfet_01v8_lvt.
+     - High. This is the binding THD risk of the design.
+     - Rin of 5 to 10 kOhm cuts the swing across Rmos, and the lvt device is preferred. Rmos is sized from both the reach at ss and the THD at ff. The first lever the study tries is tying the resistor's body to the common mode of the buffer outputs. The review's survey of the fixed half-circuit gave -40.3 dB at 10 kOhm, -46.8 dB at 5 kOhm and -53.7 dB at 5 kOhm with the body tie (the design review, section Check of the fixes).
+     - Issue 4, operating-point study (doc/operating_point.md), with the balanced DC-sweep THD of each candidate resistor at ff and gain 2.1. Item 4 of the order of work, dynamic benches (thd rows at ff). Not built yet.
+   * - R8
+     - A sigma of 0.8 uA needed nfet_01v8_lvt M2 and M3 of at least 34 um2 even with ideal PMOS sources, but a node-X pole above 150 MHz allowed at most 32 um2. At 60 um2 the pole falls to 78 to 88 MHz, about 8 to 9 deg of lag at 12 MHz. The phase budget also counted the buffer loop and the mirror as two poles, though both are node X.
+     - High. No sizing could meet both budgets.
+     - M2 and M3 are nfet_01v8 (sigmaVth of 3.36 mV um against 5.46 for the lvt). The PMOS sources get res_high_po degeneration. The phase budget has one node-X pole near 90 MHz, about 8 deg (the architecture, section Budgets).
+     - Item 4 of the order of work, dynamic benches (ac, row phase_lag_12m). Issue 4, operating-point study (doc/operating_point.md), for the node-X pole table. Not built yet.
+   * - R9
+     - One sign-off run starts about 150 ngspice processes and the spec faults about 120 more. Each spends about 4 s parsing the ss models, which is over 18 core-minutes before any simulation. The budget also left out the physical checks, and a 2-core machine takes about four times the wall time of the 8-core one.
+     - Medium. CI could run past its 60 minutes on a small machine.
+     - The first landing times one whole sign-off run pinned to two cores, and every later part gets its own budget in minutes (the architecture, section Sign-off).
+     - doc/ci_budget.md, issue 2, with the timed runs and their commit. It is renewed whenever a bench or cell is added.
+
+Second review of the architecture
+---------------------------------
+
+A second review found two more cases by reading the architecture and the specification, with nothing simulated. Neither has a bench or study to run against yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - S1
+     - In the filter each output drives the next stage's Rin. With Rin of 5 kOhm, gain 2.5 and a 10 uA peak differential input, each output delivers 12.5 uA, which is +/-62 mV at the next input. Condition 3 reserves only 5 uA x Rin, which is +/-25 mV (+/-125 mV against +/-50 mV at 10 kOhm). Every bench pins the output voltage with a source, so a block with 30 mV of margin on its output cascode or p-channel source passes every row, and then leaves saturation at each signal peak once a second block loads it.
+     - High. The block distorts in the filter it is built for, and no row can see it.
+     - Condition 3 is to be sized for the peak output current, 2.5 x 5 uA x Rin,high. A THD row at every corner is to load the outputs with a second cccs, or with Rin to the input level. This is the review's suggested rule, and the study may find another fix at the cause.
+     - Issue 4, operating-point study (doc/operating_point.md) and its benches. The loaded THD row goes with the thd bench of item 4. Not built yet.
+   * - S2
+     - The architecture does not say which way positive input and output currents flow. Current into iinp raises that buffer's output, so its M2 and M3 carry less and more current leaves that half's output. Counted out of the pin the gain is +2.5, but with the SPICE convention (every current into its pin) the same circuit reads -2.5 and gain_span_high fails. Swapping ioutp and ioutn then makes every row pass, because the phase row is relative to the DC phase and THD, noise and offset ignore polarity. A filter with ioutp wired to the next iinp then gets K = -2.5, and an equal-R, equal-C Sallen-Key with Q = 1/(3 - K) gets 0.18 instead of 2. The first design review found the sign positive with current into the inputs and out of the outputs (section Checked and sound), but the architecture does not state it.
+     - High. A block with inverted gain can pass sign-off and wreck the filter's Q.
+     - The Ports table is to state that positive iin flows into the block, positive iout flows out of it, and A is positive. The tune bench reports the signed gain in that convention, not its magnitude.
+     - Issue 4, tune bench. Not built yet.

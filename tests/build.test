@@ -1,0 +1,125 @@
+# Cell builds through Magic
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+set magicrc ""
+if {[info exists ::env(PDK_ROOT)]} {
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+}
+testConstraint magic [expr {[llength [auto_execok magic]] && [file readable $magicrc]}]
+
+# Fresh, empty folder under the system temp dir
+proc scratch {} {
+    close [file tempfile path cacimo]
+    file delete $path
+    file mkdir $path
+    return $path
+}
+
+# Build CELL from DICTFILE into OUTDIR and return {exit-code stderr-lines}.
+# Magic is run from the repository root because build.tcl is given relative.
+proc build {dictfile cell outdir} {
+    set ::env(CACIMO_ARGS) [list $dictfile $cell $outdir]
+    close [file tempfile errors cacimo]
+    set start [pwd]
+    cd $::root
+    try {
+        set code 0
+        if {[catch {
+            exec magic -dnull -noconsole -rcfile $::magicrc cacimo/build.tcl << "" 2> $errors
+        } message options]} {
+            lassign [dict get $options -errorcode] kind pid status
+            set code [expr {$kind eq "CHILDSTATUS" ? $status : "none: $message"}]
+        }
+        set handle [open $errors]
+        set lines [split [string trimright [read $handle] \n] \n]
+        close $handle
+    } finally {
+        cd $start
+        file delete $errors
+        unset ::env(CACIMO_ARGS)
+    }
+    list $code $lines
+}
+
+proc files {dir} {
+    glob -nocomplain -directory $dir *
+}
+
+proc read_binary {path} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    return $data
+}
+
+# A build that cannot run must not look like a pass.
+test build-0.1 {magic and the sky130A magicrc are present} -body {
+    testConstraint magic
+} -result 1
+
+# Bad dicts
+test build-1.1 {bad ratio exits 1 with one error line} -constraints magic -setup {
+    set out [scratch]
+} -body {
+    lassign [build [file join $here cases bad_ratio.tcl] bad_ratio $out] code lines
+    list $code [llength $lines] [regexp {^error: .*ratio.*0\.99} [lindex $lines 0]] [files $out]
+} -cleanup {
+    file delete -force $out
+} -result {1 1 1 {}}
+
+test build-1.2 {garbled dict exits non-zero and writes nothing} -constraints magic -setup {
+    set out [scratch]
+} -body {
+    lassign [build [file join $here cases unbalanced.tcl] unbalanced $out] code lines
+    list [expr {$code != 0}] [string match error:* [lindex $lines 0]] [files $out]
+} -cleanup {
+    file delete -force $out
+} -result {1 1 {}}
+
+test build-1.3 {odd-length dict exits non-zero and writes nothing} -constraints magic -setup {
+    set out [scratch]
+} -body {
+    lassign [build [file join $here cases odd_list.tcl] odd_list $out] code lines
+    list [expr {$code != 0}] [string match error:* [lindex $lines 0]] [files $out]
+} -cleanup {
+    file delete -force $out
+} -result {1 1 {}}
+
+test build-1.4 {missing dict exits non-zero and writes nothing} -constraints magic -setup {
+    set out [scratch]
+} -body {
+    lassign [build [file join $here cases missing.tcl] missing $out] code lines
+    list [expr {$code != 0}] [string match error:* [lindex $lines 0]] [files $out]
+} -cleanup {
+    file delete -force $out
+} -result {1 1 {}}
+
+test build-1.5 {cell not set by the dict file} -constraints magic -setup {
+    set out [scratch]
+} -body {
+    lassign [build [file join $root cells mirror_n.tcl] mirror_x $out] code lines
+    list [expr {$code != 0}] [string match error:* [lindex $lines 0]] [files $out]
+} -cleanup {
+    file delete -force $out
+} -result {1 1 {}}
+
+# Repeat builds
+test build-2.1 {mirror_n builds the same twice} -constraints magic -setup {
+    set first [scratch]
+    set second [scratch]
+} -body {
+    set dictfile [file join $root cells mirror_n.tcl]
+    lassign [build $dictfile mirror_n $first] code1 lines1
+    lassign [build $dictfile mirror_n $second] code2 lines2
+    set one [file join $first mirror_n.mag]
+    set two [file join $second mirror_n.mag]
+    list $code1 $code2 [file exists $one] [expr {[read_binary $one] eq [read_binary $two]}]
+} -cleanup {
+    file delete -force $first $second
+} -result {0 0 1 1}
+
+cleanupTests

@@ -1,0 +1,224 @@
+# Cell dict checks in plain tclsh
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path $root
+package require cacimo
+
+# Reference dicts
+set fet_base {primitive fet device nfet_01v8 w 3 l 2 fingers 2 ring vss}
+set mirror_base [dict get [cacimo::read_cells [file join $root cells mirror_n.tcl]] mirror_n]
+
+proc fet {args} {
+    dict merge $::fet_base $args
+}
+
+proc mirror {args} {
+    dict merge $::mirror_base $args
+}
+
+# Return ok when the dict passes, otherwise the error message.
+proc accepts {spec} {
+    if {[catch {cacimo::check_cell c $spec} message]} {
+        return $message
+    }
+    return ok
+}
+
+# Return ok when the dict fails with one line that holds "KEY = VALUE" and,
+# if given, the word that says why. Anything else is returned for the log.
+proc rejects {spec key value {why ""}} {
+    if {![catch {cacimo::check_cell c $spec} message]} {
+        return accepted
+    }
+    if {[llength [split $message \n]] != 1} {
+        return "not one line: $message"
+    }
+    if {[string first "$key = $value" $message] < 0} {
+        return "no '$key = $value': $message"
+    }
+    if {$why ne "" && [string first $why $message] < 0} {
+        return "no '$why': $message"
+    }
+    return ok
+}
+
+# Return ok when the dict without KEY fails with one line naming KEY as missing.
+proc lacks {key} {
+    set spec [dict remove $::fet_base $key]
+    if {![catch {cacimo::check_cell c $spec} message]} {
+        return accepted
+    }
+    if {[llength [split $message \n]] != 1 || ![regexp "\\m$key\\M.*missing" $message]} {
+        return $message
+    }
+    return ok
+}
+
+# Reference cells
+test check-1.1 {mirror_n passes with nm lengths} -body {
+    set spec [cacimo::check_cell mirror_n $mirror_base]
+    list [dict get $spec w_nm] [dict get $spec l_nm] [dict get $spec wout_nm] [dict get $spec rows]
+} -result {3000 2000 3090 {ABBA BAAB}}
+test check-1.2 {mirror_p passes} -body {
+    set cells [cacimo::read_cells [file join $root cells mirror_p.tcl]]
+    accepts [dict get $cells mirror_p]
+} -result ok
+test check-1.3 {fet passes} -body {accepts [fet]} -result ok
+
+# Keys, primitive and device
+test check-2.1 {unknown key} -body {rejects [fet colour red] colour red} -result ok
+foreach key {primitive device w l fingers ring} {
+    test check-2.2.$key "missing key $key" -body [list lacks $key] -result ok
+}
+test check-2.3 {unknown primitive} -body {rejects [fet primitive blob] primitive blob} -result ok
+test check-2.4 {unknown device} -body {rejects [fet device nokit_fet] device nokit_fet} -result ok
+test check-2.5 {mirror key on a fet} -body {rejects [fet units 4] units 4} -result ok
+
+# Lengths on the grid
+test check-3.1 {w off the grid} -body {rejects [fet w 3.003] w 3.003 grid} -result ok
+test check-3.2 {w on the grid} -body {accepts [fet w 3.005]} -result ok
+test check-3.3 {l off the grid} -body {rejects [fet l 2.003] l 2.003 grid} -result ok
+test check-3.4 {l on the grid} -body {accepts [fet l 2.005]} -result ok
+test check-3.5 {w not a number} -body {rejects [fet w wide] w wide} -result ok
+test check-3.6 {l not a number} -body {rejects [fet l 2um] l 2um} -result ok
+test check-3.7 {negative w} -body {rejects [fet w -3] w -3} -result ok
+test check-3.8 {negative l} -body {rejects [fet l -2] l -2} -result ok
+test check-3.9 {zero l} -body {rejects [fet l 0] l 0} -result ok
+test check-3.10 {w NaN} -body {rejects [fet w NaN] w NaN} -result ok
+test check-3.11 {l Inf} -body {rejects [fet l Inf] l Inf} -result ok
+
+# Model L range
+test check-4.1 {pfet_01v8_lvt l below range} -body {
+    rejects [fet device pfet_01v8_lvt l 0.345] l 0.345 range
+} -result ok
+test check-4.2 {pfet_01v8_lvt l at bottom} -body {accepts [fet device pfet_01v8_lvt l 0.35]} -result ok
+test check-4.3 {nfet_03v3_nvt l below range} -body {
+    rejects [fet device nfet_03v3_nvt l 0.495] l 0.495 range
+} -result ok
+test check-4.4 {nfet_03v3_nvt l at bottom} -body {accepts [fet device nfet_03v3_nvt l 0.5]} -result ok
+test check-4.5 {nfet_03v3_nvt l above range} -body {
+    rejects [fet device nfet_03v3_nvt l 0.91] l 0.91 range
+} -result ok
+test check-4.6 {nfet_03v3_nvt l at top of grid} -body {accepts [fet device nfet_03v3_nvt l 0.905]} -result ok
+test check-4.7 {nfet_03v3_nvt model top is off the grid} -body {
+    rejects [fet device nfet_03v3_nvt l 0.908] l 0.908 grid
+} -result ok
+test check-4.8 {nfet_01v8 l below range} -body {rejects [fet l 0.145] l 0.145 range} -result ok
+test check-4.9 {nfet_01v8 l at bottom} -body {accepts [fet l 0.15]} -result ok
+test check-4.10 {nfet_01v8 l above range} -body {rejects [fet l 20.005] l 20.005 range} -result ok
+test check-4.11 {nfet_01v8 l at top} -body {accepts [fet l 20]} -result ok
+test check-4.12 {nfet_01v8_lvt l below range} -body {
+    rejects [fet device nfet_01v8_lvt l 0.145] l 0.145 range
+} -result ok
+test check-4.13 {nfet_01v8_lvt l at bottom} -body {accepts [fet device nfet_01v8_lvt l 0.15]} -result ok
+
+# W range
+test check-5.1 {w below range} -body {rejects [fet w 0.415] w 0.415 range} -result ok
+test check-5.2 {w at bottom} -body {accepts [fet w 0.42]} -result ok
+test check-5.3 {w above range} -body {rejects [fet w 100.005] w 100.005 range} -result ok
+test check-5.4 {w at top} -body {accepts [fet w 100]} -result ok
+
+# Mirror widths and ratio
+test check-6.1 {mirror w with half off the grid} -body {rejects [mirror w 3.005] w 3.005 half} -result ok
+test check-6.2 {mirror w with half on the grid} -body {accepts [mirror w 3.01 ratio 1]} -result ok
+test check-6.3 {ratio below 1} -body {rejects [mirror ratio 0.995] ratio 0.995 below} -result ok
+test check-6.4 {ratio of 1} -body {accepts [mirror ratio 1.0]} -result ok
+test check-6.5 {ratio gives output half off the grid} -body {
+    rejects [mirror w 3 ratio 1.031] ratio 1.031 half
+} -result ok
+test check-6.6 {ratio gives output half on the grid} -body {accepts [mirror w 3 ratio 1.03]} -result ok
+test check-6.7 {ratio not a number} -body {rejects [mirror ratio wide] ratio wide number} -result ok
+test check-6.8 {ratio NaN} -body {rejects [mirror ratio NaN] ratio NaN} -result ok
+test check-6.9 {ratio Inf} -body {rejects [mirror ratio Inf] ratio Inf} -result ok
+test check-6.10 {output width above range} -body {
+    rejects [mirror w 50 ratio 2.01] ratio 2.01 range
+} -result ok
+test check-6.11 {output width at top} -body {accepts [mirror w 50 ratio 2]} -result ok
+
+# Pattern against units
+test check-7.1 {pattern has more units than asked} -body {
+    rejects [mirror units 3] pattern ABBA/BAAB "not 3"
+} -result ok
+test check-7.2 {pattern counts do not match} -body {
+    rejects [mirror pattern ABBA/BAAA] pattern ABBA/BAAA "units of"
+} -result ok
+test check-7.3 {pattern with letter C} -body {
+    rejects [mirror pattern ABCA/BAAB] pattern ABCA/BAAB 'C'
+} -result ok
+test check-7.4 {pattern with letter D} -body {
+    rejects [mirror pattern ABBA/BADB] pattern ABBA/BADB 'D'
+} -result ok
+test check-7.5 {pattern rows of unequal length} -body {
+    rejects [mirror pattern ABBA/BAA] pattern ABBA/BAA unequal
+} -result ok
+test check-7.6 {empty pattern} -body {rejects [mirror pattern {}] pattern {} "units of"} -result ok
+
+# Common centroid
+test check-8.1 {ABBA/BAAB} -body {accepts [mirror pattern ABBA/BAAB]} -result ok
+test check-8.2 {BAAB/ABBA} -body {accepts [mirror pattern BAAB/ABBA]} -result ok
+test check-8.3 {AABB/BBAA} -body {accepts [mirror pattern AABB/BBAA]} -result ok
+test check-8.4 {BBAA/AABB} -body {accepts [mirror pattern BBAA/AABB]} -result ok
+test check-8.5 {AABB/AABB off centroid} -body {
+    rejects [mirror pattern AABB/AABB] pattern AABB/AABB centroid
+} -result ok
+test check-8.6 {BBAA/BBAA off centroid} -body {
+    rejects [mirror pattern BBAA/BBAA] pattern BBAA/BBAA centroid
+} -result ok
+test check-8.7 {ABAB/ABAB off centroid in x} -body {
+    rejects [mirror pattern ABAB/ABAB] pattern ABAB/ABAB centroid
+} -result ok
+test check-8.8 {AB/BA with two units} -body {accepts [mirror units 2 pattern AB/BA]} -result ok
+test check-8.9 {AA/BB off centroid in y} -body {
+    rejects [mirror units 2 pattern AA/BB] pattern AA/BB centroid
+} -result ok
+
+# Counts
+test check-9.1 {fingers 0} -body {rejects [fet fingers 0] fingers 0} -result ok
+test check-9.2 {fingers 1} -body {accepts [fet fingers 1]} -result ok
+test check-9.3 {fingers 65} -body {rejects [fet fingers 65] fingers 65} -result ok
+test check-9.4 {fingers 64} -body {accepts [fet fingers 64]} -result ok
+test check-9.5 {fingers not whole} -body {rejects [fet fingers 1.5] fingers 1.5} -result ok
+test check-9.6 {units 0} -body {rejects [mirror units 0] units 0} -result ok
+test check-9.7 {units 1 passes its count} -body {
+    rejects [mirror units 1 pattern AB] pattern AB centroid
+} -result ok
+test check-9.8 {units not whole} -body {rejects [mirror units two] units two} -result ok
+test check-9.9 {dummies 0} -body {rejects [mirror dummies 0] dummies 0} -result ok
+test check-9.10 {dummies 1} -body {accepts [mirror dummies 1]} -result ok
+test check-9.11 {dummies 5} -body {rejects [mirror dummies 5] dummies 5} -result ok
+test check-9.12 {dummies 4} -body {accepts [mirror dummies 4]} -result ok
+test check-9.13 {dummies not whole} -body {rejects [mirror dummies 2.0] dummies 2.0} -result ok
+
+# Ring net
+test check-10.1 {ring with a bang} -body {rejects [fet ring VSS!] ring VSS!} -result ok
+test check-10.2 {ring starting with a digit} -body {rejects [fet ring 1vss] ring 1vss} -result ok
+test check-10.3 {ring in capitals} -body {rejects [fet ring VSS] ring VSS} -result ok
+test check-10.4 {ring net name} -body {accepts [fet ring vss_1]} -result ok
+
+# Reading dict files
+proc read_error {name} {
+    set path [file join $::here cases $name]
+    if {![catch {cacimo::read_cells $path} message]} {
+        return accepted
+    }
+    if {[llength [split $message \n]] != 1 || [string first $path $message] < 0} {
+        return $message
+    }
+    return ok
+}
+
+test read-1.1 {mirror_n file} -body {
+    dict keys [cacimo::read_cells [file join $root cells mirror_n.tcl]]
+} -result mirror_n
+test read-1.2 {missing file} -body {read_error missing.tcl} -result ok
+test read-1.3 {unbalanced brace} -body {read_error unbalanced.tcl} -result ok
+test read-1.4 {odd-length cell list} -body {read_error odd_list.tcl} -result ok
+test read-1.5 {no cells} -body {read_error no_cells.tcl} -result ok
+test read-1.6 {bad ratio file reads} -body {
+    dict get [cacimo::read_cells [file join $here cases bad_ratio.tcl]] bad_ratio ratio
+} -result 0.99
+
+cleanupTests

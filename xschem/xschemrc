@@ -1,0 +1,25 @@
+# Kit set-up first, then the cell dicts, so a size is stated once in cells/
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+
+set cacimo_root [file dirname [file dirname [file normalize [info script]]]]
+foreach cacimo_file [glob -nocomplain [file join $cacimo_root cells *.tcl]] {
+    source $cacimo_file
+}
+
+# Width of one finger of a letter's units, in um (B is widened by the ratio)
+proc cacimo_w {cell letter} {
+    set spec $::cells($cell)
+    set w [dict get $spec w]
+    if {$letter eq "B"} {
+        set w [expr {$w * [dict get $spec ratio]}]
+    }
+    format %g $w
+}
+
+# Fingers of one device: units times fingers, for the kit symbol's mult
+proc cacimo_mult {cell} {
+    set spec $::cells($cell)
+    expr {[dict get $spec fingers] * ([dict exists $spec units] ? [dict get $spec units] : 1)}
+}
+set top_is_subckt 1

@@ -1,0 +1,64 @@
+# cacimo
+
+cacimo is a Tcl library of Magic layout primitives for SKY130 (sky130A) and the
+analog blocks built from them. Each primitive draws one matched structure from a
+dict, with common-centroid placement, dummies and a guard ring, so that the same
+structures can be reused in every variant of a current-mode MOSFET-C Sallen-Key
+filter. The first block is a balanced, gain-adjustable current amplifier (cccs).
+
+```
+make        # every layout, netlist and view from source, into build/
+make test   # the project's tests, then the sign-off
+```
+
+## Requirements
+
+Magic, xschem, netgen, ngspice, tclsh with tcllib, and the sky130A kit under
+`PDK_ROOT` (default `/opt/pdk`). The sign-off is the `signoff` command, a tool
+this project needs but does not contain. `make test` ends with
+`signoff run signoff/cccs.toml`, and only a last line of `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means every failing item is listed in
+`signoff/pending`, which is the list of what is not met or not built yet.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| cacimo/ | the Tcl package: rules, dict checks, drawing |
+| cells/ | one dict file per cell, read by the generators and by xschem |
+| xschem/ | schematics, and an xschemrc that loads the dicts |
+| mag/ | committed layouts, compared with the ones `make` builds |
+| signoff/ | sign-off configuration, the locked specification and the pending list |
+| tests/ | tcltest suites, with inputs in tests/cases/ |
+| doc/ | design review table and CI time budget |
+
+## Cells
+
+| Cell | Primitive | Device | Units | Ports |
+|---|---|---|---|---|
+| mirror_n | mirror | nfet_01v8, 3/2 um fingers, output widened 3 % | 4 + 4, ABBA/BAAB | da db g s vss |
+| mirror_p | mirror | pfet_01v8_lvt, 3/2 um fingers, output widened 3 % | 4 + 4, ABBA/BAAB | da db g s vdd |
+
+A mirror has a common gate (g) and source (s). Device A is the reference and
+drains into da. Device B is the output, drains into db, and each of its units
+is wider by the ratio. The guard ring is the body connection and carries the
+supply named by the dict's ring key.
+
+## Dicts
+
+A dict file sets `cells(NAME)`. The keys of a mirror are:
+
+| Key | Meaning |
+|---|---|
+| primitive | `mirror` (or `fet` for one unit transistor) |
+| device | nfet_01v8, nfet_01v8_lvt, nfet_03v3_nvt or pfet_01v8_lvt |
+| w, l | finger width and gate length in um, on the 5 nm grid |
+| fingers | gates per unit, sharing diffusion |
+| units | units of each device |
+| ratio | output width over reference width, at least 1 |
+| pattern | rows of A and B separated by `/`, common-centroid (ABBA/BAAB) |
+| dummies | rows and columns of tied-off dummy units on every side |
+| ring | net of the guard ring |
+
+A bad dict stops the build with one line that names the key and the value,
+and no file is written.
