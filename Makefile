@@ -5,7 +5,7 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS := mirror_n mirror_p
+CELLS := mirror_n mirror_p fet_n fet_nlvt fet_nvt fet_plvt
 LIBRARY := $(wildcard cacimo/*.tcl)
 
 # xschem wants a writable ~/.xschem; keep it inside build/ so an empty HOME works

@@ -228,8 +228,16 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
     foreach net $spinenets {
         set ys [dict get $spineys $net]
         set sx [dict get $spinexs $net]
-        set r [list [expr {$sx - $spine_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 140 - 60}] \
-            [expr {$sx + $spine_width / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 140 + 60}]]
+        set sy0 [expr {[tcl::mathfunc::min {*}$ys] - 140 - 60}]
+        set sy1 [expr {[tcl::mathfunc::max {*}$ys] + 140 + 60}]
+
+        # A spine with one via is stretched to the metal3 minimum area
+        set short [expr {[rule met3.area] / $spine_width + 5 - ($sy1 - $sy0)}]
+        if {$short > 0} {
+            set sy0 [expr {$sy0 - ($short + 9) / 10 * 5}]
+            set sy1 [expr {$sy1 + ($short + 9) / 10 * 5}]
+        }
+        set r [list [expr {$sx - $spine_width / 2}] $sy0 [expr {$sx + $spine_width / 2}] $sy1]
         rect m3 {*}$r
         dict set portrects $net [list m3 {*}$r]
     }
