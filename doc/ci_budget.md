@@ -1,0 +1,40 @@
+# CI time budget
+
+CI must finish `bash .ci/run` within 60 minutes on a 2-core machine as well as on
+the 8-core one it runs on now. Every part below has a budget in minutes on two
+cores, and a part that grows past its budget is split or cut back before it lands.
+The table is renewed whenever a bench, a cell or a fault is added.
+
+## Measured at commit 0c29c14
+
+Two runs were made on a clean clone of that commit, on the 8-core machine:
+
+- one whole `bash .ci/run` with every core free, which took 15.8 s of wall time
+  and at most 0.4 GB of memory;
+- the parts one after the other, with `signoff run signoff/cccs.toml` pinned to
+  two cores by `taskset -c 0,1`.
+
+| Part | What runs | Measured | Budget on 2 cores |
+|---|---|---|---|
+| build | `make all`: 6 layouts, 6 netlists and 6 LEF views, one job | 5.9 s | 2 min |
+| tests | `tclsh tests/all.tcl`, 104 tcltest cases with 4 Magic builds | 3.7 s | 3 min |
+| drc | KLayout deck and Magic full rules on 6 cells | 6 s | 4 min |
+| lvs | Magic extraction and netgen on 6 cells | 3 s | 2 min |
+| pex | Magic extraction with capacitance on 6 cells | 3 s | 2 min |
+| lef, rebuilt | 6 LEF views, 12 committed views compared | 2 s | 1 min |
+| spec | no bench yet | 0 s | 30 min |
+| faults | no fault yet | 0 s | 12 min |
+| whole sign-off, 2 cores | the checks above run side by side | 7.1 s | 50 min |
+
+The sign-off reports each check's own time, and their sum (14 s) is more than the
+wall time of the pinned run because the checks run in parallel.
+
+## Where the time will go
+
+The spec benches dominate once the block exists. A whole sign-off starts about
+150 ngspice runs, and the faults that re-simulate a spec row about 120 more. Each
+start with the ss library spends about 4 s parsing models, which is 18 core-minutes
+before any simulation, or about 9 minutes of wall time on two cores. We keep
+Monte Carlo on operating points, keep the transient THD run to a few periods after
+settling, and load the kit's combined model library, which parses several times
+faster than the ngspice one.
