@@ -1,17 +1,22 @@
 # cacimo: layouts and netlists from the dicts in cells/
 
+SHELL := /bin/bash
+
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := mirror_n mirror_p fet_n fet_nlvt fet_nvt fet_plvt
+
+# Cells that must hold a matched array; the rest hold single devices
+MATCHED := mirror_n mirror_p
 LIBRARY := $(wildcard cacimo/*.tcl)
 
 # xschem wants a writable ~/.xschem; keep it inside build/ so an empty HOME works
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all mag netlists lef test check-tests signoff clean
+.PHONY: all mag netlists lef check test check-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: mag netlists lef
@@ -35,7 +40,12 @@ build/spice/%.spice: xschem/%.sch cells/%.tcl xschem/xschemrc
 	$(XSCHEM) -o build/spice $< > build/spice/$*.out 2>&1 || { cat build/spice/$*.out; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
-test: all check-tests signoff
+check: mag
+	CACIMO_ARGS="$(foreach c,$(CELLS),build/mag/$(c).mag $(if $(filter $(c),$(MATCHED)),array,single))" \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/check_layout.tcl 2>&1 | grep -E '^[a-z0-9_]+ [a-z]+: ' ; \
+	    exit $${PIPESTATUS[0]}
+
+test: all check check-tests signoff
 
 check-tests:
 	tclsh tests/all.tcl

@@ -1,0 +1,52 @@
+# Run inside Magic: check the layout invariants of the cells named in
+# CACIMO_ARGS, a list of "path expect" pairs (expect: array or single).
+# Prints one line per cell and invariant and exits 1 on any failure.
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require cacimo
+drc off
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+set failed 0
+set scratch [file join [pwd] build check]
+file mkdir $scratch
+foreach {path expect} $env(CACIMO_ARGS) {
+    set cell [file rootname [file tail $path]]
+    if {$expect ni {array single}} {
+        puts "$cell layout: FAIL expect is '$expect', not array or single"
+        incr failed
+        continue
+    }
+    if {[catch {
+        if {![file readable $path]} { error "no readable file $path" }
+        set magtext [read_file $path]
+        cacimo::inv::read_mag $magtext
+
+        # Extract a copy, so the checked file is never rewritten
+        file copy -force $path [file join $scratch $cell.mag]
+        file delete -force [file join $scratch $cell.ext]
+        load [file join $scratch $cell]
+        extract no all
+        extract all
+        set exttext [read_file [file join $scratch $cell.ext]]
+        cacimo::inv::check $magtext $exttext $expect
+    } results]} {
+        puts "$cell layout: FAIL [lindex [split $results \n] 0]"
+        incr failed
+        continue
+    }
+    foreach result $results {
+        lassign $result invariant ok detail
+        puts "$cell $invariant: [expr {$ok ? {pass} : {FAIL}}] $detail"
+        if {!$ok} { incr failed }
+    }
+}
+if {$failed} {
+    exit 1
+}
+quit -noprompt
