@@ -15,7 +15,9 @@ proc read_file {path} {
 set failed 0
 set scratch [file join [pwd] build check]
 file mkdir $scratch
+set index 0
 foreach {path expect} $env(CACIMO_ARGS) {
+    incr index
     set cell [file rootname [file tail $path]]
     if {$expect ni {array single}} {
         puts "$cell layout: FAIL expect is '$expect', not array or single"
@@ -27,13 +29,15 @@ foreach {path expect} $env(CACIMO_ARGS) {
         set magtext [read_file $path]
         cacimo::inv::read_mag $magtext
 
-        # Extract a copy, so the checked file is never rewritten
-        file copy -force $path [file join $scratch $cell.mag]
-        file delete -force [file join $scratch $cell.ext]
-        load [file join $scratch $cell]
+        # Extract a copy under a name of its own, so the checked file is never
+        # rewritten and Magic never reuses a cell of the same name from memory
+        set copy c${index}_$cell
+        file copy -force $path [file join $scratch $copy.mag]
+        file delete -force [file join $scratch $copy.ext]
+        load [file join $scratch $copy]
         extract no all
         extract all
-        set exttext [read_file [file join $scratch $cell.ext]]
+        set exttext [read_file [file join $scratch $copy.ext]]
         cacimo::inv::check $magtext $exttext $expect
     } results]} {
         puts "$cell layout: FAIL [lindex [split $results \n] 0]"

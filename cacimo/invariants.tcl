@@ -25,8 +25,9 @@ proc cacimo::inv::read_mag {text} {
     }
     set layers [dict create]
     set labels {}
-    set scale 1
+    set scale {1 1}
     set layer ""
+    set rects {}
     foreach line [lrange $lines 1 end-1] {
         if {[regexp {^<< (\S+) >>$} $line -> layer]} {
             continue
@@ -35,23 +36,31 @@ proc cacimo::inv::read_mag {text} {
             {^tech (\S+)$} {
                 if {[lindex $match 1] ne "sky130A"} { error "technology [lindex $match 1], not sky130A" }
             }
-            {^magscale (\d+) (\d+)$} { set scale [expr {[lindex $match 2] / [lindex $match 1]}] }
+            {^magscale (\d+) (\d+)$} { set scale [lrange $match 1 2] }
             {^timestamp -?\d+$} {}
             {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} {
                 if {$layer ne "checkpaint"} {
-                    dict lappend layers $layer [lrange $match 1 4]
+                    lappend rects $layer [lrange $match 1 4]
                 }
             }
-            {^rlabel \S+ (?:s )?-?\d+ -?\d+ -?\d+ -?\d+ -?\d+ (\S+)$} {
+            {^rlabel \S+ (?:s )?-?\d+ -?\d+ -?\d+ -?\d+ -?\d+ (\S+)$} -
+            {^flabel \S+ (?:s )?-?\d+ -?\d+ -?\d+ -?\d+ .* (\S+)$} {
                 lappend labels [lindex $match 1]
             }
             {^port \d+ \S+$} {}
+            {^string \S+ } {}
             {^(use|box|transform) } { error "has subcells; the check reads flat cells" }
             default { error "cannot read the line '$line'" }
         }
     }
-    if {$scale != 2} {
-        error "magscale is not 1 2, so coordinates are not in 5 nm units"
+    # Without magscale a unit is a lambda (10 nm); the check works in 5 nm
+    lassign $scale numerator denominator
+    if {(2 * $numerator) % $denominator} {
+        error "magscale $numerator $denominator puts coordinates off the 5 nm grid"
+    }
+    set factor [expr {2 * $numerator / $denominator}]
+    foreach {layer r} $rects {
+        dict lappend layers $layer [lmap v $r {expr {$v * $factor}}]
     }
     dict create layers $layers labels $labels
 }
@@ -60,6 +69,9 @@ proc cacimo::inv::read_mag {text} {
 proc cacimo::inv::read_ext {text} {
     set devices {}
     set ports {}
+    if {![regexp -line {^scale \d+ \d+ (\d+)$} $text -> length] || $length != 500000} {
+        error "the extraction is not in 5 nm units"
+    }
     foreach line [split $text \n] {
         if {[regexp {^port "([^"]+)"} $line -> name]} {
             lappend ports $name
@@ -298,14 +310,14 @@ proc cacimo::inv::centroid_offset {members} {
     return $worst
 }
 
-# Sides of the array's bounding box whose edge gates have no tied dummy beside them
+# Sides on which some gate of the array has neither another active gate nor a
+# tied dummy beyond it. A gate with another active gate beyond it is inside.
 proc cacimo::inv::missing_sides {members dummies model} {
     variable reach
     set gates {}
     dict for {key pieces} $members {
         foreach piece $pieces { lappend gates [bbox $piece] }
     }
-    lassign [bbox $gates] ax0 ay0 ax1 ay1
     set near {}
     foreach d $dummies {
         if {[dict get $d model] eq $model && [dict get $d tied]} {
@@ -315,24 +327,30 @@ proc cacimo::inv::missing_sides {members dummies model} {
     set missing {}
     foreach side {left right bottom top} {
         foreach g $gates {
-            lassign $g x0 y0 x1 y1
-            set edge [dict get {left 0 bottom 1 right 2 top 3} $side]
-            if {[lindex $g $edge] != [lindex [list $ax0 $ay0 $ax1 $ay1] $edge]} { continue }
-            set ok 0
-            foreach n $near {
-                lassign $n nx0 ny0 nx1 ny1
-                switch $side {
-                    left   { set hit [expr {$nx1 <= $x0 && $x0 - $nx1 <= $reach && $ny0 < $y1 && $y0 < $ny1}] }
-                    right  { set hit [expr {$nx0 >= $x1 && $nx0 - $x1 <= $reach && $ny0 < $y1 && $y0 < $ny1}] }
-                    bottom { set hit [expr {$ny1 <= $y0 && $y0 - $ny1 <= $reach && $nx0 < $x1 && $x0 < $nx1}] }
-                    top    { set hit [expr {$ny0 >= $y1 && $ny0 - $y1 <= $reach && $nx0 < $x1 && $x0 < $nx1}] }
-                }
-                if {$hit} { set ok 1; break }
+            if {[beside $g $gates $side 0]} { continue }
+            if {![beside $g $near $side $reach]} {
+                lappend missing $side
+                break
             }
-            if {!$ok} { lappend missing $side; break }
         }
     }
     return $missing
+}
+
+# Is any of boxes beyond g on that side, overlapping it across, within reach (0: any)?
+proc cacimo::inv::beside {g boxes side reach} {
+    lassign $g x0 y0 x1 y1
+    foreach n $boxes {
+        lassign $n nx0 ny0 nx1 ny1
+        switch $side {
+            left   { set gap [expr {$x0 - $nx1}]; set across [expr {$ny0 < $y1 && $y0 < $ny1}] }
+            right  { set gap [expr {$nx0 - $x1}]; set across [expr {$ny0 < $y1 && $y0 < $ny1}] }
+            bottom { set gap [expr {$y0 - $ny1}]; set across [expr {$nx0 < $x1 && $x0 < $nx1}] }
+            top    { set gap [expr {$ny0 - $y1}]; set across [expr {$nx0 < $x1 && $x0 < $nx1}] }
+        }
+        if {$across && $gap >= 0 && ($reach == 0 || $gap <= $reach)} { return 1 }
+    }
+    return 0
 }
 
 # Does one piece of tap enclose every rectangle in targets? Flood fill over a
@@ -382,9 +400,15 @@ proc cacimo::inv::encloses {ring targets} {
     }
     foreach r $targets {
         lassign $r x0 y0 x1 y1
-        set i [lsearch -exact -integer -sorted $xs $x0]
-        set j [lsearch -exact -integer -sorted $ys $y0]
-        if {[dict exists $seen $i,$j]} { return 0 }
+        set i0 [lsearch -exact -integer -sorted $xs $x0]
+        set i1 [lsearch -exact -integer -sorted $xs $x1]
+        set j0 [lsearch -exact -integer -sorted $ys $y0]
+        set j1 [lsearch -exact -integer -sorted $ys $y1]
+        for {set i $i0} {$i < $i1} {incr i} {
+            for {set j $j0} {$j < $j1} {incr j} {
+                if {[dict exists $seen $i,$j]} { return 0 }
+            }
+        }
     }
     return 1
 }
@@ -416,7 +440,7 @@ proc cacimo::inv::check {magtext exttext expect} {
             set offset [centroid_offset $s]
             if {$offset > $worst} {
                 set worst $offset
-                set where [lmap key [dict keys $s] {lindex $key 1}]
+                set where [lmap key [dict keys $s] {join [lindex $key 1] -}]
             }
         }
         if {$worst > 0} {
@@ -431,7 +455,7 @@ proc cacimo::inv::check {magtext exttext expect} {
             set model [lindex [dict keys $s] 0 0]
             set missing [missing_sides $s $dummies $model]
             if {[llength $missing]} {
-                lappend gaps "[join [lmap key [dict keys $s] {lindex $key 1}] /] has no tied dummy on the [join $missing {, }]"
+                lappend gaps "[join [lmap key [dict keys $s] {join [lindex $key 1] -}] /] has no tied dummy on the [join $missing {, }]"
             }
         }
         if {[llength $gaps]} {

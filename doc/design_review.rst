@@ -39,7 +39,7 @@ Findings
      - The invariant script finds devices as poly over diffusion and groups them by drain. A res_high_po body is xhrpoly over field, with no diffusion and no drain, so the script finds nothing in the resistor pair. The pair also had dummies on two sides, while the invariant asks for four.
      - Medium. The matching of Rin would go unchecked.
      - Resistor bodies are recognised and grouped by their terminal nets. Bar arrays get dummy bars at both ends as well as at both sides. A device the script cannot classify fails the cell (the architecture, section Layout invariants).
-     - Issue 3, layout invariant script (tests/test_invariants.tcl). Its tcltest cases are a clean res_high_po pair, the same pair with one bar moved, the pair with one end dummy missing, and a device the script cannot classify. Not built yet.
+     - Layout invariant check (cacimo/invariants.tcl), tests/invariants.test on the cases that tests/cases/make_cases.tcl draws: inv-7.1 and inv-7.2 (a clean res_high_po pair with end and side dummies passes), inv-7.3 (one bar moved 5 nm fails centroid), inv-7.4 and inv-7.5 (one end dummy missing fails dummies), inv-8.1 and inv-8.2 (a device the check cannot classify fails the cell). The res_high_po pair primitive itself is not built yet (pending row cacimo:cell:rin_pair).
    * - R6
      - The offset budget had no term for the follower pair and named no gain. The follower mismatch reaches the output as 2 sqrt2 sigmaVth1 / Rmos, which the review puts at 0.29 uA with Rmos of 12 kOhm and M1 of 20 um2, and up to 0.9 uA at ff with vctrl = vdd. The 0.8 uA sigma budget, raised by 15 % for the higher gm/Id at ff and by the 18 % that a 40-sample sigma can read high, comes to 3.3 uA before the mean is added.
      - Medium. The offset rows could fail inside the tuning range.
@@ -59,7 +59,7 @@ Findings
      - One sign-off run starts about 150 ngspice processes and the spec faults about 120 more. Each spends about 4 s parsing the ss models, which is over 18 core-minutes before any simulation. The budget also left out the physical checks, and a 2-core machine takes about four times the wall time of the 8-core one.
      - Medium. CI could run past its 60 minutes on a small machine.
      - The first landing times one whole sign-off run pinned to two cores, and every later part gets its own budget in minutes (the architecture, section Sign-off).
-     - doc/ci_budget.md, issue 2, with the timed runs and their commit. It is renewed whenever a bench or cell is added.
+     - doc/ci_budget.md, with the timed runs and their commit. It is renewed whenever a bench or cell is added.
 
 Second review of the architecture
 ---------------------------------

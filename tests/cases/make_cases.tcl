@@ -1,0 +1,349 @@
+# Writes the committed cases of the layout invariant check in tests/cases/inv/
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/make_cases.tcl
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path $root
+package require cacimo
+drc off
+
+# An output folder in CACIMO_ARGS lets the tests compare a fresh set
+set scratch [file join $root build cases]
+set outdir [file join $root tests cases inv]
+if {[info exists env(CACIMO_ARGS)] && [llength $env(CACIMO_ARGS)]} {
+    set outdir [file normalize [lindex $env(CACIMO_ARGS) 0]]
+}
+file delete -force $scratch
+file mkdir $outdir
+foreach old [glob -nocomplain -directory $outdir *.mag] {
+    file delete $old
+}
+
+proc slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc box_nm {x0 y0 x1 y1} {
+    box values [cacimo::um $x0] [cacimo::um $y0] [cacimo::um $x1] [cacimo::um $y1]
+}
+
+# Layers of a saved cell, in nm
+proc layers_nm {path} {
+    set layers [dict get [cacimo::inv::read_mag [slurp $path]] layers]
+    dict map {layer rects} $layers {
+        lmap r $rects { lmap v $r { expr {$v * 5} } }
+    }
+}
+
+proc rects_of {layers names} {
+    set rects {}
+    foreach name $names {
+        if {[dict exists $layers $name]} {
+            lappend rects {*}[dict get $layers $name]
+        }
+    }
+    return $rects
+}
+
+proc overlap {a b} {
+    lassign $a a0 b0 a1 b1
+    lassign $b c0 d0 c1 d1
+    expr {$a0 < $c1 && $c0 < $a1 && $b0 < $d1 && $d0 < $b1}
+}
+
+# Unit islands of a mirror as rows of {x0 y0 x1 y1}, bottom row and left
+# column first. A unit of B is taller than one of A, so the rows are told
+# apart by the centre line they share.
+proc islands {path} {
+    set layers [layers_nm $path]
+    set rows [dict create]
+    foreach piece [cacimo::inv::pieces [rects_of $layers {ndiff ndiffc nmos}]] {
+        set bbox [cacimo::inv::bbox $piece]
+        dict lappend rows [expr {[lindex $bbox 1] + [lindex $bbox 3]}] $bbox
+    }
+    lmap axis [lsort -integer [dict keys $rows]] {
+        lsort -integer -index 0 [dict get $rows $axis]
+    }
+}
+
+# Island of one unit with the metal1 strips that drop from it to the tracks
+proc unit_box {path row col} {
+    lassign [lindex [islands $path] $row $col] x0 y0 x1 y1
+    set layers [layers_nm $path]
+    set bottom $y0
+    foreach piece [cacimo::inv::pieces [rects_of $layers {metal1 viali via1}]] {
+        set bbox [cacimo::inv::bbox $piece]
+        if {[lindex $bbox 0] >= $x0 && [lindex $bbox 2] <= $x1 && [overlap $bbox [list $x0 $y0 $x1 $y1]]} {
+            set bottom [expr {min($bottom, [lindex $bbox 1])}]
+        }
+    }
+    list $x0 $bottom $x1 $y1
+}
+
+# Start a case from a generated cell
+proc start {case cell} {
+    load [file join $::scratch $cell]
+    cellname rename [cellname list self] $case
+    units microns
+    snap internal
+}
+
+proc finish {case} {
+    select clear
+    cacimo::save_cell $case $::outdir
+}
+
+# Move one unit island of mirror_n with its gates, contacts and strips, and
+# leave the metal2 tracks. The box reaches 100 nm above the island, short of
+# the gate bar, so the poly that climbs to the bar is cut there and overlaps
+# again. Magic prints "Bad assumption: Multiple types to paint!" for the
+# contacts in the selection, and they still land in the right place.
+proc shift_unit {row col dx dy {offset 0}} {
+    lassign [unit_box [file join $::scratch mirror_n.mag] $row $col] x0 y0 x1 y1
+    box_nm [expr {$x0 + $offset}] $y0 [expr {$x1 + $offset}] [expr {$y1 + 100}]
+    select area ndiff,ndiffc,nmos,poly,locali,viali,metal1,via1
+    move [expr {$dx < 0 ? "w" : "e"}] [cacimo::um [expr {abs($dx)}]]
+    move [expr {$dy < 0 ? "s" : "n"}] [cacimo::um [expr {abs($dy)}]]
+    select clear
+}
+
+proc erase_unit {row col} {
+    lassign [lindex [islands [file join $::scratch mirror_n.mag]] $row $col] x0 y0 x1 y1
+    box_nm $x0 $y0 $x1 $y1
+    erase nmos,ndiff,ndiffc
+}
+
+# Outline of the guard ring of a generated cell
+proc ring_box {cell} {
+    set layers [layers_nm [file join $::scratch $cell.mag]]
+    cacimo::inv::bbox [rects_of $layers {psubdiff psubdiffcont nsubdiff nsubdiffcont}]
+}
+
+# Generated cells
+foreach cell {mirror_n mirror_p fet_n fet_plvt} {
+    cacimo::generate [file join $root cells $cell.tcl] $cell $scratch
+}
+
+# Clean mirrors
+foreach {case cell} {clean_n mirror_n clean_p mirror_p} {
+    start $case $cell
+    finish $case
+}
+
+# One unit off its row or column
+foreach {case dx dy} {moved_0 0 0 moved_north_5 0 5 moved_east_5 5 0} {
+    start $case mirror_n
+    shift_unit 1 2 $dx $dy
+    finish $case
+}
+
+# One dummy gone beside the array. Rows are numbered from the bottom, so row 1
+# is BAAB and row 2 is ABBA; the top and bottom cases are each drawn twice,
+# beside a wide B unit and beside a narrower A unit.
+foreach {case row col} {
+    no_dummy_left 1 0
+    no_dummy_right 2 5
+    no_dummy_top 3 2
+    no_dummy_bottom 0 1
+    no_dummy_top_a 3 1
+    no_dummy_bottom_a 0 2
+} {
+    start $case mirror_n
+    erase_unit $row $col
+    finish $case
+}
+
+# Ring with a gap in its tap on the left side
+lassign [ring_box mirror_n] rx0 ry0 rx1 ry1
+set middle [expr {($ry0 + $ry1) / 2 / 5 * 5}]
+start ring_gap mirror_n
+box_nm $rx0 [expr {$middle - 1000}] [expr {$rx0 + $cacimo::ring_width}] [expr {$middle + 1000}]
+erase psubdiff,psubdiffcont
+finish ring_gap
+
+# Ring without its supply label
+start ring_unlabelled mirror_n
+box_nm $rx0 $ry0 $rx1 [expr {$ry0 + $cacimo::ring_width}]
+erase labels
+finish ring_unlabelled
+
+# Ring cut off from its supply: the label goes down onto a new pad of metal1,
+# and the link from the pad up to the ring is cut again.
+set pad [expr {$ry0 - 1000}]
+start ring_cut_off mirror_n
+box_nm $rx0 [expr {$pad - $cacimo::ring_width}] $rx1 $pad
+paint metal1
+box_nm [expr {$rx0 + 1000}] $pad [expr {$rx0 + 1300}] $ry0
+paint metal1
+box_nm $rx0 $ry0 $rx1 [expr {$ry0 + $cacimo::ring_width}]
+select area labels
+move s [cacimo::um [expr {$ry0 - $pad + $cacimo::ring_width}]]
+select clear
+box_nm [expr {$rx0 + 1000}] [expr {$pad + 300}] [expr {$rx0 + 1300}] [expr {$ry0 - 300}]
+erase metal1
+finish ring_cut_off
+
+# Two mirrors in one cell, sharing one side of their rings. The right one is
+# drawn first with its own nets and moved over, then the left one is drawn.
+proc draw_mirror_nets {spec drains gate source} {
+    cacimo::draw_array [dict get $spec device] [dict get $spec l_nm] \
+        [dict get $spec fingers] [dict get $spec dummies] [dict get $spec rows] \
+        [dict create A [dict get $spec w_nm] B [dict get $spec wout_nm]] \
+        $drains $gate $source [dict get $spec ring]
+}
+
+proc label_ports {ports nets index} {
+    foreach net $nets {
+        lassign [dict get $ports $net] layer x0 y0 x1 y1
+        cacimo::port $net $layer $index $x0 $y0 $x1 $y1
+        incr index
+    }
+}
+
+set spec [cacimo::check_cell mirror_n \
+    [dict get [cacimo::read_cells [file join $root cells mirror_n.tcl]] mirror_n]]
+lassign [ring_box mirror_n] rx0 ry0 rx1 ry1
+set step [expr {$rx1 - $rx0 - $cacimo::ring_width}]
+foreach {case left right} {pair_worse_left 10 5 pair_worse_right 5 10} {
+    cacimo::open_cell $case
+    label_ports [draw_mirror_nets $spec {A dc B dd} h t] {dc dd h t} 6
+    box_nm [expr {$rx0 - 1000}] [expr {$ry0 - 1000}] [expr {$rx1 + 1000}] [expr {$ry1 + 1000}]
+    select area
+    move e [cacimo::um $step]
+    select clear
+    label_ports [draw_mirror_nets $spec {A da B db} g s] {da db g s vss} 1
+    shift_unit 1 2 0 $left
+    shift_unit 1 2 0 $right $step
+    finish $case
+}
+
+# Pair of res_high_po bars, D A B B A D, with short dummies above and below
+# every active bar. Every dummy is tied to the ring through li at both ends.
+# Columns in shifts are drawn that many nm to the right, and the end dummy
+# named in omit (as "top 2" or "bottom 1") is left out.
+proc res_pair {case margin {shifts {}} {omit {}}} {
+    set width 350
+    set head 1000
+    set body 4000
+    set stub 1000
+    set gap 480
+    set pitch 830
+    set ring $cacimo::ring_width
+    set tall [expr {2 * $head + $body}]
+    set short [expr {2 * $head + $stub}]
+    set x1 [expr {5 * $pitch + $width}]
+    set rx0 [expr {-$margin - $ring}]
+    set ry0 [expr {-$gap - $short - $margin - $ring}]
+    set rx1 [expr {$x1 + $margin + $ring}]
+    set ry1 [expr {$tall + $gap + $short + $margin + $ring}]
+    set inset [expr {($ring - [cacimo::rule licon.size]) / 2}]
+
+    cacimo::open_cell $case
+    set bars {}
+    for {set col 0} {$col < 6} {incr col} {
+        set x [expr {$col * $pitch + ([dict exists $shifts $col] ? [dict get $shifts $col] : 0)}]
+        set active [expr {$col >= 1 && $col <= 4}]
+        lappend bars [list $x 0 $tall [expr {$active ? "active" : "side"}]]
+        if {$active} {
+            foreach end {bottom top} y [list [expr {-$gap - $short}] [expr {$tall + $gap}]] {
+                if {"$end $col" ne $omit} {
+                    lappend bars [list [expr {$col * $pitch}] $y $short $end]
+                }
+            }
+        }
+    }
+    foreach bar $bars {
+        lassign $bar x y length kind
+        set right [expr {$x + $width}]
+        set top [expr {$y + $length}]
+        cacimo::rect xpc $x $y $right [expr {$y + $head}]
+        cacimo::rect xhrpoly $x [expr {$y + $head}] $right [expr {$top - $head}]
+        cacimo::rect xpc $x [expr {$top - $head}] $right $top
+        switch $kind {
+            active {
+                cacimo::rect li $x $y $right [expr {$y + $head}]
+                cacimo::rect li $x [expr {$top - $head}] $right $top
+            }
+            side {
+                cacimo::rect li $x [expr {$ry0 + $inset}] $right [expr {$ry1 - $inset}]
+            }
+            bottom {
+                cacimo::rect li $x [expr {$ry0 + $inset}] $right $top
+            }
+            top {
+                cacimo::rect li $x $y $right [expr {$ry1 - $inset}]
+            }
+        }
+    }
+
+    # A tops on inp, B tops on inn, every bottom on sg, each on its own rail
+    set rails {}
+    foreach {net cols y} [list inp {1 4} [expr {$tall - 850}] inn {2 3} [expr {$tall - 350}] sg {1 2 3 4} 350] {
+        set xs {}
+        foreach col $cols {
+            set x [expr {$col * $pitch + ([dict exists $shifts $col] ? [dict get $shifts $col] : 0)}]
+            cacimo::rect mcon [expr {$x + 90}] [expr {$y + 90}] [expr {$x + 260}] [expr {$y + 260}]
+            lappend xs $x
+        }
+        set rail [list [expr {[tcl::mathfunc::min {*}$xs] + 30}] [expr {$y + 30}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $width - 30}] [expr {$y + 320}]]
+        cacimo::rect m1 {*}$rail
+        dict set rails $net $rail
+    }
+
+    set side [cacimo::guard_ring {tap psubdiff tapcontact psubdiffcont well {}} $rx0 $ry0 $rx1 $ry1]
+    set index 1
+    foreach net {inp inn sg} {
+        cacimo::port $net m1 $index {*}[dict get $rails $net]
+        incr index
+    }
+    cacimo::port vss m1 $index {*}$side
+    finish $case
+}
+
+# With every edge on the 10 nm grid Magic saves the cell without magscale, so
+# the _5nm cases set the ring 5 nm further out to keep the cell on the 5 nm grid.
+res_pair res_pair 1000
+res_pair res_pair_5nm 1005
+res_pair res_moved 1000 {1 5}
+res_pair res_no_end_dummy 1000 {} {top 2}
+res_pair res_no_end_dummy_5nm 1005 {} {top 2}
+
+# Devices the check has no class for: a diode added to mirror_n in the empty
+# track space of its bottom dummy row, and fet_plvt with its gates on plain pmos
+start diode_added mirror_n
+box_nm 1000 800 2000 1600
+paint ndiode
+box_nm 1415 1115 1585 1285
+paint ndiodec
+box_nm 1335 1035 1665 1365
+paint locali
+finish diode_added
+
+start plain_pmos fet_plvt
+foreach gate [dict get [layers_nm [file join $scratch fet_plvt.mag]] pmoslvt] {
+    box_nm {*}$gate
+    erase pmoslvt
+    paint pmos
+}
+finish plain_pmos
+
+# Single transistor where an array is expected
+start single_fet fet_n
+finish single_fet
+
+# Unreadable files
+set text [slurp [file join $outdir clean_n.mag]]
+set lines [split [string trimright $text \n] \n]
+spit [file join $outdir garbled_cut.mag] [join [lrange $lines 0 end-8] \n]\n
+spit [file join $outdir garbled_junk.mag] \
+    [join [linsert $lines [expr {[llength $lines] / 2}] "rect 10 20 30"] \n]\n
+
+quit -noprompt

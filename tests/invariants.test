@@ -1,0 +1,338 @@
+# Layout invariant check on the cases in tests/cases/inv/
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path $root
+package require cacimo
+
+set magicrc ""
+if {[info exists ::env(PDK_ROOT)]} {
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+}
+testConstraint magic [expr {[llength [auto_execok magic]] && [file readable $magicrc]}]
+
+# Every case is checked as an array. No file absent.mag is ever written.
+set cases {
+    clean_n clean_p moved_0 moved_north_5 moved_east_5
+    no_dummy_left no_dummy_right no_dummy_top no_dummy_bottom
+    no_dummy_top_a no_dummy_bottom_a
+    ring_gap ring_unlabelled ring_cut_off
+    pair_worse_left pair_worse_right
+    res_pair res_pair_5nm res_moved res_no_end_dummy res_no_end_dummy_5nm
+    diode_added plain_pmos
+    garbled_cut garbled_junk absent
+    single_fet
+}
+
+# Run check_layout.tcl on PATHS in one Magic process, each checked as an
+# array, and return the exit code and the result lines as a list of
+# {cell invariant pass|FAIL detail}. Magic is run from the repository root
+# because the check extracts into build/check there.
+proc run_check {paths} {
+    set ::env(CACIMO_ARGS) [concat {*}[lmap path $paths {list $path array}]]
+    set start [pwd]
+    cd $::root
+    try {
+        set code 0
+        if {[catch {
+            exec magic -dnull -noconsole -rcfile $::magicrc cacimo/check_layout.tcl << "" 2>@1
+        } output options]} {
+            lassign [dict get $options -errorcode] kind pid status
+            set code [expr {$kind eq "CHILDSTATUS" ? $status : "none: $output"}]
+        }
+    } finally {
+        cd $start
+        unset ::env(CACIMO_ARGS)
+    }
+    set lines {}
+    foreach line [split $output \n] {
+        if {[regexp {^([a-z0-9_]+) ([a-z]+): (pass|FAIL) ?(.*)$} $line -> cell invariant status detail]} {
+            lappend lines [list $cell $invariant $status $detail]
+        }
+    }
+    list $code $lines
+}
+
+proc case_paths {cells} {
+    lmap cell $cells {file join tests cases inv $cell.mag}
+}
+
+# cell -> invariant -> {pass|FAIL detail}
+proc by_cell {lines} {
+    set found [dict create]
+    foreach line $lines {
+        lassign $line cell invariant status detail
+        dict set found $cell $invariant [list $status $detail]
+    }
+    return $found
+}
+
+if {[testConstraint magic]} {
+    lassign [run_check [case_paths $cases]] code lines
+    set found [by_cell $lines]
+} else {
+    set code none
+    set found {}
+}
+
+proc result {cell invariant} {
+    if {[dict exists $::found $cell $invariant]} {
+        return [dict get $::found $cell $invariant]
+    }
+    return missing
+}
+
+proc status {cell invariant} {
+    lindex [result $cell $invariant] 0
+}
+
+proc detail {cell invariant} {
+    lindex [result $cell $invariant] 1
+}
+
+# pass, FAIL or missing for centroid, dummies and ring
+proc statuses {cell} {
+    lmap invariant {centroid dummies ring} {
+        status $cell $invariant
+    }
+}
+
+# Offset in nm and the groups named, or none
+proc offset {cell} {
+    if {![regexp {^groups (.+) are ([0-9.]+) nm apart$} [detail $cell centroid] -> groups nm]} {
+        return none
+    }
+    list $nm $groups
+}
+
+# Sides named as lacking a dummy, or none
+proc side {cell} {
+    if {![regexp {has no tied dummy on the (.+)$} [detail $cell dummies] -> sides]} {
+        return none
+    }
+    return $sides
+}
+
+# Status and first words of the layout line
+proc layout {cell} {
+    lassign [result $cell layout] status text
+    list $status [lrange $text 0 2]
+}
+
+proc read_binary {path} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    return $data
+}
+
+# A check that cannot run must not look like a pass.
+test inv-0.1 {magic and the sky130A magicrc are present} -body {
+    testConstraint magic
+} -result 1
+
+# Whole run
+test inv-0.2 {one run reports every case and exits 1} -constraints magic -body {
+    list $code [expr {[lsort [dict keys $found]] eq [lsort $cases]}]
+} -result {1 1}
+
+test inv-0.3 {clean cases alone exit 0} -constraints magic -body {
+    lassign [run_check [case_paths {clean_n clean_p moved_0 res_pair_5nm}]] cleancode cleanlines
+    list $cleancode [lsort -unique [lmap line $cleanlines {lindex $line 2}]] [llength $cleanlines]
+} -result {0 pass 12}
+
+test inv-0.4 {make_cases.tcl writes the committed cases} -constraints magic -setup {
+    close [file tempfile fresh cacimo]
+    file delete $fresh
+    file mkdir $fresh
+} -body {
+    set ::env(CACIMO_ARGS) [list $fresh]
+    exec magic -dnull -noconsole -rcfile $magicrc [file join $here cases make_cases.tcl] << "" 2>@1
+    set committed [lsort [lmap path [glob -directory [file join $here cases inv] *.mag] {file tail $path}]]
+    set written [lsort [lmap path [glob -nocomplain -directory $fresh *.mag] {file tail $path}]]
+    set differ [lmap name $committed {
+        set one [file join $here cases inv $name]
+        set two [file join $fresh $name]
+        expr {[file exists $two] && [read_binary $one] eq [read_binary $two] ? [continue] : $name}
+    }]
+    list [expr {$committed eq $written}] $differ
+} -cleanup {
+    unset -nocomplain ::env(CACIMO_ARGS)
+    file delete -force $fresh
+} -result {1 {}}
+
+test inv-0.5 {two files of one cell name in one run are checked apart} -constraints magic -setup {
+    close [file tempfile twin cacimo]
+    file delete $twin
+    file mkdir $twin
+    file copy [file join $here cases inv ring_unlabelled.mag] [file join $twin clean_n.mag]
+} -body {
+    lassign [run_check [list {*}[case_paths clean_n] [file join $twin clean_n.mag]]] twincode twinlines
+    lmap line $twinlines {
+        lassign $line cell invariant status
+        expr {$invariant eq "ring" ? $status : [continue]}
+    }
+} -cleanup {
+    file delete -force $twin
+} -result {pass FAIL}
+
+# Clean mirrors
+test inv-1.1 {mirror_n passes} -constraints magic -body {
+    list {*}[statuses clean_n] [detail clean_n ring]
+} -result {pass pass pass {closed, tied to vss}}
+
+test inv-1.2 {mirror_p passes} -constraints magic -body {
+    list {*}[statuses clean_p] [detail clean_p ring]
+} -result {pass pass pass {closed, tied to vdd}}
+
+# One unit moved
+test inv-2.1 {unit moved by 0 passes} -constraints magic -body {
+    statuses moved_0
+} -result {pass pass pass}
+
+test inv-2.2 {unit moved 5 nm north fails centroid} -constraints magic -body {
+    list {*}[statuses moved_north_5] [offset moved_north_5]
+} -result {FAIL pass pass {1.250 da/db}}
+
+test inv-2.3 {unit moved 5 nm east fails centroid} -constraints magic -body {
+    list {*}[statuses moved_east_5] [offset moved_east_5]
+} -result {FAIL pass pass {1.250 da/db}}
+
+# Dummies
+foreach {number side} {1 left 2 right 3 top 4 bottom} {
+    test inv-3.$number "dummy gone on the $side" -constraints magic -body {
+        list {*}[statuses no_dummy_$side] [side no_dummy_$side]
+    } -result [list pass FAIL pass $side]
+}
+
+test inv-3.5 {dummy gone above an A unit} -constraints magic -body {
+    list {*}[statuses no_dummy_top_a] [side no_dummy_top_a]
+} -result {pass FAIL pass top}
+
+test inv-3.6 {dummy gone below an A unit} -constraints magic -body {
+    list {*}[statuses no_dummy_bottom_a] [side no_dummy_bottom_a]
+} -result {pass FAIL pass bottom}
+
+# Guard ring
+test inv-4.1 {tap cut on one side} -constraints magic -body {
+    list {*}[statuses ring_gap] [lindex [split [detail ring_gap ring] :] 0]
+} -result {pass pass FAIL open}
+
+test inv-5.1 {ring without its label} -constraints magic -body {
+    list [status ring_unlabelled centroid] [status ring_unlabelled ring] [string range [detail ring_unlabelled ring] 0 7]
+} -result {pass FAIL {not tied}}
+
+test inv-5.2 {ring cut off from the labelled metal} -constraints magic -body {
+    list [status ring_cut_off centroid] [status ring_cut_off ring] [string range [detail ring_cut_off ring] 0 7]
+} -result {pass FAIL {not tied}}
+
+# Two mirrors in one cell
+test inv-6.1 {worse mirror on the left is reported} -constraints magic -body {
+    list {*}[statuses pair_worse_left] [offset pair_worse_left]
+} -result {FAIL pass pass {2.500 da/db}}
+
+test inv-6.2 {worse mirror on the right is reported} -constraints magic -body {
+    list {*}[statuses pair_worse_right] [offset pair_worse_right]
+} -result {FAIL pass pass {2.500 dc/dd}}
+
+# Resistor pairs
+test inv-7.1 {res_high_po pair passes} -constraints magic -body {
+    statuses res_pair
+} -result {pass pass pass}
+
+test inv-7.2 {res_high_po pair on the 5 nm grid passes} -constraints magic -body {
+    list {*}[statuses res_pair_5nm] [detail res_pair_5nm ring]
+} -result {pass pass pass {closed, tied to vss}}
+
+test inv-7.3 {resistor bar moved 5 nm fails centroid} -constraints magic -body {
+    list {*}[statuses res_moved] [lindex [offset res_moved] 0]
+} -result {FAIL pass pass 2.500}
+
+test inv-7.4 {resistor pair without a top dummy} -constraints magic -body {
+    list {*}[statuses res_no_end_dummy] [side res_no_end_dummy]
+} -result {pass FAIL pass top}
+
+test inv-7.5 {resistor pair on the 5 nm grid without a top dummy} -constraints magic -body {
+    list {*}[statuses res_no_end_dummy_5nm] [side res_no_end_dummy_5nm]
+} -result {pass FAIL pass top}
+
+# Devices without a class
+test inv-8.1 {added ndiode} -constraints magic -body {
+    list {*}[layout diode_added] [string match *ndiode [detail diode_added layout]] [statuses diode_added]
+} -result {FAIL {cannot classify the} 1 {missing missing missing}}
+
+test inv-8.2 {plain pmos} -constraints magic -body {
+    list {*}[layout plain_pmos] [string match *pmos [detail plain_pmos layout]]
+} -result {FAIL {cannot classify the} 1}
+
+# Unreadable cells
+test inv-9.1 {.mag cut short} -constraints magic -body {
+    list {*}[layout garbled_cut] [statuses garbled_cut]
+} -result {FAIL {not a complete} {missing missing missing}}
+
+test inv-9.2 {.mag with a junk line} -constraints magic -body {
+    list {*}[layout garbled_junk] [statuses garbled_junk]
+} -result {FAIL {cannot read the} {missing missing missing}}
+
+test inv-9.3 {missing .mag} -constraints magic -body {
+    list {*}[layout absent] [statuses absent]
+} -result {FAIL {no readable file} {missing missing missing}}
+
+# Single device where an array is expected
+test inv-10.1 {single fet fails centroid} -constraints magic -body {
+    list {*}[statuses single_fet] [detail single_fet centroid]
+} -result {FAIL FAIL pass {no matched array, where one is expected}}
+
+# Procs in plain Tcl
+set header "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
+
+test inv-20.1 {read_mag reads a small cell} -body {
+    cacimo::inv::read_mag "$header<< nmos >>\nrect 0 0 10 20\n<< end >>\n"
+} -result {layers {nmos {{0 0 10 20}}} labels {}}
+
+test inv-20.2 {read_mag refuses a cell cut short} -body {
+    catch {cacimo::inv::read_mag "$header<< nmos >>\nrect 0 0 10 20\n"}
+} -result 1
+
+test inv-20.3 {read_mag refuses a junk line} -body {
+    catch {cacimo::inv::read_mag "$header<< nmos >>\nrect 0 0 10\n<< end >>\n"}
+} -result 1
+
+# Square tap ring 100 wide with a 20 wide hole in the middle
+set ring {{0 0 100 10} {0 90 100 100} {0 0 10 100} {90 0 100 100}}
+set gapped {{0 0 100 10} {0 90 100 100} {0 0 10 40} {0 60 10 100} {90 0 100 100}}
+set target {{40 40 60 60}}
+
+test inv-21.1 {encloses a target inside a closed ring} -body {
+    cacimo::inv::encloses $ring $target
+} -result 1
+
+test inv-21.2 {does not enclose through a gap} -body {
+    cacimo::inv::encloses $gapped $target
+} -result 0
+
+test inv-21.3 {does not enclose a target outside the ring} -body {
+    cacimo::inv::encloses $ring {{120 40 140 60}}
+} -result 0
+
+# Two groups 2 units (10 nm) apart, and an ABBA row
+set left {{{0 0 10 10}}}
+set right {{{2 0 12 10}}}
+
+test inv-22.1 {centroid offset, first group left} -body {
+    cacimo::inv::centroid_offset [dict create A $left B $right]
+} -result 10.0
+
+test inv-22.2 {centroid offset, first group right} -body {
+    cacimo::inv::centroid_offset [dict create B $right A $left]
+} -result 10.0
+
+test inv-22.3 {centroid offset of ABBA is zero} -body {
+    cacimo::inv::centroid_offset [dict create \
+        A {{{0 0 10 10}} {{30 0 40 10}}} B {{{10 0 20 10}} {{20 0 30 10}}}]
+} -result 0.0
+
+cleanupTests
