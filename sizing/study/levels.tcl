@@ -1,0 +1,197 @@
+#!/usr/bin/env tclsh
+# DC levels of the first-cut cccs at every corner and crossing, written to doc/study_levels.md
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $here runner.tcl]
+
+namespace eval study {
+    variable here $::here
+    variable root $::root
+    variable build [file join $::root build study levels]
+    variable tag levels
+
+    # 10 uA peak differential input, 2.5 the highest gain of the output swing
+    variable peak 5e-6
+    variable gain_high 2.5
+    variable step 0.5e-6
+
+    # Rin as drawn in the study circuit
+    variable rin_w 1.41
+    variable rin 5000.0
+    variable rsheet 325.0
+
+    variable nodes {
+        vin iinp "input level (signal ground)"
+        vo xdut.vop "buffer output (Rmos terminal)"
+        x xdut.xp.x "node X"
+        xs xdut.xp.xs "signal-ground buffer X"
+        nc xdut.xp.nc "M3 drain (under the NMOS cascode)"
+        pc xdut.xp.pc "PMOS source drain (over the PMOS cascode)"
+    }
+}
+
+proc study::vdsat {device model} {
+    return "@m.$device.msky130_fd_pr__$model\[vdsat\]"
+}
+
+# One deck a corner: zero input, both signal peaks, and the output at the
+# input level plus and minus its swing into Rin
+proc study::deck {corner} {
+    variable corners
+    variable peak
+    variable gain_high
+    variable step
+    variable rin_w
+    variable rin
+    variable rsheet
+    set spec [dict get $corners $corner]
+    set vdd [dict get $spec vdd]
+    set rl [format %.4f [expr {$rin_w * $rin / $rsheet}]]
+    set m1 [vdsat xdut.xp.x1 nfet_03v3_nvt]
+    set m1s [vdsat xdut.xp.x1s nfet_03v3_nvt]
+    set m2 [vdsat xdut.xp.x2 nfet_01v8]
+    set m3 [vdsat xdut.xp.x3 nfet_01v8]
+    set cn [vdsat xdut.xp.xcn nfet_01v8]
+    set cp [vdsat xdut.xp.xcp pfet_01v8_lvt]
+    set src [vdsat xdut.xp.xio.x1 pfet_01v8_lvt]
+    return [join [list \
+        "* cccs first cut, DC levels at $corner" \
+        ".include corner.spice" \
+        ".include [file join $study::here cccs_first_cut.sub]" \
+        ".option temp=[dict get $spec temp]" \
+        "" \
+        "vdd vdd 0 $vdd" \
+        "vss vss 0 0" \
+        "ib vdd ibias 10u" \
+        "vc vctrl 0 $vdd" \
+        "idiff iinn iinp dc 0" \
+        "vop ioutp 0 0.6" \
+        "von ioutn 0 0.6" \
+        "xdut vdd vss iinp iinn ioutp ioutn vctrl ibias cccs" \
+        "vr r0 0 0.1" \
+        "xrin r0 0 0 sky130_fd_pr__res_high_po w=$rin_w l=$rl" \
+        "" \
+        ".control" \
+        "set numdgt=8" \
+        "op" \
+        "let rin_ohm = -0.1 / i(vr)" \
+        "let swing = $gain_high * $peak * rin_ohm" \
+        "set level = \"\$&v(iinp)\"" \
+        "set outlow = \"\$&swing\"" \
+        "print rin_ohm swing" \
+        "alter vop dc = \$level" \
+        "alter von dc = \$level" \
+        "op" \
+        "let vin = v(iinp)" \
+        "let vo = v(xdut.vop)" \
+        "let x = v(xdut.xp.x)" \
+        "let xs = v(xdut.xp.xs)" \
+        "let nc = v(xdut.xp.nc)" \
+        "let pc = v(xdut.xp.pc)" \
+        "let idd_ma = -i(vdd) * 1000" \
+        "let m2_vdsat = $m2" \
+        "let sg_margin = v(xdut.xp.xs) - v(xdut.xp.sg) - $m1s" \
+        "print vin vo x xs nc pc idd_ma m2_vdsat sg_margin" \
+        "" \
+        "alter idiff dc = -$peak" \
+        "op" \
+        "let m2_margin = v(xdut.vop) - $m2 - 0.05" \
+        "let vo_low = v(xdut.vop)" \
+        "print m2_margin vo_low" \
+        "" \
+        "alter idiff dc = $peak" \
+        "op" \
+        "let m1_margin = v(xdut.xp.x) - v(xdut.vop) - $m1" \
+        "print m1_margin" \
+        "" \
+        "alter idiff dc = 0" \
+        "alter vop dc = \$level - \$outlow" \
+        "op" \
+        "let low_margin = min(v(ioutp) - v(xdut.xp.nc) - $cn, v(xdut.xp.nc) - $m3)" \
+        "print low_margin" \
+        "alter vop dc = \$level + \$outlow" \
+        "op" \
+        "let high_margin = min(v(xdut.xp.pc) - v(ioutp) - $cp, v(xdut.xp.xio.s) - v(xdut.xp.pc) - $src)" \
+        "print high_margin" \
+        "" \
+        "alter vop dc = \$level" \
+        "alter idiff dc = -$step" \
+        "op" \
+        "let out_minus = i(vop) - i(von)" \
+        "set held = \"\$&out_minus\"" \
+        "alter idiff dc = $step" \
+        "op" \
+        "let gain_full = (i(vop) - i(von) - \$held) / (4 * $step)" \
+        "print gain_full" \
+        ".endc" \
+        ".end"] \n]\n
+}
+
+proc study::table {} {
+    variable corners
+    variable figure
+    set keys {
+        rin_ohm "Rin (kOhm)" 0.001
+        vin "input level (V)" 1
+        vo "buffer output (V)" 1
+        x "node X (V)" 1
+        xs "signal-ground buffer X (V)" 1
+        nc "M3 drain (V)" 1
+        pc "PMOS source drain (V)" 1
+        swing "output swing 2.5 x 5 uA x Rin (mV)" 1000
+        m2_margin "1: M2 margin at the negative peak (mV)" 1000
+        sg_margin "2: signal-ground follower margin (mV)" 1000
+        low_margin "3: output window, low side (mV)" 1000
+        high_margin "3: output window, high side (mV)" 1000
+        m1_margin "4: M1 margin at the positive peak (mV)" 1000
+        idd_ma "supply current (mA)" 1
+        gain_full "gain at vctrl = vdd" 1
+    }
+    set header "| Quantity |"
+    set rule "|---|"
+    foreach corner [dict keys $corners] {
+        append header " [dict get $corners $corner label] |"
+        append rule "---|"
+    }
+    set lines [list $header $rule]
+    foreach {key label scale} $keys {
+        set line "| $label |"
+        foreach corner [dict keys $corners] {
+            append line " [format %.3g [expr {$figure(levels_$corner,$key) * $scale}]] |"
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+set runs {}
+foreach corner [dict keys $study::corners] {
+    lappend runs [dict create name levels_$corner corner $corner deck [study::deck $corner] \
+        expect {rin_ohm swing vin vo x xs nc pc idd_ma m2_vdsat sg_margin m2_margin vo_low m1_margin low_margin high_margin gain_full}]
+}
+file delete -force $study::build
+study::run_all $runs
+
+set text [string map [list @TABLE@ [study::table] @DATE@ [clock format [clock seconds] -format %Y-%m-%d -gmt 1]] {# DC levels of the first-cut cccs
+
+These are the DC levels of the study circuit sizing/study/cccs_first_cut.sub, a
+first cut of the cccs made of kit devices with no layout, at the three corners
+of the specification and at the four crossings. Every figure was made by
+`tclsh sizing/study/levels.tcl` on @DATE@, which runs one ngspice deck a corner
+in build/study/levels/. vctrl is at vdd, where the Rmos current is largest, and
+each output is held at the input level read from the operating point with zero
+input.
+
+The four numbered rows are the conditions of the DC-level plan, as margins that
+must be positive: M2's Vds at the negative peak (5 uA out of iinp) over its
+Vdsat plus 50 mV, the signal-ground follower's Vds over its Vdsat, the output
+window with the output at the input level minus (low side: NMOS cascode and M3)
+and plus (high side: PMOS cascode and source) the amplified swing of
+2.5 x 5 uA x Rin, and M1's Vds over its Vdsat at the positive peak. The gain at
+vctrl = vdd is the highest the block reaches, and it must be at least 2.5.
+
+@TABLE@
+}]
+study::write [file join $root doc study_levels.md] $text
+puts "levels: wrote doc/study_levels.md"
