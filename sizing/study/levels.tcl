@@ -37,7 +37,7 @@ proc study::vdsat {device model} {
 
 # One deck a corner: zero input, both signal peaks, and the output at the
 # input level plus and minus its swing into Rin
-proc study::deck {corner} {
+proc study::deck {corner {netlist ""}} {
     variable corners
     variable peak
     variable gain_high
@@ -58,7 +58,7 @@ proc study::deck {corner} {
     return [join [list \
         "* cccs first cut, DC levels at $corner" \
         ".include corner.spice" \
-        ".include [file join $study::here cccs_first_cut.sub]" \
+        ".include [expr {$netlist eq "" ? [file join $study::here cccs_first_cut.sub] : $netlist}]" \
         ".option temp=[dict get $spec temp]" \
         "" \
         "vdd vdd 0 $vdd" \
@@ -91,8 +91,9 @@ proc study::deck {corner} {
         "let pc = v(xdut.xp.pc)" \
         "let idd_ma = -i(vdd) * 1000" \
         "let m2_vdsat = $m2" \
+        "let offset_cm_ua = (i(vop) + i(von)) / 2 * 1e6" \
         "let sg_margin = v(xdut.xp.xs) - v(xdut.xp.sg) - $m1s" \
-        "print vin vo x xs nc pc idd_ma m2_vdsat sg_margin" \
+        "print vin vo x xs nc pc idd_ma m2_vdsat sg_margin offset_cm_ua" \
         "" \
         "alter idiff dc = -$peak" \
         "op" \
@@ -147,6 +148,8 @@ proc study::table {} {
         m1_margin "4: M1 margin at the positive peak (mV)" 1000
         idd_ma "supply current (mA)" 1
         gain_full "gain at vctrl = vdd" 1
+        offset_cm_ua "common-mode output offset, M3 widened 3 % (uA)" 1
+        nocomp_offset_cm_ua "common-mode output offset, M3 equal to M2 (uA)" 1
     }
     set header "| Quantity |"
     set rule "|---|"
@@ -165,13 +168,29 @@ proc study::table {} {
     join $lines \n
 }
 
+# The same circuit with M3 as wide as M2, for the width compensation
+file delete -force $study::build
+file mkdir $study::build
+set handle [open [file join $study::here cccs_first_cut.sub]]
+set netlist [read $handle]
+close $handle
+if {[regsub {\.param rin=5k rat=1\.03} $netlist {.param rin=5k rat=1.0} netlist] != 1} {
+    puts stderr "levels: the study circuit has no M3 ratio to take away"
+    exit 1
+}
+set nocomp [file join $study::build cccs_no_compensation.sub]
+study::write $nocomp $netlist
+
+set expect {rin_ohm swing vin vo x xs nc pc idd_ma m2_vdsat sg_margin offset_cm_ua m2_margin vo_low m1_margin low_margin high_margin gain_full}
 set runs {}
 foreach corner [dict keys $study::corners] {
-    lappend runs [dict create name levels_$corner corner $corner deck [study::deck $corner] \
-        expect {rin_ohm swing vin vo x xs nc pc idd_ma m2_vdsat sg_margin m2_margin vo_low m1_margin low_margin high_margin gain_full}]
+    lappend runs [dict create name levels_$corner corner $corner deck [study::deck $corner] expect $expect]
+    lappend runs [dict create name nocomp_$corner corner $corner deck [study::deck $corner $nocomp] expect $expect]
 }
-file delete -force $study::build
 study::run_all $runs
+foreach corner [dict keys $study::corners] {
+    set study::figure(levels_$corner,nocomp_offset_cm_ua) $study::figure(nocomp_$corner,offset_cm_ua)
+}
 
 set text [string map [list @TABLE@ [study::table] @DATE@ [clock format [clock seconds] -format %Y-%m-%d -gmt 1]] {# DC levels of the first-cut cccs
 
@@ -190,6 +209,9 @@ window with the output at the input level minus (low side: NMOS cascode and M3)
 and plus (high side: PMOS cascode and source) the amplified swing of
 2.5 x 5 uA x Rin, and M1's Vds over its Vdsat at the positive peak. The gain at
 vctrl = vdd is the highest the block reaches, and it must be at least 2.5.
+The common-mode output offset is the mean of the two output currents with zero
+input (positive out of the block), once as drawn and once with M3 as wide as
+M2, which shows what the width compensation does.
 
 @TABLE@
 }]

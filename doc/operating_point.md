@@ -32,26 +32,42 @@ figures and their runs are in doc/study_rmos.md.
 sizing/study/cccs_first_cut.sub is the circuit the study runs on: native
 nfet_03v3_nvt flipped followers (30/0.6 um) in both buffers of each half,
 nfet_01v8 M2/M3 of 24/2 um with M3 widened 3 %, 50 uA degenerated
-pfet_01v8_lvt sources, res_high_po Rin of 5 kOhm at tt, and cascoded outputs.
-Every bias comes from ibias. It is a study circuit, not the block: its sizes
-are not yet in cells/cccs.tcl and it has no schematic of primitives.
+pfet_01v8_lvt sources of 48/1 um, 48/1 um cascodes, res_high_po Rin of 5 kOhm
+at tt, and cascoded outputs. Every bias comes from ibias. It is a study
+circuit, not the block: its sizes are not yet in cells/cccs.tcl and it has no
+schematic of primitives.
 
 At every corner and crossing its input level sits at 0.48 to 0.52 V and its
 buffer output at 0.31 to 0.46 V, close to what the DC-level plan expects. The
-supply current is 0.47 to 0.50 mA. The highest gain is 3.3 at ss, so the reach
+supply current is 0.48 to 0.50 mA. The highest gain is 3.1 at ss, so the reach
 of 2.5 has margin, and the Rmos can be made narrower to raise the overdrive at
 the ff trim (the resistor study sizes it at 7.42/2 um for this).
 
-Conditions 1, 2 and 4 hold at every corner, with at least 77 mV of margin for
-M2 at the negative peak (ss cold) and 68 mV for M1 at the positive peak
-(ff hot). Condition 3 does not. With the output at the input level plus or
-minus the amplified swing (2.5 x 5 uA x Rin, 54 to 78 mV), the PMOS source
-leaves saturation at every corner (by 8 to 57 mV) and the NMOS side at four of
-seven. This is the case the second review of the architecture raised (S1 in
-doc/design_review.rst): a bench that holds the outputs still would not see it.
-The first cut must therefore move its PMOS cascode bias and widen the output
-devices before the output compliance holds, and the loaded THD row must show
-the result.
+All four level conditions hold at every corner and crossing. The smallest
+margins are 76 mV for M2 at the negative peak (ss cold), 306 mV for the
+signal-ground follower (ff hot), 47 mV on the low side and 56 mV on the high
+side of the output window, and 70 mV for M1 at the positive peak (ff hot).
+The output window is checked with the amplified swing (2.5 x 5 uA x Rin, 54 to
+78 mV), the case that the second review raised (S1 in doc/design_review.rst).
+An earlier cut, with 24/1 um sources and cascodes and a higher M3 drain, failed
+it: its PMOS source left saturation at every corner by 8 to 57 mV and its NMOS
+side at four of seven, and a bench that holds the outputs still shows none of
+that. Widening the sources and cascodes and lowering the NMOS cascode bias
+(M3's drain now sits at 0.19 to 0.25 V) fixed it in this circuit. The loaded
+THD row that would show it in the block is not built yet.
+
+### Width compensation
+
+M3's drain sits 0.12 to 0.27 V below M2's, so M3 carries less current for its
+width, and the architecture widens M3 to null the resulting common-mode output
+offset. In this circuit the 3 % widening overshoots. The common-mode output
+offset with zero input is -1.1 to -2.4 uA with M3 widened 3 % and -0.55 to
++0.66 uA with M3 as wide as M2 (doc/study_levels.md, last two rows). The output
+PMOS source also runs at a lower Vsd than the follower's source, so it falls
+short by about as much as M3 does, and the two errors cancel. The ratio will
+be set from the mc runs, on |mean| + 3 sigma. If it settles at 1.00, the
+planted fault that removes the compensation has nothing to remove, and it will
+be listed as not caught with these figures.
 
 ## Not done yet
 
