@@ -79,7 +79,7 @@ A second review found two more cases by reading the architecture and the specifi
      - In the filter each output drives the next stage's Rin. With Rin of 5 kOhm, gain 2.5 and a 10 uA peak differential input, each output delivers 12.5 uA, which is +/-62 mV at the next input. Condition 3 reserves only 5 uA x Rin, which is +/-25 mV (+/-125 mV against +/-50 mV at 10 kOhm). Every bench pins the output voltage with a source, so a block with 30 mV of margin on its output cascode or p-channel source passes every row, and then leaves saturation at each signal peak once a second block loads it.
      - High. The block distorts in the filter it is built for, and no row can see it.
      - Condition 3 is to be sized for the peak output current, 2.5 x 5 uA x Rin,high. A THD row at every corner is to load the outputs with a second cccs, or with Rin to the input level. This is the review's suggested rule, and the study may find another fix at the cause.
-     - sizing/study/levels.tcl (doc/study_levels.md) checks condition 3 with the amplified swing at every corner and crossing. On the first-cut circuit the case holds: the PMOS source leaves saturation at every corner and the NMOS side at four of seven, so it is still open. The loaded THD row goes with the thd bench and is not built yet (named under the pending row cccs:spec:thd_fft).
+     - sizing/study/levels.tcl (doc/study_levels.md) checks condition 3 with the amplified swing at every corner and crossing. The case held for the first cut with 24/1 um output devices (the PMOS source left saturation at every corner), and the cut now in sizing/study/cccs_first_cut.sub meets it with at least 47 mV (doc/operating_point.md). It stays open until the block's own loaded THD row exists, which goes with the thd bench and is not built yet (named under the pending row cccs:spec:thd_fft).
    * - S2
      - The architecture does not say which way positive input and output currents flow. Current into iinp raises that buffer's output, so its M2 and M3 carry less and more current leaves that half's output. Counted out of the pin the gain is +2.5, but with the SPICE convention (every current into its pin) the same circuit reads -2.5 and gain_span_high fails. Swapping ioutp and ioutn then makes every row pass, because the phase row is relative to the DC phase and THD, noise and offset ignore polarity. A filter with ioutp wired to the next iinp then gets K = -2.5, and an equal-R, equal-C Sallen-Key with Q = 1/(3 - K) gets 0.18 instead of 2. The first design review found the sign positive with current into the inputs and out of the outputs (section Checked and sound), but the architecture does not state it.
      - High. A block with inverted gain can pass sign-off and wreck the filter's Q.
