@@ -44,7 +44,7 @@ Findings
      - The offset budget had no term for the follower pair and named no gain. The follower mismatch reaches the output as 2 sqrt2 sigmaVth1 / Rmos, which the review puts at 0.29 uA with Rmos of 12 kOhm and M1 of 20 um2, and up to 0.9 uA at ff with vctrl = vdd. The 0.8 uA sigma budget, raised by 15 % for the higher gm/Id at ff and by the 18 % that a 40-sample sigma can read high, comes to 3.3 uA before the mean is added.
      - Medium. The offset rows could fail inside the tuning range.
      - The offset rows are judged at a gain of 2.5, with each sample trimmed to it first. The sigma budget is 0.65 uA at ff -40 C with every term counted, the follower pair included (the architecture, section Budgets).
-     - Item 4 of the order of work, dynamic benches (mc, rows offset_diff and offset_cm). Issue 4, operating-point study (doc/operating_point.md), for the offset budget by term. Not built yet.
+     - sizing/study/offset.tcl (doc/study_offset.md) gives the budget by term at every corner and crossing. On the first cut the case holds and is worse than the review found: with Rin at 5 kOhm the two follower pairs alone give 1.1 to 1.6 uA of sigma each, and |mean| + 3 sigma is 5.4 to 7.4 uA, so it is still open (doc/operating_point.md, Offset and phase). The mc bench (rows offset_diff and offset_cm) is not built yet.
    * - R7
      - At vctrl = vdd an nfet_01v8 resistor gives 102.6 uS at ss 85 C and 259 uS at ff -40 C, a spread of 2.5. Sized to reach a gain of 2.5 at ss, it is left with about 0.15 V of overdrive at gain 2.1 at ff. With a 20 kOhm Rin a balanced DC sweep then gave -40.1 dB THD for nfet_01v8 and -48.4 dB for nfet_01v8_lvt.
      - High. This is the binding THD risk of the design.

@@ -1,0 +1,232 @@
+#!/usr/bin/env tclsh
+# Offset budget by term and phase lag at 12 MHz of the first-cut cccs, written to doc/study_offset.md
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $here runner.tcl]
+
+namespace eval study {
+    variable here $::here
+    variable root $::root
+    variable build [file join $::root build study offset]
+    variable tag offset
+
+    # Per-device sigma of Vth in V um, from the kit's matching constants
+    # (models_global.spice); the native device's delvto scales its constant by 1.37.
+    variable sigma_vth {
+        nfet_01v8 3.356e-3
+        nfet_01v8_lvt 5.456e-3
+        pfet_01v8_lvt 10.89e-3
+        nfet_03v3_nvt 8.22e-3
+    }
+
+    # Devices of one half of the first cut: role, instance, model, W (um, all fingers), L
+    variable devices {
+        m1   xdut.xp.x1     nfet_03v3_nvt 30   0.6
+        m1s  xdut.xp.x1s    nfet_03v3_nvt 30   0.6
+        m2   xdut.xp.x2     nfet_01v8     24   2
+        m3   xdut.xp.x3     nfet_01v8     24.72 2
+        ib   xdut.xp.xim.x1 pfet_01v8_lvt 48   1
+        isg  xdut.xp.xis.x1 pfet_01v8_lvt 48   1
+        io   xdut.xp.xio.x1 pfet_01v8_lvt 48   1
+    }
+    variable rdeg 3000.0
+    variable mirror 1.03
+    variable gain 2.5
+    variable shift 0.001
+}
+
+proc study::deck {corner} {
+    variable corners
+    variable devices
+    set spec [dict get $corners $corner]
+    set vdd [dict get $spec vdd]
+    set lines [list \
+        "* cccs first cut, small-signal values for the offset budget at $corner" \
+        ".include corner.spice" \
+        ".include [file join $study::here cccs_first_cut.sub]" \
+        ".option temp=[dict get $spec temp]" \
+        "" \
+        "vdd vdd 0 $vdd" \
+        "vss vss 0 0" \
+        "ib vdd ibias 10u" \
+        "vc vctrl 0 $vdd" \
+        "idiff iinn iinp dc 0 ac 1u" \
+        "vop ioutp 0 0.5" \
+        "von ioutn 0 0.5" \
+        "xdut vdd vss iinp iinn ioutp ioutn vctrl ibias cccs" \
+        "vr r0 0 0.1" \
+        "xrin r0 0 0 sky130_fd_pr__res_high_po w=1.41 l=[format %.4f [expr {1.41 * 5000 / 325.0}]]" \
+        "" \
+        ".control" \
+        "set numdgt=8" \
+        "op" \
+        "set level = \"\$&v(iinp)\"" \
+        "alter vop dc = \$level" \
+        "alter von dc = \$level" \
+        "op" \
+        "let rin_ohm = -0.1 / i(vr)" \
+        "set rin = \"\$&rin_ohm\"" \
+        "print rin_ohm"]
+    foreach {role instance model w l} $devices {
+        set m "@m.$instance.msky130_fd_pr__$model"
+        lappend lines "let ${role}_gm = $m\[gm\]" "let ${role}_id = abs($m\[id\])" "print ${role}_gm ${role}_id"
+    }
+    # One follower's threshold up by 1 mV, against the gain at vctrl = vdd
+    set m1 "@m.xdut.xp.x1.msky130_fd_pr__nfet_03v3_nvt\[delvto\]"
+    lappend lines \
+        "let out_zero = i(vop) - i(von)" \
+        "set zero = \"\$&out_zero\"" \
+        "let delvto0 = $m1" \
+        "set base = \"\$&delvto0\"" \
+        "alter $m1 = \$base + $study::shift" \
+        "op" \
+        "let out_shift = i(vop) - i(von) - \$zero" \
+        "set shifted = \"\$&out_shift\"" \
+        "alter $m1 = \$base" \
+        "alter idiff dc = 0.1u" \
+        "op" \
+        "let gain_full = (i(vop) - i(von) - \$zero) / 0.2u" \
+        "let xcheck_ratio = (0 - \$shifted) * \$rin / (gain_full * $study::shift)" \
+        "print gain_full xcheck_ratio" \
+        "alter idiff dc = 0" \
+        "ac dec 20 100k 100meg" \
+        "let gain_ac = (i(vop) - i(von)) / 2u" \
+        "let phase = 180 / pi * cph(gain_ac)" \
+        "meas ac phase_low find phase at=100k" \
+        "meas ac phase_12m find phase at=12meg" \
+        "let phase_lag_deg = phase_low - phase_12m" \
+        "print phase_lag_deg" \
+        ".endc" \
+        ".end"
+    join $lines \n
+}
+
+# Output offset terms in uA: differential and common-mode sigma of each term
+proc study::terms {run} {
+    variable figure
+    variable sigma_vth
+    variable devices
+    variable rdeg
+    variable mirror
+    variable gain
+    set k $mirror
+    set rin $figure($run,rin_ohm)
+
+    # A voltage error at a follower acts as an input current of dV / Rin
+    set perv [expr {$gain / $rin}]
+    foreach {role instance model w l} $devices {
+        set svth($role) [expr {[dict get $sigma_vth $model] / sqrt($w * $l)}]
+        set gm($role) $figure($run,${role}_gm)
+    }
+
+    # Degenerated source: current error of a Vth error
+    foreach role {ib isg io} {
+        set sigma_i($role) [expr {$gm($role) / (1 + $gm($role) * $rdeg) * $svth($role)}]
+    }
+    set r2 [expr {sqrt(2)}]
+    dict create \
+        "follower pair (M1)" [list [expr {$r2 * $svth(m1) * $perv}] 0] \
+        "signal-ground followers (M1s)" [list [expr {$r2 * $svth(m1s) * $perv}] 0] \
+        "M2 and M3" [list [expr {2 * $gm(m3) * $svth(m2)}] [expr {$gm(m3) * $svth(m2)}]] \
+        "follower Ib sources" [list [expr {$r2 * ($k * $sigma_i(ib) + $sigma_i(ib) / $gm(m1) * $perv)}] [expr {$k * $sigma_i(ib) / $r2}]] \
+        "signal-ground Ib sources" [list [expr {$r2 * $sigma_i(isg) / $gm(m1s) * $perv}] 0] \
+        "output sources" [list [expr {$r2 * $sigma_i(io)}] [expr {$sigma_i(io) / $r2}]]
+}
+
+set expect {rin_ohm phase_lag_deg gain_full xcheck_ratio}
+foreach {role instance model w l} $study::devices { lappend expect ${role}_gm ${role}_id }
+set runs {}
+foreach corner [dict keys $study::corners] {
+    lappend runs [dict create name offset_$corner corner $corner deck [study::deck $corner] expect $expect]
+}
+file delete -force $study::build
+study::run_all $runs
+
+# The follower term must agree with a simulated 1 mV threshold shift
+foreach corner [dict keys $study::corners] {
+    set ratio $study::figure(offset_$corner,xcheck_ratio)
+    if {abs($ratio - 1) > 0.05} {
+        study::fail "$corner: a 1 mV follower shift gives [format %.3f $ratio] of A dV / Rin"
+    }
+}
+study::stop_on_failures
+
+# Table: rows are terms, columns corners, cells "differential / common mode"
+set header "| Term (sigma, uA) |"
+set rule "|---|"
+foreach corner [dict keys $study::corners] {
+    append header " [dict get $study::corners $corner label] |"
+    append rule "---|"
+}
+set rows {}
+set total_diff {}
+set total_cm {}
+foreach corner [dict keys $study::corners] {
+    set terms($corner) [study::terms offset_$corner]
+}
+foreach term [dict keys $terms(tt)] {
+    set line "| $term |"
+    foreach corner [dict keys $study::corners] {
+        lassign [dict get $terms($corner) $term] d c
+        append line " [format %.3f [expr {$d * 1e6}]] / [format %.3f [expr {$c * 1e6}]] |"
+    }
+    lappend rows $line
+}
+foreach name {"sigma, all terms" "3 sigma"} scale {1 3} {
+    set line "| $name |"
+    foreach corner [dict keys $study::corners] {
+        set d 0.0
+        set c 0.0
+        dict for {term pair} $terms($corner) {
+            set d [expr {$d + [lindex $pair 0] ** 2}]
+            set c [expr {$c + [lindex $pair 1] ** 2}]
+        }
+        append line " [format %.3f [expr {$scale * sqrt($d) * 1e6}]] / [format %.3f [expr {$scale * sqrt($c) * 1e6}]] |"
+    }
+    lappend rows $line
+}
+set line "| simulated over predicted, 1 mV follower shift |"
+foreach corner [dict keys $study::corners] {
+    append line " [format %.3f $study::figure(offset_$corner,xcheck_ratio)] |"
+}
+lappend rows $line
+set line "| phase lag at 12 MHz, vctrl = vdd (deg) |"
+foreach corner [dict keys $study::corners] {
+    append line " [format %.1f $study::figure(offset_$corner,phase_lag_deg)] |"
+}
+lappend rows $line
+
+set text [string map [list @TABLE@ [join [concat [list $header $rule] $rows] \n] @DATE@ [clock format [clock seconds] -format %Y-%m-%d -gmt 1]] {# Offset budget of the first-cut cccs
+
+This is the output offset of the study circuit sizing/study/cccs_first_cut.sub
+by term, from the kit's matching constants and the small-signal values of its
+operating point, at every corner and crossing. Every figure was made by
+`tclsh sizing/study/offset.tcl` on @DATE@ (ngspice runs in build/study/offset/).
+It is a hand calculation on simulated gm values, to be set against the mc
+bench once that exists.
+
+Each cell gives the sigma of the differential output offset, then that of the
+common-mode output offset (the mean of the two outputs), in uA, at a gain of
+2.5 (A = 2.5, k = 1.03). The terms are:
+
+- a Vth error of a follower acts as an input current of dV / Rin, so a pair
+  gives sqrt2 sigmaVth A / Rin at the outputs, for the main followers and for
+  the signal-ground followers alike (a simulated 1 mV shift of one follower at
+  vctrl = vdd is compared with A dV / Rin in the second-last row, and the script
+  fails if they differ by more than 5 %);
+- M2 against M3 in each half, gm3 times their sigmaVth;
+- the follower's Ib source adds its error to M2 directly (k sigmaI) and
+  through M1's Vgs (sigmaI / gm1 as a voltage error), and the signal-ground
+  source only through M1s's Vgs;
+- the output source adds its error to its output.
+
+The sources are degenerated, so their current error is gm / (1 + gm Rdeg)
+times sigmaVth. Mismatch of Rdeg and of the cascodes is left out. The last row
+is the phase lag of the differential gain at 12 MHz against its low-frequency
+phase, at vctrl = vdd.
+
+@TABLE@
+}]
+study::write [file join $root doc study_offset.md] $text
+puts "offset: wrote doc/study_offset.md"

@@ -13,6 +13,7 @@ netlist, so no figure from such a run is used here.
 |---|---|---|
 | MOSFET resistor: device, size and body tie | `tclsh sizing/study/rmos.tcl` | doc/study_rmos.md |
 | DC levels and the four level conditions of the first-cut circuit | `tclsh sizing/study/levels.tcl` | doc/study_levels.md |
+| Offset budget by term, and phase lag at 12 MHz, of the first cut | `tclsh sizing/study/offset.tcl` | doc/study_offset.md |
 
 ## The MOSFET resistor
 
@@ -69,10 +70,41 @@ be set from the mc runs, on |mean| + 3 sigma. If it settles at 1.00, the
 planted fault that removes the compensation has nothing to remove, and it will
 be listed as not caught with these figures.
 
+## Offset and phase
+
+The differential offset misses its row by a factor of two. Over the corners
+and crossings the hand budget of the first cut gives a sigma of 1.8 to 2.5 uA
+at a gain of 2.5, so |mean| + 3 sigma comes to 5.4 to 7.4 uA against the limit
+of 3 uA (doc/study_offset.md). The follower pairs dominate. A threshold error
+dV of a follower acts exactly like an input current of dV / Rin, so it reaches
+the outputs as A dV / Rin. A simulated 1 mV shift of one follower gives 0.96 to
+0.99 of that at every corner. With Rin at 5 kOhm and native followers of
+18 um2 (sigmaVth of 1.9 mV), each of the two follower pairs (the buffers and the
+signal-ground buffers) gives 1.1 to 1.6 uA, where the architecture's budget
+allowed 0.65 uA for all terms together. The architecture's estimate of the
+follower term assumed a 20 kOhm Rin and an lvt matching constant, and the low
+Rin that THD needs makes the term four times larger.
+
+Meeting 0.65 uA would take input-referred voltage errors of about 1.3 mV in
+all, which with two native pairs means roughly 160 um2 for each follower, and
+that puts the input pole near 45 MHz. The ways out we see are one signal-ground
+buffer shared by both halves (its error is then common mode, which removes the
+second pair and saves two branches), larger followers with the phase budget
+reworked, or a higher Rin with the body tie carrying the THD. Each of these
+changes the architecture, so it needs a design review before it is built.
+
+The common-mode offset fares better: 3 sigma is 1.1 to 1.3 uA, so with the
+systematic part of -0.55 to +0.66 uA that equal M2 and M3 widths give, the row
+would hold, and with the 3 % widening (-1.1 to -2.4 uA) it would not at ff.
+
+The phase lag of the first cut at 12 MHz is 12 to 14 degrees at vctrl = vdd,
+inside the 30 degree row. It is taken from an AC run of the whole circuit, not
+from a pole table, and the ac bench will measure it at the trimmed gains.
+
 ## Not done yet
 
-The follower comparison (native against lvt), the node-X pole and the offset
-budget by term, the width-compensation run, the hand-sizing script with its
-gain prediction, the CCCS schematic of primitives and its benches at every
-corner are still to come. Their rows (cacimo:study:operating_point,
+The follower comparison (native against lvt), a pole table for node X and the
+input, the change that brings the differential offset inside its row, the
+hand-sizing script with its gain prediction, the CCCS schematic of primitives
+and its benches at every corner are still to come. Their rows (cacimo:study:operating_point,
 cacimo:study:hand_sizing) stay on the pending list.
