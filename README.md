@@ -20,7 +20,15 @@ this project needs but does not contain. `make test` ends with
 signed off. `SIGNOFF OPEN` means every failing item is listed in
 `signoff/pending`, which is the list of what is not met or not built yet.
 
-## Layout
+## Checks
+
+`make check` reads three invariants from every generated layout: the gate
+centroids of the devices of each matched array coincide, every matched array
+has a tied-off dummy on each of its four sides, and the guard ring is closed
+and tied to a labelled supply of its type. It prints one line per cell and
+invariant and fails on any violation, and `make test` runs it.
+
+## Folders
 
 | Folder | Contents |
 |---|---|
@@ -29,8 +37,9 @@ signed off. `SIGNOFF OPEN` means every failing item is listed in
 | xschem/ | schematics, and an xschemrc that loads the dicts |
 | mag/ | committed layouts, compared with the ones `make` builds |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
-| tests/ | tcltest suites, with inputs in tests/cases/ |
-| doc/ | design review table and CI time budget |
+| sizing/ | operating-point study scripts and the study circuit |
+| tests/ | tcltest suites, with inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | block description, study results, design review table, CI time budget |
 
 ## Cells
 
@@ -38,6 +47,9 @@ signed off. `SIGNOFF OPEN` means every failing item is listed in
 |---|---|---|---|---|
 | mirror_n | mirror | nfet_01v8, 3/2 um fingers, output widened 3 % | 4 + 4, ABBA/BAAB | da db g s vss |
 | mirror_p | mirror | pfet_01v8_lvt, 3/2 um fingers, output widened 3 % | 4 + 4, ABBA/BAAB | da db g s vdd |
+| fet_n, fet_nlvt | fet | nfet_01v8 (2/0.5 um, 4 fingers), nfet_01v8_lvt (2/0.5 um, 2 fingers) | 1 | d g s vss |
+| fet_nvt | fet | nfet_03v3_nvt, 2/0.6 um, 2 fingers | 1 | d g s vss |
+| fet_plvt | fet | pfet_01v8_lvt, 2/0.35 um, 3 fingers | 1 | d g s vdd |
 
 A mirror has a common gate (g) and source (s). Device A is the reference and
 drains into da. Device B is the output, drains into db, and each of its units
