@@ -5,29 +5,35 @@ the 8-core one it runs on now. Every part below has a budget in minutes on two
 cores, and a part that grows past its budget is split or cut back before it lands.
 The table is renewed whenever a bench, a cell or a fault is added.
 
-## Measured at commit 0c29c14
+## Measured at commit e62e66c
 
 Two runs were made on a clean clone of that commit, on the 8-core machine:
 
-- one whole `bash .ci/run` with every core free, which took 15.8 s of wall time
+- one whole `bash .ci/run` with every core free, which took 33 s of wall time
   and at most 0.4 GB of memory;
 - the parts one after the other, with `signoff run signoff/cccs.toml` pinned to
   two cores by `taskset -c 0,1`.
 
 | Part | What runs | Measured | Budget on 2 cores |
 |---|---|---|---|
-| build | `make all`: 6 layouts, 6 netlists and 6 LEF views, one job | 5.9 s | 2 min |
-| tests | `tclsh tests/all.tcl`, 104 tcltest cases with 4 Magic builds | 3.7 s | 3 min |
-| drc | KLayout deck and Magic full rules on 6 cells | 6 s | 4 min |
-| lvs | Magic extraction and netgen on 6 cells | 3 s | 2 min |
-| pex | Magic extraction with capacitance on 6 cells | 3 s | 2 min |
-| lef, rebuilt | 6 LEF views, 12 committed views compared | 2 s | 1 min |
+| build | `make all`: 6 layouts, 6 netlists and 6 LEF views, one job | 7.1 s | 2 min |
+| check | `make check`: the layout invariants of 6 cells | 0.9 s | 1 min |
+| tests | `tclsh tests/all.tcl`, 156 tcltest cases with 5 Magic runs | 10.9 s | 3 min |
+| drc | KLayout deck and Magic full rules on 6 cells | 8 s | 4 min |
+| lvs | Magic extraction and netgen on 6 cells | 4 s | 2 min |
+| pex | Magic extraction with capacitance on 6 cells | 4 s | 2 min |
+| lef, rebuilt | 6 LEF views, 12 committed views compared | 3 s | 1 min |
+| faults | 2 planted faults, each a copy of the project and `make check` | 6 s | 12 min |
 | spec | no bench yet | 0 s | 30 min |
-| faults | no fault yet | 0 s | 12 min |
-| whole sign-off, 2 cores | the checks above run side by side | 7.1 s | 50 min |
+| whole sign-off, 2 cores | the checks above run side by side | 14.3 s | 50 min |
 
-The sign-off reports each check's own time, and their sum (14 s) is more than the
-wall time of the pinned run because the checks run in parallel.
+The sign-off reports each check's own time, and their sum is more than the
+wall time of the pinned run because the checks run in parallel. The study
+scripts in sizing/study/ are run outside CI; the largest (rmos.tcl, 77 ngspice
+runs) takes about 10 s on four cores.
+
+The first measurement, at commit 0c29c14 before the invariant check and its
+cases, took 15.8 s for the whole CI run and 7.1 s for the pinned sign-off.
 
 ## Where the time will go
 
