@@ -84,4 +84,4 @@ A second review found two more cases by reading the architecture and the specifi
      - The architecture does not say which way positive input and output currents flow. Current into iinp raises that buffer's output, so its M2 and M3 carry less and more current leaves that half's output. Counted out of the pin the gain is +2.5, but with the SPICE convention (every current into its pin) the same circuit reads -2.5 and gain_span_high fails. Swapping ioutp and ioutn then makes every row pass, because the phase row is relative to the DC phase and THD, noise and offset ignore polarity. A filter with ioutp wired to the next iinp then gets K = -2.5, and an equal-R, equal-C Sallen-Key with Q = 1/(3 - K) gets 0.18 instead of 2. The first design review found the sign positive with current into the inputs and out of the outputs (section Checked and sound), but the architecture does not state it.
      - High. A block with inverted gain can pass sign-off and wreck the filter's Q.
      - The Ports table is to state that positive iin flows into the block, positive iout flows out of it, and A is positive. The tune bench reports the signed gain in that convention, not its magnitude.
-     - Issue 4, tune bench. Not built yet.
+     - benches/tune.sp reports the signed gain in the block's senses, and tests/benches.test fails if the sign at tt is not positive and compares the gain with an AC run at 1 kHz within 2 %. On the first-cut schematic the gain is positive at every corner (doc/operating_point.md, Benches).

@@ -14,7 +14,7 @@ where k is the output mirror ratio and a the follower gain. Rmos follows vctrl,
 so A is tuned almost linearly. The topology is that of "A Continuously
 Adjustable Video-Frequency Current Amplifier for Filter Applications"
 (Section 2), with the low-output-resistance buffer its Section 3 recommends.
-The block is not built yet. This page states the rules it is built to.
+The block is not laid out yet. This page states the rules it is built to.
 
 ## Ports
 
@@ -52,4 +52,4 @@ that leaves saturation at the signal peaks shows up as distortion.
 | Case | Rule | State |
 |---|---|---|
 | Output swing | the output window holds input level +/- 2.5 x 5 uA x Rin,high at every corner, and a loaded THD row is run | not built yet, listed under the pending row cccs:spec:thd_fft |
-| Gain sign | iin positive into the block, iout positive out, A positive, tune reports the signed gain | not built yet, listed under the pending row cccs:spec:gain_span_high |
+| Gain sign | iin positive into the block, iout positive out, A positive, tune reports the signed gain | benches/tune.sp reports the signed gain, and tests/benches.test holds its sign positive and checks it against an AC run |

@@ -101,6 +101,31 @@ The phase lag of the first cut at 12 MHz is 12 to 14 degrees at vctrl = vdd,
 inside the 30 degree row. It is taken from an AC run of the whole circuit, not
 from a pole table, and the ac bench will measure it at the trimmed gains.
 
+## Benches on the first-cut schematic
+
+The tune, supply and startup benches (benches/) run on the first cut, which
+stands in as the block's schematic in signoff/cccs.toml until the schematic of
+primitives exists. Each figure below was made by
+`signoff sim signoff/cccs.toml BENCH --schematic --corner CORNER` on
+2026-12-22. The sign-off's configuration holds only the three corners of the
+specification, so the crossings have no bench figures yet (levels.tcl covers
+them for the DC levels and the highest gain).
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| tune.gain_low | 0.0217 | 0.0196 | 0.0253 | at most 2.1 |
+| tune.gain_high | 5.28 | 3.10 | 9.42 | at least 2.5 |
+| tune.monotonic | 1 | 1 | 1 | at least 1 |
+| supply.idd_ma | 0.499 | 0.490 | 0.501 | at most 1.5 |
+| startup.settled | 1 | 1 | 1 | at least 1 |
+
+The gain is positive in the block's senses at every corner. The trim that the
+gain-holding benches will share (benches/trim.inc) sets vctrl to 1.11, 1.21 and
+1.04 V for a gain of 2.1 and to 1.15, 1.28 and 1.06 V for 2.5 at tt, ss and
+ff, run by `tclsh benches/run.tcl` with the study netlist. At ff the gain goes
+from 2.1 to 2.5 in 22 mV of vctrl, so the 10/2 um resistor is too wide there,
+as the resistor study found.
+
 ## Not done yet
 
 The follower comparison (native against lvt), a pole table for node X and the
