@@ -151,13 +151,7 @@ proc study::table {} {
         offset_cm_ua "common-mode output offset, M3 widened 3 % (uA)" 1
         nocomp_offset_cm_ua "common-mode output offset, M3 equal to M2 (uA)" 1
     }
-    set header "| Quantity |"
-    set rule "|---|"
-    foreach corner [dict keys $corners] {
-        append header " [dict get $corners $corner label] |"
-        append rule "---|"
-    }
-    set lines [list $header $rule]
+    set lines [corner_header Quantity]
     foreach {key label scale} $keys {
         set line "| $label |"
         foreach corner [dict keys $corners] {
@@ -192,7 +186,7 @@ foreach corner [dict keys $study::corners] {
     set study::figure(levels_$corner,nocomp_offset_cm_ua) $study::figure(nocomp_$corner,offset_cm_ua)
 }
 
-set text [string map [list @TABLE@ [study::table] @DATE@ [clock format [clock seconds] -format %Y-%m-%d -gmt 1]] {# DC levels of the first-cut cccs
+set text [string map [list @TABLE@ [study::table] @DATE@ [study::today]] {# DC levels of the first-cut cccs
 
 These are the DC levels of the study circuit sizing/study/cccs_first_cut.sub, a
 first cut of the cccs made of kit devices with no layout, at the three corners

@@ -153,12 +153,6 @@ foreach corner [dict keys $study::corners] {
 study::stop_on_failures
 
 # Table: rows are terms, columns corners, cells "differential / common mode"
-set header "| Term (sigma, uA) |"
-set rule "|---|"
-foreach corner [dict keys $study::corners] {
-    append header " [dict get $study::corners $corner label] |"
-    append rule "---|"
-}
 set rows {}
 set total_diff {}
 set total_cm {}
@@ -197,7 +191,7 @@ foreach corner [dict keys $study::corners] {
 }
 lappend rows $line
 
-set text [string map [list @TABLE@ [join [concat [list $header $rule] $rows] \n] @DATE@ [clock format [clock seconds] -format %Y-%m-%d -gmt 1]] {# Offset budget of the first-cut cccs
+set text [string map [list @TABLE@ [join [concat [study::corner_header {Term (sigma, uA)}] $rows] \n] @DATE@ [study::today]] {# Offset budget of the first-cut cccs
 
 This is the output offset of the study circuit sizing/study/cccs_first_cut.sub
 by term, from the kit's matching constants and the small-signal values of its

@@ -163,3 +163,19 @@ proc study::write {path text} {
     puts -nonewline $handle $text
     close $handle
 }
+
+# Header and rule of a markdown table with one column per corner
+proc study::corner_header {first} {
+    variable corners
+    set header "| $first |"
+    set rule "|---|"
+    foreach corner [dict keys $corners] {
+        append header " [dict get $corners $corner label] |"
+        append rule "---|"
+    }
+    list $header $rule
+}
+
+proc study::today {} {
+    clock format [clock seconds] -format %Y-%m-%d -gmt 1
+}
