@@ -24,7 +24,7 @@ Two runs were made on a clean clone of that commit, on the 8-core machine:
 | pex | Magic extraction with capacitance on 6 cells | 4 s | 2 min |
 | lef, rebuilt | 6 LEF views, 12 committed views compared | 3 s | 1 min |
 | faults | 2 planted faults, each a copy of the project and `make check` | 6 s | 12 min |
-| spec | no bench yet | 0 s | 30 min |
+| spec | no bench yet at e62e66c; from c89a443 tune, supply and startup at 3 corners on the first-cut schematic, 2 s in the CI run of that commit | 0 s | 30 min |
 | whole sign-off, 2 cores | the checks above run side by side | 14.3 s | 50 min |
 
 The sign-off reports each check's own time, and their sum is more than the
