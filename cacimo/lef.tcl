@@ -1,9 +1,14 @@
 # Run inside Magic: write the LEF abstract of one cell.
 #   CACIMO_ARGS="magdir cell outdir"
-lassign $env(CACIMO_ARGS) magdir cell outdir
+# Magic exits 0 after an error at the top of a script, so everything is caught.
 drc off
-addpath $magdir
+set cell ""
 if {[catch {
+    lassign $::env(CACIMO_ARGS) magdir cell outdir
+    if {![file readable [file join $magdir $cell.mag]]} {
+        error "no readable [file join $magdir $cell.mag]"
+    }
+    addpath $magdir
     load $cell
     file mkdir $outdir
     lef write [file join $outdir $cell.lef]

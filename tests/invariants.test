@@ -335,4 +335,19 @@ test inv-22.3 {centroid offset of ABBA is zero} -body {
         A {{{0 0 10 10}} {{30 0 40 10}}} B {{{10 0 20 10}} {{20 0 30 10}}}]
 } -result 0.0
 
+# Magic exits 0 after a script error, so the check must catch its own
+test inv-10.1 {no cell to check fails} -constraints magic -body {
+    lindex [run_check {}] 0
+} -result 1
+
+test inv-10.2 {a CACIMO_ARGS of odd length fails} -constraints magic -body {
+    set ::env(CACIMO_ARGS) [list [file join $root tests cases inv clean_n.mag]]
+    set start [pwd]
+    cd $root
+    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc cacimo/check_layout.tcl << "" 2>@1}]
+    cd $start
+    unset ::env(CACIMO_ARGS)
+    set code
+} -result 1
+
 cleanupTests
