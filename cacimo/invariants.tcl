@@ -256,7 +256,7 @@ proc cacimo::inv::arrays {devices ports} {
         set keep {}
         foreach s $sets {
             lassign $s keys netlist
-            if {[lindex $keys 0 0] eq [lindex $key 0] && [llength [struct_intersect $netlist $links]]} {
+            if {[lindex $keys 0 0] eq [lindex $key 0] && [shares $netlist $links]} {
                 lappend joined {*}$keys
                 lappend links {*}$netlist
             } else {
@@ -279,10 +279,10 @@ proc cacimo::inv::arrays {devices ports} {
     list $result $dummies
 }
 
-proc cacimo::inv::struct_intersect {a b} {
-    set out {}
-    foreach x $a { if {$x in $b} { lappend out $x } }
-    return $out
+# Do two lists of nets have a net in common?
+proc cacimo::inv::shares {a b} {
+    foreach net $a { if {$net in $b} { return 1 } }
+    return 0
 }
 
 # Largest distance in nm between the centroid of any group and the first one
