@@ -9,6 +9,9 @@ export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := mirror_n mirror_p fet_n fet_nlvt fet_nvt fet_plvt
 
+# Blocks drawn in xschem from primitive cells; their dicts are in cells/BLOCK.tcl
+BLOCKS := cccs
+
 # Cells that must hold a matched array; the rest hold single devices
 MATCHED := mirror_n mirror_p
 LIBRARY := $(wildcard cacimo/*.tcl)
@@ -23,7 +26,7 @@ all: mag netlists lef
 
 mag: $(CELLS:%=build/mag/%.mag)
 
-netlists: $(CELLS:%=build/spice/%.spice)
+netlists: $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 
 lef: $(CELLS:%=build/lef/%.lef)
 
@@ -39,6 +42,8 @@ build/spice/%.spice: xschem/%.sch cells/%.tcl xschem/xschemrc
 	@mkdir -p build/spice build/home/.xschem
 	$(XSCHEM) -o build/spice $< > build/spice/$*.out 2>&1 || { cat build/spice/$*.out; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+build/spice/cccs.spice: $(wildcard xschem/cccs_*.sch xschem/cccs_*.sym) xschem/cccs.sym
 
 check: mag
 	CACIMO_ARGS="$(foreach c,$(CELLS),build/mag/$(c).mag $(if $(filter $(c),$(MATCHED)),array,single))" \

@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# Square-law and small-signal parameters of single kit devices for the hand sizing, written to sizing/params.txt
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here study runner.tcl]
+
+namespace eval study {
+    variable build [file join $::root build sizing params]
+    variable tag params
+    variable jobs 2
+
+    # Bias points the hand sizing assumes: branch current, Rmos common mode
+    variable ib 40e-6
+    variable vcm 0.43
+    variable vnc 0.2
+}
+
+# One deck a corner: each device alone, driven by ideal sources
+proc study::deck {corner} {
+    variable corners
+    variable ib
+    variable vcm
+    set spec [dict get $corners $corner]
+    set vdd [dict get $spec vdd]
+    set ports [list \
+        "* single devices for the hand sizing at $corner" \
+        ".include corner.spice" \
+        ".option temp=[dict get $spec temp]" \
+        "" \
+        "* Rmos: nfet_01v8_lvt 10/2 with its body at the common mode" \
+        "vgr gr 0 $vdd" \
+        "vra ra 0 [expr {$vcm + 0.0005}]" \
+        "vrb rb 0 [expr {$vcm - 0.0005}]" \
+        "vrw rw 0 $vcm" \
+        "xr ra gr rb rw sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=1" \
+        "" \
+        "* follower: native 32 fingers of 5/0.9 at the branch current, source at the common mode" \
+        "vfd fd 0 0.72" \
+        "if fs 0 $ib" \
+        "vfs fsm fs 0" \
+        "vfg fg 0 0.5" \
+        "xf fd fg fsm 0 sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 nf=1 m=32" \
+        "" \
+        "* shunt device: nfet_01v8 24/2 as a diode at the branch current" \
+        "im 0 md $ib" \
+        "vmd md mg 0" \
+        "xm mg mg 0 0 sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1" \
+        "vm2 m2d 0 $vcm" \
+        "xm2 m2d mg 0 0 sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1" \
+        "vm3 m3d 0 $study::vnc" \
+        "xm3 m3d mg 0 0 sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1" \
+        "" \
+        "* source: pfet_01v8_lvt 80/1 as a diode at the branch current" \
+        "vps ps 0 $vdd" \
+        "ip pd 0 $ib" \
+        "xp pd pd ps ps sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=1" \
+        "" \
+        "* res_high_po 1.41 and 0.69 um wide, two lengths each" \
+        "vh1 h1 0 0.1" \
+        "xh1 h1 0 0 sky130_fd_pr__res_high_po W=1.41 L=10" \
+        "vh2 h2 0 0.1" \
+        "xh2 h2 0 0 sky130_fd_pr__res_high_po W=1.41 L=20" \
+        "vx1 x1 0 0.1" \
+        "xx1 x1 0 0 sky130_fd_pr__res_high_po W=0.69 L=40" \
+        "vx2 x2 0 0.1" \
+        "xx2 x2 0 0 sky130_fd_pr__res_high_po W=0.69 L=80" \
+        "" \
+        ".control" \
+        "set numdgt=8" \
+        "op" \
+        "let g_full = i(vrb) / 0.001" \
+        "set full = \"\$&g_full\"" \
+        "alter vgr dc = [expr {$vdd - 0.3}]" \
+        "op" \
+        "let g_less = i(vrb) / 0.001" \
+        "let rmos_kp = (\$full - g_less) / 0.3 * 2 / 10" \
+        "let rmos_vth = $vdd - $vcm - \$full / (rmos_kp * 10 / 2)" \
+        "print rmos_kp rmos_vth" \
+        "" \
+        "* follower gate set so that its source sits at the common mode" \
+        "repeat 30" \
+        "  op" \
+        "  let fvs = v(fs)" \
+        "  let err = fvs - $vcm" \
+        "  alter vfg dc = v(fg) - err" \
+        "end" \
+        "op" \
+        "let f_vgs = v(fg) - v(fs)" \
+        "let f_gm = @m.xf.msky130_fd_pr__nfet_03v3_nvt\[gm\]" \
+        "let f_gmb = @m.xf.msky130_fd_pr__nfet_03v3_nvt\[gmbs\]" \
+        "let f_eta = f_gmb / f_gm" \
+        "let f_cgg = @m.xf.msky130_fd_pr__nfet_03v3_nvt\[cgg\]" \
+        "let f_gds = @m.xf.msky130_fd_pr__nfet_03v3_nvt\[gds\]" \
+        "print f_vgs f_gm f_eta f_cgg f_gds" \
+        "" \
+        "let m_vgs = v(mg)" \
+        "let m_gm = @m.xm2.msky130_fd_pr__nfet_01v8\[gm\]" \
+        "let m_lambda = @m.xm.msky130_fd_pr__nfet_01v8\[gds\] / $ib" \
+        "let m_vdsat = @m.xm.msky130_fd_pr__nfet_01v8\[vdsat\]" \
+        "let m_cgg = @m.xm.msky130_fd_pr__nfet_01v8\[cgg\]" \
+        "let m_track = @m.xm3.msky130_fd_pr__nfet_01v8\[gm\] / @m.xm2.msky130_fd_pr__nfet_01v8\[gm\]" \
+        "let m_ratio = i(vm2) / i(vm3)" \
+        "print m_vgs m_gm m_lambda m_vdsat m_cgg m_track m_ratio" \
+        "" \
+        "let p_vsg = $vdd - v(pd)" \
+        "let p_gm = @m.xp.msky130_fd_pr__pfet_01v8_lvt\[gm\]" \
+        "let p_veff = $ib / p_gm" \
+        "print p_vsg p_gm p_veff" \
+        "" \
+        "let rh_sheet = (0.1 / -i(vh2) - 0.1 / -i(vh1)) / 10 * 1.41" \
+        "let rh_end = 0.1 / -i(vh1) - rh_sheet * 10 / 1.41" \
+        "let rb_sheet = (0.1 / -i(vx2) - 0.1 / -i(vx1)) / 40 * 0.69" \
+        "let rb_end = 0.1 / -i(vx1) - rb_sheet * 40 / 0.69" \
+        "print rh_sheet rh_end rb_sheet rb_end" \
+        ".endc" \
+        ".end"]
+    return [join $ports \n]\n
+}
+
+set names {rmos_kp rmos_vth f_vgs f_gm f_eta f_cgg f_gds m_vgs m_gm m_lambda m_vdsat m_cgg m_track m_ratio p_vsg p_gm p_veff rh_sheet rh_end rb_sheet rb_end}
+set used {tt ss ff}
+set runs {}
+foreach corner $used {
+    lappend runs [dict create name params_$corner corner $corner deck [study::deck $corner] expect $names]
+}
+file delete -force $study::build
+study::run_all $runs
+
+set lines [list \
+    "# Written by tclsh sizing/params.tcl on [study::today] (ngspice runs in build/sizing/params/)." \
+    "# Single kit devices at [format %g [expr {$study::ib * 1e6}]] uA, a common mode of $study::vcm V and M3's drain at $study::vnc V." \
+    "# Units: A/V2, V, S, F, 1/V, ohm per square, ohm."]
+foreach corner $used {
+    set values {}
+    foreach name $names {
+        lappend values $name [format %.6g $study::figure(params_$corner,$name)]
+    }
+    lappend lines "set params($corner) {$values}"
+}
+study::write [file join $here params.txt] [join $lines \n]\n
+puts "params: wrote sizing/params.txt"

@@ -53,3 +53,54 @@ that leaves saturation at the signal peaks shows up as distortion.
 |---|---|---|
 | Output swing | the output window holds input level +/- 2.5 x 5 uA x Rin,high at every corner, and a loaded THD row is run | not built yet, listed under the pending row cccs:spec:thd_fft |
 | Gain sign | iin positive into the block, iout positive out, A positive, tune reports the signed gain | benches/tune.sp reports the signed gain, and tests/benches.test holds its sign positive and checks it against an AC run |
+
+## Changes from the architecture
+
+The first cut, built as the architecture describes, misses the differential
+offset row by a factor of two: its hand budget gives |mean| + 3 sigma of 5.4
+to 7.4 uA against 3 uA (doc/study_offset.md). A threshold error of any
+follower acts as an input current of dV / Rin, and with the 5 kOhm Rin that
+THD needs, the two follower pairs of the first cut (the buffers and the
+signal-ground buffers) give 1.1 to 1.6 uA of sigma each. The block is
+therefore built with these changes.
+
+1. **One signal-ground buffer for both halves.** Both Rin return to one node.
+   A threshold error of that buffer moves both input nodes together, so both
+   buffer outputs move together and no current flows through Rmos for it. It
+   leaves no output offset, differential or common mode. The balanced input
+   current flows from iinp through both Rin to iinn and never enters the
+   buffer, which carries only the common-mode input current (a previous
+   stage's common-mode output offset, a few uA). This removes one follower
+   pair and its two bias sources from the offset budget and saves two
+   branches.
+2. **Larger followers.** M1 is a native nfet_03v3_nvt at L = 0.9 um, just
+   inside the model's upper limit of 0.908 um, sized from the offset budget
+   (about 144 um2, sigmaVth 0.68 mV). The phase budget at 12 MHz is then
+   about 20 degrees for the input pole and node X together, out of 30.
+3. **Deeper source degeneration.** Each pfet_01v8_lvt source drops 0.3 V
+   across its res_high_po degeneration, twice the first cut's drop, and is
+   72/1 um. The PMOS cascode gate is biased by a diode that has the same
+   degeneration, so the cascode's source follows the degenerated source node
+   over supply and corner.
+4. **Branch current of 40 uA.** Every current-source mismatch term and the
+   M2/M3 term scale with the branch current, while the follower term does
+   not. 40 uA is still more than three times the 12 uA peak signal current in
+   M2 at gain 2.5 and 10 uA peak input.
+5. **Body tie of Rmos.** Rmos (nfet_01v8_lvt) sits in its own p-well over deep
+   n-well. Its body is driven from the common mode of the two buffer outputs
+   by two equal res_xhigh_po resistors of about 200 kOhm, one from each
+   output to the p-well. For a balanced signal the common mode is still, so
+   the pair carries only the differential signal current that it adds in
+   parallel with Rmos (under 2.5 % of the Rmos current at ff, gain 2.1), and
+   that current is linear.
+
+Everything else is as the architecture has it: Rin of 5 kOhm, M2 and M3 of
+nfet_01v8 at L = 2 um, cascoded outputs, and every bias from ibias.
+
+With these changes a study run of the circuit gave a hand offset budget of
+2.4 to 2.5 uA for |mean| + 3 sigma at the worst corners (ss cold and ff with
+low sheet resistance) and a phase lag at 12 MHz of 19 to 24 degrees at
+vctrl = vdd. The margin to the offset row is small, so the mc bench decides.
+The next levers, in order, are a higher Rin (the follower term falls as
+1 / Rin while the Rmos THD rises as Rin squared, and the body tie leaves
+about 13 dB of THD margin) and a still larger M1 against the phase budget.
