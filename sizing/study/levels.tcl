@@ -1,9 +1,12 @@
 #!/usr/bin/env tclsh
-# DC levels of the first-cut cccs at every corner and crossing, written to doc/study_levels.md
+# DC levels of the cccs at every corner and crossing, written to doc/study_levels.md
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $here runner.tcl]
+lappend auto_path $root
+package require cacimo
+set rin_cell [dict get [cacimo::read_cells [file join $root cells cccs.tcl]] cccs_rin]
 
 namespace eval study {
     variable here $::here
@@ -16,18 +19,19 @@ namespace eval study {
     variable gain_high 2.5
     variable step 0.5e-6
 
-    # Rin as drawn in the study circuit
-    variable rin_w 1.41
-    variable rin 5000.0
-    variable rsheet 325.0
+    variable netlist [file join $::root build spice cccs.spice]
+
+    # A copy of one Rin, for its value at each corner
+    variable rin_w [dict get $::rin_cell w]
+    variable rin_l [dict get $::rin_cell l]
 
     variable nodes {
         vin iinp "input level (signal ground)"
         vo xdut.vop "buffer output (Rmos terminal)"
-        x xdut.xp.x "node X"
-        xs xdut.xp.xs "signal-ground buffer X"
-        nc xdut.xp.nc "M3 drain (under the NMOS cascode)"
-        pc xdut.xp.pc "PMOS source drain (over the PMOS cascode)"
+        x xdut.xp "node X"
+        xs xdut.xs "signal-ground buffer X"
+        nc xdut.ncp "M3 drain (under the NMOS cascode)"
+        pc xdut.pcp "PMOS source drain (over the PMOS cascode)"
     }
 }
 
@@ -43,22 +47,21 @@ proc study::deck {corner {netlist ""}} {
     variable gain_high
     variable step
     variable rin_w
-    variable rin
-    variable rsheet
+    variable rin_l
     set spec [dict get $corners $corner]
     set vdd [dict get $spec vdd]
-    set rl [format %.4f [expr {$rin_w * $rin / $rsheet}]]
-    set m1 [vdsat xdut.xp.x1 nfet_03v3_nvt]
-    set m1s [vdsat xdut.xp.x1s nfet_03v3_nvt]
-    set m2 [vdsat xdut.xp.x2 nfet_01v8]
-    set m3 [vdsat xdut.xp.x3 nfet_01v8]
-    set cn [vdsat xdut.xp.xcn nfet_01v8]
-    set cp [vdsat xdut.xp.xcp pfet_01v8_lvt]
-    set src [vdsat xdut.xp.xio.x1 pfet_01v8_lvt]
+    set rl $rin_l
+    set m1 [vdsat xdut.xsf.xma nfet_03v3_nvt]
+    set m1s [vdsat xdut.xsgf.xm nfet_03v3_nvt]
+    set m2 [vdsat xdut.xm23p.xma nfet_01v8]
+    set m3 [vdsat xdut.xm23p.xmb nfet_01v8]
+    set cn [vdsat xdut.xcnp.xm nfet_01v8]
+    set cp [vdsat xdut.xcpp.xm pfet_01v8_lvt]
+    set src [vdsat xdut.xpso.xma pfet_01v8_lvt]
     return [join [list \
-        "* cccs first cut, DC levels at $corner" \
+        "* cccs DC levels at $corner" \
         ".include corner.spice" \
-        ".include [expr {$netlist eq "" ? [file join $study::here cccs_first_cut.sub] : $netlist}]" \
+        ".include [expr {$netlist eq "" ? $study::netlist : $netlist}]" \
         ".option temp=[dict get $spec temp]" \
         "" \
         "vdd vdd 0 $vdd" \
@@ -85,14 +88,14 @@ proc study::deck {corner {netlist ""}} {
         "op" \
         "let vin = v(iinp)" \
         "let vo = v(xdut.vop)" \
-        "let x = v(xdut.xp.x)" \
-        "let xs = v(xdut.xp.xs)" \
-        "let nc = v(xdut.xp.nc)" \
-        "let pc = v(xdut.xp.pc)" \
+        "let x = v(xdut.xp)" \
+        "let xs = v(xdut.xs)" \
+        "let nc = v(xdut.ncp)" \
+        "let pc = v(xdut.pcp)" \
         "let idd_ma = -i(vdd) * 1000" \
         "let m2_vdsat = $m2" \
         "let offset_cm_ua = (i(vop) + i(von)) / 2 * 1e6" \
-        "let sg_margin = v(xdut.xp.xs) - v(xdut.xp.sg) - $m1s" \
+        "let sg_margin = v(xdut.xs) - v(xdut.sg) - $m1s" \
         "print vin vo x xs nc pc idd_ma m2_vdsat sg_margin offset_cm_ua" \
         "" \
         "alter idiff dc = -$peak" \
@@ -103,17 +106,17 @@ proc study::deck {corner {netlist ""}} {
         "" \
         "alter idiff dc = $peak" \
         "op" \
-        "let m1_margin = v(xdut.xp.x) - v(xdut.vop) - $m1" \
+        "let m1_margin = v(xdut.xp) - v(xdut.vop) - $m1" \
         "print m1_margin" \
         "" \
         "alter idiff dc = 0" \
         "alter vop dc = \$level - \$outlow" \
         "op" \
-        "let low_margin = min(v(ioutp) - v(xdut.xp.nc) - $cn, v(xdut.xp.nc) - $m3)" \
+        "let low_margin = min(v(ioutp) - v(xdut.ncp) - $cn, v(xdut.ncp) - $m3)" \
         "print low_margin" \
         "alter vop dc = \$level + \$outlow" \
         "op" \
-        "let high_margin = min(v(xdut.xp.pc) - v(ioutp) - $cp, v(xdut.xp.xio.s) - v(xdut.xp.pc) - $src)" \
+        "let high_margin = min(v(xdut.pcp) - v(ioutp) - $cp, v(xdut.sop) - v(xdut.pcp) - $src)" \
         "print high_margin" \
         "" \
         "alter vop dc = \$level" \
@@ -148,7 +151,7 @@ proc study::table {} {
         m1_margin "4: M1 margin at the positive peak (mV)" 1000
         idd_ma "supply current (mA)" 1
         gain_full "gain at vctrl = vdd" 1
-        offset_cm_ua "common-mode output offset, M3 widened 3 % (uA)" 1
+        offset_cm_ua "common-mode output offset, M3 widened as drawn (uA)" 1
         nocomp_offset_cm_ua "common-mode output offset, M3 equal to M2 (uA)" 1
     }
     set lines [corner_header Quantity]
@@ -165,11 +168,17 @@ proc study::table {} {
 # The same circuit with M3 as wide as M2, for the width compensation
 file delete -force $study::build
 file mkdir $study::build
-set handle [open [file join $study::here cccs_first_cut.sub]]
+if {![file readable $study::netlist]} {
+    puts stderr "levels: $study::netlist is missing; run make netlists"
+    exit 1
+}
+set handle [open $study::netlist]
 set netlist [read $handle]
 close $handle
-if {[regsub {\.param rin=5k rat=1\.03} $netlist {.param rin=5k rat=1.0} netlist] != 1} {
-    puts stderr "levels: the study circuit has no M3 ratio to take away"
+set m3 {(\nXMB db g s vss sky130_fd_pr__nfet_01v8 L=[0-9.]+ W=)([0-9.]+)}
+if {![regexp $m3 $netlist -> prefix m3_width]
+        || [regsub -all $m3 $netlist "\\1[dict get [cacimo::read_cells [file join $root cells cccs.tcl]] cccs_m23 w]" netlist] != 1} {
+    puts stderr "levels: the netlist has not exactly one widened M3 to take away"
     exit 1
 }
 set nocomp [file join $study::build cccs_no_compensation.sub]
@@ -186,13 +195,13 @@ foreach corner [dict keys $study::corners] {
     set study::figure(levels_$corner,nocomp_offset_cm_ua) $study::figure(nocomp_$corner,offset_cm_ua)
 }
 
-set text [string map [list @TABLE@ [study::table] @DATE@ [study::today]] {# DC levels of the first-cut cccs
+set text [string map [list @TABLE@ [study::table] @DATE@ [study::today] @M3@ $m3_width] {# DC levels of the cccs
 
-These are the DC levels of the study circuit sizing/study/cccs_first_cut.sub, a
-first cut of the cccs made of kit devices with no layout, at the three corners
-of the specification and at the four crossings. Every figure was made by
-`tclsh sizing/study/levels.tcl` on @DATE@, which runs one ngspice deck a corner
-in build/study/levels/. vctrl is at vdd, where the Rmos current is largest, and
+These are the DC levels of the cccs schematic (xschem/cccs.sch with the sizes
+of cells/cccs.tcl, netlisted by make into build/spice/cccs.spice), with no
+layout, at the three corners of the specification and at the four crossings.
+Every figure was made by `tclsh sizing/study/levels.tcl` on @DATE@, which runs
+one ngspice deck a corner in build/study/levels/. vctrl is at vdd, where the Rmos current is largest, and
 each output is held at the input level read from the operating point with zero
 input.
 
@@ -204,8 +213,8 @@ and plus (high side: PMOS cascode and source) the amplified swing of
 2.5 x 5 uA x Rin, and M1's Vds over its Vdsat at the positive peak. The gain at
 vctrl = vdd is the highest the block reaches, and it must be at least 2.5.
 The common-mode output offset is the mean of the two output currents with zero
-input (positive out of the block), once as drawn and once with M3 as wide as
-M2, which shows what the width compensation does.
+input (positive out of the block), once as drawn (M3 fingers of @M3@ um) and
+once with M3 as wide as M2, which shows what the width compensation does.
 
 @TABLE@
 }]

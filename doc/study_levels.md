@@ -1,10 +1,10 @@
-# DC levels of the first-cut cccs
+# DC levels of the cccs
 
-These are the DC levels of the study circuit sizing/study/cccs_first_cut.sub, a
-first cut of the cccs made of kit devices with no layout, at the three corners
-of the specification and at the four crossings. Every figure was made by
-`tclsh sizing/study/levels.tcl` on 2026-12-22, which runs one ngspice deck a corner
-in build/study/levels/. vctrl is at vdd, where the Rmos current is largest, and
+These are the DC levels of the cccs schematic (xschem/cccs.sch with the sizes
+of cells/cccs.tcl, netlisted by make into build/spice/cccs.spice), with no
+layout, at the three corners of the specification and at the four crossings.
+Every figure was made by `tclsh sizing/study/levels.tcl` on 2026-12-22, which runs
+one ngspice deck a corner in build/study/levels/. vctrl is at vdd, where the Rmos current is largest, and
 each output is held at the input level read from the operating point with zero
 input.
 
@@ -16,25 +16,25 @@ and plus (high side: PMOS cascode and source) the amplified swing of
 2.5 x 5 uA x Rin, and M1's Vds over its Vdsat at the positive peak. The gain at
 vctrl = vdd is the highest the block reaches, and it must be at least 2.5.
 The common-mode output offset is the mean of the two output currents with zero
-input (positive out of the block), once as drawn and once with M3 as wide as
-M2, which shows what the width compensation does.
+input (positive out of the block), once as drawn (M3 fingers of 3.1299 um) and
+once with M3 as wide as M2, which shows what the width compensation does.
 
 | Quantity | tt | ss | ff | ss cold | ff hot | ss, res high | ff, res low |
 |---|---|---|---|---|---|---|---|
-| Rin (kOhm) | 5.27 | 4.61 | 5.88 | 4.34 | 6.24 | 6.15 | 4.41 |
-| input level (V) | 0.498 | 0.497 | 0.5 | 0.479 | 0.518 | 0.497 | 0.5 |
-| buffer output (V) | 0.386 | 0.395 | 0.37 | 0.307 | 0.457 | 0.395 | 0.37 |
-| node X (V) | 0.745 | 0.742 | 0.754 | 0.788 | 0.706 | 0.741 | 0.755 |
-| signal-ground buffer X (V) | 0.938 | 0.958 | 0.915 | 0.948 | 0.918 | 0.956 | 0.916 |
-| M3 drain (V) | 0.222 | 0.245 | 0.189 | 0.187 | 0.243 | 0.244 | 0.189 |
-| PMOS source drain (V) | 1.05 | 0.935 | 1.2 | 1.04 | 0.901 | 0.934 | 1.2 |
-| output swing 2.5 x 5 uA x Rin (mV) | 65.9 | 57.6 | 73.5 | 54.3 | 78 | 76.8 | 55.1 |
-| 1: M2 margin at the negative peak (mV) | 116 | 108 | 124 | 76 | 163 | 96 | 137 |
-| 2: signal-ground follower margin (mV) | 360 | 365 | 357 | 409 | 306 | 363 | 357 |
-| 3: output window, low side (mV) | 53.9 | 48.7 | 55 | 53.2 | 48.3 | 47.2 | 55.3 |
-| 3: output window, high side (mV) | 100 | 119 | 56.2 | 85.1 | 81.9 | 73.8 | 99.2 |
-| 4: M1 margin at the positive peak (mV) | 192 | 185 | 180 | 338 | 70.4 | 165 | 229 |
-| supply current (mA) | 0.499 | 0.49 | 0.501 | 0.477 | 0.5 | 0.487 | 0.504 |
-| gain at vctrl = vdd | 5.28 | 3.1 | 9.42 | 6 | 3.8 | 4.04 | 7.18 |
-| common-mode output offset, M3 widened 3 % (uA) | -1.81 | -1.47 | -2.36 | -2.15 | -1.13 | -1.59 | -2.23 |
-| common-mode output offset, M3 equal to M2 (uA) | -0.0849 | 0.128 | -0.55 | -0.504 | 0.658 | -0.000197 | -0.403 |
+| Rin (kOhm) | 5 | 4.37 | 5.58 | 4.12 | 5.92 | 5.83 | 4.18 |
+| input level (V) | 0.486 | 0.483 | 0.49 | 0.47 | 0.502 | 0.483 | 0.49 |
+| buffer output (V) | 0.432 | 0.45 | 0.405 | 0.342 | 0.512 | 0.45 | 0.405 |
+| node X (V) | 0.724 | 0.719 | 0.736 | 0.769 | 0.682 | 0.717 | 0.737 |
+| signal-ground buffer X (V) | 0.794 | 0.798 | 0.795 | 0.829 | 0.76 | 0.796 | 0.796 |
+| M3 drain (V) | 0.199 | 0.221 | 0.17 | 0.169 | 0.217 | 0.218 | 0.17 |
+| PMOS source drain (V) | 0.971 | 0.913 | 1.06 | 1.01 | 0.803 | 0.88 | 1.13 |
+| output swing 2.5 x 5 uA x Rin (mV) | 62.5 | 54.6 | 69.7 | 51.5 | 74 | 72.8 | 52.3 |
+| 1: M2 margin at the negative peak (mV) | 179 | 183 | 174 | 127 | 237 | 171 | 185 |
+| 2: signal-ground follower margin (mV) | 228 | 218 | 246 | 299 | 161 | 216 | 247 |
+| 3: output window, low side (mV) | 46.7 | 42.1 | 48.8 | 47.3 | 41.3 | 40.2 | 49.1 |
+| 3: output window, high side (mV) | 121 | 104 | 113 | 69.9 | 27.6 | 54.3 | 119 |
+| 4: M1 margin at the positive peak (mV) | 145 | 139 | 104 | 299 | 22.5 | 117 | 182 |
+| supply current (mA) | 0.361 | 0.357 | 0.362 | 0.344 | 0.362 | 0.35 | 0.365 |
+| gain at vctrl = vdd | 4.62 | 2.62 | 8.46 | 5 | 3.41 | 3.47 | 6.36 |
+| common-mode output offset, M3 widened as drawn (uA) | -1.01 | -1.09 | -0.884 | -1.5 | -0.448 | -1.06 | -1.2 |
+| common-mode output offset, M3 equal to M2 (uA) | 0.957 | 0.889 | 1.05 | 0.495 | 1.43 | 0.893 | 0.75 |

@@ -1,41 +1,47 @@
-# Offset budget of the first-cut cccs
+# Offset budget of the cccs
 
-This is the output offset of the study circuit sizing/study/cccs_first_cut.sub
-by term, from the kit's matching constants and the small-signal values of its
-operating point, at every corner and crossing. Every figure was made by
-`tclsh sizing/study/offset.tcl` on 2026-12-22 (ngspice runs in build/study/offset/).
-It is a hand calculation on simulated gm values, to be set against the mc
-bench once that exists.
+This is the output offset of the cccs schematic (build/spice/cccs.spice, from
+xschem/cccs.sch and cells/cccs.tcl) by term, from the kit's matching constants
+and the small-signal values of its operating point, at every corner and
+crossing. Every figure was made by `tclsh sizing/study/offset.tcl` on 2026-12-22
+(ngspice runs in build/study/offset/). It is a hand calculation on simulated
+gm values, to be set against the mc bench once that exists.
 
 Each cell gives the sigma of the differential output offset, then that of the
 common-mode output offset (the mean of the two outputs), in uA, at a gain of
 2.5 (A = 2.5, k = 1.03). The terms are:
 
-- a Vth error of a follower acts as an input current of dV / Rin, so a pair
-  gives sqrt2 sigmaVth A / Rin at the outputs, for the main followers and for
-  the signal-ground followers alike (a simulated 1 mV shift of one follower at
-  vctrl = vdd is compared with A dV / Rin in the second-last row, and the script
-  fails if they differ by more than 5 %);
+- a Vth error of a follower acts as an input current of dV / Rin, so the pair
+  gives sqrt2 sigmaVth A / Rin at the outputs (a simulated 1 mV shift of one
+  follower at vctrl = vdd is compared with A dV / Rin in the second-last row,
+  and the script fails if they differ by more than 5 %);
 - M2 against M3 in each half, gm3 times their sigmaVth;
 - the follower's Ib source adds its error to M2 directly (k sigmaI) and
-  through M1's Vgs (sigmaI / gm1 as a voltage error), and the signal-ground
-  source only through M1s's Vgs;
-- the output source adds its error to its output.
+  through M1's Vgs (sigmaI / gm1 as a voltage error);
+- the output source adds its error to its output;
+- the degeneration resistors' own mismatch (body and both heads, from the
+  kit's coefficients) moves each source's current by the same two paths.
 
-The sources are degenerated, so their current error is gm / (1 + gm Rdeg)
-times sigmaVth. Mismatch of Rdeg and of the cascodes is left out. The last row
-is the phase lag of the differential gain at 12 MHz against its low-frequency
-phase, at vctrl = vdd.
+The one signal-ground buffer serves both halves, so its errors move both
+inputs together and leave no output offset. The sources are degenerated, so
+their current error is gm / (1 + gm Rdeg) times sigmaVth. Mismatch of the
+cascodes is left out. The last three rows come from an AC run of the
+differential gain at vctrl = vdd, the highest gain: its phase lag at 12 MHz
+against its low-frequency phase, the frequency where that lag reaches 45
+degrees, and where the magnitude falls by 3 dB. Node X (M1's drain, the gates
+of M2 and M3 and the Ib source's drain) and the input node (Rin against M1's
+gate) set these poles.
 
 | Term (sigma, uA) | tt | ss | ff | ss cold | ff hot | ss, res high | ff, res low |
 |---|---|---|---|---|---|---|---|
-| follower pair (M1) | 1.299 / 0.000 | 1.486 / 0.000 | 1.164 / 0.000 | 1.577 / 0.000 | 1.097 / 0.000 | 1.115 / 0.000 | 1.553 / 0.000 |
-| signal-ground followers (M1s) | 1.299 / 0.000 | 1.486 / 0.000 | 1.164 / 0.000 | 1.577 / 0.000 | 1.097 / 0.000 | 1.115 / 0.000 | 1.553 / 0.000 |
-| M2 and M3 | 0.490 / 0.245 | 0.432 / 0.216 | 0.577 / 0.289 | 0.552 / 0.276 | 0.444 / 0.222 | 0.430 / 0.215 | 0.579 / 0.290 |
-| follower Ib sources | 0.708 / 0.222 | 0.757 / 0.213 | 0.679 / 0.234 | 0.765 / 0.235 | 0.656 / 0.210 | 0.675 / 0.213 | 0.746 / 0.234 |
-| signal-ground Ib sources | 0.262 / 0.000 | 0.323 / 0.000 | 0.209 / 0.000 | 0.296 / 0.000 | 0.228 / 0.000 | 0.241 / 0.000 | 0.277 / 0.000 |
-| output sources | 0.417 / 0.208 | 0.404 / 0.202 | 0.434 / 0.217 | 0.441 / 0.221 | 0.396 / 0.198 | 0.400 / 0.200 | 0.439 / 0.219 |
-| sigma, all terms | 2.087 / 0.391 | 2.334 / 0.365 | 1.933 / 0.430 | 2.479 / 0.424 | 1.801 / 0.364 | 1.828 / 0.363 | 2.446 / 0.432 |
-| 3 sigma | 6.262 / 1.172 | 7.001 / 1.094 | 5.800 / 1.291 | 7.438 / 1.273 | 5.404 / 1.092 | 5.484 / 1.088 | 7.338 / 1.296 |
-| simulated over predicted, 1 mV follower shift | 0.977 | 0.958 | 0.988 | 0.973 | 0.977 | 0.978 | 0.972 |
-| phase lag at 12 MHz, vctrl = vdd (deg) | 12.9 | 12.3 | 13.7 | 13.0 | 11.9 | 12.7 | 13.2 |
+| follower pair (M1) | 0.433 / 0.000 | 0.496 / 0.000 | 0.388 / 0.000 | 0.526 / 0.000 | 0.366 / 0.000 | 0.372 / 0.000 | 0.518 / 0.000 |
+| M2 and M3 | 0.435 / 0.217 | 0.384 / 0.192 | 0.510 / 0.255 | 0.490 / 0.245 | 0.392 / 0.196 | 0.380 / 0.190 | 0.513 / 0.256 |
+| follower Ib sources | 0.239 / 0.077 | 0.287 / 0.084 | 0.207 / 0.072 | 0.299 / 0.093 | 0.199 / 0.066 | 0.206 / 0.067 | 0.287 / 0.092 |
+| output sources | 0.148 / 0.074 | 0.161 / 0.081 | 0.140 / 0.070 | 0.178 / 0.089 | 0.127 / 0.063 | 0.128 / 0.064 | 0.176 / 0.088 |
+| degeneration resistors | 0.271 / 0.103 | 0.276 / 0.097 | 0.269 / 0.108 | 0.267 / 0.098 | 0.270 / 0.104 | 0.267 / 0.101 | 0.276 / 0.103 |
+| sigma, all terms | 0.728 / 0.263 | 0.760 / 0.244 | 0.739 / 0.295 | 0.842 / 0.294 | 0.645 / 0.240 | 0.642 / 0.235 | 0.849 / 0.304 |
+| 3 sigma | 2.183 / 0.790 | 2.279 / 0.733 | 2.217 / 0.884 | 2.526 / 0.881 | 1.935 / 0.720 | 1.927 / 0.704 | 2.547 / 0.913 |
+| simulated over predicted, 1 mV follower shift | 1.033 | 1.038 | 1.028 | 1.028 | 1.038 | 1.038 | 1.028 |
+| phase lag at 12 MHz, vctrl = vdd (deg) | 22.8 | 21.2 | 25.4 | 21.9 | 22.9 | 22.9 | 23.2 |
+| frequency of 45 degrees lag (MHz) | 24 | 26 | 22 | 26 | 24 | 24 | 24 |
+| -3 dB bandwidth (MHz) | 43 | 49 | 37 | 44 | 45 | 45 | 40 |
