@@ -6,7 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches run.tcl]
 
-set netlist [file join $root sizing study cccs_first_cut.sub]
+set netlist [file join $root build spice cccs.spice]
 set post [file join $root benches tune.tcl]
 set runs [file join $root build benches tests]
 
@@ -193,9 +193,13 @@ test tune-2.6 {a sweep written for another vdd} -setup {
     file delete -force $folder
 } -result {1 {}}
 
-# Simulations at tt on the study netlist
+# Simulations at tt on the block's schematic netlist, which make writes
 test benches-0.1 {ngspice and the sky130A models under PDK_ROOT are present} -body {
     testConstraint ngspice
+} -result 1
+
+test benches-0.2 {the block's netlist has been built} -body {
+    file readable $netlist
 } -result 1
 
 # Each run gets its own folder under build/benches/tests
@@ -295,7 +299,7 @@ if {[testConstraint ngspice]} {
     }
 }
 
-# The first cut still has the survey's 10/2 um Rmos, which gives about 5.3 at tt.
+# The hand sizing puts the gain at vctrl = vdd near 4.6 at tt.
 test benches-1.1 {tune runs clean and its post gives a sane range at tt} -constraints ngspice -body {
     set ::env(SIGNOFF_DIR) [file join $runs tune]
     set ::env(SIGNOFF_VDD) 1.5
