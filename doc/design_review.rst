@@ -19,17 +19,17 @@ Findings
      - The signal-ground buffer could not produce the input level first planned (0.95 V). An nfet_01v8_lvt follower with its source there needs 0.73 to 0.82 V of Vgs over the corners, so its gate would sit at 1.68 to 1.77 V, above vdd. An n-channel flipped follower can put out at most Vgs(M2) - Vdsat(M1), which is about 0.5 V.
      - High. The block has no valid operating point.
      - The DC levels are now set by four written conditions (the architecture, section DC levels). Both buffers use a native nfet_03v3_nvt follower by default, which puts the input near 0.5 to 0.6 V.
-     - Issue 4, operating-point study (doc/operating_point.md) and the tune/supply/startup benches. The study tabulates the levels at every corner and crossing, and an operating-point test fails when any of the four conditions is broken. Not built yet.
+     - `tclsh sizing/study/levels.tcl` (doc/study_levels.md) on the block's schematic at every corner and crossing. The signal-ground follower keeps 161 to 299 mV over its Vdsat and the input level sits at 0.47 to 0.50 V. The script fails when a figure is missing, but it reports a broken condition as a negative margin and does not fail on it. `tclsh sizing/study/followers.tcl` (doc/study_followers.md) shows that the lvt follower has no input level that meets the conditions at 1.4 V.
    * - R2
      - With the buffer output only 50 mV above Vdsat2 (0.27 V), the negative peak of a 10 uA input pulls it down by 75 to 98 mV while M2 carries Ib plus 12.5 uA. M2 enters triode, but M3 does not because the cascode holds its drain. In the review's probe the M3/M2 ratio moved from 1.03 to 1.13 and then 1.16 at ss 85 C, a forced mirror pair gave -26 dB THD against the -45 dB limit, and the fundamental came out 30 % above the hand formula.
      - High. The mirror alone misses the THD limit by a wide margin.
      - Condition 1 now asks for Vds2 of at least Vdsat2 at peak current, plus the peak swing at the highest Rin, plus 50 mV (about 0.4 V). Rin is lowered to 5 to 10 kOhm. Mirror tracking is counted in the THD budget and in the hand-sizing model.
-     - Item 4 of the order of work, dynamic benches (thd rows at ff and gain 2.1). Issue 4 hand-sizing comparison with ngspice, within 10 %. Issue 4, operating-point study (doc/operating_point.md), for the Vds2 margin at the negative peak. Not built yet.
+     - `tclsh sizing/study/levels.tcl` (doc/study_levels.md), condition 1: M2 keeps 127 to 237 mV over Vdsat2 plus 50 mV at the negative peak at every corner and crossing. tests/sizing.test (sizing-3.3) holds the hand gain prediction, which counts M3's gm shortfall under the cascode as the mirror-tracking term, within 10 % of ngspice at tt (6.8 % and 7.0 % at vctrl of 1.5 and 1.2 V). The thd rows of the dynamic benches are not built yet.
    * - R3
      - The benches held the outputs at vdd/2 (0.7 V), which leaves the PMOS side 0.7 V. In the filter an output sits at the next stage's input level (0.95 V as first planned) with 0.1 V of swing. That leaves the PMOS source and cascode 0.45 V at 1.4 V, while they need 0.5 V. No bench would have shown it.
      - Medium. The block passes alone and fails as soon as one stage drives another.
      - Condition 3 keeps the input level and its swing inside the output window at every corner. Every bench holds the outputs at the block's input level, read from the operating point with zero input (the architecture, section DC levels). S1 below finds that the swing in this condition is still too small.
-     - Issue 4, operating-point study (doc/operating_point.md) and the tune/supply/startup benches, with a compliance sweep in the study. The dynamic benches of item 4 load the outputs the same way. Not built yet.
+     - `tclsh sizing/study/levels.tcl` (doc/study_levels.md), condition 3 with the amplified swing: at least 40 mV on the low side and 28 mV on the high side (ff hot). The tune, supply and startup benches hold the outputs at the input level and pass at every corner and crossing (`signoff sim` runs in doc/operating_point.md, Benches). The loaded THD row of the dynamic benches is not built yet.
    * - R4
      - The outputs are held by ideal voltage sources, which have no noise voltage, so .noise reads 0 or nan and the 20 pA/rtHz row passes with nothing measured. A floating source between the inputs also reads a factor of 2 off against iin+ - iin-.
      - High. The noise row would pass whatever the circuit does.
@@ -44,7 +44,7 @@ Findings
      - The offset budget had no term for the follower pair and named no gain. The follower mismatch reaches the output as 2 sqrt2 sigmaVth1 / Rmos, which the review puts at 0.29 uA with Rmos of 12 kOhm and M1 of 20 um2, and up to 0.9 uA at ff with vctrl = vdd. The 0.8 uA sigma budget, raised by 15 % for the higher gm/Id at ff and by the 18 % that a 40-sample sigma can read high, comes to 3.3 uA before the mean is added.
      - Medium. The offset rows could fail inside the tuning range.
      - The offset rows are judged at a gain of 2.5, with each sample trimmed to it first. The sigma budget is 0.65 uA at ff -40 C with every term counted, the follower pair included (the architecture, section Budgets).
-     - sizing/study/offset.tcl (doc/study_offset.md) gives the budget by term at every corner and crossing. On the first cut the case holds and is worse than the review found: with Rin at 5 kOhm the two follower pairs alone give 1.1 to 1.6 uA of sigma each, and |mean| + 3 sigma is 5.4 to 7.4 uA, so it is still open (doc/operating_point.md, Offset and phase). The mc bench (rows offset_diff and offset_cm) is not built yet.
+     - `tclsh sizing/study/offset.tcl` (doc/study_offset.md) gives the budget by term at every corner and crossing. On the first cut the case held and was worse than the review found (3 sigma of 5.4 to 7.4 uA), which led to the changes in doc/cccs.md and to the review rows D1 to D5 below. On the block as sized, 3 sigma is 1.9 to 2.5 uA. The mc bench (rows offset_diff and offset_cm) is not built yet and decides the row.
    * - R7
      - At vctrl = vdd an nfet_01v8 resistor gives 102.6 uS at ss 85 C and 259 uS at ff -40 C, a spread of 2.5. Sized to reach a gain of 2.5 at ss, it is left with about 0.15 V of overdrive at gain 2.1 at ff. With a 20 kOhm Rin a balanced DC sweep then gave -40.1 dB THD for nfet_01v8 and -48.4 dB for nfet_01v8_lvt.
      - High. This is the binding THD risk of the design.
@@ -54,7 +54,7 @@ Findings
      - A sigma of 0.8 uA needed nfet_01v8_lvt M2 and M3 of at least 34 um2 even with ideal PMOS sources, but a node-X pole above 150 MHz allowed at most 32 um2. At 60 um2 the pole falls to 78 to 88 MHz, about 8 to 9 deg of lag at 12 MHz. The phase budget also counted the buffer loop and the mirror as two poles, though both are node X.
      - High. No sizing could meet both budgets.
      - M2 and M3 are nfet_01v8 (sigmaVth of 3.36 mV um against 5.46 for the lvt). The PMOS sources get res_high_po degeneration. The phase budget has one node-X pole near 90 MHz, about 8 deg (the architecture, section Budgets).
-     - Item 4 of the order of work, dynamic benches (ac, row phase_lag_12m). Issue 4, operating-point study (doc/operating_point.md), for the node-X pole table. Not built yet.
+     - `tclsh sizing/study/offset.tcl` (doc/study_offset.md): M2 and M3 are nfet_01v8 of 24/2 um, their term is 0.38 to 0.51 uA of sigma, and an AC run at vctrl = vdd gives 21 to 25 degrees of lag at 12 MHz, 45 degrees at 22 to 26 MHz. The dominant pole therefore sits lower than the architecture's 90 MHz, and the margin to the 30 degree row is smaller than planned. The ac bench (row phase_lag_12m) is not built yet.
    * - R9
      - One sign-off run starts about 150 ngspice processes and the spec faults about 120 more. Each spends about 4 s parsing the ss models, which is over 18 core-minutes before any simulation. The budget also left out the physical checks, and a 2-core machine takes about four times the wall time of the 8-core one.
      - Medium. CI could run past its 60 minutes on a small machine.
@@ -79,9 +79,50 @@ A second review found two more cases by reading the architecture and the specifi
      - In the filter each output drives the next stage's Rin. With Rin of 5 kOhm, gain 2.5 and a 10 uA peak differential input, each output delivers 12.5 uA, which is +/-62 mV at the next input. Condition 3 reserves only 5 uA x Rin, which is +/-25 mV (+/-125 mV against +/-50 mV at 10 kOhm). Every bench pins the output voltage with a source, so a block with 30 mV of margin on its output cascode or p-channel source passes every row, and then leaves saturation at each signal peak once a second block loads it.
      - High. The block distorts in the filter it is built for, and no row can see it.
      - Condition 3 is to be sized for the peak output current, 2.5 x 5 uA x Rin,high. A THD row at every corner is to load the outputs with a second cccs, or with Rin to the input level. This is the review's suggested rule, and the study may find another fix at the cause.
-     - sizing/study/levels.tcl (doc/study_levels.md) checks condition 3 with the amplified swing at every corner and crossing. The case held for the first cut with 24/1 um output devices (the PMOS source left saturation at every corner), and the cut now in sizing/study/cccs_first_cut.sub meets it with at least 47 mV (doc/operating_point.md). It stays open until the block's own loaded THD row exists, which goes with the thd bench and is not built yet (named under the pending row cccs:spec:thd_fft).
+     - sizing/study/levels.tcl (doc/study_levels.md) checks condition 3 with the amplified swing at every corner and crossing. The case held for the first cut with 24/1 um output devices (the PMOS source left saturation at every corner). The block as sized meets it with at least 40 mV on the low side and 28 mV on the high side. It stays open until the block's own loaded THD row exists, which goes with the thd bench and is not built yet (named under the pending row cccs:spec:thd_fft).
    * - S2
      - The architecture does not say which way positive input and output currents flow. Current into iinp raises that buffer's output, so its M2 and M3 carry less and more current leaves that half's output. Counted out of the pin the gain is +2.5, but with the SPICE convention (every current into its pin) the same circuit reads -2.5 and gain_span_high fails. Swapping ioutp and ioutn then makes every row pass, because the phase row is relative to the DC phase and THD, noise and offset ignore polarity. A filter with ioutp wired to the next iinp then gets K = -2.5, and an equal-R, equal-C Sallen-Key with Q = 1/(3 - K) gets 0.18 instead of 2. The first design review found the sign positive with current into the inputs and out of the outputs (section Checked and sound), but the architecture does not state it.
      - High. A block with inverted gain can pass sign-off and wreck the filter's Q.
      - The Ports table is to state that positive iin flows into the block, positive iout flows out of it, and A is positive. The tune bench reports the signed gain in that convention, not its magnitude.
      - benches/tune.sp reports the signed gain in the block's senses, and tests/benches.test fails if the sign at tt is not positive and compares the gain with an AC run at 1 kHz within 2 %. On the first-cut schematic the gain is positive at every corner (doc/operating_point.md, Benches).
+
+Review of the changes for offset
+--------------------------------
+
+The first cut missed the offset row by a factor of two, so the architecture was changed (doc/cccs.md, Changes from the architecture): one shared signal-ground buffer, larger native followers, 0.3 V source degeneration with a replica-biased PMOS cascode, 40 uA branches and a body tie of Rmos through a resistor pair. Before the change was built, a fresh reviewer worked cases through the changed plan at the worst corners with ngspice on the kit models, using sizes of its own choosing where the plan gave none (M2 and M3 of 16/2 um, cascodes of 0.5 um length, ideal bias sources). Its figures are its own. The rows below give each finding and what the block as built shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - D1
+     - A 160/0.9 um native follower at 40 uA runs in weak inversion, so its Vgs is only 8 mV at ff 85 C 1.4 V and 150 mV at ss -40 C. With M3's drain at the buffer output, the NMOS cascode then has -156 mV of margin at the low output peak at ff 85 C, and -96 mV with no swing at all.
+     - High. The output window fails when one stage drives the next.
+     - None needed in the block as drawn: M3's drain is not at the buffer output but under the NMOS cascode, whose gate has its own bias from ibias (vcn). M3's drain sits at 0.17 to 0.22 V, about 0.2 V below M2's, and the width compensation is sized for that difference (sizing/params.tcl, m_ratio).
+     - `tclsh sizing/study/levels.tcl` (doc/study_levels.md): the low side of the window keeps 40 to 49 mV with the amplified swing at every corner and crossing.
+   * - D2
+     - Read as a plain diode at the cascode's current density, the replica-biased PMOS cascode leaves the output source with 64 mV across it against a Vdsat of 0.20 V at ss 85 C 1.4 V with high sheet resistance, and the source delivers 33.5 uA instead of 38.6 uA. Without a cascode on the follower's source too, that is a common-mode output offset of 5 to 6 uA.
+     - High. The common-mode offset row would fail.
+     - The cascode bias diode is a 6/1 um pfet_01v8_lvt at the full 40 uA, far narrower than the 120/1 um source, so its larger Vsg sets the cascode gate low enough. The level study reads the source's and the cascode's margins at the high output peak.
+     - `tclsh sizing/study/levels.tcl` (doc/study_levels.md): the high side of the window keeps 28 to 121 mV, thinnest at ff 85 C 1.4 V, and the common-mode output offset is -0.45 to -1.5 uA with the width compensation. A stacked replica that tracks better over corners was not tried.
+   * - D3
+     - M1's saturation margin at the positive input peak is thin at ff 85 C 1.4 V: X at 0.675 V, the buffer output at 0.562 V and Vdsat1 of 80 mV leave 31 mV, and 3 uA of common-mode input current per pin takes another 13 mV. Judged by 4kT/q in weak inversion the margin is already negative.
+     - Medium.
+     - Not fixed yet. The block as sized keeps 22.5 mV at ff 85 C 1.4 V, with no common-mode input current. Letting the signal-ground level follow the native's Vgs, or a longer M2 that raises X, are the levers.
+     - `tclsh sizing/study/levels.tcl` (doc/study_levels.md), condition 4. Still open: the common-mode input current is not swept in any run yet.
+   * - D4
+     - With Rmos, a pair of res_xhigh_po resistors and the kit's p-well to deep n-well diode, the operating point put the p-well at 0.531 V with both Rmos terminals at 0.476 V, and with linear resistors it did not finish in 10 minutes. The diode alone behaves.
+     - Medium for the extracted netlist, which will carry the diode.
+     - The body-tie pair is res_high_po, not res_xhigh_po: on the block's schematic the res_xhigh_po model overflowed ("out of range for ^") during gmin stepping at ss and the tune run failed. The well diode comes with the layout.
+     - The tune bench at ss on the block's schematic (`signoff sim signoff/cccs.toml tune --schematic --corner ss`) runs clean with res_high_po. The case with the well diode stays open until the MOSFET-resistor array is laid out (pending row cacimo:cell:rmos_array).
+   * - D5
+     - The offset budget left out the degeneration resistors' own mismatch. With the kit's coefficients (2.06 % um for the body, 6.3 % um for each head) a 7.5 kOhm, 1.41/31 um bar is off by about 0.3 %, or 0.11 uA of a 40 uA source, next to 0.17 uA from its threshold. The review's total came to 3 sigma of 2.47 uA, about 2.9 uA once a 40-sample sigma reads 18 % high.
+     - Low. The offset row closes only narrowly.
+     - The hand sizing and the offset study both count the resistor term now (sizing/size.tcl, sizing/study/offset.tcl), and the follower term is taken at the low sheet resistance.
+     - `tclsh sizing/study/offset.tcl` (doc/study_offset.md): the resistor term is 0.27 to 0.28 uA of sigma, and 3 sigma in all is 1.9 to 2.5 uA. The mc bench decides.
+

@@ -56,13 +56,14 @@ that leaves saturation at the signal peaks shows up as distortion.
 
 ## Changes from the architecture
 
-The first cut, built as the architecture describes, misses the differential
-offset row by a factor of two: its hand budget gives |mean| + 3 sigma of 5.4
-to 7.4 uA against 3 uA (doc/study_offset.md). A threshold error of any
-follower acts as an input current of dV / Rin, and with the 5 kOhm Rin that
-THD needs, the two follower pairs of the first cut (the buffers and the
-signal-ground buffers) give 1.1 to 1.6 uA of sigma each. The block is
-therefore built with these changes.
+The first cut, built as the architecture describes (sizing/study/cccs_first_cut.sub),
+misses the differential offset row by a factor of two: its hand budget gave
+|mean| + 3 sigma of 5.4 to 7.4 uA against 3 uA (`tclsh sizing/study/offset.tcl`
+at commit 7265e0f). A threshold error of any follower acts as an input current
+of dV / Rin, and with the 5 kOhm Rin that THD needs, the two follower pairs of
+the first cut (the buffers and the signal-ground buffers) gave 1.1 to 1.6 uA of
+sigma each. The block is therefore built with these changes, which a design
+review checked before they were built (doc/design_review.rst, rows D1 to D5).
 
 1. **One signal-ground buffer for both halves.** Both Rin return to one node.
    A threshold error of that buffer moves both input nodes together, so both
@@ -75,32 +76,36 @@ therefore built with these changes.
    branches.
 2. **Larger followers.** M1 is a native nfet_03v3_nvt at L = 0.9 um, just
    inside the model's upper limit of 0.908 um, sized from the offset budget
-   (about 144 um2, sigmaVth 0.68 mV). The phase budget at 12 MHz is then
-   about 20 degrees for the input pole and node X together, out of 30.
+   (200/0.9 um, sigmaVth 0.61 mV).
 3. **Deeper source degeneration.** Each pfet_01v8_lvt source drops 0.3 V
-   across its res_high_po degeneration, twice the first cut's drop, and is
-   72/1 um. The PMOS cascode gate is biased by a diode that has the same
-   degeneration, so the cascode's source follows the degenerated source node
-   over supply and corner.
+   across its res_high_po degeneration (7.5 kOhm), twice the first cut's drop,
+   and is 120/1 um. The sources come in matched pairs: the two followers'
+   sources in one, the two outputs' in the other. The PMOS cascode gate is
+   biased by a diode with the same degeneration, so the cascode's source
+   follows the degenerated source node over supply and corner.
 4. **Branch current of 40 uA.** Every current-source mismatch term and the
    M2/M3 term scale with the branch current, while the follower term does
    not. 40 uA is still more than three times the 12 uA peak signal current in
    M2 at gain 2.5 and 10 uA peak input.
 5. **Body tie of Rmos.** Rmos (nfet_01v8_lvt) sits in its own p-well over deep
    n-well. Its body is driven from the common mode of the two buffer outputs
-   by two equal res_xhigh_po resistors of about 200 kOhm, one from each
-   output to the p-well. For a balanced signal the common mode is still, so
-   the pair carries only the differential signal current that it adds in
-   parallel with Rmos (under 2.5 % of the Rmos current at ff, gain 2.1), and
-   that current is linear.
+   by two equal res_high_po resistors of about 82 kOhm, one from each output
+   to the p-well. For a balanced signal the common mode is still, so the pair
+   carries only the differential signal current that it adds in parallel with
+   Rmos (at most 2.5 % of the Rmos current, at ff and gain 2.1), and that
+   current is linear. The plan first named res_xhigh_po for this pair, but its
+   model overflowed during the operating point at ss.
 
 Everything else is as the architecture has it: Rin of 5 kOhm, M2 and M3 of
-nfet_01v8 at L = 2 um, cascoded outputs, and every bias from ibias.
+nfet_01v8 24/2 um, cascoded outputs, and every bias from ibias. The sizes are
+stated once, in cells/cccs.tcl, which `tclsh sizing/size.tcl` writes from the
+budgets.
 
-With these changes a study run of the circuit gave a hand offset budget of
-2.4 to 2.5 uA for |mean| + 3 sigma at the worst corners (ss cold and ff with
-low sheet resistance) and a phase lag at 12 MHz of 19 to 24 degrees at
-vctrl = vdd. The margin to the offset row is small, so the mc bench decides.
-The next levers, in order, are a higher Rin (the follower term falls as
-1 / Rin while the Rmos THD rises as Rin squared, and the body tie leaves
-about 13 dB of THD margin) and a still larger M1 against the phase budget.
+On the block's schematic the hand offset budget gives |mean| + 3 sigma of 1.9
+to 2.5 uA for the differential offset (`tclsh sizing/study/offset.tcl`,
+doc/study_offset.md), worst at ss cold and at ff with low sheet resistance.
+The margin to the 3 uA row is small, because a 40-sample 3 sigma can read
+18 % high, so the mc bench decides. The next levers, in order, are a higher
+Rin (the follower term falls as 1 / Rin while the Rmos THD rises as Rin
+squared) and a larger M1 against the phase budget. The same run gives a phase
+lag at 12 MHz of 21 to 25 degrees at vctrl = vdd, the highest gain.
