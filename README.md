@@ -34,12 +34,30 @@ invariant and fails on any violation, and `make test` runs it.
 |---|---|
 | cacimo/ | the Tcl package: rules, dict checks, drawing |
 | cells/ | one dict file per cell, read by the generators and by xschem |
-| xschem/ | schematics, and an xschemrc that loads the dicts |
+| xschem/ | schematics and symbols with their generators, and an xschemrc that loads the dicts |
 | mag/ | committed layouts, compared with the ones `make` builds |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
-| sizing/ | operating-point study scripts and the study circuit |
+| sizing/ | hand sizing of the cccs, operating-point study scripts and the first-cut study circuit |
 | tests/ | tcltest suites, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | block description, study results, design review table, CI time budget |
+
+## The cccs
+
+The block's schematic, xschem/cccs.sch, places primitive cells (follower pair,
+mirrors, source pairs, MOSFET resistor, resistor pairs and single devices)
+whose sizes are stated once, in cells/cccs.tcl. That file is written by the
+hand sizing from the block's budgets:
+
+```
+tclsh sizing/params.tcl   # device parameters from single-device runs, into sizing/params.txt
+tclsh sizing/size.tcl     # sizes from the budgets, into cells/cccs.tcl, and the predicted gain at tt
+```
+
+The schematics and symbols of the primitive cells come from
+`tclsh xschem/primitive_sch.tcl CELL [sym]`, and cccs.sch from
+`tclsh xschem/cccs_sch.tcl`; tests hold the committed files to their
+generators. doc/cccs.md describes the block, and doc/operating_point.md its
+study. The block has no layout yet.
 
 ## Cells
 
