@@ -290,8 +290,6 @@ proc study::derive {choice corner} {
 }
 
 proc study::table {choice} {
-    variable corners
-    variable figure
     set keys {
         rin_ohm "Rin (kOhm)" 0.001
         vin "input level (V)" 1
@@ -314,15 +312,7 @@ proc study::table {choice} {
         cgg1 "M1 gate capacitance, cgg (fF)" 1e15
         ctotal1 "M1 gate capacitance with overlap (fF)" 1e15
     }
-    set lines [corner_header Quantity]
-    foreach {key label scale} $keys {
-        set line "| $label |"
-        foreach corner [dict keys $corners] {
-            append line " [format %.3g [expr {$figure(${choice}_$corner,$key) * $scale}]] |"
-        }
-        lappend lines $line
-    }
-    join $lines \n
+    figure_table ${choice} $keys
 }
 
 # Corner names for running text

@@ -133,8 +133,6 @@ proc study::deck {corner {netlist ""}} {
 }
 
 proc study::table {} {
-    variable corners
-    variable figure
     set keys {
         rin_ohm "Rin (kOhm)" 0.001
         vin "input level (V)" 1
@@ -154,15 +152,7 @@ proc study::table {} {
         offset_cm_ua "common-mode output offset, M3 widened as drawn (uA)" 1
         nocomp_offset_cm_ua "common-mode output offset, M3 equal to M2 (uA)" 1
     }
-    set lines [corner_header Quantity]
-    foreach {key label scale} $keys {
-        set line "| $label |"
-        foreach corner [dict keys $corners] {
-            append line " [format %.3g [expr {$figure(levels_$corner,$key) * $scale}]] |"
-        }
-        lappend lines $line
-    }
-    join $lines \n
+    figure_table levels $keys
 }
 
 # The same circuit with M3 as wide as M2, for the width compensation

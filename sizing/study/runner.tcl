@@ -176,6 +176,22 @@ proc study::corner_header {first} {
     list $header $rule
 }
 
+# Table of figures: one row for each {key label scale}, one column for each corner,
+# read from the runs named PREFIX_CORNER
+proc study::figure_table {prefix keys} {
+    variable corners
+    variable figure
+    set lines [corner_header Quantity]
+    foreach {key label scale} $keys {
+        set line "| $label |"
+        foreach corner [dict keys $corners] {
+            append line " [format %.3g [expr {$figure(${prefix}_$corner,$key) * $scale}]] |"
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
 proc study::today {} {
     clock format [clock seconds] -format %Y-%m-%d -gmt 1
 }
