@@ -5,6 +5,21 @@ the 8-core one it runs on now. Every part below has a budget in minutes on two
 cores, and a part that grows past its budget is split or cut back before it lands.
 The table is renewed whenever a bench, a cell or a fault is added.
 
+## Measured at commit 4a423c1
+
+The block's schematic (xschem/cccs.sch with its primitive cells) replaced the
+first-cut study circuit as the block's netlist, and the hand-sizing and
+schematic tests were added. No bench, cell or fault of the sign-off was added.
+On a clean clone of that commit, on the 8-core machine:
+
+| Part | What runs | Measured |
+|---|---|---|
+| whole CI | `bash .ci/run` with every core free, 231 tcltest cases | 29.7 s |
+| whole sign-off, 2 cores | `taskset -c 0,1 signoff run signoff/cccs.toml` | 12.1 s, at most 0.4 GB |
+| spec, inside that run | tune, supply and startup at 3 corners on the block's schematic | 6 s |
+
+Every part stays far inside its budget below.
+
 ## Measured at commit e62e66c
 
 Two runs were made on a clean clone of that commit, on the 8-core machine:
