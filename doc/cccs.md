@@ -2,7 +2,8 @@
 
 The cccs amplifies a differential input current by a gain of 2.1 to 2.5 that
 is set by one control voltage. Each input current flows through a res_high_po
-resistor (Rin) into a signal-ground node. A flipped voltage follower copies the
+resistor (Rin) into one signal-ground node, which a buffer of its own holds for
+both halves. A flipped voltage follower copies the
 voltage at each input onto one end of a single triode MOSFET resistor (Rmos),
 so the differential input voltage appears across Rmos. The follower's shunt
 device (M2) takes the Rmos current, and an output device (M3) with the same
