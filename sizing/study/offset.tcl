@@ -46,7 +46,7 @@ namespace eval study {
     variable rdeg_l [dict get $::sizes cccs_rdeg l]
     variable mm_body 0.0206
     variable mm_head 0.063
-    variable mirror 1.03
+    variable mirror [dict get $::sizes cccs_m23 ratio]
     variable gain 2.5
     variable shift 0.001
 }

@@ -103,7 +103,7 @@ stated once, in cells/cccs.tcl, which `tclsh sizing/size.tcl` writes from the
 budgets.
 
 On the block's schematic the hand offset budget gives |mean| + 3 sigma of 1.9
-to 2.5 uA for the differential offset (`tclsh sizing/study/offset.tcl`,
+to 2.6 uA for the differential offset (`tclsh sizing/study/offset.tcl`,
 doc/study_offset.md), worst at ss cold and at ff with low sheet resistance.
 The margin to the 3 uA row is small, because a 40-sample 3 sigma can read
 18 % high, so the mc bench decides. The next levers, in order, are a higher

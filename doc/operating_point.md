@@ -110,7 +110,7 @@ bench will measure the row at the trimmed gains.
 | Ib and output sources | 0.77 to 0.88 | 0.24 to 0.35 |
 | signal-ground Ib sources | 0.21 to 0.32 | none (one shared buffer) |
 | degeneration resistors | not counted | 0.27 to 0.28 |
-| \|mean\| + 3 sigma, differential (uA) | 5.4 to 7.4 | 1.9 to 2.5 |
+| \|mean\| + 3 sigma, differential (uA) | 5.4 to 7.4 | 1.9 to 2.6 |
 
 The first cut's column was made by `tclsh sizing/study/offset.tcl` at commit
 7265e0f, the block's at the current commit (doc/study_offset.md). A threshold
@@ -134,7 +134,7 @@ common-mode output offset with zero input (positive out of the block):
 The widening overshoots, because the output PMOS source also runs at a lower
 Vsd than the follower's source and falls short by a similar amount. About
 half the ratio would null the offset. The ratio will be set from the mc runs,
-on |mean| + 3 sigma (the common-mode 3 sigma is 0.70 to 0.91 uA). Without the
+on |mean| + 3 sigma (the common-mode 3 sigma is 0.71 to 0.92 uA). Without the
 compensation the offset stays within 1.5 uA, so the planted fault that removes
 it will not push the common-mode row past 3 uA on its own, and it will be
 listed as not caught with these figures unless the mc runs show otherwise.
