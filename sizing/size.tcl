@@ -50,11 +50,8 @@ set vcm 0.43            ;# buffer output level at tt (level study), where the pa
 set sigma_total 0.85e-6
 set sigma_follower 0.5e-6
 
-# Matching constants in V um (kit mismatch models, native scaled by its delvto),
-# and res_high_po's relative mismatch of the body (per sqrt(W L)) and of a head (per sqrt(W))
-set avt {nfet_01v8 3.356e-3 nfet_01v8_lvt 5.456e-3 pfet_01v8_lvt 10.89e-3 nfet_03v3_nvt 8.22e-3}
-set mm_body 0.0206
-set mm_head 0.063
+source [file join $here mismatch.tcl]
+set avt $mismatch_avt
 
 # Round up to a step
 proc up {value step} {
@@ -113,9 +110,7 @@ set veff_min [expr {min([p tt p_veff], [p ss p_veff], [p ff p_veff])}]
 # off first; the threshold term gets what is left
 set rdeg [expr {$vdeg / $ib}]
 set rdeg_l [grid [expr {($rdeg - $rh_end) * $rin_w / $rh_sheet}]]
-set sigma_body [expr {$mm_body / sqrt($rin_w * $rdeg_l) * ($rdeg - $rh_end)}]
-set sigma_heads [expr {sqrt(2) * $mm_head / sqrt($rin_w + 0.1558) * $rh_end / 2}]
-set sigma_rdeg [expr {hypot($sigma_body, $sigma_heads) / $rdeg * $ib * $vdeg / ($vdeg + $veff_min)}]
+set sigma_rdeg [expr {[resistor_sigma $rin_w $rdeg_l $rdeg $rh_end] / $rdeg * $ib * $vdeg / ($vdeg + $veff_min)}]
 if {$sigma_rdeg >= $sigma_i} {
     puts stderr "size: the degeneration's mismatch alone ([format %.3f [expr {$sigma_rdeg * 1e6}]] uA) is over the source budget"
     exit 1

@@ -27,10 +27,11 @@ proc write_file {path text} {
     return $path
 }
 
-# Run a copy of size.tcl beside PARAMS (text, or "" for none); return {exit-code output}
+# Run a copy of size.tcl and mismatch.tcl beside PARAMS (text, or "" for none); return {exit-code output}
 proc size_with {params} {
     set dir [scratch]
     file copy $::size [file join $dir size.tcl]
+    file copy [file join $::root sizing mismatch.tcl] [file join $dir mismatch.tcl]
     if {$params ne ""} {
         write_file [file join $dir params.txt] $params
     }

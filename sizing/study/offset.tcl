@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $here runner.tcl]
+source [file join $root sizing mismatch.tcl]
 lappend auto_path $root
 package require cacimo
 set sizes [cacimo::read_cells [file join $root cells cccs.tcl]]
@@ -23,14 +24,7 @@ namespace eval study {
     variable build [file join $::root build study offset]
     variable tag offset
 
-    # Per-device sigma of Vth in V um, from the kit's matching constants
-    # (models_global.spice); the native device's delvto scales its constant by 1.37.
-    variable sigma_vth {
-        nfet_01v8 3.356e-3
-        nfet_01v8_lvt 5.456e-3
-        pfet_01v8_lvt 10.89e-3
-        nfet_03v3_nvt 8.22e-3
-    }
+    variable sigma_vth $::mismatch_avt
 
     # Devices of one half: role, instance, model, W (um, all fingers), L
     variable netlist [file join $::root build spice cccs.spice]
@@ -41,11 +35,9 @@ namespace eval study {
         ib xdut.xpsi.xma  pfet_01v8_lvt [width cccs_psrc] [length cccs_psrc] \
         io xdut.xpso.xma  pfet_01v8_lvt [width cccs_psrc] [length cccs_psrc]]
 
-    # Degeneration: its value and the kit's relative mismatch of body and heads
+    # Degeneration bars
     variable rdeg_w [dict get $::sizes cccs_rdeg w]
     variable rdeg_l [dict get $::sizes cccs_rdeg l]
-    variable mm_body 0.0206
-    variable mm_head 0.063
     variable mirror [dict get $::sizes cccs_m23 ratio]
     variable gain 2.5
     variable shift 0.001
@@ -140,8 +132,6 @@ proc study::terms {run} {
     variable gain
     variable rdeg_w
     variable rdeg_l
-    variable mm_body
-    variable mm_head
     set k $mirror
     set rin $figure($run,rin_ohm)
 
@@ -155,7 +145,7 @@ proc study::terms {run} {
     # Degenerated source: current error of a Vth error, and of the resistor's own error
     set rdeg $figure($run,rdeg_ohm)
     set rend $figure($run,rdeg_end)
-    set sigma_r [expr {hypot($mm_body / sqrt($rdeg_w * $rdeg_l) * ($rdeg - $rend), sqrt(2) * $mm_head / sqrt($rdeg_w + 0.1558) * $rend / 2)}]
+    set sigma_r [resistor_sigma $rdeg_w $rdeg_l $rdeg $rend]
     foreach role {ib io} {
         set share [expr {$gm($role) / (1 + $gm($role) * $rdeg)}]
         set sigma_i($role) [expr {$share * $svth($role)}]
