@@ -16,27 +16,7 @@ if {[info exists ::env(PDK_ROOT)]} {
 }
 testConstraint ngspice [expr {[llength [auto_execok ngspice]] && [file readable $models]}]
 
-# Fresh, empty folder under the system temp dir
-proc scratch {} {
-    close [file tempfile path cacimo]
-    file delete $path
-    file mkdir $path
-    return $path
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $here helpers.tcl]
 
 # Run the tune post script and return {exit-code stdout}
 proc tune_post {args} {

@@ -11,13 +11,7 @@ if {[info exists ::env(PDK_ROOT)]} {
 }
 testConstraint magic [expr {[llength [auto_execok magic]] && [file readable $magicrc]}]
 
-# Fresh, empty folder under the system temp dir
-proc scratch {} {
-    close [file tempfile path cacimo]
-    file delete $path
-    file mkdir $path
-    return $path
-}
+source [file join $here helpers.tcl]
 
 # Build CELL from DICTFILE into OUTDIR and return {exit-code stderr-lines}.
 # Magic is run from the repository root because build.tcl is given relative.

@@ -6,26 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set size [file join $root sizing size.tcl]
 
-proc scratch {} {
-    close [file tempfile path cacimo]
-    file delete $path
-    file mkdir $path
-    return $path
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
+source [file join $here helpers.tcl]
 
 # Run a copy of size.tcl and mismatch.tcl beside PARAMS (text, or "" for none); return {exit-code output}
 proc size_with {params} {
