@@ -130,7 +130,8 @@ study::run_all $runs
 set lines [list \
     "# Written by tclsh sizing/params.tcl on [study::today] (ngspice runs in build/sizing/params/)." \
     "# Single kit devices at [format %g [expr {$study::ib * 1e6}]] uA, a common mode of $study::vcm V and M3's drain at $study::vnc V." \
-    "# Units: A/V2, V, S, F, 1/V, ohm per square, ohm."]
+    "# Units: A/V2, V, S, F, 1/V, ohm per square, ohm." \
+    "set bias {ib [format %g $study::ib] vcm $study::vcm vnc $study::vnc}"]
 foreach corner $used {
     set values {}
     foreach name $names {

@@ -13,6 +13,10 @@ if {![file readable $params_file]} {
     exit 1
 }
 source $params_file
+if {![info exists bias] || [catch {dict get $bias ib}] || [catch {dict get $bias vcm}]} {
+    puts stderr "size: $params_file has no bias points (ib, vcm)"
+    exit 1
+}
 foreach corner {tt ss ff} {
     if {![info exists params($corner)] || [catch {dict size $params($corner)}]} {
         puts stderr "size: $params_file has no dict for $corner"
@@ -43,7 +47,7 @@ set vdd_tt 1.5
 set rin 5000.0          ;# from the THD study of Rmos
 set vdeg 0.3            ;# drop across each source's degeneration
 set loading 0.025       ;# body-tie pair current against Rmos current, at most
-set vcm 0.43            ;# buffer output level at tt (level study), where the parameters were taken
+set vcm [dict get $bias vcm] ;# buffer output level at tt (level study), where the parameters were taken
 
 # Offset budget, sigma of the differential output current. A 40-sample
 # 3 sigma can read 18 % high, so 0.85 uA just keeps the row's 3 uA in reach.
@@ -65,8 +69,8 @@ proc grid {value} {
 set ibias 10e-6
 set signal_peak [expr {$gain_high * $peak}]
 set ib [up [expr {3 * $signal_peak}] $ibias]
-if {abs($ib - 40e-6) > 1e-9} {
-    puts stderr "size: the parameters were taken at 40 uA, the budget asks for [expr {$ib * 1e6}] uA; rerun sizing/params.tcl"
+if {abs($ib - [dict get $bias ib]) > 1e-9} {
+    puts stderr "size: the parameters were taken at [expr {[dict get $bias ib] * 1e6}] uA, the budget asks for [expr {$ib * 1e6}] uA; rerun sizing/params.tcl with that current"
     exit 1
 }
 

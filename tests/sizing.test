@@ -57,6 +57,10 @@ test sizing-2.4 {a missing parameter fails} -body {
     size_with [regsub {rmos_kp [0-9.e-]+ } $committed_params {}]
 } -result {1 {size: sizing/params.txt has no rmos_kp at tt}}
 
+test sizing-2.6 {a parameter file without its bias points fails} -body {
+    size_with [regsub {\nset bias \{[^\n]*\}} $committed_params {}]
+} -match glob -result {1 {size: *params.txt has no bias points (ib, vcm)}}
+
 test sizing-2.5 {a parameter file that does not parse fails} -body {
     lindex [size_with "set params(tt) \{rmos_kp"] 0
 } -result 1
