@@ -89,7 +89,7 @@ A second review found two more cases by reading the architecture and the specifi
 Review of the changes for offset
 --------------------------------
 
-The first cut missed the offset row by a factor of two, so the architecture was changed (doc/cccs.md, Changes from the architecture): one shared signal-ground buffer, larger native followers, 0.3 V source degeneration with a replica-biased PMOS cascode, 40 uA branches and a body tie of Rmos through a resistor pair. Before the change was built, a fresh reviewer worked cases through the changed plan at the worst corners with ngspice on the kit models, using sizes of its own choosing where the plan gave none (M2 and M3 of 16/2 um, cascodes of 0.5 um length, ideal bias sources). Its figures are its own. The rows below give each finding and what the block as built shows.
+The first cut missed the offset row by a factor of two, so the architecture was changed (doc/cccs.md, Changes from the architecture): one shared signal-ground buffer, larger native followers, 0.3 V source degeneration with a replica-biased PMOS cascode, 40 uA branches and a body tie of Rmos through a resistor pair. Before the change was built, a design review that saw only the requirements and the changed architecture worked cases through it at the worst corners with ngspice on the kit models, using sizes of its own choosing where the architecture gave none (M2 and M3 of 16/2 um, cascodes of 0.5 um length, ideal bias sources). Its figures are its own. The rows below give each finding and what the block as built shows.
 
 .. list-table::
    :header-rows: 1

@@ -94,8 +94,8 @@ review checked before they were built (doc/design_review.rst, rows D1 to D5).
    to the p-well. For a balanced signal the common mode is still, so the pair
    carries only the differential signal current that it adds in parallel with
    Rmos (at most 2.5 % of the Rmos current, at ff and gain 2.1), and that
-   current is linear. The plan first named res_xhigh_po for this pair, but its
-   model overflowed during the operating point at ss.
+   current is linear. The first version of these changes named res_xhigh_po
+   for this pair, but its model overflowed during the operating point at ss.
 
 Everything else is as the architecture has it: Rin of 5 kOhm, M2 and M3 of
 nfet_01v8 24/2 um, cascoded outputs, and every bias from ibias. The sizes are
