@@ -1,32 +1,17 @@
-# Bench decks, the gain trim and the tune post script
+# The tune post script, the gain trim, the sign of the gain and the startup
+# bench with a stuck bias, the decks run by signoff sim
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root benches run.tcl]
-
-set netlist [file join $root build spice cccs.spice]
-set post [file join $root benches tune.tcl]
-set runs [file join $root build benches tests]
-
-set models ""
-if {[info exists ::env(PDK_ROOT)]} {
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice]
-}
-testConstraint ngspice [expr {[llength [auto_execok ngspice]] && [file readable $models]}]
-
 source [file join $here helpers.tcl]
 
-# Run the tune post script and return {exit-code stdout}
+set post [file join $root benches tune.tcl]
+set netlist [file join $root build spice cccs.spice]
+
 proc tune_post {args} {
-    set code 0
-    if {[catch {exec tclsh $::post {*}$args 2>/dev/null} output options]} {
-        lassign [dict get $options -errorcode] kind pid status
-        set code [expr {$kind eq "CHILDSTATUS" ? $status : "none: $output"}]
-        regsub {\n?child process exited abnormally$} $output "" output
-    }
-    list $code $output
+    execute tclsh $::post {*}$args 2>/dev/null
 }
 
 # Sweep file for vctrl from 0 in 50 mV steps
@@ -174,165 +159,121 @@ test tune-2.6 {a sweep written for another vdd} -setup {
 } -result {1 {}}
 
 # Simulations at tt on the block's schematic netlist, which make writes
-test benches-0.1 {ngspice and the sky130A models under PDK_ROOT are present} -body {
-    testConstraint ngspice
-} -result 1
-
-test benches-0.2 {the block's netlist has been built} -body {
-    file readable $netlist
-} -result 1
-
-# Each run gets its own folder under build/benches/tests
-proc simulate {name deck {params {}}} {
-    set folder [file join $::runs $name]
-    bench::prepare $deck tt $::netlist $folder $params
-    dict set ::started $name [bench::start $folder]
+set absent [missing {ngspice signoff} {libs.tech/combined/sky130.lib.spice}]
+if {![file readable $netlist]} {
+    lappend absent "the block's netlist build/spice/cccs.spice (make netlists)"
 }
 
-# A deck written from TEXT into a fresh run folder
-proc deck_file {name text} {
-    set folder [file join $::runs $name]
-    file delete -force $folder
-    file mkdir $folder
-    write_file [file join $folder deck.sp] $text
-}
+test benches-0.1 {ngspice, signoff, the kit's models and the block's netlist are present} -body {
+    set absent
+} -result {}
 
-# Wait for every started run; ::outcome(NAME) is {exit-code log}
-proc collect {} {
-    dict for {name channel} $::started {
-        set ::outcome($name) [bench::finish [file join $::runs $name] $channel]
+# One signoff sim for each NAME, run on first use into build/tests/benches/NAME;
+# returns {exit-code output}
+proc simulate {name config benches args} {
+    global simulated
+    if {![info exists simulated($name)]} {
+        need $::absent
+        set start [pwd]
+        cd $::root
+        try {
+            set simulated($name) [execute signoff sim $config {*}$benches --schematic --corner tt \
+                --out [file join build tests benches $name] {*}$args 2>@1]
+        } finally {
+            cd $start
+        }
     }
-    set ::started {}
+    return $simulated($name)
 }
 
-proc figure {name key} {
-    set figures [bench::figures [lindex $::outcome($name) 1]]
-    if {![dict exists $figures $key]} {
-        return ""
+proc run_folder {name bench} {
+    set folders [glob -nocomplain -type d -directory [file join $::root build tests benches $name spec $bench] *]
+    if {[llength $folders] != 1} {
+        error "signoff sim left [llength $folders] runs of $bench, not one:\n[lindex $::simulated($name) 1]"
     }
-    dict get $figures $key
+    lindex $folders 0
 }
 
-# The gain at vctrl = vdd, measured apart from tune.sp: two grounded input
-# sources, output sources turned round, and an AC analysis at 1 kHz.
-set check_deck {cccs gain check
-xdut vdd vss iinp iinn ioutp ioutn vctrl ibias cccs
-vdd vdd 0 {vdd}
-vss vss 0 0
-ibias vdd ibias 10u
-vctrl vctrl 0 {vdd}
-ip 0 iinp dc 0 ac 1
-in iinn 0 dc 0 ac 1
-vsp 0 ioutp -0.55
-vsn 0 ioutn -0.55
-.control
-op
-let level = v(iinp)
-alter vsp dc = -level
-alter vsn dc = -level
-ac lin 1 1k 1k
-let gain = real(i(vsn) - i(vsp)) / 2
-echo "gain_ac = $&gain"
-.endc
-.end
+proc run_log {name bench} {
+    read_file [file join [run_folder $name $bench] run.log]
 }
 
-set trim_deck {cccs trim check
-xdut vdd vss iinp iinn ioutp ioutn vctrl ibias cccs
-vdd vdd 0 {vdd}
-vss vss 0 0
-ibias vdd ibias 10u
-vctrl vctrl 0 {vdd}
-iin iinn iinp 0
-voutp ioutp 0 0.55
-voutn ioutn 0 0.55
-.param gain_target=2.5
-.include benches/hold.inc
-.include benches/trim.inc
-.end
+# Last value printed as "KEY = value" in the run's log, or ""
+proc figure {name bench key} {
+    lindex [regexp -all -inline -line "^\\s*$key\\s*=\\s*(\\S+)\\s*$" [run_log $name $bench]] end
 }
 
-set started {}
-if {[testConstraint ngspice]} {
-    foreach name {tune supply startup} {
-        file delete -force [file join $runs $name]
-        simulate $name [file join $root benches $name.sp]
+# Gains at vctrl = 0 and at vctrl = vdd from the tune bench's sweep
+proc sweep_ends {} {
+    simulate tune signoff/cccs.toml tune
+    set path [file join [run_folder tune tune] tune.dat]
+    if {![file readable $path]} {
+        error "the tune bench wrote no tune.dat:\n[lindex $::simulated(tune) 1]"
     }
-
-    # the startup bench again, with an ibias that never arrives
-    set stuck [string map [list "pwl(0 0 1u 10u)" "pwl(0 0 1u 0)" ".include hold.inc" ".include benches/hold.inc"] \
-        [read_file [file join $root benches startup.sp]]]
-    simulate stuck [deck_file stuck $stuck]
-    simulate check [deck_file check $check_deck]
-    collect
-
-    # trim targets from the tune sweep
-    if {![catch {read_file [file join $runs tune tune.dat]} sweep_text]} {
-        set gains [lmap line [split [string trim $sweep_text] \n] {lindex $line 1}]
-        set floor [lindex $gains 0]
-        set ceiling [lindex $gains end]
-        set inside [expr {0.98 * $ceiling}]
-        simulate trim_inside [deck_file trim_inside $trim_deck] [list gain_target=$inside]
-        simulate trim_above [deck_file trim_above $trim_deck] [list gain_target=[expr {1.02 * $ceiling}]]
-        simulate trim_below [deck_file trim_below $trim_deck] [list gain_target=[expr {$floor - 0.01}]]
-        collect
-    }
+    set gains [lmap line [split [string trim [read_file $path]] \n] {lindex $line 1}]
+    list [lindex $gains 0] [lindex $gains end]
 }
 
-# The hand sizing puts the gain at vctrl = vdd near 4.6 at tt.
-test benches-1.1 {tune runs clean and its post gives a sane range at tt} -constraints ngspice -body {
-    set ::env(SIGNOFF_DIR) [file join $runs tune]
-    set ::env(SIGNOFF_VDD) 1.5
-    try {
-        lassign [tune_post] code output
-    } finally {
-        unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
-    }
-    set figures [bench::figures $output]
-    list [lindex $outcome(tune) 0] [bench::errors [lindex $outcome(tune) 1]] $code \
-        [expr {[dict get $figures gain_high] > 3 && [dict get $figures gain_high] < 6}] \
-        [expr {[dict get $figures gain_low] < 0.1}] [dict get $figures monotonic]
-} -result {0 {} 0 1 1 1}
+proc cases {} {
+    simulate cases tests/cases/benches.toml {gain_ac startup_no_ibias}
+}
 
-test benches-1.2 {gain at vctrl = vdd is positive, from both measurements} -constraints ngspice -body {
-    list [expr {$ceiling > 0}] [expr {[figure check gain_ac] > 0}]
+proc trim {name target} {
+    simulate $name tests/cases/benches.toml trim --at gain_target=[format %.6g $target]
+}
+
+# Gain sign
+test benches-1.1 {the gain at vctrl = vdd is positive in tune and in the AC run} -body {
+    lassign [sweep_ends] floor ceiling
+    cases
+    list [expr {$ceiling > 0}] [expr {[figure cases gain_ac gain_ac] > 0}]
 } -result {1 1}
 
-test benches-1.3 {tune and the AC check agree within 2 % at vctrl = vdd} -constraints ngspice -body {
-    set gain [figure check gain_ac]
-    list [lindex $outcome(check) 0] [expr {abs($ceiling - $gain) < 0.02 * abs($gain)}]
-} -result {0 1}
+test benches-1.2 {tune and the AC run agree within 2 % at vctrl = vdd} -body {
+    lassign [sweep_ends] floor ceiling
+    cases
+    set gain [figure cases gain_ac gain_ac]
+    expr {abs($ceiling - $gain) < 0.02 * abs($gain)}
+} -result 1
 
-test benches-1.4 {supply current at tt} -constraints ngspice -body {
-    set idd [figure supply idd_ma]
-    list [lindex $outcome(supply) 0] [bench::errors [lindex $outcome(supply) 1]] [expr {$idd > 0.3 && $idd < 1.5}]
-} -result {0 {} 1}
+# Startup with a stuck bias
+test benches-2.1 {the no-ibias deck differs from the startup bench in its title, ibias and include only} -body {
+    set differ {}
+    foreach mine [split [read_file [file join $here cases startup_no_ibias.sp]] \n] \
+            bench [split [read_file [file join $root benches startup.sp]] \n] {
+        if {$mine ne $bench} {
+            lappend differ $mine
+        }
+    }
+    set differ
+} -result {{cccs startup with an ibias that never arrives} {ibias vdd ibias dc 10u pwl(0 0 1u 0)} {.include benches/hold.inc}}
 
-test benches-1.5 {startup settles at tt} -constraints ngspice -body {
-    list [lindex $outcome(startup) 0] [bench::errors [lindex $outcome(startup) 1]] [figure startup settled] \
-        [expr {[figure startup idd_ua_6us] > 300}]
-} -result {0 {} 1 1}
-
-test benches-1.6 {startup reports 0 when ibias never arrives} -constraints ngspice -body {
-    list [lindex $outcome(stuck) 0] [figure stuck settled]
+test benches-2.2 {startup reports 0 when ibias never arrives} -body {
+    list [lindex [cases] 0] [figure cases startup_no_ibias settled]
 } -result {0 0}
 
 # Gain trim
-test trim-1.1 {target at 0.98 of the reach is met within 1 %} -constraints ngspice -body {
-    set gain [figure trim_inside gain_trim]
-    set vctrl [figure trim_inside vctrl_trim]
-    list [lindex $outcome(trim_inside) 0] [bench::errors [lindex $outcome(trim_inside) 1]] \
-        [expr {abs($gain - $inside) < 0.01 * $inside}] [expr {$vctrl > 0 && $vctrl < 1.5}]
-} -result {0 {} 1 1}
+test trim-1.1 {target at 0.98 of the reach is met within 1 %} -body {
+    lassign [sweep_ends] floor ceiling
+    set target [expr {0.98 * $ceiling}]
+    set code [lindex [trim trim_inside $target] 0]
+    set gain [figure trim_inside trim gain_trim]
+    set vctrl [figure trim_inside trim vctrl_trim]
+    list $code [expr {abs($gain - $target) < 0.01 * $target}] [expr {$vctrl > 0 && $vctrl < 1.5}]
+} -result {0 1 1}
 
-test trim-1.2 {target at 1.02 of the reach fails} -constraints ngspice -body {
-    set log [lindex $outcome(trim_above) 1]
-    list [lindex $outcome(trim_above) 0] [regexp -line {^Error: trim: .* above } $log] [figure trim_above vctrl_trim]
+test trim-1.2 {target at 1.02 of the reach fails} -body {
+    lassign [sweep_ends] floor ceiling
+    set code [lindex [trim trim_above [expr {1.02 * $ceiling}]] 0]
+    list [expr {$code != 0}] [regexp -line {^Error: trim: .* above } [run_log trim_above trim]] \
+        [figure trim_above trim vctrl_trim]
 } -result {1 1 {}}
 
-test trim-1.3 {target under the gain at vctrl = 0 fails} -constraints ngspice -body {
-    set log [lindex $outcome(trim_below) 1]
-    list [lindex $outcome(trim_below) 0] [regexp -line {^Error: trim: .* below } $log] [figure trim_below vctrl_trim]
+test trim-1.3 {target under the gain at vctrl = 0 fails} -body {
+    lassign [sweep_ends] floor ceiling
+    set code [lindex [trim trim_below [expr {$floor - 0.01}]] 0]
+    list [expr {$code != 0}] [regexp -line {^Error: trim: .* below } [run_log trim_below trim]] \
+        [figure trim_below trim vctrl_trim]
 } -result {1 1 {}}
 
 cleanupTests

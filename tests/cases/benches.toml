@@ -1,0 +1,25 @@
+# Decks that tests/benches.test runs through signoff sim. No row of the
+# specification names these benches, so signoff judges none of their figures.
+include = "signoff/cccs.limits.toml"
+name = "cccs_cases"
+
+[library]
+cells = ["cccs"]
+schematic = "build/spice/{cell}.spice"
+layout = ""
+lef = []
+
+[[bench]]
+name = "trim"
+deck = "tests/cases/trim.sp"
+minutes = 2
+
+[[bench]]
+name = "gain_ac"
+deck = "tests/cases/gain_ac.sp"
+minutes = 2
+
+[[bench]]
+name = "startup_no_ibias"
+deck = "tests/cases/startup_no_ibias.sp"
+minutes = 2
