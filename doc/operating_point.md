@@ -183,9 +183,10 @@ crossings, whose corners signoff/crossings.toml adds.
 
 At schematic level gain_high reaches 2.5 at ss (2.62) and gain_low reaches 2.1
 at ff (0.065). The gain is positive in the block's senses at every corner. The
-shared trim (benches/trim.inc), run by `tclsh benches/run.tcl` with the
-block's netlist, sets vctrl to 1.135, 1.281 and 1.039 V for a gain of 2.1 and
-to 1.186, 1.371 and 1.067 V for 2.5 at tt, ss and ff. At ss the trim for 2.5
+shared trim (benches/trim.inc), run alone by `signoff sim
+tests/cases/benches.toml trim --schematic --corner CORNER --at
+gain_target=2.1,2.5`, sets vctrl to 1.135, 1.281 and 1.039 V for a gain of 2.1
+and to 1.186, 1.371 and 1.067 V for 2.5 at tt, ss and ff. At ss the trim for 2.5
 leaves 29 mV of vctrl below vdd.
 
 ## Not done yet
