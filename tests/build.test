@@ -5,17 +5,15 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
-set magicrc ""
-if {[info exists ::env(PDK_ROOT)]} {
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-}
-testConstraint magic [expr {[llength [auto_execok magic]] && [file readable $magicrc]}]
-
 source [file join $here helpers.tcl]
+
+set absent [missing magic {libs.tech/magic/sky130A.magicrc}]
 
 # Build CELL from DICTFILE into OUTDIR and return {exit-code stderr-lines}.
 # Magic is run from the repository root because build.tcl is given relative.
 proc build {dictfile cell outdir} {
+    need $::absent
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set ::env(CACIMO_ARGS) [list $dictfile $cell $outdir]
     close [file tempfile errors cacimo]
     set start [pwd]
@@ -23,7 +21,7 @@ proc build {dictfile cell outdir} {
     try {
         set code 0
         if {[catch {
-            exec magic -dnull -noconsole -rcfile $::magicrc cacimo/build.tcl << "" 2> $errors
+            exec magic -dnull -noconsole -rcfile $magicrc cacimo/build.tcl << "" 2> $errors
         } message options]} {
             lassign [dict get $options -errorcode] kind pid status
             set code [expr {$kind eq "CHILDSTATUS" ? $status : "none: $message"}]
@@ -52,11 +50,11 @@ proc read_binary {path} {
 
 # A build that cannot run must not look like a pass.
 test build-0.1 {magic and the sky130A magicrc are present} -body {
-    testConstraint magic
-} -result 1
+    set absent
+} -result {}
 
 # Bad dicts
-test build-1.1 {bad ratio exits 1 with one error line} -constraints magic -setup {
+test build-1.1 {bad ratio exits 1 with one error line} -setup {
     set out [scratch]
 } -body {
     lassign [build [file join $here cases bad_ratio.tcl] bad_ratio $out] code lines
@@ -65,7 +63,7 @@ test build-1.1 {bad ratio exits 1 with one error line} -constraints magic -setup
     file delete -force $out
 } -result {1 1 1 {}}
 
-test build-1.2 {garbled dict exits non-zero and writes nothing} -constraints magic -setup {
+test build-1.2 {garbled dict exits non-zero and writes nothing} -setup {
     set out [scratch]
 } -body {
     lassign [build [file join $here cases unbalanced.tcl] unbalanced $out] code lines
@@ -74,7 +72,7 @@ test build-1.2 {garbled dict exits non-zero and writes nothing} -constraints mag
     file delete -force $out
 } -result {1 1 {}}
 
-test build-1.3 {odd-length dict exits non-zero and writes nothing} -constraints magic -setup {
+test build-1.3 {odd-length dict exits non-zero and writes nothing} -setup {
     set out [scratch]
 } -body {
     lassign [build [file join $here cases odd_list.tcl] odd_list $out] code lines
@@ -83,7 +81,7 @@ test build-1.3 {odd-length dict exits non-zero and writes nothing} -constraints 
     file delete -force $out
 } -result {1 1 {}}
 
-test build-1.4 {missing dict exits non-zero and writes nothing} -constraints magic -setup {
+test build-1.4 {missing dict exits non-zero and writes nothing} -setup {
     set out [scratch]
 } -body {
     lassign [build [file join $here cases missing.tcl] missing $out] code lines
@@ -92,7 +90,7 @@ test build-1.4 {missing dict exits non-zero and writes nothing} -constraints mag
     file delete -force $out
 } -result {1 1 {}}
 
-test build-1.5 {cell not set by the dict file} -constraints magic -setup {
+test build-1.5 {cell not set by the dict file} -setup {
     set out [scratch]
 } -body {
     lassign [build [file join $root cells mirror_n.tcl] mirror_x $out] code lines
@@ -102,7 +100,7 @@ test build-1.5 {cell not set by the dict file} -constraints magic -setup {
 } -result {1 1 {}}
 
 # Repeat builds
-test build-2.1 {mirror_n builds the same twice} -constraints magic -setup {
+test build-2.1 {mirror_n builds the same twice} -setup {
     set first [scratch]
     set second [scratch]
 } -body {
