@@ -26,7 +26,6 @@ proc study::deck {corner} {
     set ports [list \
         "* single devices for the hand sizing at $corner" \
         ".include corner.spice" \
-        ".option temp=[dict get $spec temp]" \
         "" \
         "* Rmos: nfet_01v8_lvt 10/2 with its body at the common mode" \
         "vgr gr 0 $vdd" \

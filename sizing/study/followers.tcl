@@ -187,7 +187,6 @@ proc study::deck {choice corner} {
     set lines [list \
         "* cccs half circuit with the $choice follower at $corner" \
         ".include corner.spice" \
-        ".option temp=[dict get $spec temp]" \
         "" \
         "vdd vdd 0 [dict get $spec vdd]" \
         "vss vss 0 0" \

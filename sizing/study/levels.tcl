@@ -62,7 +62,6 @@ proc study::deck {corner {netlist ""}} {
         "* cccs DC levels at $corner" \
         ".include corner.spice" \
         ".include [expr {$netlist eq "" ? $study::netlist : $netlist}]" \
-        ".option temp=[dict get $spec temp]" \
         "" \
         "vdd vdd 0 $vdd" \
         "vss vss 0 0" \

@@ -52,7 +52,6 @@ proc study::deck {corner} {
         "* cccs small-signal values for the offset budget at $corner" \
         ".include corner.spice" \
         ".include $study::netlist" \
-        ".option temp=[dict get $spec temp]" \
         "" \
         "vdd vdd 0 $vdd" \
         "vss vss 0 0" \

@@ -60,14 +60,11 @@ namespace eval study {
 
 # Rin deck
 proc study::rin_deck {corner} {
-    variable corners
     variable rin_w
     variable rin_l
-    set spec [dict get $corners $corner]
     return [join [list \
         "* Rin res_high_po $rin_w/$rin_l at $corner" \
         ".include corner.spice" \
-        ".option temp=[dict get $spec temp]" \
         "" \
         "Vr r0 0 0.1" \
         "Xrin r0 0 0 sky130_fd_pr__res_high_po w=$rin_w l=$rin_l" \
@@ -119,7 +116,6 @@ proc study::rmos_deck {device type w l corner vcm trims} {
     set lines [list \
         "* Rmos $device W=$w L=$l at $corner, channel at $level V" \
         ".include corner.spice" \
-        ".option temp=[dict get $spec temp]" \
         "" \
         "Vg g 0 $full" \
         "Vd d 0 0" \

@@ -1,18 +1,18 @@
-# Shared runner for the operating-point studies: corners, model includes and
-# parallel ngspice runs whose printed figures are checked before use.
+# Shared runner for the operating-point studies: corners, the sign-off's model
+# loading and parallel ngspice runs whose printed figures are checked before use.
 
 namespace eval study {
     variable jobs 4
     variable tag study
 
     variable corners {
-        tt       {fet tt res nom  temp 27  vdd 1.5 label "tt"}
-        ss       {fet ss res low  temp 85  vdd 1.4 label "ss"}
-        ff       {fet ff res high temp -40 vdd 1.6 label "ff"}
-        ss_cold  {fet ss res low  temp -40 vdd 1.4 label "ss cold"}
-        ff_hot   {fet ff res high temp 85  vdd 1.4 label "ff hot"}
-        ss_rhigh {fet ss res high temp 85  vdd 1.4 label "ss, res high"}
-        ff_rlow  {fet ff res low  temp -40 vdd 1.6 label "ff, res low"}
+        tt       {fet tt res nom  cap nom  temp 27  vdd 1.5 label "tt"}
+        ss       {fet ss res low  cap low  temp 85  vdd 1.4 label "ss"}
+        ff       {fet ff res high cap high temp -40 vdd 1.6 label "ff"}
+        ss_cold  {fet ss res low  cap low  temp -40 vdd 1.4 label "ss cold"}
+        ff_hot   {fet ff res high cap high temp 85  vdd 1.4 label "ff hot"}
+        ss_rhigh {fet ss res high cap high temp 85  vdd 1.4 label "ss, res high"}
+        ff_rlow  {fet ff res low  cap low  temp -40 vdd 1.6 label "ff, res low"}
     }
 
     variable figure
@@ -41,31 +41,80 @@ proc study::format_number {value} {
     format %.12g $value
 }
 
-# Corner model include
-proc study::corner_include {corner} {
-    variable corners
+# Model loading, line for line as the sign-off writes it
+
+# Cards of one section of a model library, with whole paths, and the sections
+# that it calls written out
+proc study::section {path name} {
+    if {![file readable $path]} {
+        error "no model library $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set start [lsearch -regexp $lines "^\\.lib $name\[ \t\]*\$"]
+    if {$start < 0} {
+        error "no section $name in $path"
+    }
+    set cards {}
+    foreach line [lrange $lines $start+1 end] {
+        if {[string match .endl* $line]} {
+            return $cards
+        }
+        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word "\"'"}]
+        if {[string match ".lib *" $line]} {
+            lappend cards {*}[section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
+        } elseif {[string match ".include *" $line]} {
+            lappend cards ".include [file join [file dirname $path] [lindex $words 1]]"
+        } elseif {[string match .* $line]} {
+            lappend cards $line
+        }
+    }
+    error "section $name of $path has no .endl"
+}
+
+# The kit pairs its passive corners with typical transistors only, so the
+# corner's res and cap are swapped into the section of its transistors.
+proc study::models {spec {mismatch 0}} {
     global env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        puts stderr "$study::tag: PDK_ROOT is not set"
-        exit 1
+        error "PDK_ROOT is not set"
     }
-    set base [file join $env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set spec [dict get $corners $corner]
     set res [dict get $spec res]
-
-    set lines [list \
-        "* sky130A continuous models, corner $corner" \
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach name [list parameters_fet_[dict get $spec fet] parameters_res_$res parameters_cap_$res \
-            models_global models_fet models_resistors models_capacitors models_diodes models_bjt] {
-        set path [file join $base $name.spice]
-        if {![file readable $path]} {
-            puts stderr "$study::tag: model file missing: $path"
-            exit 1
+    set cap [dict get $spec cap]
+    foreach part {res cap} {
+        if {[set $part] ni {nom low high}} {
+            error "corner $part is nom, low or high, not '[set $part]'"
         }
-        lappend lines ".include $path"
     }
-    return [join $lines \n]\n
+    if {($res eq "nom") != ($cap eq "nom")} {
+        error "the kit moves res and cap together: both nom, or each low or high"
+    }
+
+    set section [dict get $spec fet][expr {$mismatch ? "_mm" : ""}]
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set text [join [section $library $section] \n]
+    if {$res ne "nom"} {
+        if {[string first res_nom $text] < 0} {
+            error "section $section of $library names no passive corner to replace"
+        }
+        set text [string map [list res_nom res_$res cap_nom cap_$cap res_typical__cap_typical res_${res}__cap_$cap] $text]
+    }
+    split $text \n
+}
+
+# Models, seed, temperature and vdd of one corner; a seed draws a mismatch sample
+proc study::header {spec {seed ""}} {
+    set lines [models $spec [expr {$seed ne ""}]]
+    lappend lines ".option seed=[expr {$seed eq "" ? 1 : $seed}]" ".temp [dict get $spec temp]" \
+        ".param vdd=[dict get $spec vdd]"
+    join $lines \n
+}
+
+# The sign-off's ngspice start-up file for this kit
+proc study::spiceinit {} {
+    join {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"} \n
 }
 
 # Running
@@ -141,9 +190,12 @@ proc study::run_all {runs} {
         set dir [file join $study::build [dict get $run name]]
         file delete -force $dir
         file mkdir $dir
-        write [file join $dir corner.spice] [corner_include [dict get $run corner]]
-        # kit settings for ngspice, one thread per run
-        write [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+        if {[catch {header [dict get $study::corners [dict get $run corner]]} header]} {
+            fail $header
+            stop_on_failures
+        }
+        write [file join $dir corner.spice] $header\n
+        write [file join $dir .spiceinit] [spiceinit]\n
         write [file join $dir deck.cir] [dict get $run deck]
         lappend queue [dict set run dir $dir]
     }

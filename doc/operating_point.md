@@ -3,11 +3,12 @@
 This study settles the cccs circuit before its layout is drawn. Each part is a
 script that runs the three corners of the specification and the four crossings
 (ss at -40 C and 1.4 V, ff at 85 C and 1.4 V, ss with high and ff with low
-sheet resistance). Every script loads the kit's continuous models with the
-kit's ngspice settings (`ngbehavior=hsa`), as the sign-off does. Decks run
-without those settings gave a buffer output about 0.1 V higher and a gain reach
-at ss of 2.5 instead of 3.3 on the same netlist, so no figure from such a run
-is used here. Every figure below was made on 2026-12-22.
+sheet resistance). Every script loads the models as the sign-off does, from
+the corner's section of the kit's sky130.lib.spice with the corner's resistor
+and capacitor models swapped in, and runs ngspice with the sign-off's settings
+(`ngbehavior=hsa`, one thread). Decks run without those settings gave a buffer
+output about 0.1 V higher and a gain reach at ss of 2.5 instead of 3.3 on the
+same netlist, so no figure from such a run is used here. Every figure below was made on 2026-12-22.
 
 | Part | Script | Result page |
 |---|---|---|
