@@ -78,18 +78,18 @@ proc study::section {path name} {
 # corner's res and cap are swapped into the section of its transistors.
 proc study::models {spec {mismatch 0}} {
     global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
     set res [dict get $spec res]
     set cap [dict get $spec cap]
     foreach part {res cap} {
         if {[set $part] ni {nom low high}} {
-            error "corner $part is nom, low or high, not '[set $part]'"
+            error "corner $part must be nom, low or high, not '[set $part]'"
         }
     }
     if {($res eq "nom") != ($cap eq "nom")} {
         error "the kit moves res and cap together: both nom, or each low or high"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
     }
 
     set section [dict get $spec fet][expr {$mismatch ? "_mm" : ""}]
