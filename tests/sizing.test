@@ -1,4 +1,5 @@
-# Hand sizing: the dicts it writes, its inputs, and its gain prediction against ngspice
+# Hand sizing: the dicts it writes, its inputs, its gain prediction against
+# ngspice, and the studies' model loader against the sign-off's
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -7,6 +8,7 @@ set root [file dirname $here]
 set size [file join $root sizing size.tcl]
 
 source [file join $here helpers.tcl]
+source [file join $root sizing study runner.tcl]
 
 # Run a copy of size.tcl and mismatch.tcl beside PARAMS (text, or "" for none); return {exit-code output}
 proc size_with {params} {
@@ -67,22 +69,23 @@ test sizing-2.5 {a parameter file that does not parse fails} -body {
 
 # Prediction against ngspice at tt, with the outputs held at the input level.
 # iin drives +I into iinp and -I out of iinn, so a step of 1 uA is 2 uA differential.
-set models ""
-if {[info exists ::env(PDK_ROOT)]} {
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-}
 set netlist [file join $root build spice cccs.spice]
-testConstraint ngspice [expr {[llength [auto_execok ngspice]] && [file readable $models]}]
+set absent [missing ngspice {libs.tech/combined/sky130.lib.spice}]
+if {![file readable $netlist]} {
+    lappend absent "the block's netlist build/spice/cccs.spice (make netlists)"
+}
 
-test sizing-3.0 {ngspice, the kit and the block's netlist are present} -body {
-    list [testConstraint ngspice] [file readable $netlist]
-} -result {1 1}
+test sizing-3.0 {ngspice, the kit's models and the block's netlist are present} -body {
+    set absent
+} -result {}
 
 proc simulated_gains {} {
+    need $::absent
     set dir [scratch]
-    write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    write_file [file join $dir deck.sp] [string map [list @MODELS@ $::models @NETLIST@ $::netlist] {* cccs gain at two vctrl levels
-.lib @MODELS@ tt
+    write_file [file join $dir .spiceinit] [study::spiceinit]\n
+    write_file [file join $dir deck.sp] [string map [list @HEADER@ [study::header [dict get $study::corners tt]] \
+        @NETLIST@ $::netlist] {* cccs gain at two vctrl levels
+@HEADER@
 .include @NETLIST@
 vdd vdd 0 1.5
 vss vss 0 0
@@ -121,6 +124,9 @@ end
             dict set gains $vctrl $gain
         }
     }
+    if {[dict size $gains] != 2} {
+        error "ngspice printed no gains (exit $code):\n$output"
+    }
     return $gains
 }
 
@@ -153,7 +159,7 @@ test sizing-3.2 {relative error: a missing or garbled figure fails} -body {
     list [catch {relative_error "" 1.0}] [catch {relative_error 1.0 nan}] [catch {relative_error 1.0 0}]
 } -result {1 1 1}
 
-test sizing-3.3 {predicted gain at tt within 10 % of ngspice at vctrl 1.5 and 1.2 V} -constraints ngspice -body {
+test sizing-3.3 {predicted gain at tt within 10 % of ngspice at vctrl 1.5 and 1.2 V} -body {
     set predicted [predicted_gains]
     set simulated [simulated_gains]
     set result {}
@@ -162,5 +168,65 @@ test sizing-3.3 {predicted gain at tt within 10 % of ngspice at vctrl 1.5 and 1.
     }
     set result
 } -result {1.5 1 1.2 1}
+
+# Study model loader
+proc signoff_header {corner} {
+    global headers
+    if {![info exists headers]} {
+        need [concat $::absent [missing signoff]]
+        set start [pwd]
+        cd $::root
+        try {
+            set headers [execute signoff sim signoff/cccs.toml supply --schematic --corner tt,ss,ff \
+                --out [file join build tests sizing headers] 2>@1]
+        } finally {
+            cd $start
+        }
+    }
+    set deck [file join $::root build tests sizing headers spec supply $corner run.sp]
+    if {![file readable $deck]} {
+        error "signoff sim wrote no $deck:\n[lindex $headers 1]"
+    }
+    set lines [lmap line [split [read_file $deck] \n] {string trimright $line}]
+    lrange $lines 1 [lsearch -glob $lines ".param vdd=*"]
+}
+
+test loader-1.1 {the header of tt, ss and ff is the one signoff sim writes} -body {
+    set differ {}
+    foreach corner {tt ss ff} {
+        foreach mine [split [study::header [dict get $study::corners $corner]] \n] theirs [signoff_header $corner] {
+            if {$mine ne $theirs} {
+                lappend differ "$corner: '$mine' against '$theirs'"
+            }
+        }
+    }
+    set differ
+} -result {}
+
+test loader-1.2 {a res other than nom, low or high fails} -body {
+    list [catch {study::header {fet tt res typ cap typ temp 27 vdd 1.5}} message] $message
+} -result {1 {corner res must be nom, low or high, not 'typ'}}
+
+test loader-1.3 {res and cap that do not move together fail} -body {
+    list [catch {study::header {fet ss res low cap nom temp 85 vdd 1.4}} message] $message
+} -result {1 {the kit moves res and cap together: both nom, or each low or high}}
+
+test loader-1.4 {a missing model library fails} -setup {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) [scratch]
+} -body {
+    list [catch {study::header [dict get $study::corners tt]} message] $message
+} -cleanup {
+    file delete -force $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    array set ::env $saved
+} -match glob -result {1 {no model library */sky130A/libs.tech/combined/sky130.lib.spice}}
+
+test loader-1.5 {a seed reads the mismatch section and sets the seed} -body {
+    need [missing {} {libs.tech/combined/sky130.lib.spice}]
+    set lines [split [study::header [dict get $study::corners tt] 7] \n]
+    list [expr {".param MC_MM_SWITCH=1" in $lines}] [expr {".param MC_MM_SWITCH=0" in $lines}] \
+        [lsearch -inline -glob $lines ".option seed=*"]
+} -result {1 0 {.option seed=7}}
 
 cleanupTests
