@@ -8,11 +8,23 @@ set root [file dirname $here]
 lappend auto_path $root
 package require cacimo
 
-set magicrc ""
-if {[info exists ::env(PDK_ROOT)]} {
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+# The check cannot run without Magic and the kit, and then every test that
+# needs it fails with this list
+set pdkroot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set magicrc [file join $pdkroot sky130A libs.tech magic sky130A.magicrc]
+set missing {}
+if {![llength [auto_execok magic]]} {
+    lappend missing "magic is not on the PATH"
 }
-testConstraint magic [expr {[llength [auto_execok magic]] && [file readable $magicrc]}]
+if {![file readable $magicrc]} {
+    lappend missing "no readable sky130A magicrc at $magicrc"
+}
+
+proc need_magic {} {
+    if {[llength $::missing]} {
+        error "cannot run the layout check: [join $::missing {; }]"
+    }
+}
 
 # Every case is checked as an array. No file absent.mag is ever written.
 set cases {
@@ -32,6 +44,7 @@ set cases {
 # {cell invariant pass|FAIL detail}. Magic is run from the repository root
 # because the check extracts into build/check there.
 proc run_check {paths} {
+    need_magic
     set ::env(CACIMO_ARGS) [concat {*}[lmap path $paths {list $path array}]]
     set start [pwd]
     cd $::root
@@ -70,15 +83,15 @@ proc by_cell {lines} {
     return $found
 }
 
-if {[testConstraint magic]} {
+set code none
+set found {}
+if {![llength $missing]} {
     lassign [run_check [case_paths $cases]] code lines
     set found [by_cell $lines]
-} else {
-    set code none
-    set found {}
 }
 
 proc result {cell invariant} {
+    need_magic
     if {[dict exists $::found $cell $invariant]} {
         return [dict get $::found $cell $invariant]
     }
@@ -131,24 +144,26 @@ proc read_binary {path} {
 
 # A check that cannot run must not look like a pass.
 test inv-0.1 {magic and the sky130A magicrc are present} -body {
-    testConstraint magic
-} -result 1
+    set missing
+} -result {}
 
 # Whole run
-test inv-0.2 {one run reports every case and exits 1} -constraints magic -body {
+test inv-0.2 {one run reports every case and exits 1} -body {
+    need_magic
     list $code [expr {[lsort [dict keys $found]] eq [lsort $cases]}]
 } -result {1 1}
 
-test inv-0.3 {clean cases alone exit 0} -constraints magic -body {
+test inv-0.3 {clean cases alone exit 0} -body {
     lassign [run_check [case_paths {clean_n clean_p moved_0 res_pair_5nm}]] cleancode cleanlines
     list $cleancode [lsort -unique [lmap line $cleanlines {lindex $line 2}]] [llength $cleanlines]
 } -result {0 pass 12}
 
-test inv-0.4 {make_cases.tcl writes the committed cases} -constraints magic -setup {
+test inv-0.4 {make_cases.tcl writes the committed cases} -setup {
     close [file tempfile fresh cacimo]
     file delete $fresh
     file mkdir $fresh
 } -body {
+    need_magic
     set ::env(CACIMO_ARGS) [list $fresh]
     exec magic -dnull -noconsole -rcfile $magicrc [file join $here cases make_cases.tcl] << "" 2>@1
     set committed [lsort [lmap path [glob -directory [file join $here cases inv] *.mag] {file tail $path}]]
@@ -164,7 +179,7 @@ test inv-0.4 {make_cases.tcl writes the committed cases} -constraints magic -set
     file delete -force $fresh
 } -result {1 {}}
 
-test inv-0.5 {two files of one cell name in one run are checked apart} -constraints magic -setup {
+test inv-0.5 {two files of one cell name in one run are checked apart} -setup {
     close [file tempfile twin cacimo]
     file delete $twin
     file mkdir $twin
@@ -180,109 +195,109 @@ test inv-0.5 {two files of one cell name in one run are checked apart} -constrai
 } -result {pass FAIL}
 
 # Clean mirrors
-test inv-1.1 {mirror_n passes} -constraints magic -body {
+test inv-1.1 {mirror_n passes} -body {
     list {*}[statuses clean_n] [detail clean_n ring]
 } -result {pass pass pass {closed, tied to vss}}
 
-test inv-1.2 {mirror_p passes} -constraints magic -body {
+test inv-1.2 {mirror_p passes} -body {
     list {*}[statuses clean_p] [detail clean_p ring]
 } -result {pass pass pass {closed, tied to vdd}}
 
 # One unit moved
-test inv-2.1 {unit moved by 0 passes} -constraints magic -body {
+test inv-2.1 {unit moved by 0 passes} -body {
     statuses moved_0
 } -result {pass pass pass}
 
-test inv-2.2 {unit moved 5 nm north fails centroid} -constraints magic -body {
+test inv-2.2 {unit moved 5 nm north fails centroid} -body {
     list {*}[statuses moved_north_5] [offset moved_north_5]
 } -result {FAIL pass pass {1.250 da/db}}
 
-test inv-2.3 {unit moved 5 nm east fails centroid} -constraints magic -body {
+test inv-2.3 {unit moved 5 nm east fails centroid} -body {
     list {*}[statuses moved_east_5] [offset moved_east_5]
 } -result {FAIL pass pass {1.250 da/db}}
 
 # Dummies
 foreach {number side} {1 left 2 right 3 top 4 bottom} {
-    test inv-3.$number "dummy gone on the $side" -constraints magic -body {
+    test inv-3.$number "dummy gone on the $side" -body {
         list {*}[statuses no_dummy_$side] [side no_dummy_$side]
     } -result [list pass FAIL pass $side]
 }
 
-test inv-3.5 {dummy gone above an A unit} -constraints magic -body {
+test inv-3.5 {dummy gone above an A unit} -body {
     list {*}[statuses no_dummy_top_a] [side no_dummy_top_a]
 } -result {pass FAIL pass top}
 
-test inv-3.6 {dummy gone below an A unit} -constraints magic -body {
+test inv-3.6 {dummy gone below an A unit} -body {
     list {*}[statuses no_dummy_bottom_a] [side no_dummy_bottom_a]
 } -result {pass FAIL pass bottom}
 
 # Guard ring
-test inv-4.1 {tap cut on one side} -constraints magic -body {
+test inv-4.1 {tap cut on one side} -body {
     list {*}[statuses ring_gap] [lindex [split [detail ring_gap ring] :] 0]
 } -result {pass pass FAIL open}
 
-test inv-5.1 {ring without its label} -constraints magic -body {
+test inv-5.1 {ring without its label} -body {
     list [status ring_unlabelled centroid] [status ring_unlabelled ring] [string range [detail ring_unlabelled ring] 0 7]
 } -result {pass FAIL {not tied}}
 
-test inv-5.2 {ring cut off from the labelled metal} -constraints magic -body {
+test inv-5.2 {ring cut off from the labelled metal} -body {
     list [status ring_cut_off centroid] [status ring_cut_off ring] [string range [detail ring_cut_off ring] 0 7]
 } -result {pass FAIL {not tied}}
 
 # Two mirrors in one cell
-test inv-6.1 {worse mirror on the left is reported} -constraints magic -body {
+test inv-6.1 {worse mirror on the left is reported} -body {
     list {*}[statuses pair_worse_left] [offset pair_worse_left]
 } -result {FAIL pass pass {2.500 da/db}}
 
-test inv-6.2 {worse mirror on the right is reported} -constraints magic -body {
+test inv-6.2 {worse mirror on the right is reported} -body {
     list {*}[statuses pair_worse_right] [offset pair_worse_right]
 } -result {FAIL pass pass {2.500 dc/dd}}
 
 # Resistor pairs
-test inv-7.1 {res_high_po pair passes} -constraints magic -body {
+test inv-7.1 {res_high_po pair passes} -body {
     statuses res_pair
 } -result {pass pass pass}
 
-test inv-7.2 {res_high_po pair on the 5 nm grid passes} -constraints magic -body {
+test inv-7.2 {res_high_po pair on the 5 nm grid passes} -body {
     list {*}[statuses res_pair_5nm] [detail res_pair_5nm ring]
 } -result {pass pass pass {closed, tied to vss}}
 
-test inv-7.3 {resistor bar moved 5 nm fails centroid} -constraints magic -body {
+test inv-7.3 {resistor bar moved 5 nm fails centroid} -body {
     list {*}[statuses res_moved] [lindex [offset res_moved] 0]
 } -result {FAIL pass pass 2.500}
 
-test inv-7.4 {resistor pair without a top dummy} -constraints magic -body {
+test inv-7.4 {resistor pair without a top dummy} -body {
     list {*}[statuses res_no_end_dummy] [side res_no_end_dummy]
 } -result {pass FAIL pass top}
 
-test inv-7.5 {resistor pair on the 5 nm grid without a top dummy} -constraints magic -body {
+test inv-7.5 {resistor pair on the 5 nm grid without a top dummy} -body {
     list {*}[statuses res_no_end_dummy_5nm] [side res_no_end_dummy_5nm]
 } -result {pass FAIL pass top}
 
 # Devices without a class
-test inv-8.1 {added ndiode} -constraints magic -body {
+test inv-8.1 {added ndiode} -body {
     list {*}[layout diode_added] [string match *ndiode [detail diode_added layout]] [statuses diode_added]
 } -result {FAIL {cannot classify the} 1 {missing missing missing}}
 
-test inv-8.2 {plain pmos} -constraints magic -body {
+test inv-8.2 {plain pmos} -body {
     list {*}[layout plain_pmos] [string match *pmos [detail plain_pmos layout]]
 } -result {FAIL {cannot classify the} 1}
 
 # Unreadable cells
-test inv-9.1 {.mag cut short} -constraints magic -body {
+test inv-9.1 {.mag cut short} -body {
     list {*}[layout garbled_cut] [statuses garbled_cut]
 } -result {FAIL {not a complete} {missing missing missing}}
 
-test inv-9.2 {.mag with a junk line} -constraints magic -body {
+test inv-9.2 {.mag with a junk line} -body {
     list {*}[layout garbled_junk] [statuses garbled_junk]
 } -result {FAIL {cannot read the} {missing missing missing}}
 
-test inv-9.3 {missing .mag} -constraints magic -body {
+test inv-9.3 {missing .mag} -body {
     list {*}[layout absent] [statuses absent]
 } -result {FAIL {no readable file} {missing missing missing}}
 
 # Single device where an array is expected
-test inv-10.1 {single fet fails centroid} -constraints magic -body {
+test inv-10.1 {single fet fails centroid} -body {
     list {*}[statuses single_fet] [detail single_fet centroid]
 } -result {FAIL FAIL pass {no matched array, where one is expected}}
 
@@ -336,11 +351,12 @@ test inv-22.3 {centroid offset of ABBA is zero} -body {
 } -result 0.0
 
 # Magic exits 0 after a script error, so the check must catch its own
-test inv-10.1 {no cell to check fails} -constraints magic -body {
+test inv-10.2 {no cell to check fails} -body {
     lindex [run_check {}] 0
 } -result 1
 
-test inv-10.2 {a CACIMO_ARGS of odd length fails} -constraints magic -body {
+test inv-10.3 {a CACIMO_ARGS of odd length fails} -body {
+    need_magic
     set ::env(CACIMO_ARGS) [list [file join $root tests cases inv clean_n.mag]]
     set start [pwd]
     cd $root
