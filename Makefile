@@ -45,8 +45,11 @@ build/spice/%.spice: xschem/%.sch cells/%.tcl xschem/xschemrc
 
 build/spice/cccs.spice: $(wildcard xschem/cccs_*.sch xschem/cccs_*.sym) xschem/cccs.sym
 
+# Net of a cell's guard ring, from its dict; the check itself reads no dicts
+ring = $(shell echo 'lappend auto_path .; package require cacimo; puts [dict get [cacimo::read_cells cells/$(1).tcl] $(1) ring]' | tclsh)
+
 check: mag
-	CACIMO_ARGS="$(foreach c,$(CELLS),build/mag/$(c).mag $(if $(filter $(c),$(MATCHED)),array,single))" \
+	CACIMO_ARGS="$(foreach c,$(CELLS),build/mag/$(c).mag $(if $(filter $(c),$(MATCHED)),array,single) $(call ring,$(c)))" \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/check_layout.tcl 2>&1 | grep -E '^[a-z0-9_]+ [a-z]+: ' ; \
 	    exit $${PIPESTATUS[0]}
 

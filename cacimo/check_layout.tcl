@@ -1,5 +1,6 @@
 # Run inside Magic: check the layout invariants of the cells named in
-# CACIMO_ARGS, a list of "path expect" pairs (expect: array or single).
+# CACIMO_ARGS, a list of "path expect ring" triples (expect: array or single,
+# ring: the net that the cell's dict names for its guard ring).
 # Prints one line per cell and invariant and exits 1 on any failure.
 # Magic exits 0 after an error at the top of a script, so everything in it runs
 # under one catch that exits 1.
@@ -14,19 +15,24 @@ proc read_file {path} {
 }
 
 # Returns the count of failed lines
-proc check_cells {pairs} {
-    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
-        error "CACIMO_ARGS holds no list of path and expect pairs"
+proc check_cells {triples} {
+    if {[llength $triples] == 0 || [llength $triples] % 3} {
+        error "CACIMO_ARGS holds no list of path, expect and ring triples"
     }
     set failed 0
     set scratch [file join [pwd] build check]
     file mkdir $scratch
     set index 0
-    foreach {path expect} $pairs {
+    foreach {path expect ring} $triples {
         incr index
         set cell [file rootname [file tail $path]]
         if {$expect ni {array single}} {
             puts "$cell layout: FAIL expect is '$expect', not array or single"
+            incr failed
+            continue
+        }
+        if {![regexp {^[a-z][a-z0-9_]*$} $ring]} {
+            puts "$cell layout: FAIL ring is '$ring', not a net name"
             incr failed
             continue
         }
@@ -44,7 +50,7 @@ proc check_cells {pairs} {
             extract no all
             extract all
             set exttext [read_file [file join $scratch $copy.ext]]
-            cacimo::inv::check $magtext $exttext $expect
+            cacimo::inv::check $magtext $exttext $expect $ring
         } results]} {
             puts "$cell layout: FAIL [lindex [split $results \n] 0]"
             incr failed

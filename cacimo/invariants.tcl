@@ -415,7 +415,8 @@ proc cacimo::inv::encloses {ring targets} {
 
 # Check one cell. Returns a list of {invariant ok detail}.
 #   expect: "array" when the cell must hold a matched array
-proc cacimo::inv::check {magtext exttext expect} {
+#   ring: the net that the guard ring must carry
+proc cacimo::inv::check {magtext exttext expect ring} {
     variable taps
     set mag [read_mag $magtext]
     set ext [read_ext $exttext]
@@ -476,23 +477,22 @@ proc cacimo::inv::check {magtext exttext expect} {
     }
     set targets {}
     foreach d $devices { lappend targets {*}[dict get $d rects] }
-    set ring {}
+    set enclosing {}
     foreach piece [pieces $taprects] {
-        if {[encloses $piece $targets]} { set ring $piece; break }
+        if {[encloses $piece $targets]} { set enclosing $piece; break }
     }
     if {[llength $taprects] == 0} {
         lappend results [list ring 0 "no guard ring"]
-    } elseif {[llength $ring] == 0} {
+    } elseif {[llength $enclosing] == 0} {
         lappend results [list ring 0 "open: no tap ring encloses every device"]
     } else {
         set bodies [lsort -unique [lmap d $devices {dict get $d body}]]
-        set supply [expr {$tapkind eq "n" ? {^vdd} : {^(vss|gnd)}}]
         if {[llength $bodies] != 1} {
             lappend results [list ring 0 "not tied: the devices sit on [llength $bodies] body nets"]
         } elseif {[lindex $bodies 0] ni $ports} {
             lappend results [list ring 0 "not tied: its net [lindex $bodies 0] reaches no port label"]
-        } elseif {![regexp $supply [lindex $bodies 0]]} {
-            lappend results [list ring 0 "not tied: $tapkind-tap ring on [lindex $bodies 0], not a supply of its type"]
+        } elseif {[lindex $bodies 0] ne $ring} {
+            lappend results [list ring 0 "not tied: $tapkind-tap ring on [lindex $bodies 0], not $ring"]
         } else {
             lappend results [list ring 1 "closed, tied to [lindex $bodies 0]"]
         }

@@ -26,7 +26,8 @@ proc need_magic {} {
     }
 }
 
-# Every case is checked as an array. No file absent.mag is ever written.
+# Every case is checked as an array, on vss unless named here. No file
+# absent.mag is ever written.
 set cases {
     clean_n clean_p moved_0 moved_north_5 moved_east_5
     no_dummy_left no_dummy_right no_dummy_top no_dummy_bottom
@@ -37,15 +38,17 @@ set cases {
     diode_added plain_pmos
     garbled_cut garbled_junk absent
     single_fet
+    ring_vssa ring_vss_sense ring_vdd3v3
 }
+set rings {clean_p vdd ring_vdd3v3 vdd}
 
-# Run check_layout.tcl on PATHS in one Magic process, each checked as an
-# array, and return the exit code and the result lines as a list of
+# Run check_layout.tcl on the "path expect ring" triples in ARGS in one Magic
+# process, and return the exit code and the result lines as a list of
 # {cell invariant pass|FAIL detail}. Magic is run from the repository root
 # because the check extracts into build/check there.
-proc run_check {paths} {
+proc run_check {args} {
     need_magic
-    set ::env(CACIMO_ARGS) [concat {*}[lmap path $paths {list $path array}]]
+    set ::env(CACIMO_ARGS) $args
     set start [pwd]
     cd $::root
     try {
@@ -69,8 +72,12 @@ proc run_check {paths} {
     list $code $lines
 }
 
-proc case_paths {cells} {
-    lmap cell $cells {file join tests cases inv $cell.mag}
+# Triples that check each case as an array on its ring
+proc case_args {cells} {
+    concat {*}[lmap cell $cells {
+        list [file join tests cases inv $cell.mag] array \
+            [expr {[dict exists $::rings $cell] ? [dict get $::rings $cell] : "vss"}]
+    }]
 }
 
 # cell -> invariant -> {pass|FAIL detail}
@@ -86,7 +93,7 @@ proc by_cell {lines} {
 set code none
 set found {}
 if {![llength $missing]} {
-    lassign [run_check [case_paths $cases]] code lines
+    lassign [run_check {*}[case_args $cases]] code lines
     set found [by_cell $lines]
 }
 
@@ -154,7 +161,7 @@ test inv-0.2 {one run reports every case and exits 1} -body {
 } -result {1 1}
 
 test inv-0.3 {clean cases alone exit 0} -body {
-    lassign [run_check [case_paths {clean_n clean_p moved_0 res_pair_5nm}]] cleancode cleanlines
+    lassign [run_check {*}[case_args {clean_n clean_p moved_0 res_pair_5nm}]] cleancode cleanlines
     list $cleancode [lsort -unique [lmap line $cleanlines {lindex $line 2}]] [llength $cleanlines]
 } -result {0 pass 12}
 
@@ -185,7 +192,7 @@ test inv-0.5 {two files of one cell name in one run are checked apart} -setup {
     file mkdir $twin
     file copy [file join $here cases inv ring_unlabelled.mag] [file join $twin clean_n.mag]
 } -body {
-    lassign [run_check [list {*}[case_paths clean_n] [file join $twin clean_n.mag]]] twincode twinlines
+    lassign [run_check {*}[case_args clean_n] [file join $twin clean_n.mag] array vss] twincode twinlines
     lmap line $twinlines {
         lassign $line cell invariant status
         expr {$invariant eq "ring" ? $status : [continue]}
@@ -301,6 +308,48 @@ test inv-10.1 {single fet fails centroid} -body {
     list {*}[statuses single_fet] [detail single_fet centroid]
 } -result {FAIL FAIL pass {no matched array, where one is expected}}
 
+# Ring nets that only start like the supply
+foreach {number case net supply kind} {
+    1 ring_vssa vssa vss p
+    2 ring_vss_sense vss_sense vss p
+    3 ring_vdd3v3 vdd3v3 vdd n
+} {
+    test inv-13.$number "ring on $net where the dict names $supply" -body {
+        list [status $case centroid] [status $case ring] [detail $case ring]
+    } -result [list pass FAIL "not tied: $kind-tap ring on $net, not $supply"]
+}
+
+# The ring net and the single device come from the arguments
+if {![llength $missing]} {
+    lassign [run_check \
+        [file join tests cases inv ring_vssa.mag] array vssa \
+        [file join tests cases inv clean_n.mag] array vdd \
+        [file join tests cases inv single_fet.mag] single vss \
+        [file join tests cases inv clean_p.mag] array Vdd] \
+        argumentcode argumentlines
+}
+
+test inv-14.1 {the ring net is the one in the arguments} -body {
+    need_magic
+    lmap line $argumentlines {
+        lassign $line cell invariant status detail
+        expr {$invariant in {ring layout} ? [list $cell $status $detail] : [continue]}
+    }
+} -result {{ring_vssa pass {closed, tied to vssa}} {clean_n FAIL {not tied: p-tap ring on vss, not vdd}} {single_fet pass {closed, tied to vss}} {clean_p FAIL {ring is 'Vdd', not a net name}}}
+
+test inv-14.2 {a single cell holds its single device and nothing else} -body {
+    need_magic
+    lmap line $argumentlines {
+        lassign $line cell invariant status
+        expr {$cell eq "single_fet" ? $status : [continue]}
+    }
+} -result {pass pass pass}
+
+test inv-14.3 {the run exits 1} -body {
+    need_magic
+    set argumentcode
+} -result 1
+
 # Procs in plain Tcl
 set header "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
 
@@ -352,12 +401,12 @@ test inv-22.3 {centroid offset of ABBA is zero} -body {
 
 # Magic exits 0 after a script error, so the check must catch its own
 test inv-10.2 {no cell to check fails} -body {
-    lindex [run_check {}] 0
+    lindex [run_check] 0
 } -result 1
 
-test inv-10.3 {a CACIMO_ARGS of odd length fails} -body {
+test inv-10.3 {a CACIMO_ARGS that is no list of triples fails} -body {
     need_magic
-    set ::env(CACIMO_ARGS) [list [file join $root tests cases inv clean_n.mag]]
+    set ::env(CACIMO_ARGS) [list [file join $root tests cases inv clean_n.mag] array]
     set start [pwd]
     cd $root
     set code [catch {exec magic -dnull -noconsole -rcfile $magicrc cacimo/check_layout.tcl << "" 2>@1}]

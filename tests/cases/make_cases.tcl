@@ -168,6 +168,16 @@ box_nm $rx0 [expr {$middle - 1000}] [expr {$rx0 + $cacimo::ring_width}] [expr {$
 erase psubdiff,psubdiffcont
 finish ring_gap
 
+# Ring labelled with a net that only starts like the supply
+foreach {case cell net} {ring_vssa mirror_n vssa ring_vss_sense mirror_n vss_sense ring_vdd3v3 mirror_p vdd3v3} {
+    lassign [ring_box $cell] lx0 ly0 lx1 ly1
+    start $case $cell
+    box_nm $lx0 $ly0 $lx1 [expr {$ly0 + $cacimo::ring_width}]
+    select area labels
+    setlabel text $net
+    finish $case
+}
+
 # Ring without its supply label
 start ring_unlabelled mirror_n
 box_nm $rx0 $ry0 $rx1 [expr {$ry0 + $cacimo::ring_width}]
