@@ -1,5 +1,6 @@
 # Layout invariants read from a flat .mag and its .ext: common centroid,
-# dummies on every side of each matched array, and a closed, tied guard ring.
+# dummies on every side of each matched array, and a closed, contacted and
+# tied guard ring.
 # Every coordinate is in Magic's internal unit of the file (5 nm here).
 
 namespace eval cacimo::inv {
@@ -12,9 +13,13 @@ namespace eval cacimo::inv {
         ndiodelvt pdiodelvt pdiodehvt mimcap mimcap2 pnp npn}
     variable taps {psubdiff psubdiffcont nsubdiff nsubdiffcont mvpsubdiff
         mvpsubdiffcont mvnsubdiff mvnsubdiffcont}
+    variable tapcontacts {psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont}
     variable mosfets {nfet_01v8 nfet_01v8_lvt nfet_03v3_nvt pfet_01v8_lvt}
     variable grid 5
     variable reach 1000
+
+    # Longest stretch of a ring side without a contact up to metal1 (2 um)
+    variable contactgap 400
 }
 
 # Sections of a .mag: layer -> list of {x0 y0 x1 y1}, and the label names
@@ -413,11 +418,78 @@ proc cacimo::inv::encloses {ring targets} {
     return 1
 }
 
+proc cacimo::inv::layer_rects {layers names} {
+    set rects {}
+    foreach name $names {
+        if {[dict exists $layers $name]} { lappend rects {*}[dict get $layers $name] }
+    }
+    return $rects
+}
+
+proc cacimo::inv::um {value} {
+    variable grid
+    format %.3f [expr {$value * $grid / 1000.0}]
+}
+
+# Intersections of two lists of rectangles
+proc cacimo::inv::overlaps {a b} {
+    set result {}
+    foreach r $a {
+        lassign $r x0 y0 x1 y1
+        foreach s $b {
+            lassign $s u0 v0 u1 v1
+            set ix0 [expr {max($x0, $u0)}]
+            set iy0 [expr {max($y0, $v0)}]
+            set ix1 [expr {min($x1, $u1)}]
+            set iy1 [expr {min($y1, $v1)}]
+            if {$ix0 < $ix1 && $iy0 < $iy1} { lappend result [list $ix0 $iy0 $ix1 $iy1] }
+        }
+    }
+    return $result
+}
+
+# Longest stretch of each side of the ring without tap contact, li, mcon and
+# metal1 stacked on one another. A stack counts for the side of the ring's
+# outline that it lies nearest. Magic stores a contact with the layers on both
+# of its sides, so a tap contact (tap to li) under viali (li to metal1) is the
+# whole stack, and plain locali and metal1 have holes there.
+proc cacimo::inv::uncontacted {ring layers} {
+    variable tapcontacts
+    set stack [overlaps [overlaps $ring [layer_rects $layers $tapcontacts]] \
+        [layer_rects $layers viali]]
+    lassign [bbox $ring] bx0 by0 bx1 by1
+    set spans [dict create left {} right {} bottom {} top {}]
+    foreach r $stack {
+        lassign $r x0 y0 x1 y1
+        set distances [dict create left [expr {$x0 - $bx0}] right [expr {$bx1 - $x1}] \
+            bottom [expr {$y0 - $by0}] top [expr {$by1 - $y1}]]
+        set nearest [tcl::mathfunc::min {*}[dict values $distances]]
+        dict for {side distance} $distances {
+            if {$distance == $nearest} {
+                dict lappend spans $side [expr {$side in {left right} ? [list $y0 $y1] : [list $x0 $x1]}]
+            }
+        }
+    }
+    set result [dict create]
+    dict for {side list} $spans {
+        lassign [expr {$side in {left right} ? [list $by0 $by1] : [list $bx0 $bx1]}] reached end
+        set longest 0
+        foreach span [lsort -integer -index 0 $list] {
+            lassign $span a b
+            set longest [expr {max($longest, $a - $reached)}]
+            set reached [expr {max($reached, $b)}]
+        }
+        dict set result $side [expr {max($longest, $end - $reached)}]
+    }
+    return $result
+}
+
 # Check one cell. Returns a list of {invariant ok detail}.
 #   expect: "array" when the cell must hold a matched array
 #   ring: the net that the guard ring must carry
 proc cacimo::inv::check {magtext exttext expect ring} {
     variable taps
+    variable contactgap
     set mag [read_mag $magtext]
     set ext [read_ext $exttext]
     set ports [dict get $ext ports]
@@ -486,8 +558,14 @@ proc cacimo::inv::check {magtext exttext expect ring} {
     } elseif {[llength $enclosing] == 0} {
         lappend results [list ring 0 "open: no tap ring encloses every device"]
     } else {
+        set bare {}
+        dict for {side length} [uncontacted $enclosing [dict get $mag layers]] {
+            if {$length > $contactgap} { lappend bare "[um $length] um of its $side side" }
+        }
         set bodies [lsort -unique [lmap d $devices {dict get $d body}]]
-        if {[llength $bodies] != 1} {
+        if {[llength $bare]} {
+            lappend results [list ring 0 "not contacted: [join $bare { and }] without a tap contact up to metal1, where [um $contactgap] um is allowed"]
+        } elseif {[llength $bodies] != 1} {
             lappend results [list ring 0 "not tied: the devices sit on [llength $bodies] body nets"]
         } elseif {[lindex $bodies 0] ni $ports} {
             lappend results [list ring 0 "not tied: its net [lindex $bodies 0] reaches no port label"]

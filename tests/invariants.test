@@ -38,6 +38,7 @@ set cases {
     diode_added plain_pmos
     garbled_cut garbled_junk absent
     single_fet
+    ring_bare_left ring_bare_2000 ring_bare_2005
     ring_vssa ring_vss_sense ring_vdd3v3
 }
 set rings {clean_p vdd ring_vdd3v3 vdd}
@@ -161,9 +162,9 @@ test inv-0.2 {one run reports every case and exits 1} -body {
 } -result {1 1}
 
 test inv-0.3 {clean cases alone exit 0} -body {
-    lassign [run_check {*}[case_args {clean_n clean_p moved_0 res_pair_5nm}]] cleancode cleanlines
+    lassign [run_check {*}[case_args {clean_n clean_p moved_0 res_pair_5nm ring_bare_2000}]] cleancode cleanlines
     list $cleancode [lsort -unique [lmap line $cleanlines {lindex $line 2}]] [llength $cleanlines]
-} -result {0 pass 12}
+} -result {0 pass 15}
 
 test inv-0.4 {make_cases.tcl writes the committed cases} -setup {
     close [file tempfile fresh cacimo]
@@ -308,6 +309,21 @@ test inv-10.1 {single fet fails centroid} -body {
     list {*}[statuses single_fet] [detail single_fet centroid]
 } -result {FAIL FAIL pass {no matched array, where one is expected}}
 
+# Guard ring contacts: at most 2 um of a side without them
+test inv-11.1 {left side without its tap contacts} -body {
+    list {*}[statuses ring_bare_left] \
+        [regexp {^not contacted: [0-9.]+ um of its left side without a tap contact up to metal1, where 2.000 um is allowed$} \
+            [detail ring_bare_left ring]]
+} -result {pass pass FAIL 1}
+
+test inv-11.2 {2 um of the left side without tap contacts passes} -body {
+    statuses ring_bare_2000
+} -result {pass pass pass}
+
+test inv-11.3 {2.005 um of the left side without tap contacts fails} -body {
+    list {*}[statuses ring_bare_2005] [detail ring_bare_2005 ring]
+} -result {pass pass FAIL {not contacted: 2.005 um of its left side without a tap contact up to metal1, where 2.000 um is allowed}}
+
 # Ring nets that only start like the supply
 foreach {number case net supply kind} {
     1 ring_vssa vssa vss p
@@ -398,6 +414,27 @@ test inv-22.3 {centroid offset of ABBA is zero} -body {
     cacimo::inv::centroid_offset [dict create \
         A {{{0 0 10 10}} {{30 0 40 10}}} B {{{10 0 20 10}} {{20 0 30 10}}}]
 } -result 0.0
+
+# Ring contacts on the square ring above, contacted from 12 to 88 on three
+# sides and with gaps of 30 and 8 on the left, in both orders
+proc contacted {left {vias 1}} {
+    set stacks [concat {{12 2 88 8} {12 92 88 98} {92 12 98 88}} $left]
+    set layers [dict create psubdiffcont $stacks]
+    if {$vias} { dict set layers viali $stacks }
+    cacimo::inv::uncontacted $::ring $layers
+}
+
+test inv-25.1 {longest stretch without contacts, long gap first} -body {
+    contacted {{2 12 8 20} {2 50 8 72} {2 80 8 88}}
+} -result {left 30 right 12 bottom 12 top 12}
+
+test inv-25.2 {longest stretch without contacts, long gap last} -body {
+    contacted {{2 12 8 20} {2 28 8 50} {2 80 8 88}}
+} -result {left 30 right 12 bottom 12 top 12}
+
+test inv-25.3 {a tap contact without mcon over it does not count} -body {
+    contacted {{2 12 8 88}} 0
+} -result {left 100 right 100 bottom 100 top 100}
 
 # Magic exits 0 after a script error, so the check must catch its own
 test inv-10.2 {no cell to check fails} -body {

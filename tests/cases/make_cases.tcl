@@ -168,6 +168,20 @@ box_nm $rx0 [expr {$middle - 1000}] [expr {$rx0 + $cacimo::ring_width}] [expr {$
 erase psubdiff,psubdiffcont
 finish ring_gap
 
+# Ring whose left side keeps its tap but loses its tap contacts, all of them
+# or over 2 um and 2.005 um in the middle
+set bare [list ring_bare_left [expr {$ry0 + $cacimo::ring_width}] [expr {$ry1 - $cacimo::ring_width}]]
+foreach {case length} {ring_bare_2000 2000 ring_bare_2005 2005} {
+    lappend bare $case [expr {$middle - 1000}] [expr {$middle - 1000 + $length}]
+}
+foreach {case y0 y1} $bare {
+    start $case mirror_n
+    box_nm $rx0 $y0 [expr {$rx0 + $cacimo::ring_width}] $y1
+    erase psubdiffcont
+    paint psubdiff
+    finish $case
+}
+
 # Ring labelled with a net that only starts like the supply
 foreach {case cell net} {ring_vssa mirror_n vssa ring_vss_sense mirror_n vss_sense ring_vdd3v3 mirror_p vdd3v3} {
     lassign [ring_box $cell] lx0 ly0 lx1 ly1
