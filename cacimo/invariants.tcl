@@ -8,6 +8,7 @@ namespace eval cacimo::inv {
     # cannot be classified and fails the cell.
     variable gates {nmos nmoslvt pmoslvt nnmos}
     variable bodies {ppolyres}
+    variable diffs {ndiff ndiffc pdiff pdiffc mvndiff mvndiffc mvpdiff mvpdiffc}
     variable otherdevices {pmos pmoshvt pmosmvt scnmos scpmos mvnmos mvpmos npolyres
         xpolyres varactor mvvaractor ndiode pdiode nndiode mvndiode mvpdiode
         ndiodelvt pdiodelvt pdiodehvt mimcap mimcap2 pnp npn}
@@ -82,8 +83,12 @@ proc cacimo::inv::read_ext {text} {
             lappend ports $name
         } elseif {[regexp {^device (\S+) (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ (.*)$} $line -> class model x y rest]} {
             set nets [regexp -all -inline {"[^"]*"} $rest]
-            lappend devices [dict create class $class model $model x $x y $y \
+            set device [dict create class $class model $model x $x y $y \
                 nets [lmap n $nets {string trim $n \"}]]
+            foreach {-> key value} [regexp -all -inline {(?:^| )([wl])=(\d+)} [lindex [split $rest \"] 0]] {
+                dict set device $key $value
+            }
+            lappend devices $device
         } elseif {[regexp {^device } $line]} {
             error "cannot read the device line '$line'"
         }
@@ -151,7 +156,8 @@ proc cacimo::inv::inside {x y rects} {
 }
 
 # Pair each gate or body piece with its extracted device. Returns a list of
-# dicts (kind mos or res, model, nets, rects), or errors naming what is left.
+# dicts (kind mos or res, model, nets, size, rects), or errors naming what is
+# left.
 proc cacimo::inv::devices {mag ext} {
     variable gates
     variable bodies
@@ -200,9 +206,21 @@ proc cacimo::inv::devices {mag ext} {
             error "cannot place the $model at [dict get $device x] [dict get $device y] on a gate or body"
         }
         lappend used $match
+        set piece [lindex $found $match 1]
+
+        # Transistors by W and L, resistor bodies by their outline
+        if {$kind eq "mos"} {
+            if {![dict exists $device w] || ![dict exists $device l]} {
+                error "cannot read the W and L of the $model at [dict get $device x] [dict get $device y]"
+            }
+            set size [list [dict get $device w] [dict get $device l]]
+        } else {
+            lassign [bbox $piece] x0 y0 x1 y1
+            set size [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+        }
         lassign $nets body control first second
         lappend result [dict create kind $kind model $model body $body control $control \
-            ends [list $first $second] rects [lindex $found $match 1]]
+            ends [list $first $second] size $size rects $piece]
     }
     if {[llength $used] != [llength $found]} {
         error "cannot classify [expr {[llength $found] - [llength $used]}] gate or body pieces that extract as no device"
@@ -210,30 +228,28 @@ proc cacimo::inv::devices {mag ext} {
     return $result
 }
 
-# Split devices into dummies (both ends on one net) and matched arrays:
-# transistors grouped by drain, resistors by their pair of end nets, and
-# groups of one model joined when they share a source, gate or end net.
-proc cacimo::inv::arrays {devices ports} {
-    set dummies {}
+# Matched arrays among the devices whose ends differ: transistors grouped by
+# drain, resistors by their pair of end nets, and groups of one model joined
+# when they share a source, gate or end net. Each set is a dict of groups
+# (key -> gate pieces) and devices (indices into devices).
+proc cacimo::inv::arrays {devices} {
     set active {}
     set count [dict create]
-    foreach d $devices {
+    for {set i 0} {$i < [llength $devices]} {incr i} {
+        set d [lindex $devices $i]
+        if {[idle $d]} { continue }
         lassign [dict get $d ends] a b
-        if {$a eq $b} {
-            dict set d tied [expr {$a in $ports && ([dict get $d kind] eq "res" || [dict get $d control] in $ports)}]
-            lappend dummies $d
-        } else {
-            lappend active $d
-            if {[dict get $d kind] eq "mos"} {
-                dict incr count $a
-                dict incr count $b
-            }
+        lappend active $i
+        if {[dict get $d kind] eq "mos"} {
+            dict incr count $a
+            dict incr count $b
         }
     }
 
     # The source is the end net that more transistors share
     set groups [dict create]
-    foreach d $active {
+    foreach i $active {
+        set d [lindex $devices $i]
         lassign [dict get $d ends] a b
         if {[dict get $d kind] eq "mos"} {
             set na [dict get $count $a]
@@ -249,7 +265,7 @@ proc cacimo::inv::arrays {devices ports} {
             set links [lsort [dict get $d ends]]
             set key [list [dict get $d model] $links]
         }
-        dict lappend groups $key [dict create links $links rects [dict get $d rects]]
+        dict lappend groups $key [dict create links $links index $i]
     }
 
     # Join groups that share a link net
@@ -274,14 +290,25 @@ proc cacimo::inv::arrays {devices ports} {
     set result {}
     foreach s $sets {
         set members [dict create]
+        set indices {}
         foreach key [lsort [lindex $s 0]] {
             set rects {}
-            foreach member [dict get $groups $key] { lappend rects [dict get $member rects] }
+            foreach member [dict get $groups $key] {
+                set i [dict get $member index]
+                lappend rects [dict get [lindex $devices $i] rects]
+                lappend indices $i
+            }
             dict set members $key $rects
         }
-        lappend result $members
+        lappend result [dict create groups $members devices $indices]
     }
-    list $result $dummies
+    return $result
+}
+
+# A dummy has both ends on one net
+proc cacimo::inv::idle {device} {
+    lassign [dict get $device ends] a b
+    expr {$a eq $b}
 }
 
 # Do two lists of nets have a net in common?
@@ -315,25 +342,244 @@ proc cacimo::inv::centroid_offset {members} {
     return $worst
 }
 
-# Sides on which some gate of the array has neither another active gate nor a
-# tied dummy beyond it. A gate with another active gate beyond it is inside.
-proc cacimo::inv::missing_sides {members dummies model} {
-    variable reach
-    set gates {}
-    dict for {key pieces} $members {
-        foreach piece $pieces { lappend gates [bbox $piece] }
+# Units: a transistor's island of diffusion with every gate on it, or a
+# resistor's own body. Returns dicts of box and devices (indices).
+proc cacimo::inv::units {mag devices} {
+    variable gates
+    variable diffs
+    set islands [pieces [layer_rects [dict get $mag layers] [concat $diffs $gates]]]
+    set owner [dict create]
+    for {set k 0} {$k < [llength $islands]} {incr k} {
+        foreach r [lindex $islands $k] { dict set owner $r $k }
     }
-    set near {}
-    foreach d $dummies {
-        if {[dict get $d model] eq $model && [dict get $d tied]} {
-            lappend near [bbox [dict get $d rects]]
+    set result {}
+    set found [dict create]
+    for {set i 0} {$i < [llength $devices]} {incr i} {
+        set d [lindex $devices $i]
+        if {[dict get $d kind] eq "res"} {
+            lappend result [dict create box [bbox [dict get $d rects]] devices [list $i]]
+        } else {
+            dict lappend found [dict get $owner [lindex [dict get $d rects] 0]] $i
         }
     }
+    dict for {k indices} $found {
+        lappend result [dict create box [bbox [lindex $islands $k]] devices $indices]
+    }
+    return $result
+}
+
+proc cacimo::inv::layer_rects {layers names} {
+    set rects {}
+    foreach name $names {
+        if {[dict exists $layers $name]} { lappend rects {*}[dict get $layers $name] }
+    }
+    return $rects
+}
+
+# Doubled centre of a box, so that it stays an integer
+proc cacimo::inv::centre {box} {
+    lassign $box x0 y0 x1 y1
+    list [expr {$x0 + $x1}] [expr {$y0 + $y1}]
+}
+
+proc cacimo::inv::position {box} {
+    variable grid
+    lassign [centre $box] x y
+    format "%.3f, %.3f um" [expr {$x * $grid / 2000.0}] [expr {$y * $grid / 2000.0}]
+}
+
+proc cacimo::inv::um {value} {
+    variable grid
+    format %.3f [expr {$value * $grid / 1000.0}]
+}
+
+# The lattice that puts the most unit centres on it along one axis, as
+# {pitch offset}, or {0 centre} for units in one line. No pitch is shorter
+# than the smallest unit, so a unit moved by a few nm stays off the lattice
+# and the others keep it where it was.
+proc cacimo::inv::lattice {centres extent} {
+    set distinct [lsort -integer -unique $centres]
+    set pitches {}
+    foreach a $distinct {
+        foreach b $distinct {
+            if {$b - $a >= $extent} { lappend pitches [expr {$b - $a}] }
+        }
+    }
+    set best {0 0 0}
+    foreach pitch [lsort -integer -unique $pitches] {
+        set counts [dict create]
+        foreach c $centres { dict incr counts [expr {$c % $pitch}] }
+        foreach offset [lsort -integer [dict keys $counts]] {
+            if {[dict get $counts $offset] > [lindex $best 0]} {
+                set best [list [dict get $counts $offset] $pitch $offset]
+            }
+        }
+    }
+    if {[lindex $best 1]} {
+        return [lrange $best 1 2]
+    }
+
+    # One line: the most common centre
+    set counts [dict create]
+    foreach c $centres { dict incr counts $c }
+    set line [lindex $distinct 0]
+    foreach c $distinct {
+        if {[dict get $counts $c] > [dict get $counts $line]} { set line $c }
+    }
+    list 0 $line
+}
+
+proc cacimo::inv::snap {axis c} {
+    lassign $axis pitch offset
+    if {$pitch == 0} { return $offset }
+    expr {$offset + round(double($c - $offset) / $pitch) * $pitch}
+}
+
+proc cacimo::inv::on_axis {axis c} {
+    lassign $axis pitch offset
+    if {$pitch == 0} { return [expr {$c == $offset}] }
+    expr {($c - $offset) % $pitch == 0}
+}
+
+# What a dummy of the array must match: model, device sizes, gates per unit,
+# the outlines of its units and their lattice along x and y
+proc cacimo::inv::describe {set devices units} {
+    set members [dict get $set devices]
+    set own [lmap u $units {expr {[shares [dict get $u devices] $members] ? $u : [continue]}}]
+    set first [lindex $devices [lindex $members 0]]
+    set xs {}; set ys {}; set widths {}; set heights {}
+    foreach u $own {
+        lassign [dict get $u box] x0 y0 x1 y1
+        lassign [centre [dict get $u box]] x y
+        lappend xs $x; lappend ys $y
+        lappend widths [expr {$x1 - $x0}]
+        lappend heights [expr {$y1 - $y0}]
+    }
+    dict create \
+        name [join [lmap key [dict keys [dict get $set groups]] {join [lindex $key 1] -}] /] \
+        kind [dict get $first kind] model [dict get $first model] \
+        sizes [lsort -unique [lmap i $members {dict get [lindex $devices $i] size}]] \
+        fingers [lsort -integer -unique [lmap u $own {llength [dict get $u devices]}]] \
+        units $own widths [lsort -integer -unique $widths] heights [lsort -integer -unique $heights] \
+        box [bbox [lmap u $own {dict get $u box}]] \
+        x [lattice $xs [expr {2 * [tcl::mathfunc::min {*}$widths]}]] \
+        y [lattice $ys [expr {2 * [tcl::mathfunc::min {*}$heights]}]]
+}
+
+# Index of the box whose centre lies nearest to the centre of box, the
+# first of equals
+proc cacimo::inv::nearest {box boxes} {
+    lassign [centre $box] x y
+    set best 0
+    set least ""
+    for {set k 0} {$k < [llength $boxes]} {incr k} {
+        lassign [centre [lindex $boxes $k]] bx by
+        set distance [expr {($bx - $x) ** 2 + ($by - $y) ** 2}]
+        if {$least eq "" || $distance < $least} {
+            set least $distance
+            set best $k
+        }
+    }
+    return $best
+}
+
+# Why a dummy device is not off, or "" when every terminal is on the ring
+proc cacimo::inv::untied {device ring} {
+    lassign [dict get $device ends] end
+    set gate [dict get $device control]
+    if {[dict get $device kind] eq "res"} {
+        return [expr {$end eq $ring ? "" : "both ends on $end, not $ring"}]
+    }
+    if {$gate eq $end && $end ne $ring} {
+        return "gate, source and drain on $end, not $ring"
+    }
+    set wrong {}
+    if {$gate ne $ring} { lappend wrong "gate on $gate" }
+    if {$end ne $ring} { lappend wrong "source and drain on $end" }
+    if {[llength $wrong]} {
+        return "[join $wrong { and }], not $ring"
+    }
+    return ""
+}
+
+# Why a dummy unit is not one of the array's, or "" when it is. A resistor
+# array in one line also takes short end bars of its own width beyond it.
+proc cacimo::inv::misfit {unit array devices} {
+    set name [dict get $array name]
+    set indices [dict get $unit devices]
+    set box [dict get $unit box]
+    lassign $box x0 y0 x1 y1
+    lassign [dict get $array box] ax0 ay0 ax1 ay1
+    set beyond [dict create \
+        x [expr {$x1 <= $ax0 || $x0 >= $ax1}] \
+        y [expr {$y1 <= $ay0 || $y0 >= $ay1}]]
+
+    set model [dict get [lindex $devices [lindex $indices 0]] model]
+    if {$model ne [dict get $array model]} {
+        return "$model, not the [dict get $array model] of $name"
+    }
+    if {[llength $indices] ni [dict get $array fingers]} {
+        return "[llength $indices] gates, not [join [dict get $array fingers] { or }] as in $name"
+    }
+
+    foreach i $indices {
+        set size [dict get [lindex $devices $i] size]
+        if {$size in [dict get $array sizes]} { continue }
+        lassign $size a b
+        if {[dict get $array kind] eq "mos"} {
+            return "W [um $a] um and L [um $b] um, unlike every unit of $name"
+        }
+        # An end bar of a row of bars is as wide as they are, a column's as tall
+        set end 0
+        foreach axis {y x} k {0 1} extents {widths heights} {
+            if {[lindex [dict get $array $axis] 0] == 0 && [dict get $beyond $axis]
+                    && [lindex $size $k] in [dict get $array $extents]} {
+                set end 1
+            }
+        }
+        if {!$end} {
+            return "a bar of [um $a] by [um $b] um, unlike every bar of $name"
+        }
+    }
+
+    lassign [centre $box] cx cy
+    foreach axis {x y} c [list $cx $cy] {
+        set lattice [dict get $array $axis]
+        if {[on_axis $lattice $c]} { continue }
+        if {[lindex $lattice 0] == 0 && [dict get $beyond $axis]} { continue }
+        return "off the pitch of $name"
+    }
+    return ""
+}
+
+# Sides on which some edge unit of the array has no dummy of the array in
+# the slot beyond it: one pitch out on the lattice, or in line and within
+# reach where the array is a single row or column. A unit with another unit
+# of the array beyond it is not on that edge.
+proc cacimo::inv::missing_sides {array dummies} {
+    variable reach
+    set boxes [lmap u [dict get $array units] {dict get $u box}]
     set missing {}
-    foreach side {left right bottom top} {
-        foreach g $gates {
-            if {[beside $g $gates $side 0]} { continue }
-            if {![beside $g $near $side $reach]} {
+    foreach side {left right bottom top} axis {x x y y} sign {-1 1 -1 1} {
+        set along [dict get $array $axis]
+        set across [dict get $array [expr {$axis eq "x" ? "y" : "x"}]]
+        set k [expr {$axis eq "x" ? 0 : 1}]
+        foreach box $boxes {
+            if {[beside $box $boxes $side 0]} { continue }
+            set c [lindex [centre $box] $k]
+            set wanted [snap $across [lindex [centre $box] 1-$k]]
+            set slot [expr {[snap $along $c] + $sign * [lindex $along 0]}]
+            set found 0
+            foreach d $dummies {
+                set dbox [dict get $d box]
+                if {[lindex [centre $dbox] 1-$k] != $wanted} { continue }
+                if {[lindex $along 0] ? [lindex [centre $dbox] $k] == $slot
+                        : [beside $box [list $dbox] $side $reach]} {
+                    set found 1
+                    break
+                }
+            }
+            if {!$found} {
                 lappend missing $side
                 break
             }
@@ -418,19 +664,6 @@ proc cacimo::inv::encloses {ring targets} {
     return 1
 }
 
-proc cacimo::inv::layer_rects {layers names} {
-    set rects {}
-    foreach name $names {
-        if {[dict exists $layers $name]} { lappend rects {*}[dict get $layers $name] }
-    }
-    return $rects
-}
-
-proc cacimo::inv::um {value} {
-    variable grid
-    format %.3f [expr {$value * $grid / 1000.0}]
-}
-
 # Intersections of two lists of rectangles
 proc cacimo::inv::overlaps {a b} {
     set result {}
@@ -486,7 +719,7 @@ proc cacimo::inv::uncontacted {ring layers} {
 
 # Check one cell. Returns a list of {invariant ok detail}.
 #   expect: "array" when the cell must hold a matched array
-#   ring: the net that the guard ring must carry
+#   ring: the net that the guard ring and every dummy terminal must carry
 proc cacimo::inv::check {magtext exttext expect ring} {
     variable taps
     variable contactgap
@@ -497,23 +730,31 @@ proc cacimo::inv::check {magtext exttext expect ring} {
     if {[llength $devices] == 0} {
         error "holds no device"
     }
-    lassign [arrays $devices $ports] sets dummies
-    set matched [lmap s $sets {expr {[dict size $s] >= 2 ? $s : [continue]}}]
+    set units [units $mag $devices]
+    set matched {}
+    set unmatched {}
+    foreach s [arrays $devices] {
+        if {[dict size [dict get $s groups]] >= 2} {
+            lappend matched $s
+        } else {
+            lappend unmatched $s
+        }
+    }
+    set described [lmap s $matched {describe $s $devices $units}]
     set results {}
 
     # Centroids
     if {[llength $matched] == 0} {
         set ok [expr {$expect ne "array"}]
         lappend results [list centroid $ok "no matched array[expr {$ok ? {} : {, where one is expected}}]"]
-        lappend results [list dummies $ok "no matched array"]
     } else {
         set worst 0.0
         set where ""
         foreach s $matched {
-            set offset [centroid_offset $s]
+            set offset [centroid_offset [dict get $s groups]]
             if {$offset > $worst} {
                 set worst $offset
-                set where [lmap key [dict keys $s] {join [lindex $key 1] -}]
+                set where [lmap key [dict keys [dict get $s groups]] {join [lindex $key 1] -}]
             }
         }
         if {$worst > 0} {
@@ -521,20 +762,77 @@ proc cacimo::inv::check {magtext exttext expect ring} {
         } else {
             lappend results [list centroid 1 "[llength $matched] arrays, centroids agree"]
         }
+    }
 
-        # Dummies
-        set gaps {}
-        foreach s $matched {
-            set model [lindex [dict keys $s] 0 0]
-            set missing [missing_sides $s $dummies $model]
+    # Every unit with a dummy device must be a dummy of some array
+    set faults [dict create]
+    set dummies [dict create]
+    foreach unit $units {
+        set indices [dict get $unit devices]
+        set idle [lmap i $indices {expr {[idle [lindex $devices $i]] ? $i : [continue]}}]
+        if {[llength $idle] == 0} { continue }
+        if {[llength $idle] < [llength $indices]} {
+            dict lappend faults "in a unit with active gates" $unit
+            continue
+        }
+        set why ""
+        foreach i $idle {
+            set why [untied [lindex $devices $i] $ring]
+            if {$why ne ""} { break }
+        }
+        if {$why eq "" && [llength $described] == 0} {
+            set why "in no matched array"
+        } elseif {$why eq ""} {
+            set misfits {}
+            for {set k 0} {$k < [llength $described]} {incr k} {
+                lappend misfits [misfit $unit [lindex $described $k] $devices]
+                if {[lindex $misfits end] eq ""} {
+                    dict lappend dummies $k $unit
+                }
+            }
+            if {"" in $misfits} { continue }
+
+            # Name what is wrong for the array nearest to it
+            set boxes [lmap array $described {dict get $array box}]
+            set why [lindex $misfits [nearest [dict get $unit box] $boxes]]
+        }
+        dict lappend faults $why $unit
+    }
+
+    # Dummies
+    if {[llength $matched] == 0 && $expect eq "array"} {
+        lappend results [list dummies 0 "no matched array"]
+    } else {
+        set problems {}
+        for {set k 0} {$k < [llength $described]} {incr k} {
+            set array [lindex $described $k]
+            set own [expr {[dict exists $dummies $k] ? [dict get $dummies $k] : {}}]
+            set missing [missing_sides $array $own]
             if {[llength $missing]} {
-                lappend gaps "[join [lmap key [dict keys $s] {join [lindex $key 1] -}] /] has no tied dummy on the [join $missing {, }]"
+                lappend problems "[dict get $array name] has no dummy of its own unit on the [join $missing {, }]"
             }
         }
-        if {[llength $gaps]} {
-            lappend results [list dummies 0 [join $gaps {; }]]
+        dict for {why list} $faults {
+            if {[llength $list] == 1} {
+                lappend problems "dummy at [position [dict get [lindex $list 0] box]]: $why"
+            } else {
+                lappend problems "[llength $list] dummies, the first at [position [dict get [lindex $list 0] box]]: $why"
+            }
+        }
+
+        # The single device of a single cell is the only other one
+        set spare [expr {$expect eq "single" ? 1 : 0}]
+        foreach s [lrange $unmatched $spare end] {
+            set d [lindex $devices [lindex [dict get $s devices] 0]]
+            lappend problems "[dict get $d model] at [position [bbox [dict get $d rects]]]:\
+                ends on [join [lsort -unique [dict get $d ends]] { and }], in no matched array"
+        }
+        if {[llength $problems]} {
+            lappend results [list dummies 0 [join $problems {; }]]
+        } elseif {[llength $matched] == 0} {
+            lappend results [list dummies 1 "no matched array"]
         } else {
-            lappend results [list dummies 1 "tied dummies on every side of [llength $matched] arrays"]
+            lappend results [list dummies 1 "dummies of the unit on every side of [llength $matched] arrays"]
         }
     }
 

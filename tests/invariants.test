@@ -39,6 +39,9 @@ set cases {
     garbled_cut garbled_junk absent
     single_fet
     ring_bare_left ring_bare_2000 ring_bare_2005
+    dummy_on_g dummy_narrow dummy_long dummy_drain_floating
+    dummy_moved_0 dummy_moved_west_5 dummy_far dummy_extra_floating
+    res_end_dummy_east_5
     ring_vssa ring_vss_sense ring_vdd3v3
 }
 set rings {clean_p vdd ring_vdd3v3 vdd}
@@ -131,10 +134,20 @@ proc offset {cell} {
 
 # Sides named as lacking a dummy, or none
 proc side {cell} {
-    if {![regexp {has no tied dummy on the (.+)$} [detail $cell dummies] -> sides]} {
+    if {![regexp {has no dummy of its own unit on the ([a-z, ]+)} [detail $cell dummies] -> sides]} {
         return none
     }
     return $sides
+}
+
+# The dummies named in the detail, each as {position why}
+proc faults {cell} {
+    lmap part [split [detail $cell dummies] \;] {
+        if {![regexp {dumm(?:y|ies)(?:, the first)? at ([-0-9., ]+) um: (.+)$} [string trim $part] -> where why]} {
+            continue
+        }
+        list $where $why
+    }
 }
 
 # Status and first words of the layout line
@@ -162,9 +175,9 @@ test inv-0.2 {one run reports every case and exits 1} -body {
 } -result {1 1}
 
 test inv-0.3 {clean cases alone exit 0} -body {
-    lassign [run_check {*}[case_args {clean_n clean_p moved_0 res_pair_5nm ring_bare_2000}]] cleancode cleanlines
+    lassign [run_check {*}[case_args {clean_n clean_p moved_0 res_pair_5nm ring_bare_2000 dummy_moved_0}]] cleancode cleanlines
     list $cleancode [lsort -unique [lmap line $cleanlines {lindex $line 2}]] [llength $cleanlines]
-} -result {0 pass 15}
+} -result {0 pass 18}
 
 test inv-0.4 {make_cases.tcl writes the committed cases} -setup {
     close [file tempfile fresh cacimo]
@@ -324,6 +337,48 @@ test inv-11.3 {2.005 um of the left side without tap contacts fails} -body {
     list {*}[statuses ring_bare_2005] [detail ring_bare_2005 ring]
 } -result {pass pass FAIL {not contacted: 2.005 um of its left side without a tap contact up to metal1, where 2.000 um is allowed}}
 
+# Dummies that are not off, not of the unit or off the pitch
+test inv-12.1 {dummy with gate, source and drain on g} -body {
+    list {*}[statuses dummy_on_g] [side dummy_on_g] [lmap fault [faults dummy_on_g] {lindex $fault 1}]
+} -result {pass FAIL pass left {{gate, source and drain on g, not vss}}}
+
+test inv-12.2 {dummy 0.5 um narrower than the unit} -body {
+    list {*}[statuses dummy_narrow] [side dummy_narrow] [lmap fault [faults dummy_narrow] {lindex $fault 1}]
+} -result {pass FAIL pass left {{W 2.500 um and L 2.000 um, unlike every unit of da/db}}}
+
+test inv-12.3 {dummy 50 nm longer than the unit} -body {
+    list {*}[statuses dummy_long] [side dummy_long] [lmap fault [faults dummy_long] {lindex $fault 1}]
+} -result {pass FAIL pass left {{W 3.000 um and L 2.050 um, unlike every unit of da/db}}}
+
+test inv-12.4 {dummy whose shared drain is cut from its bar} -body {
+    list {*}[statuses dummy_drain_floating] [side dummy_drain_floating] \
+        [regexp {; nfet_01v8 at [-0-9., ]+ um: ends on a_\S+# and vss, in no matched array$} \
+            [detail dummy_drain_floating dummies]]
+} -result {pass FAIL pass left 1}
+
+test inv-12.5 {dummy moved by 0 passes} -body {
+    statuses dummy_moved_0
+} -result {pass pass pass}
+
+test inv-12.6 {dummy moved 5 nm west is off the pitch} -body {
+    list {*}[statuses dummy_moved_west_5] [side dummy_moved_west_5] [lmap fault [faults dummy_moved_west_5] {lindex $fault 1}]
+} -result {pass FAIL pass left {{off the pitch of da/db}}}
+
+test inv-12.7 {dummy moved 2 um out with its bar is off the pitch} -body {
+    list {*}[statuses dummy_far] [side dummy_far] [lmap fault [faults dummy_far] {lindex $fault 1}]
+} -result {pass FAIL pass right {{off the pitch of da/db}}}
+
+test inv-12.8 {extra dummy with a floating gate} -body {
+    set floating [faults dummy_extra_floating]
+    list {*}[statuses dummy_extra_floating] [side dummy_extra_floating] [llength $floating] \
+        [string match {gate on a_*#, not vss} [lindex $floating 0 1]]
+} -result {pass FAIL pass none 1 1}
+
+test inv-12.9 {resistor end dummy moved 5 nm east} -body {
+    list {*}[statuses res_end_dummy_east_5] [side res_end_dummy_east_5] \
+        [lmap fault [faults res_end_dummy_east_5] {lindex $fault 1}]
+} -result {pass FAIL pass top {{off the pitch of inn-sg/inp-sg}}}
+
 # Ring nets that only start like the supply
 foreach {number case net supply kind} {
     1 ring_vssa vssa vss p
@@ -331,8 +386,9 @@ foreach {number case net supply kind} {
     3 ring_vdd3v3 vdd3v3 vdd n
 } {
     test inv-13.$number "ring on $net where the dict names $supply" -body {
-        list [status $case centroid] [status $case ring] [detail $case ring]
-    } -result [list pass FAIL "not tied: $kind-tap ring on $net, not $supply"]
+        list {*}[statuses $case] [detail $case ring] [lmap fault [faults $case] {lindex $fault 1}]
+    } -result [list pass FAIL FAIL "not tied: $kind-tap ring on $net, not $supply" \
+        [list "gate, source and drain on $net, not $supply"]]
 }
 
 # The ring net and the single device come from the arguments
@@ -415,6 +471,40 @@ test inv-22.3 {centroid offset of ABBA is zero} -body {
         A {{{0 0 10 10}} {{30 0 40 10}}} B {{{10 0 20 10}} {{20 0 30 10}}}]
 } -result 0.0
 
+# Unit lattices, with units 50 wide
+test inv-23.1 {lattice of evenly spaced units} -body {
+    cacimo::inv::lattice {0 100 200 300} 50
+} -result {100 0}
+
+test inv-23.2 {first unit moved 5 stays off the lattice} -body {
+    cacimo::inv::lattice {5 100 200 300} 50
+} -result {100 0}
+
+test inv-23.3 {last unit moved 5 stays off the lattice} -body {
+    cacimo::inv::lattice {0 100 200 305} 50
+} -result {100 0}
+
+test inv-23.4 {units in one line, the moved one first or last} -body {
+    list [cacimo::inv::lattice {45 40 40} 50] [cacimo::inv::lattice {40 40 45} 50]
+} -result {{0 40} {0 40}}
+
+test inv-23.5 {no pitch is shorter than a unit} -body {
+    cacimo::inv::lattice {0 30 100 130 200 230} 50
+} -result {100 0}
+
+test inv-23.6 {snap and lattice sites} -body {
+    list [cacimo::inv::snap {100 0} 205] [cacimo::inv::on_axis {100 0} 205] \
+        [cacimo::inv::on_axis {100 0} -100] [cacimo::inv::on_axis {0 40} 45]
+} -result {200 0 1 0}
+
+test inv-24.1 {nearest box, nearer one second} -body {
+    cacimo::inv::nearest {0 0 10 10} {{100 0 110 10} {20 0 30 10}}
+} -result 1
+
+test inv-24.2 {nearest box, nearer one first} -body {
+    cacimo::inv::nearest {0 0 10 10} {{20 0 30 10} {100 0 110 10}}
+} -result 0
+
 # Ring contacts on the square ring above, contacted from 12 to 88 on three
 # sides and with gaps of 30 and 8 on the left, in both orders
 proc contacted {left {vias 1}} {
@@ -435,6 +525,23 @@ test inv-25.2 {longest stretch without contacts, long gap last} -body {
 test inv-25.3 {a tap contact without mcon over it does not count} -body {
     contacted {{2 12 8 88}} 0
 } -result {left 100 right 100 bottom 100 top 100}
+
+# Dummy terminals on a ring of vss
+test inv-26.1 {dummy off on vss} -body {
+    cacimo::inv::untied [dict create kind mos control vss ends {vss vss}] vss
+} -result {}
+
+test inv-26.2 {dummy on the gate net} -body {
+    cacimo::inv::untied [dict create kind mos control g ends {g g}] vss
+} -result {gate, source and drain on g, not vss}
+
+test inv-26.3 {dummy with a floating gate} -body {
+    cacimo::inv::untied [dict create kind mos control a_1_2# ends {vss vss}] vss
+} -result {gate on a_1_2#, not vss}
+
+test inv-26.4 {resistor dummy off another net} -body {
+    cacimo::inv::untied [dict create kind res control a_1_2# ends {vssa vssa}] vss
+} -result {both ends on vssa, not vss}
 
 # Magic exits 0 after a script error, so the check must catch its own
 test inv-10.2 {no cell to check fails} -body {

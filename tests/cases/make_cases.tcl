@@ -120,6 +120,37 @@ proc erase_unit {row col} {
     erase nmos,ndiff,ndiffc
 }
 
+# Magic leaves viali behind when it moves or copies the contacts stacked
+# under it, so the viali of mirror_n inside a box is painted again dx over
+proc repaint_viali {x0 y0 x1 y1 dx} {
+    foreach r [dict get [layers_nm [file join $::scratch mirror_n.mag]] viali] {
+        if {[overlap $r [list $x0 $y0 $x1 $y1]]} {
+            lassign $r vx0 vy0 vx1 vy1
+            box_nm [expr {max($vx0, $x0) + $dx}] [expr {max($vy0, $y0)}] [expr {min($vx1, $x1) + $dx}] [expr {min($vy1, $y1)}]
+            paint viali
+        }
+    }
+}
+
+# Poly bar above a unit island of mirror_n, as {y0 y1}: the lowest poly
+# across the whole island, up to the top of the poly it belongs to
+proc bar {row col} {
+    lassign [lindex [islands [file join $::scratch mirror_n.mag]] $row $col] x0 y0 x1 y1
+    set layers [layers_nm [file join $::scratch mirror_n.mag]]
+    set bottom ""
+    foreach r [dict get $layers poly] {
+        lassign $r rx0 ry0 rx1 ry1
+        if {$rx0 <= $x0 && $rx1 >= $x1 && $ry0 >= $y1 && ($bottom eq "" || $ry0 < [lindex $bottom 1])} {
+            set bottom $r
+        }
+    }
+    foreach piece [cacimo::inv::pieces [rects_of $layers {poly polycont}]] {
+        if {$bottom in $piece} {
+            return [list [lindex $bottom 1] [lindex [cacimo::inv::bbox $piece] 3]]
+        }
+    }
+}
+
 # Outline of the guard ring of a generated cell
 proc ring_box {cell} {
     set layers [layers_nm [file join $::scratch $cell.mag]]
@@ -160,8 +191,93 @@ foreach {case row col} {
     finish $case
 }
 
-# Ring with a gap in its tap on the left side
+# Dummies that are not the unit's own or not off, all beside row 1 (BAAB):
+# its left dummy tied to the gate net through its bar, narrowed by 250 nm at
+# each end, its gates lengthened by 50 nm, its shared drain strip cut from the
+# bar, moved west by 0 and 5 nm, and its right dummy moved 2 um out with its
+# bar.
 lassign [ring_box mirror_n] rx0 ry0 rx1 ry1
+set units [islands [file join $scratch mirror_n.mag]]
+lassign [lindex $units 1 0] dx0 dy0 dx1 dy1
+set ax0 [lindex $units 1 1 0]
+set next [lindex $units 2 0 1]
+lassign [bar 1 0] by0 by1
+set bridge [expr {($by0 + $by1) / 2 / 5 * 5}]
+set fingers [lmap r [dict get [layers_nm [file join $scratch mirror_n.mag]] nmos] {
+    expr {[overlap $r [list $dx0 $dy0 $dx1 $dy1]] ? $r : [continue]}
+}]
+
+start dummy_on_g mirror_n
+box_nm [expr {$rx0 + $cacimo::ring_width}] $dy1 [expr {$dx0 - 100}] $next
+erase metal1
+box_nm [expr {$dx1 - 100}] [expr {$bridge - 85}] [expr {$ax0 + 100}] [expr {$bridge + 85}]
+paint metal1
+finish dummy_on_g
+
+start dummy_narrow mirror_n
+foreach {y0 y1} [list $dy0 [expr {$dy0 + 250}] [expr {$dy1 - 250}] $dy1] {
+    box_nm $dx0 $y0 $dx1 $y1
+    erase nmos,ndiff,ndiffc
+    foreach r $fingers {
+        box_nm [lindex $r 0] $y0 [lindex $r 2] $y1
+        paint poly
+    }
+}
+finish dummy_narrow
+
+start dummy_long mirror_n
+foreach r $fingers {
+    lassign $r x0 y0 x1 y1
+    box_nm $x1 $y0 [expr {$x1 + 50}] $y1
+    paint nmos
+}
+finish dummy_long
+
+set strips [lsort -integer -index 0 [lmap r [dict get [layers_nm [file join $scratch mirror_n.mag]] ndiffc] {
+    expr {[overlap $r [list $dx0 $dy0 $dx1 $dy1]] ? $r : [continue]}
+}]]
+set drain [lindex $strips 1]
+start dummy_drain_floating mirror_n
+box_nm [expr {[lindex $drain 0] - 100}] $dy1 [expr {[lindex $drain 2] + 100}] $by0
+erase metal1
+finish dummy_drain_floating
+
+foreach {case dx} {dummy_moved_0 0 dummy_moved_west_5 -5} {
+    start $case mirror_n
+    shift_unit 1 0 $dx 0
+    finish $case
+}
+
+lassign [lindex $units 1 5] fx0 fy0 fx1 fy1
+set far [list $fx0 [expr {$fy0 - 200}] $fx1 [lindex [bar 1 5] 1]]
+start dummy_far mirror_n
+box_nm {*}$far
+erase viali
+select area ndiff,ndiffc,nmos,poly,polycont,locali,metal1
+move e [cacimo::um 2000]
+select clear
+repaint_viali {*}$far 2000
+finish dummy_far
+
+# An extra dummy with its gate left floating, one pitch left of row 1's left
+# dummy. The ring is stretched left by a pitch to make room. The copy keeps
+# the unit's strips up to the bar, whose metal1 link to the ring ties source
+# and drain, and leaves the gate poly just short of the bar.
+set pitch [expr {$ax0 - $dx0}]
+start dummy_extra_floating mirror_n
+box_nm [expr {$rx0 - 1000}] [expr {$ry0 - 1000}] [expr {$rx0 + $cacimo::ring_width + 100}] [expr {$ry1 + 1000}]
+select area
+stretch w [cacimo::um $pitch]
+box_nm $dx0 [expr {$dy0 - 200}] $dx1 $by0
+select area ndiff,ndiffc,nmos,poly,locali,viali,metal1
+box_nm $dx0 $by0 $dx1 $by1
+select more area metal1
+copy w [cacimo::um $pitch]
+select clear
+repaint_viali $dx0 [expr {$dy0 - 200}] $dx1 $by0 -$pitch
+finish dummy_extra_floating
+
+# Ring with a gap in its tap on the left side
 set middle [expr {($ry0 + $ry1) / 2 / 5 * 5}]
 start ring_gap mirror_n
 box_nm $rx0 [expr {$middle - 1000}] [expr {$rx0 + $cacimo::ring_width}] [expr {$middle + 1000}]
@@ -250,9 +366,10 @@ foreach {case left right} {pair_worse_left 10 5 pair_worse_right 5 10} {
 
 # Pair of res_high_po bars, D A B B A D, with short dummies above and below
 # every active bar. Every dummy is tied to the ring through li at both ends.
-# Columns in shifts are drawn that many nm to the right, and the end dummy
-# named in omit (as "top 2" or "bottom 1") is left out.
-proc res_pair {case margin {shifts {}} {omit {}}} {
+# Columns in shifts are drawn that many nm to the right, the end dummy
+# named in omit (as "top 2" or "bottom 1") is left out, and the one named in
+# nudge (as "top 2 5") is drawn that many nm to the right.
+proc res_pair {case margin {shifts {}} {omit {}} {nudge {}}} {
     set width 350
     set head 1000
     set body 4000
@@ -277,8 +394,9 @@ proc res_pair {case margin {shifts {}} {omit {}}} {
         lappend bars [list $x 0 $tall [expr {$active ? "active" : "side"}]]
         if {$active} {
             foreach end {bottom top} y [list [expr {-$gap - $short}] [expr {$tall + $gap}]] {
+                set dx [expr {"$end $col" eq [lrange $nudge 0 1] ? [lindex $nudge 2] : 0}]
                 if {"$end $col" ne $omit} {
-                    lappend bars [list [expr {$col * $pitch}] $y $short $end]
+                    lappend bars [list [expr {$col * $pitch + $dx}] $y $short $end]
                 }
             }
         }
@@ -339,6 +457,7 @@ res_pair res_pair_5nm 1005
 res_pair res_moved 1000 {1 5}
 res_pair res_no_end_dummy 1000 {} {top 2}
 res_pair res_no_end_dummy_5nm 1005 {} {top 2}
+res_pair res_end_dummy_east_5 1000 {} {} {top 2 5}
 
 # Devices the check has no class for: a diode added to mirror_n in the empty
 # track space of its bottom dummy row, and fet_plvt with its gates on plain pmos
