@@ -22,11 +22,16 @@ signed off. `SIGNOFF OPEN` means every failing item is listed in
 
 ## Checks
 
-`make check` reads three invariants from every generated layout: the gate
-centroids of the devices of each matched array coincide, every matched array
-has a tied-off dummy on each of its four sides, and the guard ring is closed
-and tied to a labelled supply of its type. It prints one line per cell and
-invariant and fails on any violation, and `make test` runs it.
+`make check` reads three invariants from every generated layout. The gate
+centroids of the devices of each matched array must coincide. Every matched
+array needs a dummy on each of its four sides, and a dummy is a unit of the
+array's own device, W and L, placed at the array's pitch, with every terminal
+on the ring net. Any other device, such as a dummy with a floating gate, fails
+the cell. The guard ring must be closed, and no side of it may go more than
+2 um without a tap contact up to metal1. It must carry exactly the net that
+the cell's dict names as its ring, which `make check` passes to the check.
+The check prints one line per cell and invariant and fails on any violation,
+and `make test` runs it.
 
 ## Folders
 
