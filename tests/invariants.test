@@ -8,13 +8,26 @@ set root [file dirname $here]
 lappend auto_path $root
 package require cacimo
 
-set magicrc ""
-if {[info exists ::env(PDK_ROOT)]} {
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+# The check cannot run without Magic and the kit, and then every test that
+# needs it fails with this list
+set pdkroot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set magicrc [file join $pdkroot sky130A libs.tech magic sky130A.magicrc]
+set missing {}
+if {![llength [auto_execok magic]]} {
+    lappend missing "magic is not on the PATH"
 }
-testConstraint magic [expr {[llength [auto_execok magic]] && [file readable $magicrc]}]
+if {![file readable $magicrc]} {
+    lappend missing "no readable sky130A magicrc at $magicrc"
+}
 
-# Every case is checked as an array. No file absent.mag is ever written.
+proc need_magic {} {
+    if {[llength $::missing]} {
+        error "cannot run the layout check: [join $::missing {; }]"
+    }
+}
+
+# Every case is checked as an array, on vss unless named here. No file
+# absent.mag is ever written.
 set cases {
     clean_n clean_p moved_0 moved_north_5 moved_east_5
     no_dummy_left no_dummy_right no_dummy_top no_dummy_bottom
@@ -25,14 +38,21 @@ set cases {
     diode_added plain_pmos
     garbled_cut garbled_junk absent
     single_fet
+    ring_bare_left ring_bare_2000 ring_bare_2005
+    dummy_on_g dummy_narrow dummy_long dummy_drain_floating
+    dummy_moved_0 dummy_moved_west_5 dummy_far dummy_extra_floating
+    res_end_dummy_east_5
+    ring_vssa ring_vss_sense ring_vdd3v3
 }
+set rings {clean_p vdd ring_vdd3v3 vdd}
 
-# Run check_layout.tcl on PATHS in one Magic process, each checked as an
-# array, and return the exit code and the result lines as a list of
+# Run check_layout.tcl on the "path expect ring" triples in ARGS in one Magic
+# process, and return the exit code and the result lines as a list of
 # {cell invariant pass|FAIL detail}. Magic is run from the repository root
 # because the check extracts into build/check there.
-proc run_check {paths} {
-    set ::env(CACIMO_ARGS) [concat {*}[lmap path $paths {list $path array}]]
+proc run_check {args} {
+    need_magic
+    set ::env(CACIMO_ARGS) $args
     set start [pwd]
     cd $::root
     try {
@@ -56,8 +76,12 @@ proc run_check {paths} {
     list $code $lines
 }
 
-proc case_paths {cells} {
-    lmap cell $cells {file join tests cases inv $cell.mag}
+# Triples that check each case as an array on its ring
+proc case_args {cells} {
+    concat {*}[lmap cell $cells {
+        list [file join tests cases inv $cell.mag] array \
+            [expr {[dict exists $::rings $cell] ? [dict get $::rings $cell] : "vss"}]
+    }]
 }
 
 # cell -> invariant -> {pass|FAIL detail}
@@ -70,15 +94,15 @@ proc by_cell {lines} {
     return $found
 }
 
-if {[testConstraint magic]} {
-    lassign [run_check [case_paths $cases]] code lines
+set code none
+set found {}
+if {![llength $missing]} {
+    lassign [run_check {*}[case_args $cases]] code lines
     set found [by_cell $lines]
-} else {
-    set code none
-    set found {}
 }
 
 proc result {cell invariant} {
+    need_magic
     if {[dict exists $::found $cell $invariant]} {
         return [dict get $::found $cell $invariant]
     }
@@ -110,10 +134,20 @@ proc offset {cell} {
 
 # Sides named as lacking a dummy, or none
 proc side {cell} {
-    if {![regexp {has no tied dummy on the (.+)$} [detail $cell dummies] -> sides]} {
+    if {![regexp {has no dummy of its own unit on the ([a-z, ]+)} [detail $cell dummies] -> sides]} {
         return none
     }
     return $sides
+}
+
+# The dummies named in the detail, each as {position why}
+proc faults {cell} {
+    lmap part [split [detail $cell dummies] \;] {
+        if {![regexp {dumm(?:y|ies)(?:, the first)? at ([-0-9., ]+) um: (.+)$} [string trim $part] -> where why]} {
+            continue
+        }
+        list $where $why
+    }
 }
 
 # Status and first words of the layout line
@@ -131,24 +165,26 @@ proc read_binary {path} {
 
 # A check that cannot run must not look like a pass.
 test inv-0.1 {magic and the sky130A magicrc are present} -body {
-    testConstraint magic
-} -result 1
+    set missing
+} -result {}
 
 # Whole run
-test inv-0.2 {one run reports every case and exits 1} -constraints magic -body {
+test inv-0.2 {one run reports every case and exits 1} -body {
+    need_magic
     list $code [expr {[lsort [dict keys $found]] eq [lsort $cases]}]
 } -result {1 1}
 
-test inv-0.3 {clean cases alone exit 0} -constraints magic -body {
-    lassign [run_check [case_paths {clean_n clean_p moved_0 res_pair_5nm}]] cleancode cleanlines
+test inv-0.3 {clean cases alone exit 0} -body {
+    lassign [run_check {*}[case_args {clean_n clean_p moved_0 res_pair_5nm ring_bare_2000 dummy_moved_0}]] cleancode cleanlines
     list $cleancode [lsort -unique [lmap line $cleanlines {lindex $line 2}]] [llength $cleanlines]
-} -result {0 pass 12}
+} -result {0 pass 18}
 
-test inv-0.4 {make_cases.tcl writes the committed cases} -constraints magic -setup {
+test inv-0.4 {make_cases.tcl writes the committed cases} -setup {
     close [file tempfile fresh cacimo]
     file delete $fresh
     file mkdir $fresh
 } -body {
+    need_magic
     set ::env(CACIMO_ARGS) [list $fresh]
     exec magic -dnull -noconsole -rcfile $magicrc [file join $here cases make_cases.tcl] << "" 2>@1
     set committed [lsort [lmap path [glob -directory [file join $here cases inv] *.mag] {file tail $path}]]
@@ -164,13 +200,13 @@ test inv-0.4 {make_cases.tcl writes the committed cases} -constraints magic -set
     file delete -force $fresh
 } -result {1 {}}
 
-test inv-0.5 {two files of one cell name in one run are checked apart} -constraints magic -setup {
+test inv-0.5 {two files of one cell name in one run are checked apart} -setup {
     close [file tempfile twin cacimo]
     file delete $twin
     file mkdir $twin
     file copy [file join $here cases inv ring_unlabelled.mag] [file join $twin clean_n.mag]
 } -body {
-    lassign [run_check [list {*}[case_paths clean_n] [file join $twin clean_n.mag]]] twincode twinlines
+    lassign [run_check {*}[case_args clean_n] [file join $twin clean_n.mag] array vss] twincode twinlines
     lmap line $twinlines {
         lassign $line cell invariant status
         expr {$invariant eq "ring" ? $status : [continue]}
@@ -180,111 +216,211 @@ test inv-0.5 {two files of one cell name in one run are checked apart} -constrai
 } -result {pass FAIL}
 
 # Clean mirrors
-test inv-1.1 {mirror_n passes} -constraints magic -body {
+test inv-1.1 {mirror_n passes} -body {
     list {*}[statuses clean_n] [detail clean_n ring]
 } -result {pass pass pass {closed, tied to vss}}
 
-test inv-1.2 {mirror_p passes} -constraints magic -body {
+test inv-1.2 {mirror_p passes} -body {
     list {*}[statuses clean_p] [detail clean_p ring]
 } -result {pass pass pass {closed, tied to vdd}}
 
 # One unit moved
-test inv-2.1 {unit moved by 0 passes} -constraints magic -body {
+test inv-2.1 {unit moved by 0 passes} -body {
     statuses moved_0
 } -result {pass pass pass}
 
-test inv-2.2 {unit moved 5 nm north fails centroid} -constraints magic -body {
+test inv-2.2 {unit moved 5 nm north fails centroid} -body {
     list {*}[statuses moved_north_5] [offset moved_north_5]
 } -result {FAIL pass pass {1.250 da/db}}
 
-test inv-2.3 {unit moved 5 nm east fails centroid} -constraints magic -body {
+test inv-2.3 {unit moved 5 nm east fails centroid} -body {
     list {*}[statuses moved_east_5] [offset moved_east_5]
 } -result {FAIL pass pass {1.250 da/db}}
 
 # Dummies
 foreach {number side} {1 left 2 right 3 top 4 bottom} {
-    test inv-3.$number "dummy gone on the $side" -constraints magic -body {
+    test inv-3.$number "dummy gone on the $side" -body {
         list {*}[statuses no_dummy_$side] [side no_dummy_$side]
     } -result [list pass FAIL pass $side]
 }
 
-test inv-3.5 {dummy gone above an A unit} -constraints magic -body {
+test inv-3.5 {dummy gone above an A unit} -body {
     list {*}[statuses no_dummy_top_a] [side no_dummy_top_a]
 } -result {pass FAIL pass top}
 
-test inv-3.6 {dummy gone below an A unit} -constraints magic -body {
+test inv-3.6 {dummy gone below an A unit} -body {
     list {*}[statuses no_dummy_bottom_a] [side no_dummy_bottom_a]
 } -result {pass FAIL pass bottom}
 
 # Guard ring
-test inv-4.1 {tap cut on one side} -constraints magic -body {
+test inv-4.1 {tap cut on one side} -body {
     list {*}[statuses ring_gap] [lindex [split [detail ring_gap ring] :] 0]
 } -result {pass pass FAIL open}
 
-test inv-5.1 {ring without its label} -constraints magic -body {
+test inv-5.1 {ring without its label} -body {
     list [status ring_unlabelled centroid] [status ring_unlabelled ring] [string range [detail ring_unlabelled ring] 0 7]
 } -result {pass FAIL {not tied}}
 
-test inv-5.2 {ring cut off from the labelled metal} -constraints magic -body {
+test inv-5.2 {ring cut off from the labelled metal} -body {
     list [status ring_cut_off centroid] [status ring_cut_off ring] [string range [detail ring_cut_off ring] 0 7]
 } -result {pass FAIL {not tied}}
 
 # Two mirrors in one cell
-test inv-6.1 {worse mirror on the left is reported} -constraints magic -body {
+test inv-6.1 {worse mirror on the left is reported} -body {
     list {*}[statuses pair_worse_left] [offset pair_worse_left]
 } -result {FAIL pass pass {2.500 da/db}}
 
-test inv-6.2 {worse mirror on the right is reported} -constraints magic -body {
+test inv-6.2 {worse mirror on the right is reported} -body {
     list {*}[statuses pair_worse_right] [offset pair_worse_right]
 } -result {FAIL pass pass {2.500 dc/dd}}
 
 # Resistor pairs
-test inv-7.1 {res_high_po pair passes} -constraints magic -body {
+test inv-7.1 {res_high_po pair passes} -body {
     statuses res_pair
 } -result {pass pass pass}
 
-test inv-7.2 {res_high_po pair on the 5 nm grid passes} -constraints magic -body {
+test inv-7.2 {res_high_po pair on the 5 nm grid passes} -body {
     list {*}[statuses res_pair_5nm] [detail res_pair_5nm ring]
 } -result {pass pass pass {closed, tied to vss}}
 
-test inv-7.3 {resistor bar moved 5 nm fails centroid} -constraints magic -body {
+test inv-7.3 {resistor bar moved 5 nm fails centroid} -body {
     list {*}[statuses res_moved] [lindex [offset res_moved] 0]
 } -result {FAIL pass pass 2.500}
 
-test inv-7.4 {resistor pair without a top dummy} -constraints magic -body {
+test inv-7.4 {resistor pair without a top dummy} -body {
     list {*}[statuses res_no_end_dummy] [side res_no_end_dummy]
 } -result {pass FAIL pass top}
 
-test inv-7.5 {resistor pair on the 5 nm grid without a top dummy} -constraints magic -body {
+test inv-7.5 {resistor pair on the 5 nm grid without a top dummy} -body {
     list {*}[statuses res_no_end_dummy_5nm] [side res_no_end_dummy_5nm]
 } -result {pass FAIL pass top}
 
 # Devices without a class
-test inv-8.1 {added ndiode} -constraints magic -body {
+test inv-8.1 {added ndiode} -body {
     list {*}[layout diode_added] [string match *ndiode [detail diode_added layout]] [statuses diode_added]
 } -result {FAIL {cannot classify the} 1 {missing missing missing}}
 
-test inv-8.2 {plain pmos} -constraints magic -body {
+test inv-8.2 {plain pmos} -body {
     list {*}[layout plain_pmos] [string match *pmos [detail plain_pmos layout]]
 } -result {FAIL {cannot classify the} 1}
 
 # Unreadable cells
-test inv-9.1 {.mag cut short} -constraints magic -body {
+test inv-9.1 {.mag cut short} -body {
     list {*}[layout garbled_cut] [statuses garbled_cut]
 } -result {FAIL {not a complete} {missing missing missing}}
 
-test inv-9.2 {.mag with a junk line} -constraints magic -body {
+test inv-9.2 {.mag with a junk line} -body {
     list {*}[layout garbled_junk] [statuses garbled_junk]
 } -result {FAIL {cannot read the} {missing missing missing}}
 
-test inv-9.3 {missing .mag} -constraints magic -body {
+test inv-9.3 {missing .mag} -body {
     list {*}[layout absent] [statuses absent]
 } -result {FAIL {no readable file} {missing missing missing}}
 
 # Single device where an array is expected
-test inv-10.1 {single fet fails centroid} -constraints magic -body {
+test inv-10.1 {single fet fails centroid} -body {
     list {*}[statuses single_fet] [detail single_fet centroid]
 } -result {FAIL FAIL pass {no matched array, where one is expected}}
+
+# Guard ring contacts: at most 2 um of a side without them
+test inv-11.1 {left side without its tap contacts} -body {
+    list {*}[statuses ring_bare_left] \
+        [regexp {^not contacted: [0-9.]+ um of its left side without a tap contact up to metal1, where 2.000 um is allowed$} \
+            [detail ring_bare_left ring]]
+} -result {pass pass FAIL 1}
+
+test inv-11.2 {2 um of the left side without tap contacts passes} -body {
+    statuses ring_bare_2000
+} -result {pass pass pass}
+
+test inv-11.3 {2.005 um of the left side without tap contacts fails} -body {
+    list {*}[statuses ring_bare_2005] [detail ring_bare_2005 ring]
+} -result {pass pass FAIL {not contacted: 2.005 um of its left side without a tap contact up to metal1, where 2.000 um is allowed}}
+
+# Dummies that are not off, not of the unit or off the pitch
+test inv-12.1 {dummy with gate, source and drain on g} -body {
+    list {*}[statuses dummy_on_g] [side dummy_on_g] [lmap fault [faults dummy_on_g] {lindex $fault 1}]
+} -result {pass FAIL pass left {{gate, source and drain on g, not vss}}}
+
+test inv-12.2 {dummy 0.5 um narrower than the unit} -body {
+    list {*}[statuses dummy_narrow] [side dummy_narrow] [lmap fault [faults dummy_narrow] {lindex $fault 1}]
+} -result {pass FAIL pass left {{W 2.500 um and L 2.000 um, unlike every unit of da/db}}}
+
+test inv-12.3 {dummy 50 nm longer than the unit} -body {
+    list {*}[statuses dummy_long] [side dummy_long] [lmap fault [faults dummy_long] {lindex $fault 1}]
+} -result {pass FAIL pass left {{W 3.000 um and L 2.050 um, unlike every unit of da/db}}}
+
+test inv-12.4 {dummy whose shared drain is cut from its bar} -body {
+    list {*}[statuses dummy_drain_floating] [side dummy_drain_floating] \
+        [regexp {; nfet_01v8 at [-0-9., ]+ um: ends on a_\S+# and vss, in no matched array$} \
+            [detail dummy_drain_floating dummies]]
+} -result {pass FAIL pass left 1}
+
+test inv-12.5 {dummy moved by 0 passes} -body {
+    statuses dummy_moved_0
+} -result {pass pass pass}
+
+test inv-12.6 {dummy moved 5 nm west is off the pitch} -body {
+    list {*}[statuses dummy_moved_west_5] [side dummy_moved_west_5] [lmap fault [faults dummy_moved_west_5] {lindex $fault 1}]
+} -result {pass FAIL pass left {{off the pitch of da/db}}}
+
+test inv-12.7 {dummy moved 2 um out with its bar is off the pitch} -body {
+    list {*}[statuses dummy_far] [side dummy_far] [lmap fault [faults dummy_far] {lindex $fault 1}]
+} -result {pass FAIL pass right {{off the pitch of da/db}}}
+
+test inv-12.8 {extra dummy with a floating gate} -body {
+    set floating [faults dummy_extra_floating]
+    list {*}[statuses dummy_extra_floating] [side dummy_extra_floating] [llength $floating] \
+        [string match {gate on a_*#, not vss} [lindex $floating 0 1]]
+} -result {pass FAIL pass none 1 1}
+
+test inv-12.9 {resistor end dummy moved 5 nm east} -body {
+    list {*}[statuses res_end_dummy_east_5] [side res_end_dummy_east_5] \
+        [lmap fault [faults res_end_dummy_east_5] {lindex $fault 1}]
+} -result {pass FAIL pass top {{off the pitch of inn-sg/inp-sg}}}
+
+# Ring nets that only start like the supply
+foreach {number case net supply kind} {
+    1 ring_vssa vssa vss p
+    2 ring_vss_sense vss_sense vss p
+    3 ring_vdd3v3 vdd3v3 vdd n
+} {
+    test inv-13.$number "ring on $net where the dict names $supply" -body {
+        list {*}[statuses $case] [detail $case ring] [lmap fault [faults $case] {lindex $fault 1}]
+    } -result [list pass FAIL FAIL "not tied: $kind-tap ring on $net, not $supply" \
+        [list "gate, source and drain on $net, not $supply"]]
+}
+
+# The ring net and the single device come from the arguments
+if {![llength $missing]} {
+    lassign [run_check \
+        [file join tests cases inv ring_vssa.mag] array vssa \
+        [file join tests cases inv clean_n.mag] array vdd \
+        [file join tests cases inv single_fet.mag] single vss \
+        [file join tests cases inv clean_p.mag] array Vdd] \
+        argumentcode argumentlines
+}
+
+test inv-14.1 {the ring net is the one in the arguments} -body {
+    need_magic
+    lmap line $argumentlines {
+        lassign $line cell invariant status detail
+        expr {$invariant in {ring layout} ? [list $cell $status $detail] : [continue]}
+    }
+} -result {{ring_vssa pass {closed, tied to vssa}} {clean_n FAIL {not tied: p-tap ring on vss, not vdd}} {single_fet pass {closed, tied to vss}} {clean_p FAIL {ring is 'Vdd', not a net name}}}
+
+test inv-14.2 {a single cell holds its single device and nothing else} -body {
+    need_magic
+    lmap line $argumentlines {
+        lassign $line cell invariant status
+        expr {$cell eq "single_fet" ? $status : [continue]}
+    }
+} -result {pass pass pass}
+
+test inv-14.3 {the run exits 1} -body {
+    need_magic
+    set argumentcode
+} -result 1
 
 # Procs in plain Tcl
 set header "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
@@ -335,13 +471,86 @@ test inv-22.3 {centroid offset of ABBA is zero} -body {
         A {{{0 0 10 10}} {{30 0 40 10}}} B {{{10 0 20 10}} {{20 0 30 10}}}]
 } -result 0.0
 
-# Magic exits 0 after a script error, so the check must catch its own
-test inv-10.1 {no cell to check fails} -constraints magic -body {
-    lindex [run_check {}] 0
+# Unit lattices, with units 50 wide
+test inv-23.1 {lattice of evenly spaced units} -body {
+    cacimo::inv::lattice {0 100 200 300} 50
+} -result {100 0}
+
+test inv-23.2 {first unit moved 5 stays off the lattice} -body {
+    cacimo::inv::lattice {5 100 200 300} 50
+} -result {100 0}
+
+test inv-23.3 {last unit moved 5 stays off the lattice} -body {
+    cacimo::inv::lattice {0 100 200 305} 50
+} -result {100 0}
+
+test inv-23.4 {units in one line, the moved one first or last} -body {
+    list [cacimo::inv::lattice {45 40 40} 50] [cacimo::inv::lattice {40 40 45} 50]
+} -result {{0 40} {0 40}}
+
+test inv-23.5 {no pitch is shorter than a unit} -body {
+    cacimo::inv::lattice {0 30 100 130 200 230} 50
+} -result {100 0}
+
+test inv-23.6 {snap and lattice sites} -body {
+    list [cacimo::inv::snap {100 0} 205] [cacimo::inv::on_axis {100 0} 205] \
+        [cacimo::inv::on_axis {100 0} -100] [cacimo::inv::on_axis {0 40} 45]
+} -result {200 0 1 0}
+
+test inv-24.1 {nearest box, nearer one second} -body {
+    cacimo::inv::nearest {0 0 10 10} {{100 0 110 10} {20 0 30 10}}
 } -result 1
 
-test inv-10.2 {a CACIMO_ARGS of odd length fails} -constraints magic -body {
-    set ::env(CACIMO_ARGS) [list [file join $root tests cases inv clean_n.mag]]
+test inv-24.2 {nearest box, nearer one first} -body {
+    cacimo::inv::nearest {0 0 10 10} {{20 0 30 10} {100 0 110 10}}
+} -result 0
+
+# Ring contacts on the square ring above, contacted from 12 to 88 on three
+# sides and with gaps of 30 and 8 on the left, in both orders
+proc contacted {left {vias 1}} {
+    set stacks [concat {{12 2 88 8} {12 92 88 98} {92 12 98 88}} $left]
+    set layers [dict create psubdiffcont $stacks]
+    if {$vias} { dict set layers viali $stacks }
+    cacimo::inv::uncontacted $::ring $layers
+}
+
+test inv-25.1 {longest stretch without contacts, long gap first} -body {
+    contacted {{2 12 8 20} {2 50 8 72} {2 80 8 88}}
+} -result {left 30 right 12 bottom 12 top 12}
+
+test inv-25.2 {longest stretch without contacts, long gap last} -body {
+    contacted {{2 12 8 20} {2 28 8 50} {2 80 8 88}}
+} -result {left 30 right 12 bottom 12 top 12}
+
+test inv-25.3 {a tap contact without mcon over it does not count} -body {
+    contacted {{2 12 8 88}} 0
+} -result {left 100 right 100 bottom 100 top 100}
+
+# Dummy terminals on a ring of vss
+test inv-26.1 {dummy off on vss} -body {
+    cacimo::inv::untied [dict create kind mos control vss ends {vss vss}] vss
+} -result {}
+
+test inv-26.2 {dummy on the gate net} -body {
+    cacimo::inv::untied [dict create kind mos control g ends {g g}] vss
+} -result {gate, source and drain on g, not vss}
+
+test inv-26.3 {dummy with a floating gate} -body {
+    cacimo::inv::untied [dict create kind mos control a_1_2# ends {vss vss}] vss
+} -result {gate on a_1_2#, not vss}
+
+test inv-26.4 {resistor dummy off another net} -body {
+    cacimo::inv::untied [dict create kind res control a_1_2# ends {vssa vssa}] vss
+} -result {both ends on vssa, not vss}
+
+# Magic exits 0 after a script error, so the check must catch its own
+test inv-10.2 {no cell to check fails} -body {
+    lindex [run_check] 0
+} -result 1
+
+test inv-10.3 {a CACIMO_ARGS that is no list of triples fails} -body {
+    need_magic
+    set ::env(CACIMO_ARGS) [list [file join $root tests cases inv clean_n.mag] array]
     set start [pwd]
     cd $root
     set code [catch {exec magic -dnull -noconsole -rcfile $magicrc cacimo/check_layout.tcl << "" 2>@1}]
