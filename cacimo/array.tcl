@@ -1,9 +1,10 @@
 # Arrays of unit transistors, wired to tracks and spines
 #
 # A unit is one island of diffusion with `fingers` gates, whose strips alternate
-# source and drain. Every row has its own metal2 tracks below the diffusion, one
-# for each net, and a poly bar above it that ties the gates. Tracks and gate
-# bars reach metal3 spines on the right, which carry the ports.
+# source and drain. Every row has its own metal2 tracks on one side of the
+# diffusion, one for each net, and a poly bar on the other that ties the gates.
+# Tracks and gate bars reach metal3 spines beside the array, which carry the
+# ports.
 
 namespace eval cacimo {
     variable strip 290
@@ -73,6 +74,11 @@ proc cacimo::via2 {x y} {
 #   drains: letter -> drain net; gate, source, ring: nets
 # Dummy units (a frame `dummies` wide) have every terminal on the ring net.
 # Returns net -> {layer x0 y0 x1 y1} of the metal that carries each port.
+#
+# Two drains see the same wiring when every row holds as many units of each and
+# the active rows are even in number. Their tracks take turns nearest the units
+# from row to row, and their spines stand first beside the array on either
+# side, with the source and gate spines repeated beyond them.
 proc cacimo::draw_array {device l fingers dummies rows widths drains gate source ring} {
     variable strip
     variable track_height
@@ -92,47 +98,88 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
     set columns [expr {[string length [lindex $rows 0]] + 2 * $dummies}]
     set reference [dict get $widths [lindex [dict keys $widths] 0]]
     set tallest [tcl::mathfunc::max {*}[dict values $widths]]
-
-    # Tracks from the bottom: drains, then the source; spines from the left
     set drainnets [lsort -unique [dict values $drains]]
-    set tracknets [concat $drainnets [list $source]]
-    set spinenets [concat [list $gate $source] $drainnets]
 
     # Pattern rows inside a frame of dummy units; "" is a dummy row
     set allrows {}
-    set blank [string repeat . [string length [lindex $rows 0]]]
     set frame [string repeat . $dummies]
     for {set i 0} {$i < $dummies} {incr i} { lappend allrows "" }
     foreach row [lreverse $rows] { lappend allrows $frame$row$frame }
     for {set i 0} {$i < $dummies} {incr i} { lappend allrows "" }
 
+    # Drain spines alternate right and left, from the array outwards
     set x0 0
     set rowright [expr {$x0 + ($columns - 1) * $unitpitch + $unitwidth}]
-    set spinex [expr {$rowright + $margin}]
-    set spinexs [dict create]
-    set spineys [dict create]
+    set sides [dict create right {} left {}]
     set i 0
-    foreach net $spinenets {
-        dict set spinexs $net [expr {$spinex + $i * $spine_pitch + $spine_width / 2}]
-        dict set spineys $net {}
+    foreach net $drainnets {
+        dict lappend sides [expr {$i % 2 ? "left" : "right"}] $net
         incr i
     }
-    set right [expr {$spinex + ($i - 1) * $spine_pitch + $spine_width}]
-    set ringx0 [expr {$x0 - $margin - $ring_width}]
+    set spinexs [dict create]
+    set spineys [dict create]
+    set left $x0
+    set right $rowright
+    foreach side {right left} {
+        if {![llength [dict get $sides $side]]} {
+            continue
+        }
+        if {$side eq "right"} {
+            set first [expr {$rowright + $margin + $spine_width / 2}]
+            set step $spine_pitch
+        } else {
+            set first [expr {$x0 - $margin - $spine_width / 2}]
+            set step [expr {-$spine_pitch}]
+        }
+        set i 0
+        foreach net [concat [dict get $sides $side] [list $source $gate]] {
+            set sx [expr {$first + $i * $step}]
+            dict lappend spinexs $net $sx
+            dict set spineys $net {}
+            set left [expr {min($left, $sx - $spine_width / 2)}]
+            set right [expr {max($right, $sx + $spine_width / 2)}]
+            incr i
+        }
+    }
+    set ringx0 [expr {$left - $margin - $ring_width}]
     set ringx1 [expr {$right + $margin + $ring_width}]
     set ringmid0 [expr {$ringx0 + $ring_width / 2}]
     set ringmid1 [expr {$ringx1 - $ring_width / 2}]
 
+    set trackspan [expr {[llength $drainnets] * $track_pitch + $track_height}]
+    set rowheight [expr {$trackspan + 300 + $tallest + $bar_gap + $bar_height}]
+    set lower [expr {[llength $allrows] / 2}]
     set y $margin
+    set turn 0
+    set index 0
     foreach row $allrows {
         if {$row eq ""} {
             set row [string repeat . $columns]
         }
-        set trackbase $y
-        set top [expr {$trackbase + ([llength $tracknets] - 1) * $track_pitch + $track_height}]
-        set axis [expr {$top + 300 + $tallest / 2}]
-        set bary0 [expr {$axis + $tallest / 2 + $bar_gap}]
         set active [expr {[string trim $row .] ne ""}]
+
+        # The lower half is drawn upside down, tracks above the units. Turned
+        # half a turn, an ABBA/BAAB array is then itself with the drains swapped,
+        # so each drain has the surroundings of the other.
+        set flip [expr {$index < $lower}]
+        if {$flip} {
+            set bary0 $y
+            set axis [expr {$bary0 + $bar_height + $bar_gap + $tallest / 2}]
+            set outer [expr {$y + $rowheight}]
+            set inward -1
+        } else {
+            set axis [expr {$y + $trackspan + 300 + $tallest / 2}]
+            set bary0 [expr {$axis + $tallest / 2 + $bar_gap}]
+            set outer $y
+            set inward 1
+        }
+
+        # Tracks from the outer edge: the source, then the drains turned by one per active row
+        set order [concat [lrange $drainnets $turn end] [lrange $drainnets 0 [expr {$turn - 1}]]]
+        set tracknets [concat [list $source] $order]
+        if {$active} {
+            set turn [expr {($turn + 1) % [llength $drainnets]}]
+        }
 
         # Each unit: its island, gates, contacted strips and their nets
         set strips {}
@@ -144,8 +191,13 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
             for {set j 0} {$j < $fingers} {incr j} {
                 set gx [expr {$ux + $j * $pitch + $strip}]
                 rect [dict get $layers gate] $gx [expr {$axis - $h / 2}] [expr {$gx + $l}] [expr {$axis + $h / 2}]
-                rect poly $gx [expr {$axis - $h / 2 - [rule poly.endcap]}] [expr {$gx + $l}] [expr {$axis - $h / 2}]
-                rect poly $gx [expr {$axis + $h / 2}] [expr {$gx + $l}] $bary0
+                if {$flip} {
+                    rect poly $gx [expr {$axis + $h / 2}] [expr {$gx + $l}] [expr {$axis + $h / 2 + [rule poly.endcap]}]
+                    rect poly $gx [expr {$bary0 + $bar_height}] [expr {$gx + $l}] [expr {$axis - $h / 2}]
+                } else {
+                    rect poly $gx [expr {$axis - $h / 2 - [rule poly.endcap]}] [expr {$gx + $l}] [expr {$axis - $h / 2}]
+                    rect poly $gx [expr {$axis + $h / 2}] [expr {$gx + $l}] $bary0
+                }
             }
             for {set k 0} {$k <= $fingers} {incr k} {
                 set sx [expr {$ux + $k * $pitch}]
@@ -161,16 +213,20 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
             }
         }
 
-        # Tracks below the row
+        # Tracks, from the array's far edge to each spine of their net
         set trackys [dict create]
         if {$active} {
             set i 0
             foreach net $tracknets {
-                set ty [expr {$trackbase + $i * $track_pitch + $track_height / 2}]
+                set ty [expr {$outer + $inward * ($i * $track_pitch + $track_height / 2)}]
                 dict set trackys $net $ty
-                set sx [dict get $spinexs $net]
-                rect m2 [expr {$x0 - 60}] [expr {$ty - $track_height / 2}] [expr {$sx + $spine_width / 2}] [expr {$ty + $track_height / 2}]
-                via2 $sx $ty
+                set xs [dict get $spinexs $net]
+                set tx0 [expr {min($x0 - 60, [tcl::mathfunc::min {*}$xs] - $spine_width / 2)}]
+                set tx1 [expr {max($rowright + 60, [tcl::mathfunc::max {*}$xs] + $spine_width / 2)}]
+                rect m2 $tx0 [expr {$ty - $track_height / 2}] $tx1 [expr {$ty + $track_height / 2}]
+                foreach sx $xs {
+                    via2 $sx $ty
+                }
                 dict lappend spineys $net $ty
                 incr i
             }
@@ -189,45 +245,61 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
             }
         }
 
-        # Strips down to their track, or up into a dummy bar
+        # Strips to their track, or into a dummy bar
+        set enclosure [rule met1.mcon.enc1]
         foreach s $strips {
             lassign $s sx cy0 cy1 net
             if {$net eq $ring} {
-                rect m1 $sx [expr {$cy0 - [rule met1.mcon.enc1]}] [expr {$sx + $strip}] [expr {$bary0 + $bar_height / 2}]
+                set end [expr {$bary0 + $bar_height / 2}]
+                rect m1 $sx [expr {min($cy0 - $enclosure, $end)}] [expr {$sx + $strip}] [expr {max($cy1 + $enclosure, $end)}]
             } else {
                 set ty [dict get $trackys $net]
-                rect m1 $sx [expr {$ty - 160}] [expr {$sx + $strip}] [expr {$cy1 + [rule met1.mcon.enc1]}]
+                rect m1 $sx [expr {min($cy0 - $enclosure, $ty - 160)}] [expr {$sx + $strip}] [expr {max($cy1 + $enclosure, $ty + 160)}]
                 via1 [expr {$sx + $strip / 2}] $ty
             }
         }
 
-        # Dummy bars reach the ring sideways; the active bar climbs to metal2
+        # Dummy bars reach the ring on each side they touch; the active bar
+        # climbs to metal2 at each end that faces a gate spine
         foreach b $bars {
             lassign $b dummy bar
             if {$dummy} {
                 if {[dict get $bar x0] < $x0 + $unitwidth} {
                     rect m1 $ringmid0 [dict get $bar y0] [dict get $bar x0] [dict get $bar y1]
-                } else {
+                }
+                if {[dict get $bar x1] > $rowright - $unitwidth} {
                     rect m1 [dict get $bar x1] [dict get $bar y0] $ringmid1 [dict get $bar y1]
                 }
-            } else {
-                set vx [expr {[dict get $bar x1] - 30 - 130}]
-                set vy [dict get $bar yc]
-                via1 $vx $vy
-                set gx [dict get $spinexs $gate]
-                rect m2 [expr {$vx - 130 - 60}] [expr {$vy - 145}] [expr {$gx + $spine_width / 2}] [expr {$vy + 145}]
-                via2 $gx $vy
-                dict lappend spineys $gate $vy
+                continue
             }
+            set vy [dict get $bar yc]
+            foreach gx [dict get $spinexs $gate] {
+                if {$gx > $rowright} {
+                    set vx [expr {[dict get $bar x1] - 30 - 130}]
+                    rect m2 [expr {$vx - 130 - 60}] [expr {$vy - 145}] [expr {$gx + $spine_width / 2}] [expr {$vy + 145}]
+                } else {
+                    set vx [expr {[dict get $bar x0] + 30 + 130}]
+                    rect m2 [expr {$gx - $spine_width / 2}] [expr {$vy - 145}] [expr {$vx + 130 + 60}] [expr {$vy + 145}]
+                }
+                via1 $vx $vy
+                via2 $gx $vy
+            }
+            dict lappend spineys $gate $vy
         }
-        set y [expr {$bary0 + $bar_height + 200}]
+        set y [expr {$y + $rowheight + 200}]
+        incr index
+    }
+
+    # Drain spines share one span, so that each is as long as the others
+    set drainys {}
+    foreach net $drainnets {
+        lappend drainys {*}[dict get $spineys $net]
     }
 
     # Spines on metal3
     set portrects [dict create]
-    foreach net $spinenets {
-        set ys [dict get $spineys $net]
-        set sx [dict get $spinexs $net]
+    dict for {net xs} $spinexs {
+        set ys [expr {$net in $drainnets ? $drainys : [dict get $spineys $net]}]
         set sy0 [expr {[tcl::mathfunc::min {*}$ys] - 140 - 60}]
         set sy1 [expr {[tcl::mathfunc::max {*}$ys] + 140 + 60}]
 
@@ -237,9 +309,13 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
             set sy0 [expr {$sy0 - ($short + 9) / 10 * 5}]
             set sy1 [expr {$sy1 + ($short + 9) / 10 * 5}]
         }
-        set r [list [expr {$sx - $spine_width / 2}] $sy0 [expr {$sx + $spine_width / 2}] $sy1]
-        rect m3 {*}$r
-        dict set portrects $net [list m3 {*}$r]
+        foreach sx $xs {
+            set r [list [expr {$sx - $spine_width / 2}] $sy0 [expr {$sx + $spine_width / 2}] $sy1]
+            rect m3 {*}$r
+            if {![dict exists $portrects $net]} {
+                dict set portrects $net [list m3 {*}$r]
+            }
+        }
     }
 
     # Guard ring around everything

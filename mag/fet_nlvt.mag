@@ -99,24 +99,24 @@ rect 4 762 370 765
 rect 0 714 58 726
 rect 0 338 12 714
 rect 46 338 58 714
-rect 0 263 58 338
-rect 0 211 3 263
-rect 55 211 58 263
-rect 0 205 58 211
+rect 0 175 58 338
 rect 158 714 216 726
 rect 158 338 170 714
 rect 204 338 216 714
-rect 158 175 216 338
+rect 158 263 216 338
+rect 158 211 161 263
+rect 213 211 216 263
+rect 158 205 216 211
 rect 316 714 374 726
 rect 316 338 328 714
 rect 362 338 374 714
-rect 316 263 374 338
-rect 316 211 319 263
-rect 371 211 374 263
-rect 316 205 374 211
-rect 158 123 161 175
-rect 213 123 216 175
-rect 158 117 216 123
+rect 0 123 3 175
+rect 55 123 58 175
+rect 0 117 58 123
+rect 316 175 374 338
+rect 316 123 319 175
+rect 371 123 374 175
+rect 316 117 374 123
 rect -178 0 -120 40
 rect 974 40 986 906
 rect 1020 40 1032 906
@@ -130,55 +130,55 @@ rect 312 808 364 817
 rect 312 774 358 808
 rect 358 774 364 808
 rect 312 765 364 774
-rect 3 211 55 263
-rect 319 211 371 263
-rect 161 123 213 175
+rect 161 211 213 263
+rect 3 123 55 175
+rect 319 123 371 175
 << metal2 >>
-rect 300 819 574 820
-rect 300 817 506 819
+rect 300 819 854 820
+rect 300 817 786 819
 rect 300 765 312 817
-rect 364 765 506 817
-rect 300 763 506 765
-rect 562 763 574 819
-rect 300 762 574 763
-rect -12 265 714 266
-rect -12 263 646 265
-rect -12 211 3 263
-rect 55 211 319 263
-rect 371 211 646 263
-rect -12 209 646 211
-rect 702 209 714 265
-rect -12 208 714 209
-rect -12 177 854 178
-rect -12 175 786 177
-rect -12 123 161 175
-rect 213 123 786 175
-rect -12 121 786 123
-rect 842 121 854 177
-rect -12 120 854 121
+rect 364 765 786 817
+rect 300 763 786 765
+rect 842 763 854 819
+rect 300 762 854 763
+rect -12 265 574 266
+rect -12 263 506 265
+rect -12 211 161 263
+rect 213 211 506 263
+rect -12 209 506 211
+rect 562 209 574 265
+rect -12 208 574 209
+rect -12 177 714 178
+rect -12 175 646 177
+rect -12 123 3 175
+rect 55 123 319 175
+rect 371 123 646 175
+rect -12 121 646 123
+rect 702 121 714 177
+rect -12 120 714 121
 << via2 >>
-rect 506 763 562 819
-rect 646 209 702 265
-rect 786 121 842 177
+rect 786 763 842 819
+rect 506 209 562 265
+rect 646 121 702 177
 << metal3 >>
-rect 494 819 574 852
-rect 494 763 506 819
-rect 562 763 574 819
-rect 494 730 574 763
-rect 634 265 714 298
-rect 634 209 646 265
-rect 702 209 714 265
-rect 634 176 714 209
-rect 774 177 854 210
-rect 774 121 786 177
-rect 842 121 854 177
-rect 774 88 854 121
+rect 774 819 854 852
+rect 774 763 786 819
+rect 842 763 854 819
+rect 774 730 854 763
+rect 494 265 574 298
+rect 494 209 506 265
+rect 562 209 574 265
+rect 494 176 574 209
+rect 634 177 714 210
+rect 634 121 646 177
+rect 702 121 714 177
+rect 634 88 714 121
 << labels >>
-rlabel metal3 774 88 854 210 0 d
+rlabel metal3 494 176 574 298 0 d
 port 1 nsew
-rlabel metal3 494 730 574 852 0 g
+rlabel metal3 774 730 854 852 0 g
 port 2 nsew
-rlabel metal3 634 176 714 298 0 s
+rlabel metal3 634 88 714 210 0 s
 port 3 nsew
 rlabel metal1 -178 -58 1032 0 0 vss
 port 4 nsew

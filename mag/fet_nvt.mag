@@ -99,24 +99,24 @@ rect 4 762 410 765
 rect 0 714 58 726
 rect 0 338 12 714
 rect 46 338 58 714
-rect 0 263 58 338
-rect 0 211 3 263
-rect 55 211 58 263
-rect 0 205 58 211
+rect 0 175 58 338
 rect 178 714 236 726
 rect 178 338 190 714
 rect 224 338 236 714
-rect 178 175 236 338
+rect 178 263 236 338
+rect 178 211 181 263
+rect 233 211 236 263
+rect 178 205 236 211
 rect 356 714 414 726
 rect 356 338 368 714
 rect 402 338 414 714
-rect 356 263 414 338
-rect 356 211 359 263
-rect 411 211 414 263
-rect 356 205 414 211
-rect 178 123 181 175
-rect 233 123 236 175
-rect 178 117 236 123
+rect 0 123 3 175
+rect 55 123 58 175
+rect 0 117 58 123
+rect 356 175 414 338
+rect 356 123 359 175
+rect 411 123 414 175
+rect 356 117 414 123
 rect -178 0 -120 40
 rect 1014 40 1026 906
 rect 1060 40 1072 906
@@ -130,55 +130,55 @@ rect 352 808 404 817
 rect 352 774 398 808
 rect 398 774 404 808
 rect 352 765 404 774
-rect 3 211 55 263
-rect 359 211 411 263
-rect 181 123 233 175
+rect 181 211 233 263
+rect 3 123 55 175
+rect 359 123 411 175
 << metal2 >>
-rect 340 819 614 820
-rect 340 817 546 819
+rect 340 819 894 820
+rect 340 817 826 819
 rect 340 765 352 817
-rect 404 765 546 817
-rect 340 763 546 765
-rect 602 763 614 819
-rect 340 762 614 763
-rect -12 265 754 266
-rect -12 263 686 265
-rect -12 211 3 263
-rect 55 211 359 263
-rect 411 211 686 263
-rect -12 209 686 211
-rect 742 209 754 265
-rect -12 208 754 209
-rect -12 177 894 178
-rect -12 175 826 177
-rect -12 123 181 175
-rect 233 123 826 175
-rect -12 121 826 123
-rect 882 121 894 177
-rect -12 120 894 121
+rect 404 765 826 817
+rect 340 763 826 765
+rect 882 763 894 819
+rect 340 762 894 763
+rect -12 265 614 266
+rect -12 263 546 265
+rect -12 211 181 263
+rect 233 211 546 263
+rect -12 209 546 211
+rect 602 209 614 265
+rect -12 208 614 209
+rect -12 177 754 178
+rect -12 175 686 177
+rect -12 123 3 175
+rect 55 123 359 175
+rect 411 123 686 175
+rect -12 121 686 123
+rect 742 121 754 177
+rect -12 120 754 121
 << via2 >>
-rect 546 763 602 819
-rect 686 209 742 265
-rect 826 121 882 177
+rect 826 763 882 819
+rect 546 209 602 265
+rect 686 121 742 177
 << metal3 >>
-rect 534 819 614 852
-rect 534 763 546 819
-rect 602 763 614 819
-rect 534 730 614 763
-rect 674 265 754 298
-rect 674 209 686 265
-rect 742 209 754 265
-rect 674 176 754 209
-rect 814 177 894 210
-rect 814 121 826 177
-rect 882 121 894 177
-rect 814 88 894 121
+rect 814 819 894 852
+rect 814 763 826 819
+rect 882 763 894 819
+rect 814 730 894 763
+rect 534 265 614 298
+rect 534 209 546 265
+rect 602 209 614 265
+rect 534 176 614 209
+rect 674 177 754 210
+rect 674 121 686 177
+rect 742 121 754 177
+rect 674 88 754 121
 << labels >>
-rlabel metal3 814 88 894 210 0 d
+rlabel metal3 534 176 614 298 0 d
 port 1 nsew
-rlabel metal3 534 730 614 852 0 g
+rlabel metal3 814 730 894 852 0 g
 port 2 nsew
-rlabel metal3 674 176 754 298 0 s
+rlabel metal3 674 88 754 210 0 s
 port 3 nsew
 rlabel metal1 -178 -58 1072 0 0 vss
 port 4 nsew
