@@ -1,0 +1,39 @@
+# The two halves of each committed mirror see the same wiring
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here wiring.tcl]
+
+# Counts of one drain, with the other drain called "other"; strip lengths are
+# left to the second test
+proc half {counts net other} {
+    set crossings [dict create]
+    dict for {key n} [dict get $counts $net crossings] {
+        dict set crossings [string map [list " $other " " other "] $key] $n
+    }
+    set result [dict remove [dict get $counts $net] crossings strip_nm run_nm]
+    dict set result crossings [lsort -stride 2 -index 0 $crossings]
+    return $result
+}
+
+foreach {number cell} {1 mirror_n 2 mirror_p} {
+    test routing-$number.1 "$cell: da and db have equal strips, tracks, spines, vias and crossings" -body {
+        set counts [wiring [file join $root mag $cell.mag]]
+        expr {[half $counts da db] eq [half $counts db da]}
+    } -result 1
+
+    # A strip covers its unit, and a unit of db is taller by the ratio, half of
+    # it at each end. So each strip of db is longer by that half, and its run
+    # beyond the contacts shorter by the same.
+    test routing-$number.2 "$cell: the strips of da and db differ only by the taller units of db" -body {
+        set counts [wiring [file join $root mag $cell.mag]]
+        set spec [cacimo::check_cell $cell [dict get [cacimo::read_cells [file join $root cells $cell.tcl]] $cell]]
+        set half [expr {[dict get $counts da strips] * ([dict get $spec wout_nm] - [dict get $spec w_nm]) / 2}]
+        expr {[dict get $counts db strip_nm] - [dict get $counts da strip_nm] == $half
+            && [dict get $counts da run_nm] - [dict get $counts db run_nm] == $half}
+    } -result 1
+}
+
+cleanupTests
