@@ -126,3 +126,54 @@ The first cut missed the offset row by a factor of two, so the architecture was 
      - The hand sizing and the offset study both count the resistor term now (sizing/size.tcl, sizing/study/offset.tcl), and the follower term is taken at the low sheet resistance.
      - `tclsh sizing/study/offset.tcl` (doc/study_offset.md): the resistor term is 0.27 to 0.28 uA of sigma, and 3 sigma in all is 1.9 to 2.6 uA. The mc bench decides.
 
+
+Probes of the invariant check and the mirror routing
+----------------------------------------------------
+
+The layout invariant check was probed on mirror_n with faults drawn at random and with cases found by reading the check, and five cases passed it. The mirrors' routing was read against the rule that both halves of a matched pair see the same wiring. Each case is now drawn by tests/cases/make_cases.tcl into tests/cases/inv and tested in tests/invariants.test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - P1
+     - One side of the guard ring keeps its tap diffusion but loses its row of tap contacts. The check flood-filled the tap diffusion only, so the ring read as closed and tied. The kit's DRC caught it on mirror_n only through the latch-up tap-distance rule, which a smaller cell never reaches.
+     - Medium. A ring that does not tie its side passes.
+     - No side of the ring may run more than 2 um without a stack of tap contact and mcon, counted along the side of the ring's outline that each stack lies nearest. The library's own rings leave 0.49 um at the corners.
+     - inv-11.1 (ring_bare_left, the left side bare, fails), inv-11.2 (ring_bare_2000, 2 um bare, passes) and inv-11.3 (ring_bare_2005, 2.005 um bare, fails). inv-25.1 to inv-25.3 test the gap measure on its own, with the long gap first and last.
+   * - P2
+     - A dummy with gate, source and drain all on the gate net g counted as tied, and one on da or db would have too. It passed the check, DRC and LVS.
+     - Medium. A dummy that conducts or loads a signal net passes.
+     - A dummy must be off, with gate, source and drain (a resistor: both ends) on the ring net.
+     - inv-12.1 (dummy_on_g fails), inv-26.1 to inv-26.4 on the terminal rule alone.
+   * - P3
+     - A dummy of another width or length, or one a few microns away from the array, counted as the array's dummy, because any tied device within 5 um was accepted.
+     - Medium. The edge units lose the surroundings that the dummies are there to give them.
+     - A dummy unit must have the array's model, a member unit's finger count, and each gate's W and L equal to a member's. On each axis the check finds the pitch and offset that put the most member units on one lattice, and each edge unit needs a dummy centred exactly one pitch out.
+     - inv-12.2 (0.5 um narrower), inv-12.3 (50 nm longer), inv-12.6 (5 nm west of its site) and inv-12.7 (2 um out) fail. inv-12.5 (moved by 0) passes. inv-12.9 (a resistor end dummy 5 nm east) fails. inv-23.1 to inv-23.6 test the lattice on its own.
+   * - P4
+     - The ring's net was accepted by prefix, so vssa, vss_sense or vdd3v3 passed as vss or vdd.
+     - Medium. A ring on a separate supply passes.
+     - `make check` reads the ring net from each cell's dict and passes it to the check, which compares it exactly. The check itself reads no dict.
+     - inv-13.1 to inv-13.3 (ring_vssa, ring_vss_sense, ring_vdd3v3 fail), inv-14.1 (ring_vssa passes when vssa is named, clean_n fails when vdd is named).
+   * - P5
+     - An extra dummy with a floating gate next to the array was ignored by the check. LVS caught it only because the floating gate was an unmatched net.
+     - Medium.
+     - Every device must be a member of a matched array or a correct dummy, and a single cell may hold its one device. Any other device fails the dummies line.
+     - inv-12.8 (dummy_extra_floating fails), inv-12.4 (a dummy whose drain is cut from its bar fails), inv-14.2.
+   * - P6
+     - mirror_n and mirror_p routed their two halves differently. The da track was the lowest of each row's three metal2 tracks, so every A drain's metal1 ran one track pitch further than a B drain's and crossed the db and source tracks, and the db track ran 700 nm further to its spine. Extracted, da had 17.85 fF and db 20.63 fF, with 2.01 fF against 8.45 fF to the source.
+     - Medium. The two halves of a matched pair see different capacitance.
+     - The drain tracks alternate their order from row to row, the lower rows are drawn upside down, and the da and db spines stand on opposite sides of the array with source and gate spines beyond both (doc/mirror_routing.md). Extracted, da has 16.72 fF and db 16.80 fF, and the rest is the 3 % wider B units.
+     - tests/routing.test counts the strips, crossings, tracks, spines and vias of da and db in both committed mirrors. `signoff run` keeps both mirrors clean in DRC, LVS and the invariant check.
+
+Three weaknesses of the check remain after these fixes, found by reading it. They are listed here and not drawn as cases yet.
+
+- Along an axis with one row or one column, for example the end bars of a resistor pair, there is no pitch to test, so a dummy there is checked only for alignment, size and a reach of 5 um.
+- A correct dummy two or more pitches out is accepted. Only the site next to each edge unit must hold one.
+- The ring net is compared with the dict by name only. The old prefix rule also caught an n-tap ring on vss, and neither the check nor the dict check now compares the ring net with the tap type.
