@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here wiring.tcl]
+source [file join $here helpers.tcl]
 
 # Counts of one drain, with the other drain called "other"; strip lengths are
 # left to the second test
@@ -34,6 +35,30 @@ foreach {number cell} {1 mirror_n 2 mirror_p} {
         expr {[dict get $counts db strip_nm] - [dict get $counts da strip_nm] == $half
             && [dict get $counts da run_nm] - [dict get $counts db run_nm] == $half}
     } -result 1
+}
+
+# A track cut from its spine must show up, on either drain
+proc without_via2 {path side} {
+    set lines [split [read_file $path] \n]
+    set start [lsearch -exact $lines "<< via2 >>"]
+    set best ""
+    for {set i [expr {$start + 1}]} {[string match "rect *" [lindex $lines $i]]} {incr i} {
+        set x [lindex [lindex $lines $i] 1]
+        if {($side eq "left" && $x < 0 && ($best eq "" || $x > $bestx))
+                || ($side eq "right" && $x > 0 && ($best eq "" || $x < $bestx))} {
+            set best $i
+            set bestx $x
+        }
+    }
+    set path [file join [scratch] [file tail $path]]
+    write_file $path [join [lreplace $lines $best $best] \n]
+}
+
+foreach {number side} {3 left 4 right} {
+    test routing-$number.1 "mirror_n with the innermost via2 on the $side removed counts apart" -body {
+        set counts [wiring [without_via2 [file join $root mag mirror_n.mag] $side]]
+        list [expr {[half $counts da db] eq [half $counts db da]}] [expr {[half $counts db da] eq [half $counts da db]}]
+    } -result {0 0}
 }
 
 cleanupTests
