@@ -73,18 +73,63 @@ proc islands {path} {
     }
 }
 
-# Island of one unit with the metal1 strips that drop from it to the tracks
-proc unit_box {path row col} {
+# Gate bar of a unit island of mirror_n, as {y0 y1}: the poly band across
+# the whole island nearest to it, above or below
+proc bar {row col} {
+    set path [file join $::scratch mirror_n.mag]
     lassign [lindex [islands $path] $row $col] x0 y0 x1 y1
     set layers [layers_nm $path]
-    set bottom $y0
+    set across {}
+    set nearest ""
+    foreach r [dict get $layers poly] {
+        lassign $r rx0 ry0 rx1 ry1
+        if {$rx0 > $x0 || $rx1 < $x1 || ($ry0 < $y1 && $ry1 > $y0)} {
+            continue
+        }
+        lappend across $r
+        set distance [expr {$ry0 >= $y1 ? $ry0 - $y1 : $y0 - $ry1}]
+        if {$nearest eq "" || $distance < [lindex $nearest 0]} {
+            set nearest [list $distance $r]
+        }
+    }
+    foreach piece [cacimo::inv::pieces [rects_of $layers {poly polycont}]] {
+        if {[lindex $nearest 1] ni $piece} {
+            continue
+        }
+        set band [lmap r $across {expr {$r in $piece ? $r : [continue]}}]
+        lassign [cacimo::inv::bbox $band] -> by0 -> by1
+        return [list $by0 $by1]
+    }
+}
+
+# Is the gate bar of a unit below its island, as in the lower half?
+proc bar_below {row col} {
+    lassign [lindex [islands [file join $::scratch mirror_n.mag]] $row $col] x0 y0 x1 y1
+    expr {[lindex [bar $row $col] 1] <= $y0}
+}
+
+# Box that moves one unit of mirror_n: its island, the metal1 strips that run
+# from it to the tracks and the poly end caps on that side, and 100 nm past
+# the island towards the gate bar. A dummy's strips run to its bar instead and
+# are cut there with the poly.
+proc unit_box {row col} {
+    set path [file join $::scratch mirror_n.mag]
+    lassign [lindex [islands $path] $row $col] x0 y0 x1 y1
+    set layers [layers_nm $path]
+    set below [bar_below $row $col]
+    set endcap [cacimo::rule poly.endcap]
+    set far [expr {$below ? $y1 + $endcap : $y0 - $endcap}]
     foreach piece [cacimo::inv::pieces [rects_of $layers {metal1 viali via1}]] {
         set bbox [cacimo::inv::bbox $piece]
         if {[lindex $bbox 0] >= $x0 && [lindex $bbox 2] <= $x1 && [overlap $bbox [list $x0 $y0 $x1 $y1]]} {
-            set bottom [expr {min($bottom, [lindex $bbox 1])}]
+            set far [expr {$below ? max($far, [lindex $bbox 3]) : min($far, [lindex $bbox 1])}]
         }
     }
-    list $x0 $bottom $x1 $y1
+    if {$below} {
+        list $x0 [expr {$y0 - 100}] $x1 $far
+    } else {
+        list $x0 $far $x1 [expr {$y1 + 100}]
+    }
 }
 
 # Start a case from a generated cell
@@ -100,55 +145,80 @@ proc finish {case} {
     cacimo::save_cell $case $::outdir
 }
 
-# Move one unit island of mirror_n with its gates, contacts and strips, and
-# leave the metal2 tracks. The box reaches 100 nm above the island, short of
-# the gate bar, so the poly that climbs to the bar is cut there and overlaps
-# again. Magic prints "Bad assumption: Multiple types to paint!" for the
-# contacts in the selection, and they still land in the right place.
-proc shift_unit {row col dx dy {offset 0}} {
-    lassign [unit_box [file join $::scratch mirror_n.mag] $row $col] x0 y0 x1 y1
-    box_nm [expr {$x0 + $offset}] $y0 [expr {$x1 + $offset}] [expr {$y1 + 100}]
-    select area ndiff,ndiffc,nmos,poly,locali,viali,metal1,via1
-    move [expr {$dx < 0 ? "w" : "e"}] [cacimo::um [expr {abs($dx)}]]
-    move [expr {$dy < 0 ? "s" : "n"}] [cacimo::um [expr {abs($dy)}]]
-    select clear
-}
-
-proc erase_unit {row col} {
-    lassign [lindex [islands [file join $::scratch mirror_n.mag]] $row $col] x0 y0 x1 y1
-    box_nm $x0 $y0 $x1 $y1
-    erase nmos,ndiff,ndiffc
-}
-
 # Magic leaves viali behind when it moves or copies the contacts stacked
-# under it, so the viali of mirror_n inside a box is painted again dx over
-proc repaint_viali {x0 y0 x1 y1 dx} {
+# under it. The cases leave it out of the selection and paint the viali of
+# mirror_n inside the box again, dx and dy over.
+proc repaint_viali {x0 y0 x1 y1 dx {dy 0}} {
     foreach r [dict get [layers_nm [file join $::scratch mirror_n.mag]] viali] {
         if {[overlap $r [list $x0 $y0 $x1 $y1]]} {
             lassign $r vx0 vy0 vx1 vy1
-            box_nm [expr {max($vx0, $x0) + $dx}] [expr {max($vy0, $y0)}] [expr {min($vx1, $x1) + $dx}] [expr {min($vy1, $y1)}]
+            box_nm [expr {max($vx0, $x0) + $dx}] [expr {max($vy0, $y0) + $dy}] \
+                [expr {min($vx1, $x1) + $dx}] [expr {min($vy1, $y1) + $dy}]
             paint viali
         }
     }
 }
 
-# Poly bar above a unit island of mirror_n, as {y0 y1}: the lowest poly
-# across the whole island, up to the top of the poly it belongs to
-proc bar {row col} {
-    lassign [lindex [islands [file join $::scratch mirror_n.mag]] $row $col] x0 y0 x1 y1
+# Move one unit of mirror_n in the box of unit_box, and leave the metal2
+# tracks and the gate bar. A via1 that moves leaves a notch in its track,
+# which is painted over before the via1 goes down again. The cut poly, and a
+# dummy's cut strips, still overlap after a move along the row or towards the
+# bar; after a move away from the bar they are painted again across the gap.
+proc shift_unit {row col dx dy {offset 0}} {
+    lassign [unit_box $row $col] x0 y0 x1 y1
     set layers [layers_nm [file join $::scratch mirror_n.mag]]
-    set bottom ""
-    foreach r [dict get $layers poly] {
-        lassign $r rx0 ry0 rx1 ry1
-        if {$rx0 <= $x0 && $rx1 >= $x1 && $ry0 >= $y1 && ($bottom eq "" || $ry0 < [lindex $bottom 1])} {
-            set bottom $r
+    box_nm [expr {$x0 + $offset}] $y0 [expr {$x1 + $offset}] $y1
+    erase viali
+    select area ndiff,ndiffc,nmos,poly,locali,metal1,via1
+    move [expr {$dx < 0 ? "w" : "e"}] [cacimo::um [expr {abs($dx)}]]
+    move [expr {$dy < 0 ? "s" : "n"}] [cacimo::um [expr {abs($dy)}]]
+    select clear
+    repaint_viali $x0 $y0 $x1 $y1 [expr {$dx + $offset}] $dy
+
+    set vias [lmap r [dict get $layers via1] {
+        expr {[overlap $r [list $x0 $y0 $x1 $y1]] ? $r : [continue]}
+    }]
+    foreach r $vias {
+        lassign $r vx0 vy0 vx1 vy1
+        box_nm [expr {$vx0 + $offset}] $vy0 [expr {$vx1 + $offset}] $vy1
+        paint metal2
+    }
+    foreach r $vias {
+        lassign $r vx0 vy0 vx1 vy1
+        box_nm [expr {$vx0 + $offset + $dx}] [expr {$vy0 + $dy}] [expr {$vx1 + $offset + $dx}] [expr {$vy1 + $dy}]
+        paint via1
+    }
+
+    set below [bar_below $row $col]
+    if {$below ? $dy <= 0 : $dy >= 0} {
+        return
+    }
+    set cut [expr {$below ? $y0 : $y1}]
+    foreach layer {poly metal1} {
+        foreach r [dict get $layers $layer] {
+            lassign $r rx0 ry0 rx1 ry1
+            if {$rx0 >= $x0 && $rx1 <= $x1 && $ry0 < $cut && $ry1 > $cut} {
+                box_nm [expr {max($rx0, $rx0 + $dx) + $offset}] [expr {min($cut, $cut + $dy)}] \
+                    [expr {min($rx1, $rx1 + $dx) + $offset}] [expr {max($cut, $cut + $dy)}]
+                paint $layer
+            }
         }
     }
-    foreach piece [cacimo::inv::pieces [rects_of $layers {poly polycont}]] {
-        if {$bottom in $piece} {
-            return [list [lindex $bottom 1] [lindex [cacimo::inv::bbox $piece] 3]]
-        }
+}
+
+# Erase one unit island with the poly end caps that would be left floating.
+# The gate poly on the bar side stays, on the ring net with the dummy bar.
+proc erase_unit {row col} {
+    lassign [lindex [islands [file join $::scratch mirror_n.mag]] $row $col] x0 y0 x1 y1
+    box_nm $x0 $y0 $x1 $y1
+    erase nmos,ndiff,ndiffc
+    set endcap [cacimo::rule poly.endcap]
+    if {[bar_below $row $col]} {
+        box_nm $x0 $y1 $x1 [expr {$y1 + $endcap}]
+    } else {
+        box_nm $x0 [expr {$y0 - $endcap}] $x1 $y0
     }
+    erase poly
 }
 
 # Outline of the guard ring of a generated cell
@@ -200,15 +270,21 @@ lassign [ring_box mirror_n] rx0 ry0 rx1 ry1
 set units [islands [file join $scratch mirror_n.mag]]
 lassign [lindex $units 1 0] dx0 dy0 dx1 dy1
 set ax0 [lindex $units 1 1 0]
-set next [lindex $units 2 0 1]
 lassign [bar 1 0] by0 by1
+
+# Row 1 is drawn upside down, its bar below the units, but the cases follow
+# the bar to whichever side it is on: the gap from the units to the bar, and
+# the units' other side 200 nm out, past the poly end caps
+set below [bar_below 1 0]
+set gap [expr {$below ? [list $by1 $dy0] : [list $dy1 $by0]}]
+set outside [expr {$below ? $dy1 + 200 : $dy0 - 200}]
 set bridge [expr {($by0 + $by1) / 2 / 5 * 5}]
 set fingers [lmap r [dict get [layers_nm [file join $scratch mirror_n.mag]] nmos] {
     expr {[overlap $r [list $dx0 $dy0 $dx1 $dy1]] ? $r : [continue]}
 }]
 
 start dummy_on_g mirror_n
-box_nm [expr {$rx0 + $cacimo::ring_width}] $dy1 [expr {$dx0 - 100}] $next
+box_nm [expr {$rx0 + $cacimo::ring_width}] $by0 [expr {$dx0 - 100}] $by1
 erase metal1
 box_nm [expr {$dx1 - 100}] [expr {$bridge - 85}] [expr {$ax0 + 100}] [expr {$bridge + 85}]
 paint metal1
@@ -238,7 +314,7 @@ set strips [lsort -integer -index 0 [lmap r [dict get [layers_nm [file join $scr
 }]]
 set drain [lindex $strips 1]
 start dummy_drain_floating mirror_n
-box_nm [expr {[lindex $drain 0] - 100}] $dy1 [expr {[lindex $drain 2] + 100}] $by0
+box_nm [expr {[lindex $drain 0] - 100}] [lindex $gap 0] [expr {[lindex $drain 2] + 100}] [lindex $gap 1]
 erase metal1
 finish dummy_drain_floating
 
@@ -249,7 +325,8 @@ foreach {case dx} {dummy_moved_0 0 dummy_moved_west_5 -5} {
 }
 
 lassign [lindex $units 1 5] fx0 fy0 fx1 fy1
-set far [list $fx0 [expr {$fy0 - 200}] $fx1 [lindex [bar 1 5] 1]]
+lassign [bar 1 5] fby0 fby1
+set far [list $fx0 [expr {min($fby0, $fy0 - 200)}] $fx1 [expr {max($fby1, $fy1 + 200)}]]
 start dummy_far mirror_n
 box_nm {*}$far
 erase viali
@@ -268,13 +345,14 @@ start dummy_extra_floating mirror_n
 box_nm [expr {$rx0 - 1000}] [expr {$ry0 - 1000}] [expr {$rx0 + $cacimo::ring_width + 100}] [expr {$ry1 + 1000}]
 select area
 stretch w [cacimo::um $pitch]
-box_nm $dx0 [expr {$dy0 - 200}] $dx1 $by0
-select area ndiff,ndiffc,nmos,poly,locali,viali,metal1
+set copied [list $dx0 [expr {min($outside, $by1)}] $dx1 [expr {max($outside, $by0)}]]
+box_nm {*}$copied
+select area ndiff,ndiffc,nmos,poly,locali,metal1
 box_nm $dx0 $by0 $dx1 $by1
 select more area metal1
 copy w [cacimo::um $pitch]
 select clear
-repaint_viali $dx0 [expr {$dy0 - 200}] $dx1 $by0 -$pitch
+repaint_viali {*}$copied -$pitch
 finish dummy_extra_floating
 
 # Ring with a gap in its tap on the left side
@@ -460,13 +538,15 @@ res_pair res_no_end_dummy_5nm 1005 {} {top 2}
 res_pair res_end_dummy_east_5 1000 {} {} {top 2 5}
 
 # Devices the check has no class for: a diode added to mirror_n in the empty
-# track space of its bottom dummy row, and fet_plvt with its gates on plain pmos
+# track space of its bottom dummy row, halfway from its units up to the gate
+# bar of row 1, and fet_plvt with its gates on plain pmos
+set centre [expr {([lindex $units 0 0 3] + [lindex [bar 1 0] 0]) / 2 / 5 * 5}]
 start diode_added mirror_n
-box_nm 1000 800 2000 1600
+box_nm 1000 [expr {$centre - 400}] 2000 [expr {$centre + 400}]
 paint ndiode
-box_nm 1415 1115 1585 1285
+box_nm 1415 [expr {$centre - 85}] 1585 [expr {$centre + 85}]
 paint ndiodec
-box_nm 1335 1035 1665 1365
+box_nm 1335 [expr {$centre - 165}] 1665 [expr {$centre + 165}]
 paint locali
 finish diode_added
 

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect 796 -91 4290 3355
+rect 796 1 4290 3447
 << nmos >>
 rect 58 3579 458 4179
 rect 516 3579 916 4179
@@ -29,30 +29,30 @@ rect 4170 2527 4570 3127
 rect 4628 2527 5028 3127
 rect 5198 2527 5598 3127
 rect 5656 2527 6056 3127
-rect 58 1475 458 2075
-rect 516 1475 916 2075
-rect 1086 1466 1486 2084
-rect 1544 1466 1944 2084
-rect 2114 1475 2514 2075
-rect 2572 1475 2972 2075
-rect 3142 1475 3542 2075
-rect 3600 1475 4000 2075
-rect 4170 1466 4570 2084
-rect 4628 1466 5028 2084
-rect 5198 1475 5598 2075
-rect 5656 1475 6056 2075
-rect 58 423 458 1023
-rect 516 423 916 1023
-rect 1086 423 1486 1023
-rect 1544 423 1944 1023
-rect 2114 423 2514 1023
-rect 2572 423 2972 1023
-rect 3142 423 3542 1023
-rect 3600 423 4000 1023
-rect 4170 423 4570 1023
-rect 4628 423 5028 1023
-rect 5198 423 5598 1023
-rect 5656 423 6056 1023
+rect 58 1281 458 1881
+rect 516 1281 916 1881
+rect 1086 1272 1486 1890
+rect 1544 1272 1944 1890
+rect 2114 1281 2514 1881
+rect 2572 1281 2972 1881
+rect 3142 1281 3542 1881
+rect 3600 1281 4000 1881
+rect 4170 1272 4570 1890
+rect 4628 1272 5028 1890
+rect 5198 1281 5598 1881
+rect 5656 1281 6056 1881
+rect 58 229 458 829
+rect 516 229 916 829
+rect 1086 229 1486 829
+rect 1544 229 1944 829
+rect 2114 229 2514 829
+rect 2572 229 2972 829
+rect 3142 229 3542 829
+rect 3600 229 4000 829
+rect 4170 229 4570 829
+rect 4628 229 5028 829
+rect 5198 229 5598 829
+rect 5656 229 6056 829
 << ndiff >>
 rect 0 4167 58 4179
 rect 0 3591 12 4167
@@ -198,150 +198,150 @@ rect 6056 3115 6114 3127
 rect 6056 2539 6068 3115
 rect 6102 2539 6114 3115
 rect 6056 2527 6114 2539
-rect 0 2063 58 2075
-rect 0 1487 12 2063
-rect 46 1487 58 2063
-rect 0 1475 58 1487
-rect 458 2063 516 2075
-rect 458 1487 470 2063
-rect 504 1487 516 2063
-rect 458 1475 516 1487
-rect 916 2063 974 2075
-rect 916 1487 928 2063
-rect 962 1487 974 2063
-rect 916 1475 974 1487
-rect 1028 2072 1086 2084
-rect 1028 1478 1040 2072
-rect 1074 1478 1086 2072
-rect 1028 1466 1086 1478
-rect 1486 2072 1544 2084
-rect 1486 1478 1498 2072
-rect 1532 1478 1544 2072
-rect 1486 1466 1544 1478
-rect 1944 2072 2002 2084
-rect 1944 1478 1956 2072
-rect 1990 1478 2002 2072
-rect 1944 1466 2002 1478
-rect 2056 2063 2114 2075
-rect 2056 1487 2068 2063
-rect 2102 1487 2114 2063
-rect 2056 1475 2114 1487
-rect 2514 2063 2572 2075
-rect 2514 1487 2526 2063
-rect 2560 1487 2572 2063
-rect 2514 1475 2572 1487
-rect 2972 2063 3030 2075
-rect 2972 1487 2984 2063
-rect 3018 1487 3030 2063
-rect 2972 1475 3030 1487
-rect 3084 2063 3142 2075
-rect 3084 1487 3096 2063
-rect 3130 1487 3142 2063
-rect 3084 1475 3142 1487
-rect 3542 2063 3600 2075
-rect 3542 1487 3554 2063
-rect 3588 1487 3600 2063
-rect 3542 1475 3600 1487
-rect 4000 2063 4058 2075
-rect 4000 1487 4012 2063
-rect 4046 1487 4058 2063
-rect 4000 1475 4058 1487
-rect 4112 2072 4170 2084
-rect 4112 1478 4124 2072
-rect 4158 1478 4170 2072
-rect 4112 1466 4170 1478
-rect 4570 2072 4628 2084
-rect 4570 1478 4582 2072
-rect 4616 1478 4628 2072
-rect 4570 1466 4628 1478
-rect 5028 2072 5086 2084
-rect 5028 1478 5040 2072
-rect 5074 1478 5086 2072
-rect 5028 1466 5086 1478
-rect 5140 2063 5198 2075
-rect 5140 1487 5152 2063
-rect 5186 1487 5198 2063
-rect 5140 1475 5198 1487
-rect 5598 2063 5656 2075
-rect 5598 1487 5610 2063
-rect 5644 1487 5656 2063
-rect 5598 1475 5656 1487
-rect 6056 2063 6114 2075
-rect 6056 1487 6068 2063
-rect 6102 1487 6114 2063
-rect 6056 1475 6114 1487
-rect 0 1011 58 1023
-rect 0 435 12 1011
-rect 46 435 58 1011
-rect 0 423 58 435
-rect 458 1011 516 1023
-rect 458 435 470 1011
-rect 504 435 516 1011
-rect 458 423 516 435
-rect 916 1011 974 1023
-rect 916 435 928 1011
-rect 962 435 974 1011
-rect 916 423 974 435
-rect 1028 1011 1086 1023
-rect 1028 435 1040 1011
-rect 1074 435 1086 1011
-rect 1028 423 1086 435
-rect 1486 1011 1544 1023
-rect 1486 435 1498 1011
-rect 1532 435 1544 1011
-rect 1486 423 1544 435
-rect 1944 1011 2002 1023
-rect 1944 435 1956 1011
-rect 1990 435 2002 1011
-rect 1944 423 2002 435
-rect 2056 1011 2114 1023
-rect 2056 435 2068 1011
-rect 2102 435 2114 1011
-rect 2056 423 2114 435
-rect 2514 1011 2572 1023
-rect 2514 435 2526 1011
-rect 2560 435 2572 1011
-rect 2514 423 2572 435
-rect 2972 1011 3030 1023
-rect 2972 435 2984 1011
-rect 3018 435 3030 1011
-rect 2972 423 3030 435
-rect 3084 1011 3142 1023
-rect 3084 435 3096 1011
-rect 3130 435 3142 1011
-rect 3084 423 3142 435
-rect 3542 1011 3600 1023
-rect 3542 435 3554 1011
-rect 3588 435 3600 1011
-rect 3542 423 3600 435
-rect 4000 1011 4058 1023
-rect 4000 435 4012 1011
-rect 4046 435 4058 1011
-rect 4000 423 4058 435
-rect 4112 1011 4170 1023
-rect 4112 435 4124 1011
-rect 4158 435 4170 1011
-rect 4112 423 4170 435
-rect 4570 1011 4628 1023
-rect 4570 435 4582 1011
-rect 4616 435 4628 1011
-rect 4570 423 4628 435
-rect 5028 1011 5086 1023
-rect 5028 435 5040 1011
-rect 5074 435 5086 1011
-rect 5028 423 5086 435
-rect 5140 1011 5198 1023
-rect 5140 435 5152 1011
-rect 5186 435 5198 1011
-rect 5140 423 5198 435
-rect 5598 1011 5656 1023
-rect 5598 435 5610 1011
-rect 5644 435 5656 1011
-rect 5598 423 5656 435
-rect 6056 1011 6114 1023
-rect 6056 435 6068 1011
-rect 6102 435 6114 1011
-rect 6056 423 6114 435
+rect 0 1869 58 1881
+rect 0 1293 12 1869
+rect 46 1293 58 1869
+rect 0 1281 58 1293
+rect 458 1869 516 1881
+rect 458 1293 470 1869
+rect 504 1293 516 1869
+rect 458 1281 516 1293
+rect 916 1869 974 1881
+rect 916 1293 928 1869
+rect 962 1293 974 1869
+rect 916 1281 974 1293
+rect 1028 1878 1086 1890
+rect 1028 1284 1040 1878
+rect 1074 1284 1086 1878
+rect 1028 1272 1086 1284
+rect 1486 1878 1544 1890
+rect 1486 1284 1498 1878
+rect 1532 1284 1544 1878
+rect 1486 1272 1544 1284
+rect 1944 1878 2002 1890
+rect 1944 1284 1956 1878
+rect 1990 1284 2002 1878
+rect 1944 1272 2002 1284
+rect 2056 1869 2114 1881
+rect 2056 1293 2068 1869
+rect 2102 1293 2114 1869
+rect 2056 1281 2114 1293
+rect 2514 1869 2572 1881
+rect 2514 1293 2526 1869
+rect 2560 1293 2572 1869
+rect 2514 1281 2572 1293
+rect 2972 1869 3030 1881
+rect 2972 1293 2984 1869
+rect 3018 1293 3030 1869
+rect 2972 1281 3030 1293
+rect 3084 1869 3142 1881
+rect 3084 1293 3096 1869
+rect 3130 1293 3142 1869
+rect 3084 1281 3142 1293
+rect 3542 1869 3600 1881
+rect 3542 1293 3554 1869
+rect 3588 1293 3600 1869
+rect 3542 1281 3600 1293
+rect 4000 1869 4058 1881
+rect 4000 1293 4012 1869
+rect 4046 1293 4058 1869
+rect 4000 1281 4058 1293
+rect 4112 1878 4170 1890
+rect 4112 1284 4124 1878
+rect 4158 1284 4170 1878
+rect 4112 1272 4170 1284
+rect 4570 1878 4628 1890
+rect 4570 1284 4582 1878
+rect 4616 1284 4628 1878
+rect 4570 1272 4628 1284
+rect 5028 1878 5086 1890
+rect 5028 1284 5040 1878
+rect 5074 1284 5086 1878
+rect 5028 1272 5086 1284
+rect 5140 1869 5198 1881
+rect 5140 1293 5152 1869
+rect 5186 1293 5198 1869
+rect 5140 1281 5198 1293
+rect 5598 1869 5656 1881
+rect 5598 1293 5610 1869
+rect 5644 1293 5656 1869
+rect 5598 1281 5656 1293
+rect 6056 1869 6114 1881
+rect 6056 1293 6068 1869
+rect 6102 1293 6114 1869
+rect 6056 1281 6114 1293
+rect 0 817 58 829
+rect 0 241 12 817
+rect 46 241 58 817
+rect 0 229 58 241
+rect 458 817 516 829
+rect 458 241 470 817
+rect 504 241 516 817
+rect 458 229 516 241
+rect 916 817 974 829
+rect 916 241 928 817
+rect 962 241 974 817
+rect 916 229 974 241
+rect 1028 817 1086 829
+rect 1028 241 1040 817
+rect 1074 241 1086 817
+rect 1028 229 1086 241
+rect 1486 817 1544 829
+rect 1486 241 1498 817
+rect 1532 241 1544 817
+rect 1486 229 1544 241
+rect 1944 817 2002 829
+rect 1944 241 1956 817
+rect 1990 241 2002 817
+rect 1944 229 2002 241
+rect 2056 817 2114 829
+rect 2056 241 2068 817
+rect 2102 241 2114 817
+rect 2056 229 2114 241
+rect 2514 817 2572 829
+rect 2514 241 2526 817
+rect 2560 241 2572 817
+rect 2514 229 2572 241
+rect 2972 817 3030 829
+rect 2972 241 2984 817
+rect 3018 241 3030 817
+rect 2972 229 3030 241
+rect 3084 817 3142 829
+rect 3084 241 3096 817
+rect 3130 241 3142 817
+rect 3084 229 3142 241
+rect 3542 817 3600 829
+rect 3542 241 3554 817
+rect 3588 241 3600 817
+rect 3542 229 3600 241
+rect 4000 817 4058 829
+rect 4000 241 4012 817
+rect 4046 241 4058 817
+rect 4000 229 4058 241
+rect 4112 817 4170 829
+rect 4112 241 4124 817
+rect 4158 241 4170 817
+rect 4112 229 4170 241
+rect 4570 817 4628 829
+rect 4570 241 4582 817
+rect 4616 241 4628 817
+rect 4570 229 4628 241
+rect 5028 817 5086 829
+rect 5028 241 5040 817
+rect 5074 241 5086 817
+rect 5028 229 5086 241
+rect 5140 817 5198 829
+rect 5140 241 5152 817
+rect 5186 241 5198 817
+rect 5140 229 5198 241
+rect 5598 817 5656 829
+rect 5598 241 5610 817
+rect 5644 241 5656 817
+rect 5598 229 5656 241
+rect 6056 817 6114 829
+rect 6056 241 6068 817
+rect 6102 241 6114 817
+rect 6056 229 6114 241
 << ndiffc >>
 rect 12 3591 46 4167
 rect 470 3591 504 4167
@@ -379,64 +379,64 @@ rect 5040 2539 5074 3115
 rect 5152 2539 5186 3115
 rect 5610 2539 5644 3115
 rect 6068 2539 6102 3115
-rect 12 1487 46 2063
-rect 470 1487 504 2063
-rect 928 1487 962 2063
-rect 1040 1478 1074 2072
-rect 1498 1478 1532 2072
-rect 1956 1478 1990 2072
-rect 2068 1487 2102 2063
-rect 2526 1487 2560 2063
-rect 2984 1487 3018 2063
-rect 3096 1487 3130 2063
-rect 3554 1487 3588 2063
-rect 4012 1487 4046 2063
-rect 4124 1478 4158 2072
-rect 4582 1478 4616 2072
-rect 5040 1478 5074 2072
-rect 5152 1487 5186 2063
-rect 5610 1487 5644 2063
-rect 6068 1487 6102 2063
-rect 12 435 46 1011
-rect 470 435 504 1011
-rect 928 435 962 1011
-rect 1040 435 1074 1011
-rect 1498 435 1532 1011
-rect 1956 435 1990 1011
-rect 2068 435 2102 1011
-rect 2526 435 2560 1011
-rect 2984 435 3018 1011
-rect 3096 435 3130 1011
-rect 3554 435 3588 1011
-rect 4012 435 4046 1011
-rect 4124 435 4158 1011
-rect 4582 435 4616 1011
-rect 5040 435 5074 1011
-rect 5152 435 5186 1011
-rect 5610 435 5644 1011
-rect 6068 435 6102 1011
+rect 12 1293 46 1869
+rect 470 1293 504 1869
+rect 928 1293 962 1869
+rect 1040 1284 1074 1878
+rect 1498 1284 1532 1878
+rect 1956 1284 1990 1878
+rect 2068 1293 2102 1869
+rect 2526 1293 2560 1869
+rect 2984 1293 3018 1869
+rect 3096 1293 3130 1869
+rect 3554 1293 3588 1869
+rect 4012 1293 4046 1869
+rect 4124 1284 4158 1878
+rect 4582 1284 4616 1878
+rect 5040 1284 5074 1878
+rect 5152 1293 5186 1869
+rect 5610 1293 5644 1869
+rect 6068 1293 6102 1869
+rect 12 241 46 817
+rect 470 241 504 817
+rect 928 241 962 817
+rect 1040 241 1074 817
+rect 1498 241 1532 817
+rect 1956 241 1990 817
+rect 2068 241 2102 817
+rect 2526 241 2560 817
+rect 2984 241 3018 817
+rect 3096 241 3130 817
+rect 3554 241 3588 817
+rect 4012 241 4046 817
+rect 4124 241 4158 817
+rect 4582 241 4616 817
+rect 5040 241 5074 817
+rect 5152 241 5186 817
+rect 5610 241 5644 817
+rect 6068 241 6102 817
 << psubdiff >>
-rect -178 4454 6912 4466
-rect -178 4420 -108 4454
-rect 6842 4420 6912 4454
-rect -178 4408 6912 4420
-rect -178 4368 -120 4408
-rect -178 40 -166 4368
-rect -132 40 -120 4368
-rect 6854 4368 6912 4408
-rect -178 0 -120 40
-rect 6854 40 6866 4368
-rect 6900 40 6912 4368
-rect 6854 0 6912 40
-rect -178 -12 6912 0
-rect -178 -46 -108 -12
-rect 6842 -46 6912 -12
-rect -178 -58 6912 -46
+rect -658 4454 6772 4466
+rect -658 4420 -588 4454
+rect 6702 4420 6772 4454
+rect -658 4408 6772 4420
+rect -658 4368 -600 4408
+rect -658 40 -646 4368
+rect -612 40 -600 4368
+rect 6714 4368 6772 4408
+rect -658 0 -600 40
+rect 6714 40 6726 4368
+rect 6760 40 6772 4368
+rect 6714 0 6772 40
+rect -658 -12 6772 0
+rect -658 -46 -588 -12
+rect 6702 -46 6772 -12
+rect -658 -58 6772 -46
 << psubdiffcont >>
-rect -108 4420 6842 4454
-rect -166 40 -132 4368
-rect 6866 40 6900 4368
-rect -108 -46 6842 -12
+rect -588 4420 6702 4454
+rect -646 40 -612 4368
+rect 6726 40 6760 4368
+rect -588 -46 6702 -12
 << poly >>
 rect 0 4270 6114 4288
 rect 0 4236 16 4270
@@ -502,84 +502,84 @@ rect 4170 2501 4570 2527
 rect 4628 2501 5028 2527
 rect 5198 2501 5598 2527
 rect 5656 2501 6056 2527
-rect 0 2166 974 2184
-rect 0 2132 16 2166
-rect 958 2132 974 2166
-rect 0 2114 974 2132
-rect 1028 2166 5086 2184
-rect 1028 2132 1044 2166
-rect 5070 2132 5086 2166
-rect 1028 2114 5086 2132
-rect 5140 2166 6114 2184
-rect 5140 2132 5156 2166
-rect 6098 2132 6114 2166
-rect 5140 2114 6114 2132
-rect 58 2075 458 2114
-rect 516 2075 916 2114
-rect 1086 2084 1486 2114
-rect 1544 2084 1944 2114
-rect 58 1449 458 1475
-rect 516 1449 916 1475
-rect 2114 2075 2514 2114
-rect 2572 2075 2972 2114
-rect 3142 2075 3542 2114
-rect 3600 2075 4000 2114
-rect 4170 2084 4570 2114
-rect 4628 2084 5028 2114
-rect 1086 1440 1486 1466
-rect 1544 1440 1944 1466
-rect 2114 1449 2514 1475
-rect 2572 1449 2972 1475
-rect 3142 1449 3542 1475
-rect 3600 1449 4000 1475
-rect 5198 2075 5598 2114
-rect 5656 2075 6056 2114
-rect 4170 1440 4570 1466
-rect 4628 1440 5028 1466
-rect 5198 1449 5598 1475
-rect 5656 1449 6056 1475
-rect 0 1114 6114 1132
-rect 0 1080 16 1114
-rect 6098 1080 6114 1114
-rect 0 1062 6114 1080
-rect 58 1023 458 1062
-rect 516 1023 916 1062
-rect 1086 1023 1486 1062
-rect 1544 1023 1944 1062
-rect 2114 1023 2514 1062
-rect 2572 1023 2972 1062
-rect 3142 1023 3542 1062
-rect 3600 1023 4000 1062
-rect 4170 1023 4570 1062
-rect 4628 1023 5028 1062
-rect 5198 1023 5598 1062
-rect 5656 1023 6056 1062
-rect 58 397 458 423
-rect 516 397 916 423
-rect 1086 397 1486 423
-rect 1544 397 1944 423
-rect 2114 397 2514 423
-rect 2572 397 2972 423
-rect 3142 397 3542 423
-rect 3600 397 4000 423
-rect 4170 397 4570 423
-rect 4628 397 5028 423
-rect 5198 397 5598 423
-rect 5656 397 6056 423
+rect 58 1881 458 1907
+rect 516 1881 916 1907
+rect 1086 1890 1486 1916
+rect 1544 1890 1944 1916
+rect 58 1242 458 1281
+rect 516 1242 916 1281
+rect 2114 1881 2514 1907
+rect 2572 1881 2972 1907
+rect 3142 1881 3542 1907
+rect 3600 1881 4000 1907
+rect 4170 1890 4570 1916
+rect 4628 1890 5028 1916
+rect 1086 1242 1486 1272
+rect 1544 1242 1944 1272
+rect 2114 1242 2514 1281
+rect 2572 1242 2972 1281
+rect 3142 1242 3542 1281
+rect 3600 1242 4000 1281
+rect 5198 1881 5598 1907
+rect 5656 1881 6056 1907
+rect 4170 1242 4570 1272
+rect 4628 1242 5028 1272
+rect 5198 1242 5598 1281
+rect 5656 1242 6056 1281
+rect 0 1224 974 1242
+rect 0 1190 16 1224
+rect 958 1190 974 1224
+rect 0 1172 974 1190
+rect 1028 1224 5086 1242
+rect 1028 1190 1044 1224
+rect 5070 1190 5086 1224
+rect 1028 1172 5086 1190
+rect 5140 1224 6114 1242
+rect 5140 1190 5156 1224
+rect 6098 1190 6114 1224
+rect 5140 1172 6114 1190
+rect 58 829 458 855
+rect 516 829 916 855
+rect 1086 829 1486 855
+rect 1544 829 1944 855
+rect 2114 829 2514 855
+rect 2572 829 2972 855
+rect 3142 829 3542 855
+rect 3600 829 4000 855
+rect 4170 829 4570 855
+rect 4628 829 5028 855
+rect 5198 829 5598 855
+rect 5656 829 6056 855
+rect 58 190 458 229
+rect 516 190 916 229
+rect 1086 190 1486 229
+rect 1544 190 1944 229
+rect 2114 190 2514 229
+rect 2572 190 2972 229
+rect 3142 190 3542 229
+rect 3600 190 4000 229
+rect 4170 190 4570 229
+rect 4628 190 5028 229
+rect 5198 190 5598 229
+rect 5656 190 6056 229
+rect 0 172 6114 190
+rect 0 138 16 172
+rect 6098 138 6114 172
+rect 0 120 6114 138
 << polycont >>
 rect 16 4236 6098 4270
 rect 16 3184 958 3218
 rect 1044 3184 5070 3218
 rect 5156 3184 6098 3218
-rect 16 2132 958 2166
-rect 1044 2132 5070 2166
-rect 5156 2132 6098 2166
-rect 16 1080 6098 1114
+rect 16 1190 958 1224
+rect 1044 1190 5070 1224
+rect 5156 1190 6098 1224
+rect 16 138 6098 172
 << locali >>
-rect -166 4420 -108 4454
-rect 6842 4420 6900 4454
-rect -166 4368 -132 4420
-rect 6866 4368 6900 4420
+rect -646 4420 -588 4454
+rect 6702 4420 6760 4454
+rect -646 4368 -612 4420
+rect 6726 4368 6760 4420
 rect 0 4236 16 4270
 rect 6098 4236 6114 4270
 rect 12 4167 46 4183
@@ -660,93 +660,93 @@ rect 5610 3115 5644 3131
 rect 5610 2523 5644 2539
 rect 6068 3115 6102 3131
 rect 6068 2523 6102 2539
-rect 0 2132 16 2166
-rect 958 2132 974 2166
-rect 1028 2132 1044 2166
-rect 5070 2132 5086 2166
-rect 5140 2132 5156 2166
-rect 6098 2132 6114 2166
-rect 12 2063 46 2079
-rect 12 1471 46 1487
-rect 470 2063 504 2079
-rect 470 1471 504 1487
-rect 928 2063 962 2079
-rect 928 1471 962 1487
-rect 1040 2072 1074 2088
-rect 1040 1462 1074 1478
-rect 1498 2072 1532 2088
-rect 1498 1462 1532 1478
-rect 1956 2072 1990 2088
-rect 1956 1462 1990 1478
-rect 2068 2063 2102 2079
-rect 2068 1471 2102 1487
-rect 2526 2063 2560 2079
-rect 2526 1471 2560 1487
-rect 2984 2063 3018 2079
-rect 2984 1471 3018 1487
-rect 3096 2063 3130 2079
-rect 3096 1471 3130 1487
-rect 3554 2063 3588 2079
-rect 3554 1471 3588 1487
-rect 4012 2063 4046 2079
-rect 4012 1471 4046 1487
-rect 4124 2072 4158 2088
-rect 4124 1462 4158 1478
-rect 4582 2072 4616 2088
-rect 4582 1462 4616 1478
-rect 5040 2072 5074 2088
-rect 5040 1462 5074 1478
-rect 5152 2063 5186 2079
-rect 5152 1471 5186 1487
-rect 5610 2063 5644 2079
-rect 5610 1471 5644 1487
-rect 6068 2063 6102 2079
-rect 6068 1471 6102 1487
-rect 0 1080 16 1114
-rect 6098 1080 6114 1114
-rect 12 1011 46 1027
-rect 12 419 46 435
-rect 470 1011 504 1027
-rect 470 419 504 435
-rect 928 1011 962 1027
-rect 928 419 962 435
-rect 1040 1011 1074 1027
-rect 1040 419 1074 435
-rect 1498 1011 1532 1027
-rect 1498 419 1532 435
-rect 1956 1011 1990 1027
-rect 1956 419 1990 435
-rect 2068 1011 2102 1027
-rect 2068 419 2102 435
-rect 2526 1011 2560 1027
-rect 2526 419 2560 435
-rect 2984 1011 3018 1027
-rect 2984 419 3018 435
-rect 3096 1011 3130 1027
-rect 3096 419 3130 435
-rect 3554 1011 3588 1027
-rect 3554 419 3588 435
-rect 4012 1011 4046 1027
-rect 4012 419 4046 435
-rect 4124 1011 4158 1027
-rect 4124 419 4158 435
-rect 4582 1011 4616 1027
-rect 4582 419 4616 435
-rect 5040 1011 5074 1027
-rect 5040 419 5074 435
-rect 5152 1011 5186 1027
-rect 5152 419 5186 435
-rect 5610 1011 5644 1027
-rect 5610 419 5644 435
-rect 6068 1011 6102 1027
-rect 6068 419 6102 435
-rect -166 -12 -132 40
-rect 6866 -12 6900 40
-rect -166 -46 -108 -12
-rect 6842 -46 6900 -12
+rect 12 1869 46 1885
+rect 12 1277 46 1293
+rect 470 1869 504 1885
+rect 470 1277 504 1293
+rect 928 1869 962 1885
+rect 928 1277 962 1293
+rect 1040 1878 1074 1894
+rect 1040 1268 1074 1284
+rect 1498 1878 1532 1894
+rect 1498 1268 1532 1284
+rect 1956 1878 1990 1894
+rect 1956 1268 1990 1284
+rect 2068 1869 2102 1885
+rect 2068 1277 2102 1293
+rect 2526 1869 2560 1885
+rect 2526 1277 2560 1293
+rect 2984 1869 3018 1885
+rect 2984 1277 3018 1293
+rect 3096 1869 3130 1885
+rect 3096 1277 3130 1293
+rect 3554 1869 3588 1885
+rect 3554 1277 3588 1293
+rect 4012 1869 4046 1885
+rect 4012 1277 4046 1293
+rect 4124 1878 4158 1894
+rect 4124 1268 4158 1284
+rect 4582 1878 4616 1894
+rect 4582 1268 4616 1284
+rect 5040 1878 5074 1894
+rect 5040 1268 5074 1284
+rect 5152 1869 5186 1885
+rect 5152 1277 5186 1293
+rect 5610 1869 5644 1885
+rect 5610 1277 5644 1293
+rect 6068 1869 6102 1885
+rect 6068 1277 6102 1293
+rect 0 1190 16 1224
+rect 958 1190 974 1224
+rect 1028 1190 1044 1224
+rect 5070 1190 5086 1224
+rect 5140 1190 5156 1224
+rect 6098 1190 6114 1224
+rect 12 817 46 833
+rect 12 225 46 241
+rect 470 817 504 833
+rect 470 225 504 241
+rect 928 817 962 833
+rect 928 225 962 241
+rect 1040 817 1074 833
+rect 1040 225 1074 241
+rect 1498 817 1532 833
+rect 1498 225 1532 241
+rect 1956 817 1990 833
+rect 1956 225 1990 241
+rect 2068 817 2102 833
+rect 2068 225 2102 241
+rect 2526 817 2560 833
+rect 2526 225 2560 241
+rect 2984 817 3018 833
+rect 2984 225 3018 241
+rect 3096 817 3130 833
+rect 3096 225 3130 241
+rect 3554 817 3588 833
+rect 3554 225 3588 241
+rect 4012 817 4046 833
+rect 4012 225 4046 241
+rect 4124 817 4158 833
+rect 4124 225 4158 241
+rect 4582 817 4616 833
+rect 4582 225 4616 241
+rect 5040 817 5074 833
+rect 5040 225 5074 241
+rect 5152 817 5186 833
+rect 5152 225 5186 241
+rect 5610 817 5644 833
+rect 5610 225 5644 241
+rect 6068 817 6102 833
+rect 6068 225 6102 241
+rect 0 138 16 172
+rect 6098 138 6114 172
+rect -646 -12 -612 40
+rect 6726 -12 6760 40
+rect -646 -46 -588 -12
+rect 6702 -46 6760 -12
 << viali >>
-rect -108 4420 6842 4454
-rect -166 40 -132 4368
+rect -588 4420 6702 4454
+rect -646 40 -612 4368
 rect 16 4236 6098 4270
 rect 12 3591 46 4167
 rect 470 3591 504 4167
@@ -787,63 +787,63 @@ rect 5040 2539 5074 3115
 rect 5152 2539 5186 3115
 rect 5610 2539 5644 3115
 rect 6068 2539 6102 3115
-rect 16 2132 958 2166
-rect 1044 2132 5070 2166
-rect 5156 2132 6098 2166
-rect 12 1487 46 2063
-rect 470 1487 504 2063
-rect 928 1487 962 2063
-rect 1040 1478 1074 2072
-rect 1498 1478 1532 2072
-rect 1956 1478 1990 2072
-rect 2068 1487 2102 2063
-rect 2526 1487 2560 2063
-rect 2984 1487 3018 2063
-rect 3096 1487 3130 2063
-rect 3554 1487 3588 2063
-rect 4012 1487 4046 2063
-rect 4124 1478 4158 2072
-rect 4582 1478 4616 2072
-rect 5040 1478 5074 2072
-rect 5152 1487 5186 2063
-rect 5610 1487 5644 2063
-rect 6068 1487 6102 2063
-rect 16 1080 6098 1114
-rect 12 435 46 1011
-rect 470 435 504 1011
-rect 928 435 962 1011
-rect 1040 435 1074 1011
-rect 1498 435 1532 1011
-rect 1956 435 1990 1011
-rect 2068 435 2102 1011
-rect 2526 435 2560 1011
-rect 2984 435 3018 1011
-rect 3096 435 3130 1011
-rect 3554 435 3588 1011
-rect 4012 435 4046 1011
-rect 4124 435 4158 1011
-rect 4582 435 4616 1011
-rect 5040 435 5074 1011
-rect 5152 435 5186 1011
-rect 5610 435 5644 1011
-rect 6068 435 6102 1011
-rect 6866 40 6900 4368
-rect -108 -46 6842 -12
+rect 12 1293 46 1869
+rect 470 1293 504 1869
+rect 928 1293 962 1869
+rect 1040 1284 1074 1878
+rect 1498 1284 1532 1878
+rect 1956 1284 1990 1878
+rect 2068 1293 2102 1869
+rect 2526 1293 2560 1869
+rect 2984 1293 3018 1869
+rect 3096 1293 3130 1869
+rect 3554 1293 3588 1869
+rect 4012 1293 4046 1869
+rect 4124 1284 4158 1878
+rect 4582 1284 4616 1878
+rect 5040 1284 5074 1878
+rect 5152 1293 5186 1869
+rect 5610 1293 5644 1869
+rect 6068 1293 6102 1869
+rect 16 1190 958 1224
+rect 1044 1190 5070 1224
+rect 5156 1190 6098 1224
+rect 12 241 46 817
+rect 470 241 504 817
+rect 928 241 962 817
+rect 1040 241 1074 817
+rect 1498 241 1532 817
+rect 1956 241 1990 817
+rect 2068 241 2102 817
+rect 2526 241 2560 817
+rect 2984 241 3018 817
+rect 3096 241 3130 817
+rect 3554 241 3588 817
+rect 4012 241 4046 817
+rect 4124 241 4158 817
+rect 4582 241 4616 817
+rect 5040 241 5074 817
+rect 5152 241 5186 817
+rect 5610 241 5644 817
+rect 6068 241 6102 817
+rect 16 138 6098 172
+rect 6726 40 6760 4368
+rect -588 -46 6702 -12
 << metal1 >>
-rect -178 4454 6912 4466
-rect -178 4420 -108 4454
-rect 6842 4420 6912 4454
-rect -178 4408 6912 4420
-rect -178 4368 -120 4408
-rect -178 40 -166 4368
-rect -132 4282 -120 4368
-rect 6854 4368 6912 4408
-rect -132 4270 6110 4282
-rect -132 4236 16 4270
-rect 6098 4253 6110 4270
-rect 6098 4236 6114 4253
-rect -132 4224 6114 4236
-rect -132 3230 -120 4224
+rect -658 4454 6772 4466
+rect -658 4420 -588 4454
+rect 6702 4420 6772 4454
+rect -658 4408 6772 4420
+rect -658 4368 -600 4408
+rect -658 40 -646 4368
+rect -612 4282 -600 4368
+rect 6714 4368 6772 4408
+rect 6714 4282 6726 4368
+rect -612 4270 6726 4282
+rect -612 4236 16 4270
+rect 6098 4236 6726 4270
+rect -612 4224 6726 4236
+rect -612 3230 -600 4224
 rect 0 4167 58 4224
 rect 0 3591 12 4167
 rect 46 3591 58 4167
@@ -916,24 +916,24 @@ rect 6056 4167 6114 4224
 rect 6056 3591 6068 4167
 rect 6102 3591 6114 4167
 rect 6056 3579 6114 3591
-rect 6854 3230 6866 4368
-rect -132 3218 970 3230
-rect -132 3184 16 3218
+rect 6714 3230 6726 4224
+rect -612 3218 970 3230
+rect -612 3184 16 3218
 rect 958 3201 970 3218
 rect 1032 3227 5082 3230
-rect 1032 3218 5024 3227
 rect 958 3184 974 3201
-rect -132 3172 974 3184
-rect 1032 3184 1044 3218
-rect 1032 3175 5024 3184
+rect -612 3172 974 3184
+rect 1032 3175 1038 3227
+rect 1090 3218 5024 3227
+rect 1090 3175 5024 3184
 rect 5076 3175 5082 3227
-rect 5144 3218 6866 3230
+rect 5144 3218 6726 3230
 rect 5144 3201 5156 3218
 rect 1032 3172 5082 3175
 rect 5140 3184 5156 3201
-rect 6098 3184 6866 3218
-rect 5140 3172 6866 3184
-rect -132 2178 -120 3172
+rect 6098 3184 6726 3218
+rect 5140 3172 6726 3184
+rect -612 1236 -600 3172
 rect 0 3115 58 3172
 rect 0 2539 12 3115
 rect 46 2539 58 3115
@@ -949,81 +949,84 @@ rect 916 2527 974 2539
 rect 1028 3115 1086 3127
 rect 1028 2539 1040 3115
 rect 1074 2539 1086 3115
-rect 1028 2455 1086 2539
-rect 1028 2403 1031 2455
-rect 1083 2403 1086 2455
-rect 1028 2397 1086 2403
+rect 1028 2279 1086 2539
 rect 1486 3115 1544 3127
 rect 1486 2539 1498 3115
 rect 1532 2539 1544 3115
-rect 1486 2279 1544 2539
+rect 1486 2455 1544 2539
+rect 1486 2403 1489 2455
+rect 1541 2403 1544 2455
+rect 1486 2397 1544 2403
 rect 1944 3115 2002 3127
 rect 1944 2539 1956 3115
 rect 1990 2539 2002 3115
-rect 1944 2455 2002 2539
-rect 1944 2403 1947 2455
-rect 1999 2403 2002 2455
-rect 1944 2397 2002 2403
+rect 1028 2227 1031 2279
+rect 1083 2227 1086 2279
+rect 1028 2221 1086 2227
+rect 1944 2279 2002 2539
+rect 1944 2227 1947 2279
+rect 1999 2227 2002 2279
+rect 1944 2221 2002 2227
 rect 2056 3124 2114 3136
 rect 2056 2530 2068 3124
 rect 2102 2530 2114 3124
-rect 2056 2455 2114 2530
-rect 2056 2403 2059 2455
-rect 2111 2403 2114 2455
-rect 2056 2397 2114 2403
+rect 2056 2279 2114 2530
 rect 2514 3124 2572 3136
 rect 2514 2530 2526 3124
 rect 2560 2530 2572 3124
 rect 2514 2367 2572 2530
-rect 2972 3124 3030 3136
-rect 2972 2530 2984 3124
-rect 3018 2530 3030 3124
-rect 2972 2455 3030 2530
-rect 2972 2403 2975 2455
-rect 3027 2403 3030 2455
-rect 2972 2397 3030 2403
-rect 3084 3124 3142 3136
-rect 3084 2530 3096 3124
-rect 3130 2530 3142 3124
-rect 3084 2455 3142 2530
-rect 3084 2403 3087 2455
-rect 3139 2403 3142 2455
-rect 3084 2397 3142 2403
-rect 3542 3124 3600 3136
-rect 3542 2530 3554 3124
-rect 3588 2530 3600 3124
 rect 2514 2315 2517 2367
 rect 2569 2315 2572 2367
 rect 2514 2309 2572 2315
+rect 2972 3124 3030 3136
+rect 2972 2530 2984 3124
+rect 3018 2530 3030 3124
+rect 2056 2227 2059 2279
+rect 2111 2227 2114 2279
+rect 2056 2221 2114 2227
+rect 2972 2279 3030 2530
+rect 2972 2227 2975 2279
+rect 3027 2227 3030 2279
+rect 2972 2221 3030 2227
+rect 3084 3124 3142 3136
+rect 3084 2530 3096 3124
+rect 3130 2530 3142 3124
+rect 3084 2279 3142 2530
+rect 3542 3124 3600 3136
+rect 3542 2530 3554 3124
+rect 3588 2530 3600 3124
 rect 3542 2367 3600 2530
-rect 4000 3124 4058 3136
-rect 4000 2530 4012 3124
-rect 4046 2530 4058 3124
-rect 4000 2455 4058 2530
-rect 4000 2403 4003 2455
-rect 4055 2403 4058 2455
-rect 4000 2397 4058 2403
-rect 4112 3115 4170 3127
-rect 4112 2539 4124 3115
-rect 4158 2539 4170 3115
-rect 4112 2455 4170 2539
-rect 4112 2403 4115 2455
-rect 4167 2403 4170 2455
-rect 4112 2397 4170 2403
-rect 4570 3115 4628 3127
-rect 4570 2539 4582 3115
-rect 4616 2539 4628 3115
 rect 3542 2315 3545 2367
 rect 3597 2315 3600 2367
 rect 3542 2309 3600 2315
-rect 1486 2227 1489 2279
-rect 1541 2227 1544 2279
-rect 1486 2221 1544 2227
-rect 4570 2279 4628 2539
+rect 4000 3124 4058 3136
+rect 4000 2530 4012 3124
+rect 4046 2530 4058 3124
+rect 3084 2227 3087 2279
+rect 3139 2227 3142 2279
+rect 3084 2221 3142 2227
+rect 4000 2279 4058 2530
+rect 4000 2227 4003 2279
+rect 4055 2227 4058 2279
+rect 4000 2221 4058 2227
+rect 4112 3115 4170 3127
+rect 4112 2539 4124 3115
+rect 4158 2539 4170 3115
+rect 4112 2279 4170 2539
+rect 4570 3115 4628 3127
+rect 4570 2539 4582 3115
+rect 4616 2539 4628 3115
+rect 4570 2455 4628 2539
+rect 4570 2403 4573 2455
+rect 4625 2403 4628 2455
+rect 4570 2397 4628 2403
 rect 5028 3115 5086 3127
 rect 5028 2539 5040 3115
 rect 5074 2539 5086 3115
-rect 5028 2455 5086 2539
+rect 4112 2227 4115 2279
+rect 4167 2227 4170 2279
+rect 4112 2221 4170 2227
+rect 5028 2279 5086 2539
 rect 5140 3115 5198 3172
 rect 5140 2539 5152 3115
 rect 5186 2539 5198 3115
@@ -1036,379 +1039,418 @@ rect 6056 3115 6114 3172
 rect 6056 2539 6068 3115
 rect 6102 2539 6114 3115
 rect 6056 2527 6114 2539
-rect 5028 2403 5031 2455
-rect 5083 2403 5086 2455
-rect 5028 2397 5086 2403
-rect 4570 2227 4573 2279
-rect 4625 2227 4628 2279
-rect 4570 2221 4628 2227
-rect 6854 2178 6866 3172
-rect -132 2166 970 2178
-rect -132 2132 16 2166
-rect 958 2149 970 2166
-rect 1032 2175 5082 2178
-rect 1032 2166 5024 2175
-rect 958 2132 974 2149
-rect -132 2120 974 2132
-rect 1032 2132 1044 2166
-rect 1032 2123 5024 2132
-rect 5076 2123 5082 2175
-rect 5144 2166 6866 2178
-rect 5144 2149 5156 2166
-rect 1032 2120 5082 2123
-rect 5140 2132 5156 2149
-rect 6098 2132 6866 2166
-rect 5140 2120 6866 2132
-rect -132 1126 -120 2120
-rect 0 2063 58 2120
-rect 0 1487 12 2063
-rect 46 1487 58 2063
-rect 0 1475 58 1487
-rect 458 2063 516 2120
-rect 458 1487 470 2063
-rect 504 1487 516 2063
-rect 458 1475 516 1487
-rect 916 2063 974 2120
-rect 916 1487 928 2063
-rect 962 1487 974 2063
-rect 916 1475 974 1487
-rect 1028 2072 1086 2084
-rect 1028 1478 1040 2072
-rect 1074 1478 1086 2072
-rect 1028 1403 1086 1478
-rect 1028 1351 1031 1403
-rect 1083 1351 1086 1403
-rect 1028 1345 1086 1351
-rect 1486 2072 1544 2084
-rect 1486 1478 1498 2072
-rect 1532 1478 1544 2072
-rect 1486 1315 1544 1478
-rect 1944 2072 2002 2084
-rect 1944 1478 1956 2072
-rect 1990 1478 2002 2072
-rect 1944 1403 2002 1478
-rect 1944 1351 1947 1403
-rect 1999 1351 2002 1403
-rect 1944 1345 2002 1351
-rect 2056 2063 2114 2075
-rect 2056 1487 2068 2063
-rect 2102 1487 2114 2063
-rect 2056 1403 2114 1487
-rect 2056 1351 2059 1403
-rect 2111 1351 2114 1403
-rect 2056 1345 2114 1351
-rect 2514 2063 2572 2075
-rect 2514 1487 2526 2063
-rect 2560 1487 2572 2063
-rect 1486 1263 1489 1315
-rect 1541 1263 1544 1315
-rect 1486 1257 1544 1263
-rect 2514 1227 2572 1487
-rect 2972 2063 3030 2075
-rect 2972 1487 2984 2063
-rect 3018 1487 3030 2063
-rect 2972 1403 3030 1487
-rect 2972 1351 2975 1403
-rect 3027 1351 3030 1403
-rect 2972 1345 3030 1351
-rect 3084 2063 3142 2075
-rect 3084 1487 3096 2063
-rect 3130 1487 3142 2063
-rect 3084 1403 3142 1487
-rect 3084 1351 3087 1403
-rect 3139 1351 3142 1403
-rect 3084 1345 3142 1351
-rect 3542 2063 3600 2075
-rect 3542 1487 3554 2063
-rect 3588 1487 3600 2063
-rect 2514 1175 2517 1227
-rect 2569 1175 2572 1227
-rect 2514 1169 2572 1175
-rect 3542 1227 3600 1487
-rect 4000 2063 4058 2075
-rect 4000 1487 4012 2063
-rect 4046 1487 4058 2063
-rect 4000 1403 4058 1487
-rect 4000 1351 4003 1403
-rect 4055 1351 4058 1403
-rect 4000 1345 4058 1351
-rect 4112 2072 4170 2084
-rect 4112 1478 4124 2072
-rect 4158 1478 4170 2072
-rect 4112 1403 4170 1478
-rect 4112 1351 4115 1403
-rect 4167 1351 4170 1403
-rect 4112 1345 4170 1351
-rect 4570 2072 4628 2084
-rect 4570 1478 4582 2072
-rect 4616 1478 4628 2072
-rect 4570 1315 4628 1478
-rect 5028 2072 5086 2084
-rect 5028 1478 5040 2072
-rect 5074 1478 5086 2072
-rect 5028 1403 5086 1478
-rect 5140 2063 5198 2120
-rect 5140 1487 5152 2063
-rect 5186 1487 5198 2063
-rect 5140 1475 5198 1487
-rect 5598 2063 5656 2120
-rect 5598 1487 5610 2063
-rect 5644 1487 5656 2063
-rect 5598 1475 5656 1487
-rect 6056 2063 6114 2120
-rect 6056 1487 6068 2063
-rect 6102 1487 6114 2063
-rect 6056 1475 6114 1487
-rect 5028 1351 5031 1403
-rect 5083 1351 5086 1403
-rect 5028 1345 5086 1351
-rect 4570 1263 4573 1315
-rect 4625 1263 4628 1315
-rect 4570 1257 4628 1263
-rect 3542 1175 3545 1227
-rect 3597 1175 3600 1227
-rect 3542 1169 3600 1175
-rect -132 1114 6110 1126
-rect -132 1080 16 1114
-rect 6098 1097 6110 1114
-rect 6098 1080 6114 1097
-rect -132 1068 6114 1080
-rect -132 40 -120 1068
-rect 0 1011 58 1068
-rect 0 435 12 1011
-rect 46 435 58 1011
-rect 0 423 58 435
-rect 458 1011 516 1068
-rect 458 435 470 1011
-rect 504 435 516 1011
-rect 458 423 516 435
-rect 916 1011 974 1068
-rect 916 435 928 1011
-rect 962 435 974 1011
-rect 916 423 974 435
-rect 1028 1011 1086 1068
-rect 1028 435 1040 1011
-rect 1074 435 1086 1011
-rect 1028 423 1086 435
-rect 1486 1011 1544 1068
-rect 1486 435 1498 1011
-rect 1532 435 1544 1011
-rect 1486 423 1544 435
-rect 1944 1011 2002 1068
-rect 1944 435 1956 1011
-rect 1990 435 2002 1011
-rect 1944 423 2002 435
-rect 2056 1011 2114 1068
-rect 2056 435 2068 1011
-rect 2102 435 2114 1011
-rect 2056 423 2114 435
-rect 2514 1011 2572 1068
-rect 2514 435 2526 1011
-rect 2560 435 2572 1011
-rect 2514 423 2572 435
-rect 2972 1011 3030 1068
-rect 2972 435 2984 1011
-rect 3018 435 3030 1011
-rect 2972 423 3030 435
-rect 3084 1011 3142 1068
-rect 3084 435 3096 1011
-rect 3130 435 3142 1011
-rect 3084 423 3142 435
-rect 3542 1011 3600 1068
-rect 3542 435 3554 1011
-rect 3588 435 3600 1011
-rect 3542 423 3600 435
-rect 4000 1011 4058 1068
-rect 4000 435 4012 1011
-rect 4046 435 4058 1011
-rect 4000 423 4058 435
-rect 4112 1011 4170 1068
-rect 4112 435 4124 1011
-rect 4158 435 4170 1011
-rect 4112 423 4170 435
-rect 4570 1011 4628 1068
-rect 4570 435 4582 1011
-rect 4616 435 4628 1011
-rect 4570 423 4628 435
-rect 5028 1011 5086 1068
-rect 5028 435 5040 1011
-rect 5074 435 5086 1011
-rect 5028 423 5086 435
-rect 5140 1011 5198 1068
-rect 5140 435 5152 1011
-rect 5186 435 5198 1011
-rect 5140 423 5198 435
-rect 5598 1011 5656 1068
-rect 5598 435 5610 1011
-rect 5644 435 5656 1011
-rect 5598 423 5656 435
-rect 6056 1011 6114 1068
-rect 6056 435 6068 1011
-rect 6102 435 6114 1011
-rect 6056 423 6114 435
-rect -178 0 -120 40
-rect 6854 40 6866 2120
-rect 6900 40 6912 4368
-rect 6854 0 6912 40
-rect -178 -12 6912 0
-rect -178 -46 -108 -12
-rect 6842 -46 6912 -12
-rect -178 -58 6912 -46
+rect 5028 2227 5031 2279
+rect 5083 2227 5086 2279
+rect 5028 2221 5086 2227
+rect 1028 2181 1086 2187
+rect 1028 2129 1031 2181
+rect 1083 2129 1086 2181
+rect 0 1869 58 1881
+rect 0 1293 12 1869
+rect 46 1293 58 1869
+rect 0 1236 58 1293
+rect 458 1869 516 1881
+rect 458 1293 470 1869
+rect 504 1293 516 1869
+rect 458 1236 516 1293
+rect 916 1869 974 1881
+rect 916 1293 928 1869
+rect 962 1293 974 1869
+rect 916 1236 974 1293
+rect 1028 1878 1086 2129
+rect 1944 2181 2002 2187
+rect 1944 2129 1947 2181
+rect 1999 2129 2002 2181
+rect 1028 1284 1040 1878
+rect 1074 1284 1086 1878
+rect 1028 1272 1086 1284
+rect 1486 2005 1544 2011
+rect 1486 1953 1489 2005
+rect 1541 1953 1544 2005
+rect 1486 1878 1544 1953
+rect 1486 1284 1498 1878
+rect 1532 1284 1544 1878
+rect 1486 1272 1544 1284
+rect 1944 1878 2002 2129
+rect 1944 1284 1956 1878
+rect 1990 1284 2002 1878
+rect 1944 1272 2002 1284
+rect 2056 2181 2114 2187
+rect 2056 2129 2059 2181
+rect 2111 2129 2114 2181
+rect 2056 1869 2114 2129
+rect 2972 2181 3030 2187
+rect 2972 2129 2975 2181
+rect 3027 2129 3030 2181
+rect 2056 1293 2068 1869
+rect 2102 1293 2114 1869
+rect 2056 1281 2114 1293
+rect 2514 2093 2572 2099
+rect 2514 2041 2517 2093
+rect 2569 2041 2572 2093
+rect 2514 1869 2572 2041
+rect 2514 1293 2526 1869
+rect 2560 1293 2572 1869
+rect 2514 1281 2572 1293
+rect 2972 1869 3030 2129
+rect 2972 1293 2984 1869
+rect 3018 1293 3030 1869
+rect 2972 1281 3030 1293
+rect 3084 2181 3142 2187
+rect 3084 2129 3087 2181
+rect 3139 2129 3142 2181
+rect 3084 1869 3142 2129
+rect 4000 2181 4058 2187
+rect 4000 2129 4003 2181
+rect 4055 2129 4058 2181
+rect 3084 1293 3096 1869
+rect 3130 1293 3142 1869
+rect 3084 1281 3142 1293
+rect 3542 2093 3600 2099
+rect 3542 2041 3545 2093
+rect 3597 2041 3600 2093
+rect 3542 1869 3600 2041
+rect 3542 1293 3554 1869
+rect 3588 1293 3600 1869
+rect 3542 1281 3600 1293
+rect 4000 1869 4058 2129
+rect 4000 1293 4012 1869
+rect 4046 1293 4058 1869
+rect 4000 1281 4058 1293
+rect 4112 2181 4170 2187
+rect 4112 2129 4115 2181
+rect 4167 2129 4170 2181
+rect 4112 1878 4170 2129
+rect 5028 2181 5086 2187
+rect 5028 2129 5031 2181
+rect 5083 2129 5086 2181
+rect 4112 1284 4124 1878
+rect 4158 1284 4170 1878
+rect 4112 1272 4170 1284
+rect 4570 2005 4628 2011
+rect 4570 1953 4573 2005
+rect 4625 1953 4628 2005
+rect 4570 1878 4628 1953
+rect 4570 1284 4582 1878
+rect 4616 1284 4628 1878
+rect 4570 1272 4628 1284
+rect 5028 1878 5086 2129
+rect 5028 1284 5040 1878
+rect 5074 1284 5086 1878
+rect 5028 1272 5086 1284
+rect 5140 1869 5198 1881
+rect 5140 1293 5152 1869
+rect 5186 1293 5198 1869
+rect 5140 1236 5198 1293
+rect 5598 1869 5656 1881
+rect 5598 1293 5610 1869
+rect 5644 1293 5656 1869
+rect 5598 1236 5656 1293
+rect 6056 1869 6114 1881
+rect 6056 1293 6068 1869
+rect 6102 1293 6114 1869
+rect 6056 1236 6114 1293
+rect 6714 1236 6726 3172
+rect -612 1224 974 1236
+rect -612 1190 16 1224
+rect 958 1207 974 1224
+rect 1032 1233 5082 1236
+rect 958 1190 970 1207
+rect -612 1178 970 1190
+rect 1032 1181 1038 1233
+rect 1090 1224 5024 1233
+rect 1090 1181 5024 1190
+rect 5076 1181 5082 1233
+rect 5140 1224 6726 1236
+rect 5140 1207 5156 1224
+rect 1032 1178 5082 1181
+rect 5144 1190 5156 1207
+rect 6098 1190 6726 1224
+rect 5144 1178 6726 1190
+rect -612 184 -600 1178
+rect 0 817 58 829
+rect 0 241 12 817
+rect 46 241 58 817
+rect 0 184 58 241
+rect 458 817 516 829
+rect 458 241 470 817
+rect 504 241 516 817
+rect 458 184 516 241
+rect 916 817 974 829
+rect 916 241 928 817
+rect 962 241 974 817
+rect 916 184 974 241
+rect 1028 817 1086 829
+rect 1028 241 1040 817
+rect 1074 241 1086 817
+rect 1028 184 1086 241
+rect 1486 817 1544 829
+rect 1486 241 1498 817
+rect 1532 241 1544 817
+rect 1486 184 1544 241
+rect 1944 817 2002 829
+rect 1944 241 1956 817
+rect 1990 241 2002 817
+rect 1944 184 2002 241
+rect 2056 817 2114 829
+rect 2056 241 2068 817
+rect 2102 241 2114 817
+rect 2056 184 2114 241
+rect 2514 817 2572 829
+rect 2514 241 2526 817
+rect 2560 241 2572 817
+rect 2514 184 2572 241
+rect 2972 817 3030 829
+rect 2972 241 2984 817
+rect 3018 241 3030 817
+rect 2972 184 3030 241
+rect 3084 817 3142 829
+rect 3084 241 3096 817
+rect 3130 241 3142 817
+rect 3084 184 3142 241
+rect 3542 817 3600 829
+rect 3542 241 3554 817
+rect 3588 241 3600 817
+rect 3542 184 3600 241
+rect 4000 817 4058 829
+rect 4000 241 4012 817
+rect 4046 241 4058 817
+rect 4000 184 4058 241
+rect 4112 817 4170 829
+rect 4112 241 4124 817
+rect 4158 241 4170 817
+rect 4112 184 4170 241
+rect 4570 817 4628 829
+rect 4570 241 4582 817
+rect 4616 241 4628 817
+rect 4570 184 4628 241
+rect 5028 817 5086 829
+rect 5028 241 5040 817
+rect 5074 241 5086 817
+rect 5028 184 5086 241
+rect 5140 817 5198 829
+rect 5140 241 5152 817
+rect 5186 241 5198 817
+rect 5140 184 5198 241
+rect 5598 817 5656 829
+rect 5598 241 5610 817
+rect 5644 241 5656 817
+rect 5598 184 5656 241
+rect 6056 817 6114 829
+rect 6056 241 6068 817
+rect 6102 241 6114 817
+rect 6056 184 6114 241
+rect 6714 184 6726 1178
+rect -612 172 6726 184
+rect -612 138 16 172
+rect 6098 138 6726 172
+rect -612 126 6726 138
+rect -612 40 -600 126
+rect -658 0 -600 40
+rect 6714 40 6726 126
+rect 6760 40 6772 4368
+rect 6714 0 6772 40
+rect -658 -12 6772 0
+rect -658 -46 -588 -12
+rect 6702 -46 6772 -12
+rect -658 -58 6772 -46
 << via1 >>
+rect 1038 3218 1090 3227
 rect 5024 3218 5076 3227
+rect 1038 3184 1044 3218
+rect 1044 3184 1090 3218
 rect 5024 3184 5070 3218
 rect 5070 3184 5076 3218
+rect 1038 3175 1090 3184
 rect 5024 3175 5076 3184
-rect 1031 2403 1083 2455
-rect 1947 2403 1999 2455
-rect 2059 2403 2111 2455
-rect 2975 2403 3027 2455
-rect 3087 2403 3139 2455
+rect 1489 2403 1541 2455
+rect 1031 2227 1083 2279
+rect 1947 2227 1999 2279
 rect 2517 2315 2569 2367
-rect 4003 2403 4055 2455
-rect 4115 2403 4167 2455
+rect 2059 2227 2111 2279
+rect 2975 2227 3027 2279
 rect 3545 2315 3597 2367
-rect 1489 2227 1541 2279
-rect 5031 2403 5083 2455
-rect 4573 2227 4625 2279
-rect 5024 2166 5076 2175
-rect 5024 2132 5070 2166
-rect 5070 2132 5076 2166
-rect 5024 2123 5076 2132
-rect 1031 1351 1083 1403
-rect 1947 1351 1999 1403
-rect 2059 1351 2111 1403
-rect 1489 1263 1541 1315
-rect 2975 1351 3027 1403
-rect 3087 1351 3139 1403
-rect 2517 1175 2569 1227
-rect 4003 1351 4055 1403
-rect 4115 1351 4167 1403
-rect 5031 1351 5083 1403
-rect 4573 1263 4625 1315
-rect 3545 1175 3597 1227
+rect 3087 2227 3139 2279
+rect 4003 2227 4055 2279
+rect 4573 2403 4625 2455
+rect 4115 2227 4167 2279
+rect 5031 2227 5083 2279
+rect 1031 2129 1083 2181
+rect 1947 2129 1999 2181
+rect 1489 1953 1541 2005
+rect 2059 2129 2111 2181
+rect 2975 2129 3027 2181
+rect 2517 2041 2569 2093
+rect 3087 2129 3139 2181
+rect 4003 2129 4055 2181
+rect 3545 2041 3597 2093
+rect 4115 2129 4167 2181
+rect 5031 2129 5083 2181
+rect 4573 1953 4625 2005
+rect 1038 1224 1090 1233
+rect 5024 1224 5076 1233
+rect 1038 1190 1044 1224
+rect 1044 1190 1090 1224
+rect 5024 1190 5070 1224
+rect 5070 1190 5076 1224
+rect 1038 1181 1090 1190
+rect 5024 1181 5076 1190
 << metal2 >>
-rect 5012 3229 6314 3230
-rect 5012 3227 6246 3229
+rect -480 3229 1102 3230
+rect -480 3173 -468 3229
+rect -412 3227 1102 3229
+rect -412 3175 1038 3227
+rect 1090 3175 1102 3227
+rect -412 3173 1102 3175
+rect -480 3172 1102 3173
+rect 5012 3229 6594 3230
+rect 5012 3227 6526 3229
 rect 5012 3175 5024 3227
-rect 5076 3175 6246 3227
-rect 5012 3173 6246 3175
-rect 6302 3173 6314 3229
-rect 5012 3172 6314 3173
-rect -12 2457 6454 2458
-rect -12 2455 6386 2457
-rect -12 2403 1031 2455
-rect 1083 2403 1947 2455
-rect 1999 2403 2059 2455
-rect 2111 2403 2975 2455
-rect 3027 2403 3087 2455
-rect 3139 2403 4003 2455
-rect 4055 2403 4115 2455
-rect 4167 2403 5031 2455
-rect 5083 2403 6386 2455
-rect -12 2401 6386 2403
-rect 6442 2401 6454 2457
-rect -12 2400 6454 2401
-rect -12 2369 6734 2370
-rect -12 2367 6666 2369
-rect -12 2315 2517 2367
+rect 5076 3175 6526 3227
+rect 5012 3173 6526 3175
+rect 6582 3173 6594 3229
+rect 5012 3172 6594 3173
+rect -12 2457 6314 2458
+rect -12 2455 6246 2457
+rect -12 2403 1489 2455
+rect 1541 2403 4573 2455
+rect 4625 2403 6246 2455
+rect -12 2401 6246 2403
+rect 6302 2401 6314 2457
+rect -12 2400 6314 2401
+rect -200 2369 6126 2370
+rect -200 2313 -188 2369
+rect -132 2367 6126 2369
+rect -132 2315 2517 2367
 rect 2569 2315 3545 2367
-rect 3597 2315 6666 2367
-rect -12 2313 6666 2315
-rect 6722 2313 6734 2369
-rect -12 2312 6734 2313
-rect -12 2281 6594 2282
-rect -12 2279 6526 2281
-rect -12 2227 1489 2279
-rect 1541 2227 4573 2279
-rect 4625 2227 6526 2279
-rect -12 2225 6526 2227
-rect 6582 2225 6594 2281
-rect -12 2224 6594 2225
-rect 5012 2177 6314 2178
-rect 5012 2175 6246 2177
-rect 5012 2123 5024 2175
-rect 5076 2123 6246 2175
-rect 5012 2121 6246 2123
-rect 6302 2121 6314 2177
-rect 5012 2120 6314 2121
-rect -12 1405 6454 1406
-rect -12 1403 6386 1405
-rect -12 1351 1031 1403
-rect 1083 1351 1947 1403
-rect 1999 1351 2059 1403
-rect 2111 1351 2975 1403
-rect 3027 1351 3087 1403
-rect 3139 1351 4003 1403
-rect 4055 1351 4115 1403
-rect 4167 1351 5031 1403
-rect 5083 1351 6386 1403
-rect -12 1349 6386 1351
-rect 6442 1349 6454 1405
-rect -12 1348 6454 1349
-rect -12 1317 6734 1318
-rect -12 1315 6666 1317
-rect -12 1263 1489 1315
-rect 1541 1263 4573 1315
-rect 4625 1263 6666 1315
-rect -12 1261 6666 1263
-rect 6722 1261 6734 1317
-rect -12 1260 6734 1261
-rect -12 1229 6594 1230
-rect -12 1227 6526 1229
-rect -12 1175 2517 1227
-rect 2569 1175 3545 1227
-rect 3597 1175 6526 1227
-rect -12 1173 6526 1175
-rect 6582 1173 6594 1229
-rect -12 1172 6594 1173
+rect 3597 2315 6126 2367
+rect -132 2313 6126 2315
+rect -200 2312 6126 2313
+rect -340 2281 6454 2282
+rect -340 2225 -328 2281
+rect -272 2279 6386 2281
+rect -272 2227 1031 2279
+rect 1083 2227 1947 2279
+rect 1999 2227 2059 2279
+rect 2111 2227 2975 2279
+rect 3027 2227 3087 2279
+rect 3139 2227 4003 2279
+rect 4055 2227 4115 2279
+rect 4167 2227 5031 2279
+rect 5083 2227 6386 2279
+rect -272 2225 6386 2227
+rect 6442 2225 6454 2281
+rect -340 2224 6454 2225
+rect -340 2183 6454 2184
+rect -340 2127 -328 2183
+rect -272 2181 6386 2183
+rect -272 2129 1031 2181
+rect 1083 2129 1947 2181
+rect 1999 2129 2059 2181
+rect 2111 2129 2975 2181
+rect 3027 2129 3087 2181
+rect 3139 2129 4003 2181
+rect 4055 2129 4115 2181
+rect 4167 2129 5031 2181
+rect 5083 2129 6386 2181
+rect -272 2127 6386 2129
+rect 6442 2127 6454 2183
+rect -340 2126 6454 2127
+rect -12 2095 6314 2096
+rect -12 2093 6246 2095
+rect -12 2041 2517 2093
+rect 2569 2041 3545 2093
+rect 3597 2041 6246 2093
+rect -12 2039 6246 2041
+rect 6302 2039 6314 2095
+rect -12 2038 6314 2039
+rect -200 2007 6126 2008
+rect -200 1951 -188 2007
+rect -132 2005 6126 2007
+rect -132 1953 1489 2005
+rect 1541 1953 4573 2005
+rect 4625 1953 6126 2005
+rect -132 1951 6126 1953
+rect -200 1950 6126 1951
+rect -480 1235 1102 1236
+rect -480 1179 -468 1235
+rect -412 1233 1102 1235
+rect -412 1181 1038 1233
+rect 1090 1181 1102 1233
+rect -412 1179 1102 1181
+rect -480 1178 1102 1179
+rect 5012 1235 6594 1236
+rect 5012 1233 6526 1235
+rect 5012 1181 5024 1233
+rect 5076 1181 6526 1233
+rect 5012 1179 6526 1181
+rect 6582 1179 6594 1235
+rect 5012 1178 6594 1179
 << via2 >>
-rect 6246 3173 6302 3229
-rect 6386 2401 6442 2457
-rect 6666 2313 6722 2369
-rect 6526 2225 6582 2281
-rect 6246 2121 6302 2177
-rect 6386 1349 6442 1405
-rect 6666 1261 6722 1317
-rect 6526 1173 6582 1229
+rect -468 3173 -412 3229
+rect 6526 3173 6582 3229
+rect 6246 2401 6302 2457
+rect -188 2313 -132 2369
+rect -328 2225 -272 2281
+rect 6386 2225 6442 2281
+rect -328 2127 -272 2183
+rect 6386 2127 6442 2183
+rect 6246 2039 6302 2095
+rect -188 1951 -132 2007
+rect -468 1179 -412 1235
+rect 6526 1179 6582 1235
 << metal3 >>
-rect 6234 3229 6314 3241
-rect 6234 3173 6246 3229
-rect 6302 3173 6314 3229
-rect 6234 2177 6314 3173
-rect 6234 2121 6246 2177
-rect 6302 2121 6314 2177
-rect 6234 2109 6314 2121
-rect 6374 2457 6454 2469
-rect 6374 2401 6386 2457
-rect 6442 2401 6454 2457
-rect 6374 1405 6454 2401
-rect 6654 2369 6734 2381
-rect 6654 2313 6666 2369
-rect 6722 2313 6734 2369
-rect 6374 1349 6386 1405
-rect 6442 1349 6454 1405
-rect 6374 1337 6454 1349
-rect 6514 2281 6594 2293
-rect 6514 2225 6526 2281
-rect 6582 2225 6594 2281
-rect 6514 1229 6594 2225
-rect 6654 1317 6734 2313
-rect 6654 1261 6666 1317
-rect 6722 1261 6734 1317
-rect 6654 1249 6734 1261
-rect 6514 1173 6526 1229
-rect 6582 1173 6594 1229
-rect 6514 1161 6594 1173
+rect -480 3229 -400 3241
+rect -480 3173 -468 3229
+rect -412 3173 -400 3229
+rect -480 1235 -400 3173
+rect 6514 3229 6594 3241
+rect 6514 3173 6526 3229
+rect 6582 3173 6594 3229
+rect -200 2369 -120 2469
+rect -200 2313 -188 2369
+rect -132 2313 -120 2369
+rect -340 2281 -260 2293
+rect -340 2225 -328 2281
+rect -272 2225 -260 2281
+rect -340 2183 -260 2225
+rect -340 2127 -328 2183
+rect -272 2127 -260 2183
+rect -340 2115 -260 2127
+rect -200 2007 -120 2313
+rect -200 1951 -188 2007
+rect -132 1951 -120 2007
+rect -200 1939 -120 1951
+rect 6234 2457 6314 2469
+rect 6234 2401 6246 2457
+rect 6302 2401 6314 2457
+rect 6234 2095 6314 2401
+rect 6374 2281 6454 2293
+rect 6374 2225 6386 2281
+rect 6442 2225 6454 2281
+rect 6374 2183 6454 2225
+rect 6374 2127 6386 2183
+rect 6442 2127 6454 2183
+rect 6374 2115 6454 2127
+rect 6234 2039 6246 2095
+rect 6302 2039 6314 2095
+rect 6234 1939 6314 2039
+rect -480 1179 -468 1235
+rect -412 1179 -400 1235
+rect -480 1167 -400 1179
+rect 6514 1235 6594 3173
+rect 6514 1179 6526 1235
+rect 6582 1179 6594 1235
+rect 6514 1167 6594 1179
 << labels >>
-rlabel metal3 6514 1161 6594 2293 0 da
+rlabel metal3 6234 1939 6314 2469 0 da
 port 1 nsew
-rlabel metal3 6654 1249 6734 2381 0 db
+rlabel metal3 -200 1939 -120 2469 0 db
 port 2 nsew
-rlabel metal3 6234 2109 6314 3241 0 g
+rlabel metal3 6514 1167 6594 3241 0 g
 port 3 nsew
-rlabel metal3 6374 1337 6454 2469 0 s
+rlabel metal3 6374 2115 6454 2293 0 s
 port 4 nsew
-rlabel metal1 -178 -58 6912 0 0 vss
+rlabel metal1 -658 -58 6772 0 0 vss
 port 5 nsew
 << end >>

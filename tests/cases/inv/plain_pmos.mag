@@ -114,31 +114,31 @@ rect 4 762 438 765
 rect 0 714 58 726
 rect 0 338 12 714
 rect 46 338 58 714
-rect 0 263 58 338
-rect 0 211 3 263
-rect 55 211 58 263
-rect 0 205 58 211
+rect 0 175 58 338
 rect 128 714 186 726
 rect 128 338 140 714
 rect 174 338 186 714
-rect 128 175 186 338
+rect 128 263 186 338
+rect 128 211 131 263
+rect 183 211 186 263
+rect 128 205 186 211
 rect 256 714 314 726
 rect 256 338 268 714
 rect 302 338 314 714
-rect 256 263 314 338
-rect 256 211 259 263
-rect 311 211 314 263
-rect 256 205 314 211
+rect 0 123 3 175
+rect 55 123 58 175
+rect 0 117 58 123
+rect 256 175 314 338
 rect 384 714 442 726
 rect 384 338 396 714
 rect 430 338 442 714
-rect 128 123 131 175
-rect 183 123 186 175
-rect 128 117 186 123
-rect 384 175 442 338
-rect 384 123 387 175
-rect 439 123 442 175
-rect 384 117 442 123
+rect 384 263 442 338
+rect 384 211 387 263
+rect 439 211 442 263
+rect 384 205 442 211
+rect 256 123 259 175
+rect 311 123 314 175
+rect 256 117 314 123
 rect -178 0 -120 40
 rect 1042 40 1054 906
 rect 1088 40 1100 906
@@ -152,57 +152,57 @@ rect 380 808 432 817
 rect 380 774 426 808
 rect 426 774 432 808
 rect 380 765 432 774
-rect 3 211 55 263
-rect 259 211 311 263
-rect 131 123 183 175
-rect 387 123 439 175
+rect 131 211 183 263
+rect 3 123 55 175
+rect 387 211 439 263
+rect 259 123 311 175
 << metal2 >>
-rect 368 819 642 820
-rect 368 817 574 819
+rect 368 819 922 820
+rect 368 817 854 819
 rect 368 765 380 817
-rect 432 765 574 817
-rect 368 763 574 765
-rect 630 763 642 819
-rect 368 762 642 763
-rect -12 265 782 266
-rect -12 263 714 265
-rect -12 211 3 263
-rect 55 211 259 263
-rect 311 211 714 263
-rect -12 209 714 211
-rect 770 209 782 265
-rect -12 208 782 209
-rect -12 177 922 178
-rect -12 175 854 177
-rect -12 123 131 175
-rect 183 123 387 175
-rect 439 123 854 175
-rect -12 121 854 123
-rect 910 121 922 177
-rect -12 120 922 121
+rect 432 765 854 817
+rect 368 763 854 765
+rect 910 763 922 819
+rect 368 762 922 763
+rect -12 265 642 266
+rect -12 263 574 265
+rect -12 211 131 263
+rect 183 211 387 263
+rect 439 211 574 263
+rect -12 209 574 211
+rect 630 209 642 265
+rect -12 208 642 209
+rect -12 177 782 178
+rect -12 175 714 177
+rect -12 123 3 175
+rect 55 123 259 175
+rect 311 123 714 175
+rect -12 121 714 123
+rect 770 121 782 177
+rect -12 120 782 121
 << via2 >>
-rect 574 763 630 819
-rect 714 209 770 265
-rect 854 121 910 177
+rect 854 763 910 819
+rect 574 209 630 265
+rect 714 121 770 177
 << metal3 >>
-rect 562 819 642 852
-rect 562 763 574 819
-rect 630 763 642 819
-rect 562 730 642 763
-rect 702 265 782 298
-rect 702 209 714 265
-rect 770 209 782 265
-rect 702 176 782 209
-rect 842 177 922 210
-rect 842 121 854 177
-rect 910 121 922 177
-rect 842 88 922 121
+rect 842 819 922 852
+rect 842 763 854 819
+rect 910 763 922 819
+rect 842 730 922 763
+rect 562 265 642 298
+rect 562 209 574 265
+rect 630 209 642 265
+rect 562 176 642 209
+rect 702 177 782 210
+rect 702 121 714 177
+rect 770 121 782 177
+rect 702 88 782 121
 << labels >>
-rlabel metal3 842 88 922 210 0 d
+rlabel metal3 562 176 642 298 0 d
 port 1 nsew
-rlabel metal3 562 730 642 852 0 g
+rlabel metal3 842 730 922 852 0 g
 port 2 nsew
-rlabel metal3 702 176 782 298 0 s
+rlabel metal3 702 88 782 210 0 s
 port 3 nsew
 rlabel metal1 -178 -58 1100 0 0 vdd
 port 4 nsew

@@ -121,38 +121,38 @@ rect 4 762 686 765
 rect 0 714 58 726
 rect 0 338 12 714
 rect 46 338 58 714
-rect 0 263 58 338
-rect 0 211 3 263
-rect 55 211 58 263
-rect 0 205 58 211
+rect 0 175 58 338
 rect 158 714 216 726
 rect 158 338 170 714
 rect 204 338 216 714
-rect 158 175 216 338
+rect 158 263 216 338
+rect 158 211 161 263
+rect 213 211 216 263
+rect 158 205 216 211
 rect 316 714 374 726
 rect 316 338 328 714
 rect 362 338 374 714
-rect 316 263 374 338
-rect 316 211 319 263
-rect 371 211 374 263
-rect 316 205 374 211
+rect 0 123 3 175
+rect 55 123 58 175
+rect 0 117 58 123
+rect 316 175 374 338
 rect 474 714 532 726
 rect 474 338 486 714
 rect 520 338 532 714
-rect 158 123 161 175
-rect 213 123 216 175
-rect 158 117 216 123
-rect 474 175 532 338
+rect 474 263 532 338
+rect 474 211 477 263
+rect 529 211 532 263
+rect 474 205 532 211
 rect 632 714 690 726
 rect 632 338 644 714
 rect 678 338 690 714
-rect 632 263 690 338
-rect 632 211 635 263
-rect 687 211 690 263
-rect 632 205 690 211
-rect 474 123 477 175
-rect 529 123 532 175
-rect 474 117 532 123
+rect 316 123 319 175
+rect 371 123 374 175
+rect 316 117 374 123
+rect 632 175 690 338
+rect 632 123 635 175
+rect 687 123 690 175
+rect 632 117 690 123
 rect -178 0 -120 40
 rect 1290 40 1302 906
 rect 1336 40 1348 906
@@ -166,59 +166,59 @@ rect 628 808 680 817
 rect 628 774 674 808
 rect 674 774 680 808
 rect 628 765 680 774
-rect 3 211 55 263
-rect 319 211 371 263
-rect 161 123 213 175
-rect 635 211 687 263
-rect 477 123 529 175
+rect 161 211 213 263
+rect 3 123 55 175
+rect 477 211 529 263
+rect 319 123 371 175
+rect 635 123 687 175
 << metal2 >>
-rect 616 819 890 820
-rect 616 817 822 819
+rect 616 819 1170 820
+rect 616 817 1102 819
 rect 616 765 628 817
-rect 680 765 822 817
-rect 616 763 822 765
-rect 878 763 890 819
-rect 616 762 890 763
-rect -12 265 1030 266
-rect -12 263 962 265
-rect -12 211 3 263
-rect 55 211 319 263
-rect 371 211 635 263
-rect 687 211 962 263
-rect -12 209 962 211
-rect 1018 209 1030 265
-rect -12 208 1030 209
-rect -12 177 1170 178
-rect -12 175 1102 177
-rect -12 123 161 175
-rect 213 123 477 175
-rect 529 123 1102 175
-rect -12 121 1102 123
-rect 1158 121 1170 177
-rect -12 120 1170 121
+rect 680 765 1102 817
+rect 616 763 1102 765
+rect 1158 763 1170 819
+rect 616 762 1170 763
+rect -12 265 890 266
+rect -12 263 822 265
+rect -12 211 161 263
+rect 213 211 477 263
+rect 529 211 822 263
+rect -12 209 822 211
+rect 878 209 890 265
+rect -12 208 890 209
+rect -12 177 1030 178
+rect -12 175 962 177
+rect -12 123 3 175
+rect 55 123 319 175
+rect 371 123 635 175
+rect 687 123 962 175
+rect -12 121 962 123
+rect 1018 121 1030 177
+rect -12 120 1030 121
 << via2 >>
-rect 822 763 878 819
-rect 962 209 1018 265
-rect 1102 121 1158 177
+rect 1102 763 1158 819
+rect 822 209 878 265
+rect 962 121 1018 177
 << metal3 >>
-rect 810 819 890 852
-rect 810 763 822 819
-rect 878 763 890 819
-rect 810 730 890 763
-rect 950 265 1030 298
-rect 950 209 962 265
-rect 1018 209 1030 265
-rect 950 176 1030 209
-rect 1090 177 1170 210
-rect 1090 121 1102 177
-rect 1158 121 1170 177
-rect 1090 88 1170 121
+rect 1090 819 1170 852
+rect 1090 763 1102 819
+rect 1158 763 1170 819
+rect 1090 730 1170 763
+rect 810 265 890 298
+rect 810 209 822 265
+rect 878 209 890 265
+rect 810 176 890 209
+rect 950 177 1030 210
+rect 950 121 962 177
+rect 1018 121 1030 177
+rect 950 88 1030 121
 << labels >>
-rlabel metal3 1090 88 1170 210 0 d
+rlabel metal3 810 176 890 298 0 d
 port 1 nsew
-rlabel metal3 810 730 890 852 0 g
+rlabel metal3 1090 730 1170 852 0 g
 port 2 nsew
-rlabel metal3 950 176 1030 298 0 s
+rlabel metal3 950 88 1030 210 0 s
 port 3 nsew
 rlabel metal1 -178 -58 1348 0 0 vss
 port 4 nsew
