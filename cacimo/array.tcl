@@ -149,10 +149,18 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
     set trackspan [expr {[llength $drainnets] * $track_pitch + $track_height}]
     set rowheight [expr {$trackspan + 300 + $tallest + $bar_gap + $bar_height}]
     set lower [expr {[llength $allrows] / 2}]
+
+    # Rows facing the same way sit one band apart, while the two middle rows
+    # face each other across both track sets; pad the shorter of the two steps
+    # so that every row, the dummy rows included, lies on one pitch.
+    set facing [expr {$trackspan + 300 - $bar_height - $bar_gap}]
     set y $margin
     set turn 0
     set index 0
     foreach row $allrows {
+        if {$index > 0} {
+            incr y [expr {$index == $lower ? max(0, -$facing) : max(0, $facing)}]
+        }
         if {$row eq ""} {
             set row [string repeat . $columns]
         }
