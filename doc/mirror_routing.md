@@ -80,10 +80,10 @@ sit further apart than two rows that face the same way. Every other step
 between rows is padded by the difference (970 nm in the mirrors), which keeps
 the dummy rows at the array's own pitch, as the invariant check asks. The
 padding did not move any capacitance above, which we extracted again after it
-at commit f0c4a02.
+at commit c9817d9.
 
 The second pair of spines and the padding make the array larger. The sign-off's
 area figure of mirror_n goes from 816.46 um2 at c0b3456 to 855.34 um2 at
-f09a8fd and 927.89 um2 at f0c4a02, and that of mirror_p from 822.91 to 861.98
+f09a8fd and 927.89 um2 at c9817d9, and that of mirror_p from 822.91 to 861.98
 and 934.75 um2, from `signoff run signoff/cccs.toml --only
 drc,lvs,pex,lef,rebuilt,faults` at each commit.
