@@ -5,6 +5,21 @@ the 8-core one it runs on now. Every part below has a budget in minutes on two
 cores, and a part that grows past its budget is split or cut back before it lands.
 The table is renewed whenever a bench, a cell or a fault is added.
 
+## Measured at commit 06de6d6
+
+The invariant check gained its probe cases (35 drawn cases in all), the mirrors
+their symmetric routing, and the bench tests now run their decks through
+`signoff sim`. No bench, cell or fault of the sign-off was added. On a clean
+clone of that commit, on the 8-core machine:
+
+| Part | What runs | Measured |
+|---|---|---|
+| whole CI | `bash .ci/run` with every core free, 273 tcltest cases | 35.7 s |
+| tests, 2 cores | `taskset -c 0,1 tclsh tests/all.tcl` | 21.6 s |
+| whole sign-off, 2 cores | `taskset -c 0,1 signoff run signoff/cccs.toml` | 10.6 s |
+
+Every part stays far inside its budget below.
+
 ## Measured at commit 4a423c1
 
 The block's schematic (xschem/cccs.sch with its primitive cells) replaced the
