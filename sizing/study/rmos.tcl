@@ -3,7 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $here thd.tcl]
+source [file join $root benches thd.tcl]
 source [file join $here runner.tcl]
 
 namespace eval study {
