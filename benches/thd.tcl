@@ -17,7 +17,11 @@ namespace eval thd {
 
     # Tolerances
     variable step_tolerance 1e-3    ;# of a step, on each time and sweep value
-    variable span_tolerance 1e-6    ;# relative, on the window's length
+    # ngspice runs the transient on the six-digit step it echoes, so the
+    # window misses whole periods by a few parts in 1e6. A window off by a
+    # part e of its length leaks about e of the fundamental into each
+    # harmonic bin, so 1e-5 leaves the floor near -100 dB.
+    variable span_tolerance 1e-5    ;# relative, on the window's length
     variable end_tolerance 1e-6     ;# relative to peak, on the sweep's ends
     # ngspice echoes the setup to six significant digits, so a settle time of
     # exactly the limit can read up to 5e-6 short of it

@@ -488,23 +488,23 @@ proc stretched {setup fraction} {
     lmap time [window_times $setup] {expr {$settle + ($time - $settle) * (1.0 + $fraction)}}
 }
 
-test thd-2.16 {a window 0.5e-6 longer than its periods passes} -setup {
+test thd-2.16 {a window 0.5e-5 longer than its periods passes} -setup {
     set folder [synthetic [scratch]]
 } -body {
-    write_window $folder $bench [stretched $bench 0.5e-6]
+    write_window $folder $bench [stretched $bench 0.5e-5]
     passes $folder
 } -cleanup {
     file delete -force $folder
 } -result $passed
 
-test thd-2.17 {a window 2e-6 longer than its periods fails} -setup {
+test thd-2.17 {a window 2e-5 longer than its periods fails} -setup {
     set folder [synthetic [scratch]]
 } -body {
-    write_window $folder $bench [stretched $bench 2e-6]
+    write_window $folder $bench [stretched $bench 2e-5]
     post $folder
 } -cleanup {
     file delete -force $folder
-} -result {1 {thd: the window spans 2.000004 periods, not 2}}
+} -result {1 {thd: the window spans 2.00004 periods, not 2}}
 
 # DC sweep and fit limits
 test thd-3.1 {a fit of order 5 passes} -setup {
