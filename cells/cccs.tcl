@@ -17,11 +17,11 @@ set cells(cccs_sf) {
 set cells(cccs_m23) {
     primitive mirror
     device nfet_01v8
-    w 3
+    w 2.7
     l 2
     fingers 2
     units 4
-    ratio 1.0433
+    ratio 1.0481
     pattern ABBA/BAAB
     dummies 1
     ring vss
@@ -86,7 +86,7 @@ set cells(cccs_rin) {
 set cells(cccs_rmos) {
     primitive rmos_array
     device nfet_01v8_lvt
-    w 4.19
+    w 4.26
     l 2
     fingers 1
     units 2
@@ -100,7 +100,7 @@ set cells(cccs_rbody) {
     primitive respair
     device res_high_po
     w 0.69
-    l 42.550
+    l 42.525
     units 4
     dummies 1
     ring vss

@@ -41,14 +41,14 @@ proc study::deck {corner} {
         "vfg fg 0 0.5" \
         "xf fd fg fsm 0 sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 nf=1 m=32" \
         "" \
-        "* shunt device: nfet_01v8 24/2 as a diode at the branch current" \
+        "* shunt device: nfet_01v8 21.6/2 as a diode at the branch current" \
         "im 0 md $ib" \
         "vmd md mg 0" \
-        "xm mg mg 0 0 sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1" \
+        "xm mg mg 0 0 sky130_fd_pr__nfet_01v8 W=21.6 L=2 nf=1" \
         "vm2 m2d 0 $vcm" \
-        "xm2 m2d mg 0 0 sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1" \
+        "xm2 m2d mg 0 0 sky130_fd_pr__nfet_01v8 W=21.6 L=2 nf=1" \
         "vm3 m3d 0 $study::vnc" \
-        "xm3 m3d mg 0 0 sky130_fd_pr__nfet_01v8 W=24 L=2 nf=1" \
+        "xm3 m3d mg 0 0 sky130_fd_pr__nfet_01v8 W=21.6 L=2 nf=1" \
         "" \
         "* source: pfet_01v8_lvt 80/1 as a diode at the branch current" \
         "vps ps 0 $vdd" \

@@ -90,8 +90,11 @@ set area1 [expr {([dict get $avt nfet_03v3_nvt] / $sigma_v1) ** 2}]
 set units1 [expr {int([up [expr {$area1 / $l1 / ($w1_finger * $fingers1)}] 2])}]
 set w1 [expr {$units1 * $w1_finger * $fingers1}]
 
-# M2 and M3: 24/2 um from the level study (X and condition 1); their term is checked
-set w2 3
+# M2 and M3: 21.6/2 um. The level study (X and condition 1) allows 24/2, but
+# at that W/L the static HD3 at tt and gain 2.1 nulls between the Rmos term
+# and M3's tracking error, and the transient at 2.4 MHz then reads 3.5 dB
+# worse than the static fit (doc/thd.md). Their offset term is checked.
+set w2 2.7
 set l2 2
 set fingers2 2
 set units2 4

@@ -3,7 +3,7 @@
 These are the DC levels of the cccs schematic (xschem/cccs.sch with the sizes
 of cells/cccs.tcl, netlisted by make into build/spice/cccs.spice), with no
 layout, at the three corners of the specification and at the four crossings.
-Every figure was made by `tclsh sizing/study/levels.tcl` on 2026-12-22, which runs
+Every figure was made by `tclsh sizing/study/levels.tcl` on 2026-12-23, which runs
 one ngspice deck a corner in build/study/levels/. vctrl is at vdd, where the Rmos current is largest, and
 each output is held at the input level read from the operating point with zero
 input.
@@ -16,25 +16,25 @@ and plus (high side: PMOS cascode and source) the amplified swing of
 2.5 x 5 uA x Rin, and M1's Vds over its Vdsat at the positive peak. The gain at
 vctrl = vdd is the highest the block reaches, and it must be at least 2.5.
 The common-mode output offset is the mean of the two output currents with zero
-input (positive out of the block), once as drawn (M3 fingers of 3.1299 um) and
+input (positive out of the block), once as drawn (M3 fingers of 2.82987 um) and
 once with M3 as wide as M2, which shows what the width compensation does.
 
 | Quantity | tt | ss | ff | ss cold | ff hot | ss, res high | ff, res low |
 |---|---|---|---|---|---|---|---|
 | Rin (kOhm) | 5 | 4.37 | 5.58 | 4.12 | 5.92 | 5.83 | 4.18 |
 | input level (V) | 0.486 | 0.483 | 0.49 | 0.47 | 0.502 | 0.483 | 0.49 |
-| buffer output (V) | 0.432 | 0.45 | 0.405 | 0.342 | 0.512 | 0.45 | 0.405 |
-| node X (V) | 0.724 | 0.719 | 0.736 | 0.769 | 0.682 | 0.717 | 0.737 |
+| buffer output (V) | 0.432 | 0.45 | 0.405 | 0.343 | 0.512 | 0.451 | 0.405 |
+| node X (V) | 0.733 | 0.729 | 0.745 | 0.778 | 0.692 | 0.728 | 0.745 |
 | signal-ground buffer X (V) | 0.794 | 0.798 | 0.795 | 0.829 | 0.76 | 0.796 | 0.796 |
-| M3 drain (V) | 0.199 | 0.221 | 0.17 | 0.169 | 0.217 | 0.218 | 0.17 |
+| M3 drain (V) | 0.199 | 0.221 | 0.17 | 0.169 | 0.218 | 0.219 | 0.17 |
 | PMOS source drain (V) | 0.971 | 0.913 | 1.06 | 1.01 | 0.803 | 0.88 | 1.13 |
 | output swing 2.5 x 5 uA x Rin (mV) | 62.5 | 54.6 | 69.7 | 51.5 | 74 | 72.8 | 52.3 |
-| 1: M2 margin at the negative peak (mV) | 179 | 183 | 174 | 127 | 237 | 171 | 185 |
+| 1: M2 margin at the negative peak (mV) | 170 | 173 | 166 | 119 | 228 | 161 | 177 |
 | 2: signal-ground follower margin (mV) | 228 | 218 | 246 | 299 | 161 | 216 | 247 |
-| 3: output window, low side (mV) | 46.7 | 42.1 | 48.8 | 47.3 | 41.3 | 40.2 | 49.1 |
+| 3: output window, low side (mV) | 40.5 | 35 | 43.7 | 41.7 | 35 | 33.1 | 44 |
 | 3: output window, high side (mV) | 121 | 104 | 113 | 69.9 | 27.6 | 54.3 | 119 |
-| 4: M1 margin at the positive peak (mV) | 145 | 139 | 104 | 299 | 22.5 | 117 | 182 |
+| 4: M1 margin at the positive peak (mV) | 151 | 147 | 105 | 304 | 29.2 | 124 | 186 |
 | supply current (mA) | 0.361 | 0.357 | 0.362 | 0.344 | 0.362 | 0.35 | 0.365 |
-| gain at vctrl = vdd | 4.62 | 2.62 | 8.46 | 5 | 3.41 | 3.47 | 6.36 |
-| common-mode output offset, M3 widened as drawn (uA) | -1.01 | -1.09 | -0.884 | -1.5 | -0.448 | -1.06 | -1.2 |
-| common-mode output offset, M3 equal to M2 (uA) | 0.957 | 0.889 | 1.05 | 0.495 | 1.43 | 0.893 | 0.75 |
+| gain at vctrl = vdd | 4.61 | 2.61 | 8.43 | 4.99 | 3.41 | 3.45 | 6.34 |
+| common-mode output offset, M3 widened as drawn (uA) | -0.766 | -0.795 | -0.734 | -1.34 | -0.154 | -0.765 | -1.05 |
+| common-mode output offset, M3 equal to M2 (uA) | 1.08 | 1.04 | 1.15 | 0.61 | 1.56 | 1.04 | 0.851 |
