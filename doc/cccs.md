@@ -52,7 +52,7 @@ that leaves saturation at the signal peaks shows up as distortion.
 
 | Case | Rule | State |
 |---|---|---|
-| Output swing | the output window holds input level +/- 2.5 x 5 uA x Rin,high at every corner, and a loaded THD row is run | not built yet, listed under the pending row cccs:spec:thd_fft |
+| Output swing | the output window holds input level +/- 2.5 x 5 uA x Rin,high at every corner, and a loaded THD row is run | the level study holds the window (doc/study_levels.md), and the row thd_fft_loaded of signoff/cccs.toml runs the thd_loaded bench |
 | Gain sign | iin positive into the block, iout positive out, A positive, tune reports the signed gain | benches/tune.sp reports the signed gain, and tests/benches.test holds its sign positive and checks it against an AC run |
 
 ## Changes from the architecture
@@ -98,7 +98,7 @@ review checked before they were built (doc/design_review.rst, rows D1 to D5).
    for this pair, but its model overflowed during the operating point at ss.
 
 Everything else is as the architecture has it: Rin of 5 kOhm, M2 and M3 of
-nfet_01v8 24/2 um, cascoded outputs, and every bias from ibias. The sizes are
+nfet_01v8 (21.6/2 um, see Distortion), cascoded outputs, and every bias from ibias. The sizes are
 stated once, in cells/cccs.tcl, which `tclsh sizing/size.tcl` writes from the
 budgets.
 
@@ -110,3 +110,29 @@ The margin to the 3 uA row is small, because a 40-sample 3 sigma can read
 Rin (the follower term falls as 1 / Rin while the Rmos THD rises as Rin
 squared) and a larger M1 against the phase budget. The same run gives a phase
 lag at 12 MHz of 21 to 25 degrees at vctrl = vdd, the highest gain.
+
+## Distortion
+
+The thd and thd_loaded benches (doc/thd.md) drive the rated 10 uA peak
+differential sine at 2.4 MHz at both trimmed gains. On the block's schematic
+THD is -50.9 dB at worst (ss, gain 2.5), and -50.2 dB with each output driving
+an Rin to the input level, against the -45 dB limit. It is almost all HD3. The
+FFT of the transient and the polynomial fit of the static transfer agree within
+2.2 dB at every corner and gain.
+
+The static HD3 is the sum of two terms of opposite sign, the Rmos and follower
+term and M3's tracking error under its cascode, and it passes through a null
+inside the tuning range at some corners. Near a null the transient reads worse
+than the fit, because the gate capacitance at node X draws a current that
+carries X's square-law swing and turns the phase of the third harmonic. M2 and
+M3 are sized at 21.6/2 um so that the null at tt falls below gain 2.1
+(doc/thd.md, Static against dynamic distortion).
+
+HD2 on the schematic is -123 dB at every point, which is the numerical floor of
+the bench and not a property of the block: both halves are identical, so even
+orders cancel in the differential output. The stretch row hd2 therefore says
+nothing yet. On the extracted block, unequal wiring of the two halves gives a
+real HD2, and with mismatch every sample of the Monte Carlo run has an
+asymmetric pair of halves, so HD2 then follows the mismatch of M2, M3, the
+followers and the sources. Both runs are owed.
+

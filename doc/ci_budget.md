@@ -5,6 +5,14 @@ the 8-core one it runs on now. Every part below has a budget in minutes on two
 cores, and a part that grows past its budget is split or cut back before it lands.
 The table is renewed whenever a bench, a cell or a fault is added.
 
+## The thd benches
+
+The thd and thd_loaded benches each run at three corners and two gains, a trim,
+a DC sweep and a transient of six periods a run. Pinned to two cores
+(`taskset -c 0,1 signoff sim signoff/cccs.toml thd --schematic`) they took
+4.4 s and 6.2 s at commit 62855b4. Their budget on two cores is 2 minutes each,
+and the extracted block will cost more per run.
+
 ## Measured at commit 06de6d6
 
 The invariant check gained its probe cases (35 drawn cases in all), the mirrors
