@@ -113,8 +113,8 @@ The first cut missed the offset row by a factor of two, so the architecture was 
    * - D3
      - M1's saturation margin at the positive input peak is thin at ff 85 C 1.4 V: X at 0.675 V, the buffer output at 0.562 V and Vdsat1 of 80 mV leave 31 mV, and 3 uA of common-mode input current per pin takes another 13 mV. Judged by 4kT/q in weak inversion the margin is already negative.
      - Medium.
-     - Not fixed yet. The block as sized keeps 22.5 mV at ff 85 C 1.4 V, with no common-mode input current. Letting the signal-ground level follow the native's Vgs, or a longer M2 that raises X, are the levers.
-     - `tclsh sizing/study/levels.tcl` (doc/study_levels.md), condition 4. Still open: the common-mode input current is not swept in any run yet.
+     - None needed so far. With M2 and M3 at 21.6/2 um (row T1) X sits about 10 mV higher, and the block keeps 29.2 mV at ff 85 C 1.4 V with no common-mode input current. With 3 uA per pin it keeps 15.5 mV at vctrl = vdd, the worst case, and 29.6 mV at the gain-2.5 trim. Letting the signal-ground level follow the native's Vgs, or a longer M2 that raises X, are the levers if the extracted block loses it.
+     - `tclsh sizing/study/levels.tcl` (doc/study_levels.md), condition 4, and `tclsh sizing/study/cm_input.tcl` (doc/study_cm_input.md), which sweeps -3 to +3 uA per pin at every corner and crossing. The same sweep found row C1.
    * - D4
      - With Rmos, a pair of res_xhigh_po resistors and the kit's p-well to deep n-well diode, the operating point put the p-well at 0.531 V with both Rmos terminals at 0.476 V, and with linear resistors it did not finish in 10 minutes. The diode alone behaves.
      - Medium for the extracted netlist, which will carry the diode.
@@ -195,4 +195,22 @@ Findings of the THD bench
      - Medium. A binding row failed, and the static figure read 3.5 dB better than the block does at 2.4 MHz.
      - M2 and M3 are 21.6/2 um (sizing/size.tcl), which moves the static null below gain 2.1 at tt at an unchanged offset budget. Two attempts that removed M3's tracking error (a cascode on M2, a higher M3 drain) moved the null onto other points, and halving the gate area at the same W/L took 3 sigma of offset to 2.91 uA (doc/thd.md, Static against dynamic distortion). The transient's own X-node term was not lowered.
      - `signoff sim signoff/cccs.toml thd --schematic`: worst agreement 2.21 dB (tt, 2.1), THD -50.9 dB at worst. The extracted block will move the null and is not built yet.
+
+Findings of the common-mode input study
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - C1
+     - With vctrl held at its trim, 3 uA of common-mode input current per pin changes the differential gain by 2.4 to 10.5 % at every corner and crossing (worst ff, gain 2.1), and by 0.8 to 3.5 % per uA. The current drops across each Rin and lifts both inputs by 14 to 20 mV. The followers pass the lift to both ends of Rmos and to its body, while its gate stays at vctrl, so Rmos loses overdrive. At K = 2.5 the Q of an equal-R, equal-C Sallen-Key section moves by five times the gain's change, 12 to 44 % here. The block's own common-mode output offset of -0.15 to -1.34 uA already moves the next stage's gain by 0.25 to 2.2 %.
+     - High for the filter. No row of the specification sees it, because every bench drives a balanced input.
+     - Not fixed. More overdrive is not available, because at ss the 2.5 trim already puts vctrl at 1.37 V with vdd at 1.4 V. Holding the common mode of the inputs in place of the signal-ground node still leaves 0.53 to 1.22 % and adds 0.49 to 0.67 uA of offset sigma. Driving the Rmos gate from vctrl plus the movement of the buffer outputs' common mode leaves at most 0.73 % with an ideal source, and needs another buffer and branch. Either is a change of the architecture and needs its design review first. A tuning loop that sees the same common-mode current would trim the error out, which the filter's architecture must then provide.
+     - `tclsh sizing/study/cm_input.tcl` (doc/study_cm_input.md), at every corner and crossing, with the two levers as variants. Listed in signoff/pending under the operating-point study.
 
