@@ -1,5 +1,6 @@
-# The tune post script, the gain trim, the sign of the gain and the startup
-# bench with a stuck bias, the decks run by signoff sim
+# The tune post script, the gain trim, the sign of the gain, the startup
+# bench with a stuck bias and the ac bench's phase against a deck of its own,
+# the decks run by signoff sim
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -194,13 +195,14 @@ proc run_folder {name bench} {
     lindex $folders 0
 }
 
-proc run_log {name bench} {
-    read_file [file join [run_folder $name $bench] run.log]
+proc run_log {name bench {log run.log}} {
+    read_file [file join [run_folder $name $bench] $log]
 }
 
-# Last value printed as "KEY = value" in the run's log, or ""
-proc figure {name bench key} {
-    lindex [regexp -all -inline -line "^\\s*$key\\s*=\\s*(\\S+)\\s*$" [run_log $name $bench]] end
+# Last value printed as "KEY = value" in the run's log, or in the post
+# script's, or ""
+proc figure {name bench key {log run.log}} {
+    lindex [regexp -all -inline -line "^\\s*$key\\s*=\\s*(\\S+)\\s*$" [run_log $name $bench $log]] end
 }
 
 # Gains at vctrl = 0 and at vctrl = vdd from the tune bench's sweep
@@ -275,5 +277,15 @@ test trim-1.3 {target under the gain at vctrl = 0 fails} -body {
     list [expr {$code != 0}] [regexp -line {^Error: trim: .* below } [run_log trim_below trim]] \
         [figure trim_below trim vctrl_trim]
 } -result {1 1 {}}
+
+# Phase lag at 12 MHz
+test phase-1.1 {the ac bench and a spot AC deck at its trimmed vctrl agree within 0.05 degrees} -body {
+    simulate ac signoff/cccs.toml ac --at gain_target=2.1
+    set vctrl [figure ac ac vctrl_trim]
+    set lag [figure ac ac phase_lag_deg post.log]
+    simulate phase_ac tests/cases/benches.toml phase_ac --at vctrl_at=$vctrl
+    set spot [figure phase_ac phase_ac phase_lag_deg]
+    list [string is double -strict $lag] [string is double -strict $spot] [expr {abs($lag - $spot) < 0.05}]
+} -result {1 1 1}
 
 cleanupTests

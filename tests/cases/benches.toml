@@ -1,4 +1,5 @@
-# Decks that tests/benches.test runs through signoff sim. No row of the
+# Decks that tests/benches.test runs through signoff sim, and the operating
+# point behind the hand estimate of the noise (doc/noise.md). No row of the
 # specification names these benches, so signoff judges none of their figures.
 include = "signoff/cccs.limits.toml"
 name = "cccs_cases"
@@ -22,4 +23,14 @@ minutes = 2
 [[bench]]
 name = "startup_no_ibias"
 deck = "tests/cases/startup_no_ibias.sp"
+minutes = 2
+
+[[bench]]
+name = "noise_op"
+deck = "tests/cases/noise_op.sp"
+minutes = 2
+
+[[bench]]
+name = "phase_ac"
+deck = "tests/cases/phase_ac.sp"
 minutes = 2
