@@ -136,3 +136,31 @@ real HD2, and with mismatch every sample of the Monte Carlo run has an
 asymmetric pair of halves, so HD2 then follows the mismatch of M2, M3, the
 followers and the sources. Both runs are owed.
 
+## Bandwidth and phase
+
+The ac bench (doc/ac.md) measures the differential gain from 1 kHz to 1 GHz at
+both trimmed gains. On the block's schematic (`signoff sim signoff/cccs.toml
+ac --schematic` at commit 45ccf2a) the phase lag at 12 MHz is 15.3 to 20.9
+degrees, worst at ss and gain 2.5, against the 30 degree limit. The
+-3 dB bandwidth is 50 to 79 MHz, and the gain shows no peaking. The lag grows
+with the gain, and stays below the 21.0 to 25.3 degrees that the
+operating-point study gave at vctrl = vdd (doc/study_offset.md).
+
+## Noise
+
+The noise bench (doc/noise.md) gives in_pa, the input noise current at 1 MHz
+referred to the differential input iinp - iinn. The bench's floating source iin
+drives iinp - iinn by twice its own current, so a noise source placed across
+the inputs, from iinn to iinp, reads half of in_pa. Two uncorrelated sources,
+one from each input to ground, read in_pa / sqrt2 each.
+
+On the block's schematic (`signoff sim signoff/cccs.toml noise --schematic` at
+commit 45ccf2a) in_pa is 4.7 to 6.2 pA/rtHz, worst at ss and gain 2.1,
+against the 20 pA/rtHz limit. It is higher at gain 2.1 than at 2.5, because
+most of the noise is made at the outputs. M2 and M3 make 58 % of the noise
+power at tt and gain 2.1, Rin 20 % and Rmos 9 %, and the deeply degenerated
+current sources only 7 %. Flicker noise makes 14 to 34 % of the power at
+1 MHz, almost all of it in M2 and M3, so in_pa reads above the white noise
+that the row names (3.9 to 5.7 pA/rtHz without flicker). A hand estimate from
+the operating point gives 4.28 pA/rtHz at tt and gain 2.1, against 5.73 from
+the bench (doc/noise.md, Hand estimate).

@@ -99,8 +99,9 @@ carries Rin against M1's gate, so the large devices that offset asks for pull
 the poles down. The row's 30 degrees still holds with 5 degrees to spare at
 ff. The design review of the changes measured 10 to 14 degrees at the trimmed
 gains of 2.1 and 2.5 on its own circuit with ideal bias (D rows in
-doc/design_review.rst), so the lag at vctrl = vdd is the worse case. The ac
-bench will measure the row at the trimmed gains.
+doc/design_review.rst), so the lag at vctrl = vdd is the worse case. At the
+trimmed gains the ac bench measures 15.3 to 20.9 degrees on the block's
+schematic, with a -3 dB bandwidth of 50 to 79 MHz (doc/ac.md).
 
 ## Offset budget
 
@@ -192,8 +193,8 @@ leaves 29 mV of vctrl below vdd.
 
 ## Not done yet
 
-The THD, noise, ac and mc benches are the next item of the order of work, and
-the crossings count as closed only when the block is run extracted (pending
+The mc bench is the next item of the order of work, since the THD, ac and
+noise benches now run (doc/thd.md, doc/ac.md, doc/noise.md), and the crossings count as closed only when the block is run extracted (pending
 row cacimo:study:crossings). Rows D3 (M1's margin with common-mode input
 current) and D4 (the p-well diode in the extracted netlist) of
 doc/design_review.rst are open.
