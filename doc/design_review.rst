@@ -34,7 +34,7 @@ Findings
      - The outputs are held by ideal voltage sources, which have no noise voltage, so .noise reads 0 or nan and the 20 pA/rtHz row passes with nothing measured. A floating source between the inputs also reads a factor of 2 off against iin+ - iin-.
      - High. The noise row would pass whatever the circuit does.
      - Current-controlled voltage sources turn the output currents into a free node voltage, and .noise is referred to iin+ - iin-. The reading is compared once with the hand estimate of 4 to 5 pA/rtHz at gain 2.1 (the architecture, section Benches).
-     - Item 4 of the order of work, dynamic benches (noise), with a test against the hand estimate within a factor of 1.5 and a test that a reading of 0 or nan fails. Not built yet.
+     - The noise bench (benches/noise.sp, doc/noise.md): in_pa of 4.70 to 6.19 pA/rtHz on the block's schematic at every corner and gain. At tt and gain 2.1 it reads 5.73 pA/rtHz against a hand estimate of 4.28 from the operating point, 1.34 times, inside the factor of 1.5. tests/noise.test fails a zero or nan reading (noise-3.x) and holds the factor of 2 of the referral (noise-1.2).
    * - R5
      - The invariant script finds devices as poly over diffusion and groups them by drain. A res_high_po body is xhrpoly over field, with no diffusion and no drain, so the script finds nothing in the resistor pair. The pair also had dummies on two sides, while the invariant asks for four.
      - Medium. The matching of Rin would go unchecked.
@@ -54,7 +54,7 @@ Findings
      - A sigma of 0.8 uA needed nfet_01v8_lvt M2 and M3 of at least 34 um2 even with ideal PMOS sources, but a node-X pole above 150 MHz allowed at most 32 um2. At 60 um2 the pole falls to 78 to 88 MHz, about 8 to 9 deg of lag at 12 MHz. The phase budget also counted the buffer loop and the mirror as two poles, though both are node X.
      - High. No sizing could meet both budgets.
      - M2 and M3 are nfet_01v8 (sigmaVth of 3.36 mV um against 5.46 for the lvt). The PMOS sources get res_high_po degeneration. The phase budget has one node-X pole near 90 MHz, about 8 deg (the architecture, section Budgets).
-     - `tclsh sizing/study/offset.tcl` (doc/study_offset.md): M2 and M3 are nfet_01v8 of 24/2 um, their term is 0.38 to 0.51 uA of sigma, and an AC run at vctrl = vdd gives 21 to 25 degrees of lag at 12 MHz, 45 degrees at 22 to 26 MHz. The dominant pole therefore sits lower than the architecture's 90 MHz, and the margin to the 30 degree row is smaller than planned. The ac bench (row phase_lag_12m) is not built yet.
+     - `tclsh sizing/study/offset.tcl` (doc/study_offset.md): M2 and M3 are nfet_01v8 of 24/2 um, their term is 0.38 to 0.51 uA of sigma, and an AC run at vctrl = vdd gives 21 to 25 degrees of lag at 12 MHz, 45 degrees at 22 to 26 MHz. The dominant pole therefore sits lower than the architecture's 90 MHz, and the margin to the 30 degree row is smaller than planned. The ac bench (benches/ac.sp, doc/ac.md) reads the row at the trimmed gains, where the lag is lower: 15.3 to 20.9 degrees on the block's schematic, worst at ss and gain 2.5, against 30.
    * - R9
      - One sign-off run starts about 150 ngspice processes and the spec faults about 120 more. Each spends about 4 s parsing the ss models, which is over 18 core-minutes before any simulation. The budget also left out the physical checks, and a 2-core machine takes about four times the wall time of the 8-core one.
      - Medium. CI could run past its 60 minutes on a small machine.
