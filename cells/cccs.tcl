@@ -13,7 +13,7 @@ set cells(cccs_sf) {
     ring vss
 }
 
-# M2 and M3 of one half, M3 widened for its lower drain
+# M2 and M3 of one half, M3 widened for its lower drain, less the output source's shortfall
 set cells(cccs_m23) {
     primitive mirror
     device nfet_01v8
@@ -21,7 +21,7 @@ set cells(cccs_m23) {
     l 2
     fingers 2
     units 4
-    ratio 1.0481
+    ratio 1.0333
     pattern ABBA/BAAB
     dummies 1
     ring vss
@@ -86,7 +86,7 @@ set cells(cccs_rin) {
 set cells(cccs_rmos) {
     primitive rmos_array
     device nfet_01v8_lvt
-    w 4.26
+    w 4.33
     l 2
     fingers 1
     units 2
@@ -100,7 +100,7 @@ set cells(cccs_rbody) {
     primitive respair
     device res_high_po
     w 0.69
-    l 42.525
+    l 41.875
     units 4
     dummies 1
     ring vss

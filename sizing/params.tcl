@@ -14,6 +14,7 @@ namespace eval study {
     variable ib 40e-6
     variable vcm 0.43
     variable vnc 0.2
+    variable vdeg 0.3
 }
 
 # One deck a corner: each device alone, driven by ideal sources
@@ -21,6 +22,8 @@ proc study::deck {corner} {
     variable corners
     variable ib
     variable vcm
+    variable vdeg
+    set rdeg [expr {$vdeg / $ib}]
     set spec [dict get $corners $corner]
     set vdd [dict get $spec vdd]
     set ports [list \
@@ -50,10 +53,39 @@ proc study::deck {corner} {
         "vm3 m3d 0 $study::vnc" \
         "xm3 m3d mg 0 0 sky130_fd_pr__nfet_01v8 W=21.6 L=2 nf=1" \
         "" \
+        "* M2 and M3 for the width compensation, 8 fingers of 2.7/2 as size.tcl draws" \
+        "* them, on a diode of the same fingers, whose gate sits where X does" \
+        "in 0 nd $ib" \
+        "vnd nd ng 0" \
+        "xn ng ng 0 0 sky130_fd_pr__nfet_01v8 W=2.7 L=2 nf=1 mult=8 m=8" \
+        "vn2 n2d 0 $vcm" \
+        "xn2 n2d ng 0 0 sky130_fd_pr__nfet_01v8 W=2.7 L=2 nf=1 mult=8 m=8" \
+        "vn3 n3d 0 $study::vnc" \
+        "xn3 n3d ng 0 0 sky130_fd_pr__nfet_01v8 W=2.7 L=2 nf=1 mult=8 m=8" \
+        "" \
         "* source: pfet_01v8_lvt 80/1 as a diode at the branch current" \
         "vps ps 0 $vdd" \
         "ip pd 0 $ib" \
         "xp pd pd ps ps sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=1" \
+        "" \
+        "* the follower's and the output's degenerated sources, 24 fingers of 5/1 as" \
+        "* size.tcl draws them, on one reference diode. The follower's source drains" \
+        "* into X, the gate of M2's diode. The output's source drains into the PMOS" \
+        "* cascode, whose gate is the cascode bias diode's and whose drain is at the" \
+        "* input level." \
+        "ipr pr 0 $ib" \
+        "rpr ps spr $rdeg" \
+        "xpr pr pr spr ps sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 mult=24 m=24" \
+        "rpf ps spf $rdeg" \
+        "xpf pf pr spf ps sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 mult=24 m=24" \
+        "epf pf 0 ng 0 1" \
+        "ipb pb 0 $ib" \
+        "rpb ps spb $rdeg" \
+        "xpb pb pb spb ps sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 mult=2 m=2" \
+        "rpo ps spo $rdeg" \
+        "xpo po pr spo ps sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 mult=24 m=24" \
+        "xpc pc pb po ps sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 mult=16 m=16" \
+        "epc pc 0 fg 0 1" \
         "" \
         "* res_high_po 1.41 and 0.69 um wide, two lengths each" \
         "vh1 h1 0 0.1" \
@@ -99,13 +131,16 @@ proc study::deck {corner} {
         "let m_vdsat = @m.xm.msky130_fd_pr__nfet_01v8\[vdsat\]" \
         "let m_cgg = @m.xm.msky130_fd_pr__nfet_01v8\[cgg\]" \
         "let m_track = @m.xm3.msky130_fd_pr__nfet_01v8\[gm\] / @m.xm2.msky130_fd_pr__nfet_01v8\[gm\]" \
-        "let m_ratio = i(vm2) / i(vm3)" \
+        "let m_ratio = i(vn2) / i(vn3)" \
         "print m_vgs m_gm m_lambda m_vdsat m_cgg m_track m_ratio" \
         "" \
         "let p_vsg = $vdd - v(pd)" \
         "let p_gm = @m.xp.msky130_fd_pr__pfet_01v8_lvt\[gm\]" \
         "let p_veff = $ib / p_gm" \
-        "print p_vsg p_gm p_veff" \
+        "let p_ratio = @m.xpf.msky130_fd_pr__pfet_01v8_lvt\[id\] / @m.xpo.msky130_fd_pr__pfet_01v8_lvt\[id\]" \
+        "let p_vsd_follower = v(spf) - v(pf)" \
+        "let p_vsd_output = v(spo) - v(po)" \
+        "print p_vsg p_gm p_veff p_ratio p_vsd_follower p_vsd_output" \
         "" \
         "let rh_sheet = (0.1 / -i(vh2) - 0.1 / -i(vh1)) / 10 * 1.41" \
         "let rh_end = 0.1 / -i(vh1) - rh_sheet * 10 / 1.41" \
@@ -117,7 +152,7 @@ proc study::deck {corner} {
     return [join $ports \n]\n
 }
 
-set names {rmos_kp rmos_vth f_vgs f_gm f_eta f_cgg f_gds m_vgs m_gm m_lambda m_vdsat m_cgg m_track m_ratio p_vsg p_gm p_veff rh_sheet rh_end rb_sheet rb_end}
+set names {rmos_kp rmos_vth f_vgs f_gm f_eta f_cgg f_gds m_vgs m_gm m_lambda m_vdsat m_cgg m_track m_ratio p_vsg p_gm p_veff p_ratio p_vsd_follower p_vsd_output rh_sheet rh_end rb_sheet rb_end}
 set used {tt ss ff}
 set runs {}
 foreach corner $used {
@@ -128,9 +163,10 @@ study::run_all $runs
 
 set lines [list \
     "# Written by tclsh sizing/params.tcl on [study::today] (ngspice runs in build/sizing/params/)." \
-    "# Single kit devices at [format %g [expr {$study::ib * 1e6}]] uA, a common mode of $study::vcm V and M3's drain at $study::vnc V." \
+    "# Single kit devices at [format %g [expr {$study::ib * 1e6}]] uA, a common mode of $study::vcm V and M3's drain at $study::vnc V," \
+    "# and the two degenerated sources at $study::vdeg V across their resistors." \
     "# Units: A/V2, V, S, F, 1/V, ohm per square, ohm." \
-    "set bias {ib [format %g $study::ib] vcm $study::vcm vnc $study::vnc}"]
+    "set bias {ib [format %g $study::ib] vcm $study::vcm vnc $study::vnc vdeg $study::vdeg}"]
 foreach corner $used {
     set values {}
     foreach name $names {

@@ -102,9 +102,12 @@ set area2 [expr {$w2 * $fingers2 * $units2 * $l2}]
 set gm2_max [expr {max([p tt m_gm], [p ss m_gm], [p ff m_gm])}]
 set sigma_m23 [expr {2 * $gm2_max * [dict get $avt nfet_01v8] / sqrt($area2)}]
 
-# Width compensation: M3's drain sits under the cascode, about 0.2 V below M2's,
-# and carries less current for its width by the ratio of sizing/params.tcl
-set ratio [format %.4f [expr {round($w2 * [p tt m_ratio] * 100) / 100.0 / $w2}]]
+# Width compensation: M3 must carry what the output source delivers. M3's
+# drain sits under the cascode, about 0.2 V below M2's, so it carries less
+# current for its width (m_ratio). The output source's drain sits under the
+# PMOS cascode, near its saturation edge, so it delivers less than the
+# follower's source (p_ratio). M3 is widened by m_ratio / p_ratio.
+set ratio [format %.4f [expr {round($w2 * [p tt m_ratio] / [p tt p_ratio] * 100) / 100.0 / $w2}]]
 
 # Sources: what is left of the budget goes to the four degenerated sources
 set sigma_sources [expr {sqrt($sigma_total ** 2 - $sigma_follower ** 2 - $sigma_m23 ** 2)}]
@@ -186,7 +189,7 @@ set cells [list \
     cccs_sf "follower pair M1, native, from the offset budget" \
         [list primitive sfpair device nfet_03v3_nvt w $w1_finger l $l1 fingers $fingers1 units $units1 \
             pattern [pattern $units1] dummies 1 ring vss] \
-    cccs_m23 "M2 and M3 of one half, M3 widened for its lower drain" \
+    cccs_m23 "M2 and M3 of one half, M3 widened for its lower drain, less the output source's shortfall" \
         [list primitive mirror device nfet_01v8 w $w2 l $l2 fingers $fingers2 units $units2 ratio $ratio \
             pattern [pattern $units2] dummies 1 ring vss] \
     cccs_psrc "a pair of sources, the two followers' or the two outputs', from the offset budget" \

@@ -9,7 +9,7 @@ gm values, to be set against the mc bench once that exists.
 
 Each cell gives the sigma of the differential output offset, then that of the
 common-mode output offset (the mean of the two outputs), in uA, at a gain of
-2.5 (A = 2.5, k = 1.0481). The terms are:
+2.5 (A = 2.5, k = 1.0333). The terms are:
 
 - a Vth error of a follower acts as an input current of dV / Rin, so the pair
   gives sqrt2 sigmaVth A / Rin at the outputs (a simulated 1 mV shift of one
@@ -35,13 +35,13 @@ gate) set these poles.
 | Term (sigma, uA) | tt | ss | ff | ss cold | ff hot | ss, res high | ff, res low |
 |---|---|---|---|---|---|---|---|
 | follower pair (M1) | 0.433 / 0.000 | 0.496 / 0.000 | 0.388 / 0.000 | 0.526 / 0.000 | 0.366 / 0.000 | 0.372 / 0.000 | 0.518 / 0.000 |
-| M2 and M3 | 0.432 / 0.216 | 0.381 / 0.190 | 0.507 / 0.254 | 0.487 / 0.243 | 0.390 / 0.195 | 0.377 / 0.189 | 0.510 / 0.255 |
-| follower Ib sources | 0.242 / 0.078 | 0.290 / 0.085 | 0.210 / 0.074 | 0.302 / 0.095 | 0.201 / 0.067 | 0.208 / 0.068 | 0.290 / 0.093 |
+| M2 and M3 | 0.426 / 0.213 | 0.375 / 0.188 | 0.500 / 0.250 | 0.479 / 0.240 | 0.384 / 0.192 | 0.372 / 0.186 | 0.503 / 0.251 |
+| follower Ib sources | 0.240 / 0.077 | 0.287 / 0.084 | 0.208 / 0.073 | 0.299 / 0.093 | 0.200 / 0.066 | 0.206 / 0.067 | 0.288 / 0.092 |
 | output sources | 0.148 / 0.074 | 0.161 / 0.081 | 0.140 / 0.070 | 0.178 / 0.089 | 0.127 / 0.063 | 0.128 / 0.064 | 0.176 / 0.088 |
-| degeneration resistors | 0.274 / 0.104 | 0.278 / 0.098 | 0.272 / 0.109 | 0.269 / 0.099 | 0.272 / 0.105 | 0.269 / 0.102 | 0.278 / 0.104 |
-| sigma, all terms | 0.728 / 0.263 | 0.760 / 0.244 | 0.739 / 0.294 | 0.842 / 0.293 | 0.645 / 0.240 | 0.642 / 0.234 | 0.849 / 0.304 |
-| 3 sigma | 2.183 / 0.788 | 2.280 / 0.732 | 2.216 / 0.883 | 2.526 / 0.880 | 1.936 / 0.719 | 1.927 / 0.702 | 2.547 / 0.912 |
+| degeneration resistors | 0.272 / 0.103 | 0.276 / 0.097 | 0.270 / 0.108 | 0.267 / 0.098 | 0.270 / 0.104 | 0.267 / 0.102 | 0.276 / 0.103 |
+| sigma, all terms | 0.723 / 0.260 | 0.756 / 0.241 | 0.732 / 0.291 | 0.836 / 0.290 | 0.641 / 0.237 | 0.638 / 0.231 | 0.843 / 0.300 |
+| 3 sigma | 2.168 / 0.779 | 2.267 / 0.723 | 2.197 / 0.872 | 2.509 / 0.869 | 1.922 / 0.711 | 1.913 / 0.694 | 2.530 / 0.901 |
 | simulated over predicted, 1 mV follower shift | 1.033 | 1.038 | 1.028 | 1.028 | 1.038 | 1.038 | 1.028 |
-| phase lag at 12 MHz, vctrl = vdd (deg) | 22.7 | 21.0 | 25.3 | 21.8 | 22.6 | 22.8 | 23.0 |
-| frequency of 45 degrees lag (MHz) | 25 | 26 | 22 | 26 | 25 | 24 | 24 |
-| -3 dB bandwidth (MHz) | 43 | 49 | 37 | 44 | 46 | 45 | 41 |
+| phase lag at 12 MHz, vctrl = vdd (deg) | 22.8 | 21.1 | 25.4 | 21.9 | 22.6 | 22.8 | 23.1 |
+| frequency of 45 degrees lag (MHz) | 25 | 26 | 22 | 26 | 24 | 24 | 24 |
+| -3 dB bandwidth (MHz) | 43 | 49 | 37 | 44 | 46 | 45 | 40 |
