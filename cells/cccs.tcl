@@ -21,7 +21,7 @@ set cells(cccs_m23) {
     l 2
     fingers 2
     units 4
-    ratio 1.0333
+    ratio 1.0296
     pattern ABBA/BAAB
     dummies 1
     ring vss
@@ -86,7 +86,7 @@ set cells(cccs_rin) {
 set cells(cccs_rmos) {
     primitive rmos_array
     device nfet_01v8_lvt
-    w 4.33
+    w 4.35
     l 2
     fingers 1
     units 2
@@ -100,7 +100,7 @@ set cells(cccs_rbody) {
     primitive respair
     device res_high_po
     w 0.69
-    l 41.875
+    l 41.715
     units 4
     dummies 1
     ring vss

@@ -10,7 +10,8 @@ namespace eval study {
     variable tag params
     variable jobs 2
 
-    # Bias points the hand sizing assumes: branch current, Rmos common mode
+    # Bias points the hand sizing assumes: reference and branch current, Rmos common mode
+    variable ibias 10e-6
     variable ib 40e-6
     variable vcm 0.43
     variable vnc 0.2
@@ -20,6 +21,7 @@ namespace eval study {
 # One deck a corner: each device alone, driven by ideal sources
 proc study::deck {corner} {
     variable corners
+    variable ibias
     variable ib
     variable vcm
     variable vdeg
@@ -72,14 +74,18 @@ proc study::deck {corner} {
         "* size.tcl draws them, on one reference diode. The follower's source drains" \
         "* into X, the gate of M2's diode. The output's source drains into the PMOS" \
         "* cascode, whose gate is the cascode bias diode's and whose drain is at the" \
-        "* input level." \
+        "* input level. The bias diode is fed by a mirror of the reference current," \
+        "* as in the block, because that mirror's drain sits low and its current" \
+        "* short of the branch current lowers the output source's drain." \
         "ipr pr 0 $ib" \
         "rpr ps spr $rdeg" \
         "xpr pr pr spr ps sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 mult=24 m=24" \
         "rpf ps spf $rdeg" \
         "xpf pf pr spf ps sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 mult=24 m=24" \
         "epf pf 0 ng 0 1" \
-        "ipb pb 0 $ib" \
+        "inr 0 nr $ibias" \
+        "xnr nr nr 0 0 sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1" \
+        "xnb pb nr 0 0 sky130_fd_pr__nfet_01v8 W=3 L=2 nf=1 mult=[expr {round($ib / $ibias)}] m=[expr {round($ib / $ibias)}]" \
         "rpb ps spb $rdeg" \
         "xpb pb pb spb ps sky130_fd_pr__pfet_01v8_lvt W=3 L=1 nf=1 mult=2 m=2" \
         "rpo ps spo $rdeg" \

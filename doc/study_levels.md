@@ -16,7 +16,7 @@ and plus (high side: PMOS cascode and source) the amplified swing of
 2.5 x 5 uA x Rin, and M1's Vds over its Vdsat at the positive peak. The gain at
 vctrl = vdd is the highest the block reaches, and it must be at least 2.5.
 The common-mode output offset is the mean of the two output currents with zero
-input (positive out of the block), once as drawn (M3 fingers of 2.78991 um) and
+input (positive out of the block), once as drawn (M3 fingers of 2.77992 um) and
 once with M3 as wide as M2, which shows what the width compensation does.
 
 | Quantity | tt | ss | ff | ss cold | ff hot | ss, res high | ff, res low |
@@ -26,15 +26,15 @@ once with M3 as wide as M2, which shows what the width compensation does.
 | buffer output (V) | 0.432 | 0.45 | 0.405 | 0.343 | 0.512 | 0.451 | 0.405 |
 | node X (V) | 0.733 | 0.729 | 0.745 | 0.778 | 0.692 | 0.728 | 0.745 |
 | signal-ground buffer X (V) | 0.794 | 0.798 | 0.795 | 0.829 | 0.76 | 0.796 | 0.796 |
-| M3 drain (V) | 0.2 | 0.222 | 0.17 | 0.169 | 0.218 | 0.219 | 0.171 |
+| M3 drain (V) | 0.2 | 0.222 | 0.17 | 0.17 | 0.218 | 0.22 | 0.171 |
 | PMOS source drain (V) | 0.971 | 0.913 | 1.06 | 1.01 | 0.803 | 0.88 | 1.13 |
 | output swing 2.5 x 5 uA x Rin (mV) | 62.5 | 54.6 | 69.7 | 51.5 | 74 | 72.8 | 52.3 |
-| 1: M2 margin at the negative peak (mV) | 170 | 173 | 166 | 118 | 227 | 161 | 177 |
+| 1: M2 margin at the negative peak (mV) | 169 | 173 | 166 | 118 | 227 | 161 | 177 |
 | 2: signal-ground follower margin (mV) | 228 | 218 | 246 | 299 | 161 | 216 | 247 |
-| 3: output window, low side (mV) | 41.2 | 35.7 | 44.3 | 42.3 | 35.7 | 33.8 | 44.6 |
+| 3: output window, low side (mV) | 41.3 | 35.9 | 44.4 | 42.4 | 35.8 | 34 | 44.7 |
 | 3: output window, high side (mV) | 121 | 104 | 113 | 69.9 | 27.6 | 54.3 | 119 |
-| 4: M1 margin at the positive peak (mV) | 149 | 146 | 99.9 | 303 | 28.4 | 123 | 184 |
+| 4: M1 margin at the positive peak (mV) | 149 | 146 | 98.4 | 302 | 28.1 | 123 | 184 |
 | supply current (mA) | 0.361 | 0.357 | 0.362 | 0.344 | 0.362 | 0.35 | 0.365 |
-| gain at vctrl = vdd | 4.61 | 2.62 | 8.43 | 5 | 3.41 | 3.46 | 6.34 |
-| common-mode output offset, M3 widened as drawn (uA) | -0.2 | -0.232 | -0.156 | -0.738 | 0.374 | -0.209 | -0.464 |
+| gain at vctrl = vdd | 4.62 | 2.62 | 8.43 | 5 | 3.42 | 3.46 | 6.34 |
+| common-mode output offset, M3 widened as drawn (uA) | -0.0582 | -0.0911 | -0.0117 | -0.588 | 0.507 | -0.07 | -0.318 |
 | common-mode output offset, M3 equal to M2 (uA) | 1.08 | 1.04 | 1.15 | 0.61 | 1.56 | 1.04 | 0.851 |

@@ -9,7 +9,7 @@ gm values, to be set against the mc bench once that exists.
 
 Each cell gives the sigma of the differential output offset, then that of the
 common-mode output offset (the mean of the two outputs), in uA, at a gain of
-2.5 (A = 2.5, k = 1.0333). The terms are:
+2.5 (A = 2.5, k = 1.0296). The terms are:
 
 - a Vth error of a follower acts as an input current of dV / Rin, so the pair
   gives sqrt2 sigmaVth A / Rin at the outputs (a simulated 1 mV shift of one
@@ -35,12 +35,12 @@ gate) set these poles.
 | Term (sigma, uA) | tt | ss | ff | ss cold | ff hot | ss, res high | ff, res low |
 |---|---|---|---|---|---|---|---|
 | follower pair (M1) | 0.433 / 0.000 | 0.496 / 0.000 | 0.388 / 0.000 | 0.526 / 0.000 | 0.366 / 0.000 | 0.372 / 0.000 | 0.518 / 0.000 |
-| M2 and M3 | 0.426 / 0.213 | 0.375 / 0.188 | 0.500 / 0.250 | 0.479 / 0.240 | 0.384 / 0.192 | 0.372 / 0.186 | 0.503 / 0.251 |
-| follower Ib sources | 0.240 / 0.077 | 0.287 / 0.084 | 0.208 / 0.073 | 0.299 / 0.093 | 0.200 / 0.066 | 0.206 / 0.067 | 0.288 / 0.092 |
+| M2 and M3 | 0.424 / 0.212 | 0.374 / 0.187 | 0.498 / 0.249 | 0.478 / 0.239 | 0.383 / 0.192 | 0.371 / 0.185 | 0.501 / 0.250 |
+| follower Ib sources | 0.239 / 0.077 | 0.287 / 0.084 | 0.207 / 0.072 | 0.299 / 0.093 | 0.199 / 0.066 | 0.205 / 0.067 | 0.287 / 0.091 |
 | output sources | 0.148 / 0.074 | 0.161 / 0.081 | 0.140 / 0.070 | 0.178 / 0.089 | 0.127 / 0.063 | 0.128 / 0.064 | 0.176 / 0.088 |
-| degeneration resistors | 0.272 / 0.103 | 0.276 / 0.097 | 0.270 / 0.108 | 0.267 / 0.098 | 0.270 / 0.104 | 0.267 / 0.102 | 0.276 / 0.103 |
-| sigma, all terms | 0.723 / 0.260 | 0.756 / 0.241 | 0.732 / 0.291 | 0.836 / 0.290 | 0.641 / 0.237 | 0.638 / 0.231 | 0.843 / 0.300 |
-| 3 sigma | 2.168 / 0.779 | 2.267 / 0.723 | 2.197 / 0.872 | 2.509 / 0.869 | 1.922 / 0.711 | 1.913 / 0.694 | 2.530 / 0.901 |
+| degeneration resistors | 0.271 / 0.103 | 0.275 / 0.097 | 0.269 / 0.108 | 0.267 / 0.098 | 0.270 / 0.104 | 0.266 / 0.101 | 0.275 / 0.103 |
+| sigma, all terms | 0.721 / 0.259 | 0.755 / 0.240 | 0.731 / 0.290 | 0.835 / 0.289 | 0.640 / 0.236 | 0.637 / 0.231 | 0.842 / 0.299 |
+| 3 sigma | 2.164 / 0.776 | 2.264 / 0.721 | 2.192 / 0.869 | 2.504 / 0.866 | 1.919 / 0.709 | 1.910 / 0.692 | 2.525 / 0.898 |
 | simulated over predicted, 1 mV follower shift | 1.033 | 1.038 | 1.028 | 1.028 | 1.038 | 1.038 | 1.028 |
 | phase lag at 12 MHz, vctrl = vdd (deg) | 22.8 | 21.1 | 25.4 | 21.9 | 22.6 | 22.8 | 23.1 |
 | frequency of 45 degrees lag (MHz) | 25 | 26 | 22 | 26 | 24 | 24 | 24 |
