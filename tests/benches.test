@@ -1,5 +1,6 @@
-# The tune post script, the gain trim, the sign of the gain and the startup
-# bench with a stuck bias, the decks run by signoff sim
+# The tune post script, the gain trim, the sign of the gain, the startup
+# bench with a stuck bias and the signs of the mc bench's figures, the decks
+# run by signoff sim
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -275,5 +276,61 @@ test trim-1.3 {target under the gain at vctrl = 0 fails} -body {
     list [expr {$code != 0}] [regexp -line {^Error: trim: .* below } [run_log trim_below trim]] \
         [figure trim_below trim vctrl_trim]
 } -result {1 1 {}}
+
+# Offsets and half gains of the mc bench, on the block as drawn, with 1 uA
+# more into ioutp, and with the ioutp half made 1 % stronger
+proc mc_cases {} {
+    simulate mc tests/cases/benches.toml {mc_nominal mc_shifted mc_boosted} --at gain_target=2.5
+}
+
+proc mc_figure {bench key} {
+    mc_cases
+    figure mc $bench $key
+}
+
+# Lines of the case deck CASE that differ from benches/mc.sp once ADDED is taken out
+proc mc_differ {case added} {
+    set mine [split [read_file [file join $::here cases $case]] \n]
+    set index [lsearch -exact $mine $added]
+    if {$index < 0} {
+        return "no line '$added'"
+    }
+    set differ {}
+    foreach line [lreplace $mine $index $index] bench [split [read_file [file join $::root benches mc.sp]] \n] {
+        if {$line ne $bench} {
+            lappend differ $line
+        }
+    }
+    return $differ
+}
+
+test mc-1.1 {the shifted deck is the mc bench with its title, one current into ioutp and its include paths changed} -body {
+    mc_differ mc_shifted.sp {ishift 0 ioutp 1u}
+} -result {{cccs mc with 1 uA more into ioutp} {.include benches/hold.inc} {.include benches/trim.inc}}
+
+test mc-1.2 {the boosted deck is the mc bench with its title, one controlled source and its include paths changed} -body {
+    mc_differ mc_boosted.sp {fboost 0 ioutp voutp 0.01}
+} -result {{cccs mc with the ioutp half 1 % stronger} {.include benches/hold.inc} {.include benches/trim.inc}}
+
+test mc-2.1 {1 uA into ioutp adds 1 uA to the differential offset and 0.5 uA to the common mode} -body {
+    set diff [expr {[mc_figure mc_shifted offset_diff_ua] - [mc_figure mc_nominal offset_diff_ua]}]
+    set cm [expr {[mc_figure mc_shifted offset_cm_ua] - [mc_figure mc_nominal offset_cm_ua]}]
+    list [lindex [mc_cases] 0] [expr {abs($diff - 1.0) < 1e-3}] [expr {abs($cm - 0.5) < 1e-3}]
+} -result {0 1 1}
+
+test mc-2.2 {on the block as drawn the half gains are equal and add up to the trimmed gain} -body {
+    set plus [mc_figure mc_nominal gain_p]
+    set minus [mc_figure mc_nominal gain_n]
+    list [expr {abs($plus + $minus - [mc_figure mc_nominal gain_trim]) < 1e-4}] [expr {abs($plus - $minus) < 1e-4}] \
+        [expr {abs([mc_figure mc_nominal halfgain_mismatch_pct]) < 1e-3}]
+} -result {1 1 1}
+
+# The source adds 1 % of ioutp's current, so that half's gain is 1 / 0.99 of
+# the other's, and the mismatch is 0.0101 / 1.00505, positive
+test mc-2.3 {an ioutp half 1 % stronger reads +1.005 % of half-path mismatch} -body {
+    set mismatch [mc_figure mc_boosted halfgain_mismatch_pct]
+    set expected [expr {100.0 * (1.0 / 0.99 - 1.0) / ((1.0 / 0.99 + 1.0) / 2.0)}]
+    expr {abs($mismatch - $expected) < 0.002}
+} -result 1
 
 cleanupTests

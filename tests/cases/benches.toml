@@ -23,3 +23,18 @@ minutes = 2
 name = "startup_no_ibias"
 deck = "tests/cases/startup_no_ibias.sp"
 minutes = 2
+
+[[bench]]
+name = "mc_nominal"
+deck = "benches/mc.sp"
+minutes = 2
+
+[[bench]]
+name = "mc_shifted"
+deck = "tests/cases/mc_shifted.sp"
+minutes = 2
+
+[[bench]]
+name = "mc_boosted"
+deck = "tests/cases/mc_boosted.sp"
+minutes = 2
