@@ -44,7 +44,7 @@ and `make test` runs it.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | sizing/ | hand sizing of the cccs, operating-point study scripts and the first-cut study circuit |
 | tests/ | tcltest suites, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | block description, study results, mirror routing, design review table, CI time budget |
+| doc/ | block description, study and bench results, mirror routing, design review table, CI time budget |
 
 ## The cccs
 

@@ -102,23 +102,50 @@ nfet_01v8 (21.6/2 um, see Distortion), cascoded outputs, and every bias from ibi
 stated once, in cells/cccs.tcl, which `tclsh sizing/size.tcl` writes from the
 budgets.
 
-On the block's schematic the hand offset budget gives |mean| + 3 sigma of 1.9
-to 2.6 uA for the differential offset (`tclsh sizing/study/offset.tcl`,
+On the block's schematic the hand offset budget gives 3 sigma of 1.9 to
+2.5 uA for the differential offset (`tclsh sizing/study/offset.tcl`,
 doc/study_offset.md), worst at ss cold and at ff with low sheet resistance.
-The margin to the 3 uA row is small, because a 40-sample 3 sigma can read
-18 % high, so the mc bench decides. The next levers, in order, are a higher
-Rin (the follower term falls as 1 / Rin while the Rmos THD rises as Rin
-squared) and a larger M1 against the phase budget. The same run gives a phase
-lag at 12 MHz of 21 to 25 degrees at vctrl = vdd, the highest gain.
+The mc bench gives |mean| + 3 sigma of 2.45 to 2.75 uA at tt, ss and ff and
+2.95 uA at those two crossings (Offset, below). The margin to the 3 uA row is
+small, and the next levers, in order, are a higher Rin (the follower term
+falls as 1 / Rin while the Rmos THD rises as Rin squared) and a larger M1
+against the phase budget. The offset study also gives a phase lag at 12 MHz of
+21 to 25 degrees at vctrl = vdd, the highest gain.
+
+## Offset
+
+The mc bench (benches/mc.sp, doc/offset_mc.md) trims each mismatch sample to a
+gain of 2.5, sets the input to zero and reads both output currents, positive
+out of the block. The differential offset is ioutp - ioutn and the
+common-mode offset (ioutp + ioutn) / 2. It then steps the balanced input and
+takes each half's change of output, gain_p = d(ioutp) / d(iinp - iinn) and
+gain_n = -d(ioutn) / d(iinp - iinn), which add up to the gain. The half-path
+mismatch is
+
+    halfgain_mismatch_pct = (gain_p - gain_n) / ((gain_p + gain_n) / 2) * 100
+
+M3 is widened by 3 % (ratio 1.0296) so that it carries what the output source
+delivers, and the common-mode offset is then nulled at tt, ss and ff
+(doc/operating_point.md, Width compensation). Over 40 samples at commit
+1ba82f2:
+
+| Corner | differential, \|mean\| + 3 sigma (uA) | common mode, \|mean\| + 3 sigma (uA) | half-path mismatch, sigma (%) |
+|---|---|---|---|
+| tt | 2.54 | 0.87 | 0.59 |
+| ss | 2.75 | 0.83 | 0.65 |
+| ff | 2.45 | 0.93 | 0.63 |
+
+Both offset rows are met on the schematic, and the half-path mismatch reads
+-1.65 % to +1.86 % (mean +/- 3 sigma) at tt.
 
 ## Distortion
 
 The thd and thd_loaded benches (doc/thd.md) drive the rated 10 uA peak
-differential sine at 2.4 MHz at both trimmed gains. On the block's schematic
-THD is -50.9 dB at worst (ss, gain 2.5), and -50.2 dB with each output driving
-an Rin to the input level, against the -45 dB limit. It is almost all HD3. The
-FFT of the transient and the polynomial fit of the static transfer agree within
-2.2 dB at every corner and gain.
+differential sine at 2.4 MHz at both trimmed gains. On the block's schematic at
+commit 1d0344d THD is -50.7 dB at worst (ss, gain 2.5), and -50.0 dB with each
+output driving an Rin to the input level, against the -45 dB limit. It is
+almost all HD3. The FFT of the transient and the polynomial fit of the static
+transfer agree within 2.2 dB at every corner and gain.
 
 The static HD3 is the sum of two terms of opposite sign, the Rmos and follower
 term and M3's tracking error under its cascode, and it passes through a null

@@ -5,6 +5,28 @@ the 8-core one it runs on now. Every part below has a budget in minutes on two
 cores, and a part that grows past its budget is split or cut back before it lands.
 The table is renewed whenever a bench, a cell or a fault is added.
 
+## The mc bench and its fault
+
+The mc bench runs 40 mismatch samples at tt, ss and ff, each a trim of 22 DC
+sweeps, an operating point and one more DC sweep, about 0.4 s of one core a
+sample on the schematic. At commit 1d0344d, pinned to two cores:
+
+| Part | What runs | Measured |
+|---|---|---|
+| mc bench | `taskset -c 0,1 signoff sim signoff/cccs.toml mc --schematic -j 2`, 120 samples | 27 s, and 27 to 37 s in four runs from commit 2808f97 on |
+| tests | `taskset -c 0,1 tclsh tests/all.tcl`, 334 tcltest cases | 21 s |
+| whole sign-off | `taskset -c 0,1 signoff run signoff/cccs.toml -j 2` | 102 s |
+| spec, inside that run | every bench on the block's schematic, the mc bench included | 46 s |
+| faults, inside that run | the three planted faults, no_width_compensation re-running the 120 mc samples on one core | 55 s |
+
+A fault that names a spec row runs that row's bench again on a faulted copy,
+on one core, so no_width_compensation costs as much as the mc bench itself,
+about 50 s. The whole sign-off therefore takes under 2 minutes on two cores. The extracted block will cost more per sample. Even at ten times the
+schematic's time, the mc bench would take about 6 minutes of the spec's 30
+and its fault about 8 minutes of the faults' 12. We keep every mc run on
+operating points and DC sweeps, and plant at most one fault on each mc row, so
+that the faults stay inside their budget.
+
 ## The thd benches
 
 The thd and thd_loaded benches each run at three corners and two gains, a trim,
