@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Square-law and small-signal parameters of single kit devices for the hand sizing, written to sizing/params.txt
+# Square-law and small-signal parameters of single kit devices, and the current
+# ratios of the width compensation, for the hand sizing, written to sizing/params.txt
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
