@@ -34,3 +34,18 @@ minutes = 2
 name = "phase_ac"
 deck = "tests/cases/phase_ac.sp"
 minutes = 2
+
+[[bench]]
+name = "mc_nominal"
+deck = "benches/mc.sp"
+minutes = 2
+
+[[bench]]
+name = "mc_shifted"
+deck = "tests/cases/mc_shifted.sp"
+minutes = 2
+
+[[bench]]
+name = "mc_boosted"
+deck = "tests/cases/mc_boosted.sp"
+minutes = 2
