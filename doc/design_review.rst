@@ -79,7 +79,7 @@ A second review found two more cases by reading the architecture and the specifi
      - In the filter each output drives the next stage's Rin. With Rin of 5 kOhm, gain 2.5 and a 10 uA peak differential input, each output delivers 12.5 uA, which is +/-62 mV at the next input. Condition 3 reserves only 5 uA x Rin, which is +/-25 mV (+/-125 mV against +/-50 mV at 10 kOhm). Every bench pins the output voltage with a source, so a block with 30 mV of margin on its output cascode or p-channel source passes every row, and then leaves saturation at each signal peak once a second block loads it.
      - High. The block distorts in the filter it is built for, and no row can see it.
      - Condition 3 is to be sized for the peak output current, 2.5 x 5 uA x Rin,high. A THD row at every corner is to load the outputs with a second cccs, or with Rin to the input level. This is the review's suggested rule, and the study may find another fix at the cause.
-     - sizing/study/levels.tcl (doc/study_levels.md) checks condition 3 with the amplified swing at every corner and crossing. The case held for the first cut with 24/1 um output devices (the PMOS source left saturation at every corner). The block as sized meets it with at least 40 mV on the low side and 28 mV on the high side. The loaded THD row thd_fft_loaded (signoff/cccs.toml) runs the thd_loaded bench, with each output into a resistor of the block's own cccs_rin cell to a source at the input level. On the block's schematic it gives -50.2 dB at worst (ss, gain 2.5) against -45 dB, and the load costs at most 1.6 dB (tt, gain 2.1; doc/thd.md). The extracted block is not built yet.
+     - sizing/study/levels.tcl (doc/study_levels.md) checks condition 3 with the amplified swing at every corner and crossing. The case held for the first cut with 24/1 um output devices (the PMOS source left saturation at every corner). The block as sized meets it with at least 40 mV on the low side and 28 mV on the high side. The loaded THD row thd_fft_loaded (signoff/cccs.toml) runs the thd_loaded bench, with each output into a resistor of the block's own cccs_rin cell to a source at the input level. On the block's schematic it gives -50.0 dB at worst (ss, gain 2.5) against -45 dB, and the load costs at most 1.4 dB (doc/thd.md). The extracted block is not built yet.
    * - S2
      - The architecture does not say which way positive input and output currents flow. Current into iinp raises that buffer's output, so its M2 and M3 carry less and more current leaves that half's output. Counted out of the pin the gain is +2.5, but with the SPICE convention (every current into its pin) the same circuit reads -2.5 and gain_span_high fails. Swapping ioutp and ioutn then makes every row pass, because the phase row is relative to the DC phase and THD, noise and offset ignore polarity. A filter with ioutp wired to the next iinp then gets K = -2.5, and an equal-R, equal-C Sallen-Key with Q = 1/(3 - K) gets 0.18 instead of 2. The first design review found the sign positive with current into the inputs and out of the outputs (section Checked and sound), but the architecture does not state it.
      - High. A block with inverted gain can pass sign-off and wreck the filter's Q.
@@ -194,7 +194,7 @@ Findings of the THD bench
      - With M2 and M3 at 24/2 um, the FFT of the transient and the polynomial fit of the static transfer differed by 3.54 dB at tt and gain 2.1, over the 3 dB row. The static HD3 there is a near-null between the Rmos and follower term and M3's tracking error under its cascode, and at 2.4 MHz the gate capacitance of node X carries X's square-law swing into M2 and turns the phase of the third harmonic.
      - Medium. A binding row failed, and the static figure read 3.5 dB better than the block does at 2.4 MHz.
      - M2 and M3 are 21.6/2 um (sizing/size.tcl), which moves the static null below gain 2.1 at tt at an unchanged offset budget. Two attempts that removed M3's tracking error (a cascode on M2, a higher M3 drain) moved the null onto other points, and halving the gate area at the same W/L took 3 sigma of offset to 2.91 uA (doc/thd.md, Static against dynamic distortion). The transient's own X-node term was not lowered.
-     - `signoff sim signoff/cccs.toml thd --schematic`: worst agreement 2.21 dB (tt, 2.1), THD -50.9 dB at worst. The extracted block will move the null and is not built yet.
+     - `signoff sim signoff/cccs.toml thd --schematic`: worst agreement 2.20 dB (tt, 2.1), THD -50.7 dB at worst. The extracted block will move the null and is not built yet.
 
 Findings of the common-mode input study
 ---------------------------------------

@@ -82,23 +82,24 @@ ngspice's fourier takes the last period with its own interpolation.
 ## Results on the block's schematic
 
 From `signoff sim signoff/cccs.toml thd --schematic` and
-`signoff sim signoff/cccs.toml thd_loaded --schematic` at commit 2e42c4b. The
-limit of thd_fft, thd_poly and thd_fft_loaded is -45 dB and that of thd_agree
-is 3 dB.
+`signoff sim signoff/cccs.toml thd_loaded --schematic` at commit c0c0e04, with
+M3's ratio at 1.0296 (doc/offset_mc.md). The limit of thd_fft, thd_poly and
+thd_fft_loaded is -45 dB and that of thd_agree is 3 dB.
 
 | Corner, gain | thd_fft_db | thd_poly_db | thd_agree_db | hd2_db | loaded thd_fft_db |
 |---|---|---|---|---|---|
-| tt, 2.1 | -63.25 | -65.46 | 2.21 | -123.5 | -61.70 |
-| tt, 2.5 | -54.87 | -55.73 | 0.87 | -123.4 | -53.96 |
-| ss, 2.1 | -55.45 | -56.26 | 0.81 | -123.4 | -54.57 |
-| ss, 2.5 | -50.94 | -51.66 | 0.72 | -123.5 | -50.21 |
-| ff, 2.1 | -65.63 | -65.94 | 0.31 | -123.4 | -66.71 |
-| ff, 2.5 | -61.73 | -63.29 | 1.56 | -123.4 | -60.28 |
+| tt, 2.1 | -62.85 | -65.05 | 2.20 | -123.5 | -61.42 |
+| tt, 2.5 | -54.60 | -55.49 | 0.89 | -123.4 | -53.76 |
+| ss, 2.1 | -55.18 | -56.01 | 0.83 | -123.4 | -54.36 |
+| ss, 2.5 | -50.69 | -51.42 | 0.73 | -123.4 | -50.01 |
+| ff, 2.1 | -65.77 | -66.19 | 0.42 | -123.4 | -66.75 |
+| ff, 2.5 | -61.34 | -62.92 | 1.58 | -123.4 | -60.00 |
 
 The distortion is almost all HD3, and it is largest at ss and gain 2.5. The
-load costs at most 1.6 dB (tt, 2.1). The bench takes 4.4 s at three corners and two gains
-on two cores (`taskset -c 0,1`), and the loaded bench 6.2 s, timed at commit
-62855b4.
+load costs at most 1.4 dB (tt, 2.1, and ff, 2.5). The bench takes 4.4 s at
+three corners and two gains on two cores (`taskset -c 0,1`), and the loaded
+bench 6.2 s, timed at commit 62855b4. The convergence and fourier runs above
+were made at commit 2e42c4b, with M3's ratio at 1.0481.
 
 ## Static against dynamic distortion
 
@@ -138,12 +139,13 @@ bench itself (`signoff sim signoff/cccs.toml thd --schematic`).
 | M2 and M3 at 21.6/2 um, W/L 1.35 a finger, other sizes as they were | worst 1.95 dB, offset budget unchanged |
 
 The last was taken into sizing/size.tcl, which then also sized the rest of the
-block around it (Rmos 4.26 um wide, M3 ratio 1.0481). On the block as built the
-worst agreement is 2.21 dB, in the table above. A lower W/L of M2 and M3 raises
+block around it (Rmos 4.26 um wide, M3 ratio 1.0481), with a worst agreement
+of 2.21 dB at commit 2e42c4b. With the later ratio of 1.0296 it is 2.20 dB, in
+the table above. A lower W/L of M2 and M3 raises
 their overdrive and moves the static null below gain 2.1, so no point of the
 tuning range at tt sits on it, and the gate area falls by 10 %. It costs about
 1 dB of THD at each point and 7 mV of the low side of the output window
 (33.1 mV at ss with high sheet resistance, doc/study_levels.md), and it gains
-7 mV of M1's margin at ff hot. The gain reach at ss stays at 2.61. The null will
+7 mV of M1's margin at ff hot. The gain reach at ss stayed at 2.61. The null will
 move again with layout parasitics, so the agreement has to be read again on the
 extracted block.
