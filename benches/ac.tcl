@@ -19,44 +19,11 @@ namespace eval ac {
     variable half_power_db [expr {10.0 * log10(0.5)}]
 }
 
-# A finite number in plain decimal or exponent form
-proc ac::number {word} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $word]} {
-        return 0
-    }
-    expr {abs(double($word)) < 1e300}
-}
-
-proc ac::read_text {path} {
-    if {![file readable $path]} {
-        error "ac: no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {[string trim $text] eq ""} {
-        error "ac: $path is empty"
-    }
-    return $text
-}
-
 # Rows of frequency, real part and imaginary part of the gain
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
 proc ac::read_sweep {path} {
-    set rows {}
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 3 || ![number [lindex $words 0]] || ![number [lindex $words 1]]
-                || ![number [lindex $words 2]]} {
-            error "ac: line $number of $path is not a frequency and a complex gain: '[string trim $line]'"
-        }
-        lappend rows [lmap word $words {expr {double($word)}}]
-    }
-    return $rows
+    post::read_rows ac $path 3 "a frequency and a complex gain"
 }
 
 # The sweep's frequencies checked against the limits

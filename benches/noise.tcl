@@ -14,30 +14,11 @@ namespace eval noise {
     variable sum_tolerance 1e-6         ;# relative, on the powers
 }
 
-# A finite number in plain decimal or exponent form
-proc noise::number {word} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $word]} {
-        return 0
-    }
-    expr {abs(double($word)) < 1e300}
-}
-
-proc noise::read_text {path} {
-    if {![file readable $path]} {
-        error "noise: no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {[string trim $text] eq ""} {
-        error "noise: $path is empty"
-    }
-    return $text
-}
-
 # Variable names and one dict of name to value per point
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
 proc noise::read_raw {path} {
-    set lines [split [read_text $path] \n]
+    set lines [split [post::read_text noise $path] \n]
 
     # Header
     set header {}
@@ -92,7 +73,7 @@ proc noise::read_raw {path} {
         }
         set row {}
         foreach name $names word [lrange $words $first+1 [expr {$first + $count}]] {
-            if {![number $word]} {
+            if {![post::number $word]} {
                 error "noise: $name at point $point of $path is not a number: '$word'"
             }
             dict set row $name [expr {double($word)}]

@@ -31,33 +31,14 @@ namespace eval thd {
     variable fit_points 256
 }
 
-# A finite number in plain decimal or exponent form
-proc thd::number {word} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $word]} {
-        return 0
-    }
-    expr {abs(double($word)) < 1e300}
-}
-
-proc thd::read_text {path} {
-    if {![file readable $path]} {
-        error "thd: no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {[string trim $text] eq ""} {
-        error "thd: $path is empty"
-    }
-    return $text
-}
-
 # Dict of the six setup values, each one positive
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
 proc thd::read_setup {path} {
     set keys {frequency peak settle step periods order}
     set setup {}
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [post::read_text thd $path] \n] {
         incr number
         if {[string trim $line] eq ""} {
             continue
@@ -73,7 +54,7 @@ proc thd::read_setup {path} {
         if {[dict exists $setup $key]} {
             error "thd: $key given twice in $path"
         }
-        if {![number $value] || $value <= 0} {
+        if {![post::number $value] || $value <= 0} {
             error "thd: $key is not a positive number in $path: '$value'"
         }
         dict set setup $key [expr {double($value)}]
@@ -88,20 +69,7 @@ proc thd::read_setup {path} {
 
 # Rows of a two-column wrdata file, as pairs of numbers
 proc thd::read_pairs {path} {
-    set pairs {}
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![number [lindex $words 0]] || ![number [lindex $words 1]]} {
-            error "thd: line $number of $path is not two numbers: '[string trim $line]'"
-        }
-        lappend pairs [lmap word $words {expr {double($word)}}]
-    }
-    return $pairs
+    post::read_rows thd $path 2 "two numbers"
 }
 
 # Output samples of the window, checked against the setup. linearize writes

@@ -8,17 +8,11 @@ namespace eval tune {
     variable flat 0.1
 }
 
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
 proc tune::fail {message} {
     puts stderr "tune: $message"
     exit 1
-}
-
-# A finite number in plain decimal or exponent form
-proc tune::number {word} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $word]} {
-        return 0
-    }
-    expr {abs(double($word)) < 1e300}
 }
 
 # List of {vctrl gain} pairs, checked against the sweep from 0 to vdd
@@ -37,7 +31,7 @@ proc tune::read_sweep {path vdd} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![number [lindex $words 0]] || ![number [lindex $words 1]]} {
+        if {[llength $words] != 2 || ![post::number [lindex $words 0]] || ![post::number [lindex $words 1]]} {
             fail "not a vctrl and gain pair: '[string trim $line]' in $path"
         }
         lappend points [lmap word $words {expr {double($word)}}]
@@ -90,7 +84,7 @@ proc tune::main {argv} {
         }
         set vdd $env(SIGNOFF_VDD)
     }
-    if {![number $vdd] || $vdd <= 0} {
+    if {![post::number $vdd] || $vdd <= 0} {
         fail "vdd is not a positive number: '$vdd'"
     }
 
