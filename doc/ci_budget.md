@@ -5,6 +5,20 @@ the 8-core one it runs on now. Every part below has a budget in minutes on two
 cores, and a part that grows past its budget is split or cut back before it lands.
 The table is renewed whenever a bench, a cell or a fault is added.
 
+## Measured at commit 3e4b5c6
+
+The ac, noise, thd, thd_loaded and mc benches and the no_width_compensation
+fault are in the sign-off. On a clean clone of that commit:
+
+| Part | What runs | Measured |
+|---|---|---|
+| whole CI, 8 cores | `bash .ci/run`, 400 tcltest cases | 72 s |
+| whole CI, 2 cores | `taskset -c 0,1 bash .ci/run` | 130 s |
+| ac bench | `taskset -c 0,1 signoff sim signoff/cccs.toml ac --schematic`, 3 corners and 2 gains, at commit 45ccf2a | 4.1 to 4.3 s |
+| noise bench | the same for noise, at commit 45ccf2a | 4.5 to 5.0 s |
+
+The ac and noise benches get 2 minutes each on two cores.
+
 ## The mc bench and its fault
 
 The mc bench runs 40 mismatch samples at tt, ss and ff, each a trim of 22 DC
