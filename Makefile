@@ -9,6 +9,11 @@ export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := mirror_n mirror_p fet_n fet_nlvt fet_nvt fet_plvt
 
+# Cells of the cccs, whose dicts are all in cells/cccs.tcl
+CCCS_CELLS :=
+CELLS += $(CCCS_CELLS)
+dict = $(if $(filter $(1),$(CCCS_CELLS)),cells/cccs.tcl,cells/$(1).tcl)
+
 # Blocks drawn in xschem from primitive cells; their dicts are in cells/BLOCK.tcl
 BLOCKS := cccs
 
@@ -34,6 +39,10 @@ build/mag/%.mag: cells/%.tcl $(LIBRARY)
 	@mkdir -p build/mag
 	CACIMO_ARGS="$< $* build/mag" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/build.tcl > build/mag/$*.out
 
+$(CCCS_CELLS:%=build/mag/%.mag): build/mag/%.mag: cells/cccs.tcl $(LIBRARY)
+	@mkdir -p build/mag
+	CACIMO_ARGS="$< $* build/mag" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/build.tcl > build/mag/$*.out
+
 build/lef/%.lef: build/mag/%.mag cacimo/lef.tcl
 	@mkdir -p build/lef
 	CACIMO_ARGS="build/mag $* build/lef" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/lef.tcl > build/lef/$*.out 2>&1 || { cat build/lef/$*.out; exit 1; }
@@ -43,10 +52,15 @@ build/spice/%.spice: xschem/%.sch cells/%.tcl xschem/xschemrc
 	$(XSCHEM) -o build/spice $< > build/spice/$*.out 2>&1 || { cat build/spice/$*.out; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
+$(CCCS_CELLS:%=build/spice/%.spice): build/spice/%.spice: xschem/%.sch cells/cccs.tcl xschem/xschemrc
+	@mkdir -p build/spice build/home/.xschem
+	$(XSCHEM) -o build/spice $< > build/spice/$*.out 2>&1 || { cat build/spice/$*.out; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
 build/spice/cccs.spice: $(wildcard xschem/cccs_*.sch xschem/cccs_*.sym) xschem/cccs.sym
 
 # Net of a cell's guard ring, from its dict; the check itself reads no dicts
-ring = $(shell echo 'lappend auto_path .; package require cacimo; puts [dict get [cacimo::read_cells cells/$(1).tcl] $(1) ring]' | tclsh)
+ring = $(shell echo 'lappend auto_path .; package require cacimo; puts [dict get [cacimo::read_cells $(call dict,$(1))] $(1) ring]' | tclsh)
 
 check: mag
 	CACIMO_ARGS="$(foreach c,$(CELLS),build/mag/$(c).mag $(if $(filter $(c),$(MATCHED)),array,single) $(call ring,$(c)))" \
