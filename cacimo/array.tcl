@@ -71,15 +71,20 @@ proc cacimo::via2 {x y} {
 #   device, l, fingers, dummies: as in the dict (lengths in nm)
 #   rows: list of strings of letters, top row first
 #   widths: letter -> unit width in nm (the first letter is the reference)
-#   drains: letter -> drain net; gate, source, ring: nets
+#   drains, gates, sources: letter -> net, or one net that every letter shares
+#   ring: net
 # Dummy units (a frame `dummies` wide) have every terminal on the ring net.
 # Returns net -> {layer x0 y0 x1 y1} of the metal that carries each port.
 #
-# Two drains see the same wiring when every row holds as many units of each and
-# the active rows are even in number. Their tracks take turns nearest the units
-# from row to row, and their spines stand first beside the array on either
-# side, with the source and gate spines repeated beyond them.
-proc cacimo::draw_array {device l fingers dummies rows widths drains gate source ring} {
+# Two devices see the same wiring when every row holds as many units of each
+# and the active rows are even in number. Their tracks take turns nearest the
+# units from row to row, and the spines of each device's own nets stand beside
+# the array on its own side, with the shared source and gate spines repeated on
+# both sides.
+#
+# Devices with gates of their own get a poly bar on each unit, and gate tracks
+# beyond the bars, to which each bar rises on metal1.
+proc cacimo::draw_array {device l fingers dummies rows widths drains gates sources ring} {
     variable strip
     variable track_height
     variable track_pitch
@@ -96,9 +101,20 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
     set unitwidth [expr {$fingers * $pitch + $strip}]
     set unitpitch [expr {$unitwidth + $gap}]
     set columns [expr {[string length [lindex $rows 0]] + 2 * $dummies}]
-    set reference [dict get $widths [lindex [dict keys $widths] 0]]
+    set letters [dict keys $widths]
+    set reference [dict get $widths [lindex $letters 0]]
     set tallest [tcl::mathfunc::max {*}[dict values $widths]]
+    foreach role {drains gates sources} {
+        if {[llength [set $role]] == 1} {
+            set net [set $role]
+            set $role [dict create]
+            foreach letter $letters { dict set $role $letter $net }
+        }
+    }
     set drainnets [lsort -unique [dict values $drains]]
+    set sourcenets [lsort -unique [dict values $sources]]
+    set gatenets [lsort -unique [dict values $gates]]
+    set split [expr {[llength $gatenets] > 1}]
 
     # Pattern rows inside a frame of dummy units; "" is a dummy row
     set allrows {}
@@ -107,13 +123,14 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
     foreach row [lreverse $rows] { lappend allrows $frame$row$frame }
     for {set i 0} {$i < $dummies} {incr i} { lappend allrows "" }
 
-    # Drain spines alternate right and left, from the array outwards
+    # Devices alternate right and left; from the array outwards, a side holds
+    # its devices' drain spines, then their source and gate spines
     set x0 0
     set rowright [expr {$x0 + ($columns - 1) * $unitpitch + $unitwidth}]
     set sides [dict create right {} left {}]
     set i 0
-    foreach net $drainnets {
-        dict lappend sides [expr {$i % 2 ? "left" : "right"}] $net
+    foreach letter $letters {
+        dict lappend sides [expr {$i % 2 ? "left" : "right"}] $letter
         incr i
     }
     set spinexs [dict create]
@@ -131,8 +148,15 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
             set first [expr {$x0 - $margin - $spine_width / 2}]
             set step [expr {-$spine_pitch}]
         }
+        set nets {}
+        foreach role {drains sources gates} {
+            foreach letter [dict get $sides $side] {
+                set net [dict get [set $role] $letter]
+                if {$net ni $nets} { lappend nets $net }
+            }
+        }
         set i 0
-        foreach net [concat [dict get $sides $side] [list $source $gate]] {
+        foreach net $nets {
             set sx [expr {$first + $i * $step}]
             dict lappend spinexs $net $sx
             dict set spineys $net {}
@@ -146,14 +170,15 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
     set ringmid0 [expr {$ringx0 + $ring_width / 2}]
     set ringmid1 [expr {$ringx1 - $ring_width / 2}]
 
-    set trackspan [expr {[llength $drainnets] * $track_pitch + $track_height}]
-    set rowheight [expr {$trackspan + 300 + $tallest + $bar_gap + $bar_height}]
+    set trackspan [expr {([llength $sourcenets] + [llength $drainnets] - 1) * $track_pitch + $track_height}]
+    set gatespan [expr {$split ? [llength $gatenets] * $track_pitch : 0}]
+    set rowheight [expr {$trackspan + 300 + $tallest + $bar_gap + $bar_height + $gatespan}]
     set lower [expr {[llength $allrows] / 2}]
 
     # Rows facing the same way sit one band apart, while the two middle rows
     # face each other across both track sets; pad the shorter of the two steps
     # so that every row, the dummy rows included, lies on one pitch.
-    set facing [expr {$trackspan + 300 - $bar_height - $bar_gap}]
+    set facing [expr {$trackspan + 300 - $bar_height - $bar_gap - $gatespan}]
     set y $margin
     set turn 0
     set index 0
@@ -171,7 +196,7 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
         # so each drain has the surroundings of the other.
         set flip [expr {$index < $lower}]
         if {$flip} {
-            set bary0 $y
+            set bary0 [expr {$y + $gatespan}]
             set axis [expr {$bary0 + $bar_height + $bar_gap + $tallest / 2}]
             set outer [expr {$y + $rowheight}]
             set inward -1
@@ -182,11 +207,24 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
             set inward 1
         }
 
-        # Tracks from the outer edge: the source, then the drains turned by one per active row
-        set order [concat [lrange $drainnets $turn end] [lrange $drainnets 0 [expr {$turn - 1}]]]
-        set tracknets [concat [list $source] $order]
+        # Tracks from the outer edge: the sources, then the drains, with the
+        # devices turned by one per active row. Gate tracks follow the same
+        # turn outwards from the bars.
+        set order [concat [lrange $letters $turn end] [lrange $letters 0 [expr {$turn - 1}]]]
+        set tracknets {}
+        set gatetracknets {}
+        foreach role {sources drains gates} {
+            foreach letter $order {
+                set net [dict get [set $role] $letter]
+                if {$role eq "gates"} {
+                    lappend gatetracknets $net
+                } elseif {$net ni $tracknets} {
+                    lappend tracknets $net
+                }
+            }
+        }
         if {$active} {
-            set turn [expr {($turn + 1) % [llength $drainnets]}]
+            set turn [expr {($turn + 1) % [llength $letters]}]
         }
 
         # Each unit: its island, gates, contacted strips and their nets
@@ -215,7 +253,7 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
                 } elseif {$k % 2} {
                     set net [dict get $drains $letter]
                 } else {
-                    set net $source
+                    set net [dict get $sources $letter]
                 }
                 lappend strips [list $sx $cy0 $cy1 $net]
             }
@@ -224,9 +262,21 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
         # Tracks, from the array's far edge to each spine of their net
         set trackys [dict create]
         if {$active} {
+            set places {}
             set i 0
             foreach net $tracknets {
-                set ty [expr {$outer + $inward * ($i * $track_pitch + $track_height / 2)}]
+                lappend places $net [expr {$outer + $inward * ($i * $track_pitch + $track_height / 2)}]
+                incr i
+            }
+            if {$split} {
+                set barside [expr {$flip ? $bary0 : $bary0 + $bar_height}]
+                set i 1
+                foreach net $gatetracknets {
+                    lappend places $net [expr {$barside + $inward * ($i * $track_pitch - $track_height / 2)}]
+                    incr i
+                }
+            }
+            foreach {net ty} $places {
                 dict set trackys $net $ty
                 set xs [dict get $spinexs $net]
                 set tx0 [expr {min($x0 - 60, [tcl::mathfunc::min {*}$xs] - $spine_width / 2)}]
@@ -236,19 +286,19 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
                     via2 $sx $ty
                 }
                 dict lappend spineys $net $ty
-                incr i
             }
         }
 
-        # Gate bars: one over the active units, one over each run of dummies
+        # Gate bars: one over the active units, or over each of them where the
+        # devices have gates of their own, and one over each run of dummies
         set bars {}
         set start 0
         for {set c 1} {$c <= $columns} {incr c} {
             set here [expr {[string index $row $start] eq "."}]
-            if {$c == $columns || [expr {[string index $row $c] eq "."}] != $here} {
+            if {$c == $columns || [expr {[string index $row $c] eq "."}] != $here || ($split && !$here)} {
                 set bx0 [expr {$x0 + $start * $unitpitch}]
                 set bx1 [expr {$x0 + ($c - 1) * $unitpitch + $unitwidth}]
-                lappend bars [list $here [gate_bar $bx0 $bary0 $bx1]]
+                lappend bars [list $here [gate_bar $bx0 $bary0 $bx1] [string index $row $start]]
                 set start $c
             }
         }
@@ -267,10 +317,11 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
             }
         }
 
-        # Dummy bars reach the ring on each side they touch; the active bar
-        # climbs to metal2 at each end that faces a gate spine
+        # Dummy bars reach the ring on each side they touch. A unit's own bar
+        # rises on metal1 from its middle to its gate track, and a shared bar
+        # climbs to metal2 at each end that faces a gate spine.
         foreach b $bars {
-            lassign $b dummy bar
+            lassign $b dummy bar letter
             if {$dummy} {
                 if {[dict get $bar x0] < $x0 + $unitwidth} {
                     rect m1 $ringmid0 [dict get $bar y0] [dict get $bar x0] [dict get $bar y1]
@@ -280,6 +331,16 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
                 }
                 continue
             }
+            if {$split} {
+                set ty [dict get $trackys [dict get $gates $letter]]
+                # The middle of the unit, down to the 5 nm grid
+                set gx [expr {([dict get $bar x0] + [dict get $bar x1]) / 10 * 5}]
+                rect m1 [expr {$gx - $strip / 2}] [expr {min([dict get $bar y0], $ty - 160)}] \
+                    [expr {$gx + $strip / 2}] [expr {max([dict get $bar y1], $ty + 160)}]
+                via1 $gx $ty
+                continue
+            }
+            set gate [dict get $gates $letter]
             set vy [dict get $bar yc]
             foreach gx [dict get $spinexs $gate] {
                 if {$gx > $rowright} {
@@ -298,16 +359,22 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gate source
         incr index
     }
 
-    # Drain spines share one span, so that each is as long as the others
-    set drainys {}
-    foreach net $drainnets {
-        lappend drainys {*}[dict get $spineys $net]
+    # The spines of one role share one span, so that each is as long as the others
+    set spans [dict create]
+    foreach nets [list $drainnets $sourcenets $gatenets] {
+        set ys {}
+        foreach net $nets {
+            lappend ys {*}[dict get $spineys $net]
+        }
+        foreach net $nets {
+            dict set spans $net $ys
+        }
     }
 
     # Spines on metal3
     set portrects [dict create]
     dict for {net xs} $spinexs {
-        set ys [expr {$net in $drainnets ? $drainys : [dict get $spineys $net]}]
+        set ys [dict get $spans $net]
         set sy0 [expr {[tcl::mathfunc::min {*}$ys] - 140 - 60}]
         set sy1 [expr {[tcl::mathfunc::max {*}$ys] + 140 + 60}]
 
