@@ -179,6 +179,8 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gates sourc
     # face each other across both track sets; pad the shorter of the two steps
     # so that every row, the dummy rows included, lies on one pitch.
     set facing [expr {$trackspan + 300 - $bar_height - $bar_gap - $gatespan}]
+    set diffys {}
+    set bands {}
     set y $margin
     set turn 0
     set index 0
@@ -205,6 +207,10 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gates sourc
             set bary0 [expr {$axis + $tallest / 2 + $bar_gap}]
             set outer $y
             set inward 1
+        }
+        lappend diffys [expr {$axis - $tallest / 2}] [expr {$axis + $tallest / 2}]
+        if {!$active} {
+            lappend bands [expr {$outer + $inward * $trackspan / 2}]
         }
 
         # Tracks from the outer edge: the sources, then the drains, with the
@@ -397,7 +403,38 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gates sourc
     set ringy0 [expr {-$ring_width}]
     set ringy1 [expr {$y - 200 + $margin + $ring_width}]
     dict set portrects $ring [list m1 {*}[guard_ring $layers $ringx0 $ringy0 $ringx1 $ringy1]]
+
+    # Where the ring leaves units beyond the latch-up reach of a tap, each
+    # dummy row gets a tap strip in its empty track band, tied to the ring
+    # on metal1. The reach is taken along x and y, as Magic grows it.
+    set reach [rule tap.reach]
+    set far 0
+    foreach {dy0 dy1} $diffys {
+        if {$x0 < $ringx1 - $reach && $rowright > $ringx0 + $reach
+                && $dy0 < $ringy1 - $reach && $dy1 > $ringy0 + $reach} {
+            set far 1
+        }
+    }
+    if {$far} {
+        foreach band $bands {
+            tap_strip $layers $x0 $rowright $band $ringmid0 $ringmid1
+        }
+    }
     return $portrects
+}
+
+# A contacted strip of tap centred on y, with metal1 from x0 to x1 over it
+proc cacimo::tap_strip {layers tx0 tx1 y x0 x1} {
+    variable ring_width
+    set half [expr {$ring_width / 2}]
+    set cut [expr {[rule licon.size] / 2}]
+    set along [rule licon.tap.enc1]
+    rect [dict get $layers tap] $tx0 [expr {$y - $half}] $tx1 [expr {$y + $half}]
+    rect [dict get $layers tapcontact] [expr {$tx0 + $along}] [expr {$y - $cut}] [expr {$tx1 - $along}] [expr {$y + $cut}]
+    rect mcon [expr {$tx0 + $along}] [expr {$y - $cut}] [expr {$tx1 - $along}] [expr {$y + $cut}]
+    rect li [expr {$tx0 + $along - [rule li.licon.enc1]}] [expr {$y - $cut}] \
+        [expr {$tx1 - $along + [rule li.licon.enc1]}] [expr {$y + $cut}]
+    rect m1 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
 }
 
 # A closed tap ring contacted up to metal1; returns its bottom side for a label.

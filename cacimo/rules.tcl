@@ -49,6 +49,7 @@ namespace eval cacimo {
         met3.space           {300  m3.2} \
         via2.met3.enc        {65   m3.4} \
         met3.area            {240000 m3.6} \
+        tap.reach            {15000 LU.2} \
     ]
 
     # Device table: model range in nm, Magic layer types and the well it sits in
