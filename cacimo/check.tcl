@@ -4,6 +4,7 @@ namespace eval cacimo {
     variable keys [dict create \
         fet    {primitive device w l fingers ring} \
         mirror {primitive device w l fingers units ratio pattern dummies ring} \
+        sfpair {primitive device w l fingers units pattern dummies ring} \
     ]
 }
 
@@ -117,6 +118,8 @@ proc cacimo::check_cell {cell spec} {
     set result [dict merge $spec [dict create w_nm $w l_nm $l]]
     if {$primitive eq "mirror"} {
         set result [check_mirror $cell $result]
+    } elseif {$primitive eq "sfpair"} {
+        set result [check_sfpair $cell $result]
     }
     return $result
 }
@@ -146,7 +149,43 @@ proc cacimo::check_mirror {cell spec} {
             [format %g [expr {$wout / 1000.0}]] um, whose half is off the 5 nm grid"
     }
 
+    set rows [check_pattern $cell [dict get $spec pattern] $units]
+
+    set wmax [dict get [device [dict get $spec device]] wmax]
+    if {$rounded > $wmax} {
+        fail $cell ratio $ratio "gives an output unit width of\
+            [format %g [expr {$rounded / 1000.0}]] um, above the range of [dict get $spec device]"
+    }
+
+    dict set spec wout_nm $rounded
+    dict set spec rows $rows
+    return $spec
+}
+
+# Two separate devices interdigitated on a common centroid
+proc cacimo::check_sfpair {cell spec} {
+    set w [dict get $spec w_nm]
+    if {$w % 10} {
+        fail $cell w [dict get $spec w] "has a half off the 5 nm grid, and units are centred on their row"
+    }
+    set units [count $cell units [dict get $spec units] 1 64]
+    count $cell dummies [dict get $spec dummies] 1 4
     set pattern [dict get $spec pattern]
+    set rows [check_pattern $cell $pattern $units]
+
+    # Each device's units stand at most two side by side along a row
+    foreach row $rows {
+        if {[regexp {A{3,}|B{3,}} $row run]} {
+            fail $cell pattern $pattern "puts [string length $run] units of [string index $run 0] side by side,\
+                and an interdigitated pair allows two"
+        }
+    }
+    dict set spec rows $rows
+    return $spec
+}
+
+# Rows of a pattern of A and B, each with `units` of both on a common centroid
+proc cacimo::check_pattern {cell pattern units} {
     set rows [split $pattern /]
     set columns [string length [lindex $rows 0]]
     set counts [dict create A 0 B 0]
@@ -178,14 +217,5 @@ proc cacimo::check_mirror {cell spec} {
     if {[dict get $sums A] ne [dict get $sums B]} {
         fail $cell pattern $pattern "does not put A and B on a common centroid"
     }
-
-    set wmax [dict get [device [dict get $spec device]] wmax]
-    if {$rounded > $wmax} {
-        fail $cell ratio $ratio "gives an output unit width of\
-            [format %g [expr {$rounded / 1000.0}]] um, above the range of [dict get $spec device]"
-    }
-
-    dict set spec wout_nm $rounded
-    dict set spec rows $rows
-    return $spec
+    return $rows
 }

@@ -99,6 +99,22 @@ test build-1.5 {cell not set by the dict file} -setup {
     file delete -force $out
 } -result {1 1 {}}
 
+# Bad follower pairs: one error line that names the key and its value
+foreach {number cell key value} {
+    6 sf_nokit device nokit
+    7 sf_unequal pattern ABBA/BAAA
+    8 sf_ragged pattern ABBA/BAA
+} {
+    test build-1.$number "$cell exits 1 with one error line on its $key" -setup {
+        set out [scratch]
+    } -body {
+        lassign [build [file join $here cases $cell.tcl] $cell $out] code lines
+        list $code [llength $lines] [string match "error: $cell: $key = $value *" [lindex $lines 0]] [files $out]
+    } -cleanup {
+        file delete -force $out
+    } -result {1 1 1 {}}
+}
+
 # Repeat builds
 test build-2.1 {mirror_n builds the same twice} -setup {
     set first [scratch]

@@ -10,6 +10,7 @@ package require cacimo
 # Reference dicts
 set fet_base {primitive fet device nfet_01v8 w 3 l 2 fingers 2 ring vss}
 set mirror_base [dict get [cacimo::read_cells [file join $root cells mirror_n.tcl]] mirror_n]
+set pair_base [dict get [cacimo::read_cells [file join $root cells cccs.tcl]] cccs_sf]
 
 proc fet {args} {
     dict merge $::fet_base $args
@@ -17,6 +18,10 @@ proc fet {args} {
 
 proc mirror {args} {
     dict merge $::mirror_base $args
+}
+
+proc pair {args} {
+    dict merge $::pair_base $args
 }
 
 # Return ok when the dict passes, otherwise the error message.
@@ -197,6 +202,58 @@ test check-10.1 {ring with a bang} -body {rejects [fet ring VSS!] ring VSS!} -re
 test check-10.2 {ring starting with a digit} -body {rejects [fet ring 1vss] ring 1vss} -result ok
 test check-10.3 {ring in capitals} -body {rejects [fet ring VSS] ring VSS} -result ok
 test check-10.4 {ring net name} -body {accepts [fet ring vss_1]} -result ok
+
+# Follower pairs
+test check-11.1 {cccs_sf passes with its rows} -body {
+    set spec [cacimo::check_cell cccs_sf $pair_base]
+    list [dict get $spec w_nm] [dict get $spec l_nm] [dict get $spec rows]
+} -result {5000 900 {ABBAABBAABBAABBAABBA BAABBAABBAABBAABBAAB}}
+test check-11.2 {cccs_psrc passes} -body {
+    accepts [dict get [cacimo::read_cells [file join $root cells cccs.tcl]] cccs_psrc]
+} -result ok
+test check-11.3 {ratio is no key of a pair} -body {rejects [pair ratio 1] ratio 1 "not a key"} -result ok
+foreach key {units pattern dummies} {
+    test check-11.4.$key "pair without $key" -body {
+        set message [accepts [dict remove $pair_base $key]]
+        regexp "^c: key $key is missing$" $message
+    } -result 1
+}
+test check-11.5 {pair on a device the kit does not have} -body {
+    rejects [pair device nokit] device nokit "not a known device"
+} -result ok
+test check-11.6 {pair w with half off the grid} -body {rejects [pair w 5.005] w 5.005 half} -result ok
+test check-11.7 {pair w with half on the grid} -body {accepts [pair w 5.01]} -result ok
+test check-11.8 {pair with more A than B} -body {
+    rejects [pair units 4 pattern ABBA/BAAA] pattern ABBA/BAAA "5 units of A, not 4"
+} -result ok
+test check-11.9 {pair with more B than A} -body {
+    rejects [pair units 4 pattern ABBA/BBAB] pattern ABBA/BBAB "3 units of A, not 4"
+} -result ok
+test check-11.10 {pair whose rows differ in length} -body {
+    rejects [pair units 4 pattern ABBA/BAA] pattern ABBA/BAA unequal
+} -result ok
+test check-11.11 {pair with a longer second row} -body {
+    rejects [pair units 4 pattern ABB/BAAB] pattern ABB/BAAB unequal
+} -result ok
+test check-11.12 {pair off its centroid} -body {
+    rejects [pair units 4 pattern ABAB/ABAB] pattern ABAB/ABAB centroid
+} -result ok
+test check-11.13 {two units of a device side by side} -body {accepts [pair units 4 pattern AABB/BBAA]} -result ok
+test check-11.14 {three units of A side by side} -body {
+    rejects [pair units 6 pattern AAABBB/BBBAAA] pattern AAABBB/BBBAAA "3 units of A side by side"
+} -result ok
+test check-11.15 {three units of B side by side} -body {
+    rejects [pair units 6 pattern BBBAAA/AAABBB] pattern BBBAAA/AAABBB "3 units of B side by side"
+} -result ok
+test check-11.16 {three units of B side by side in the second row only} -body {
+    rejects [pair units 6 pattern ABABAB/ABBBAA] pattern ABABAB/ABBBAA "3 units of B side by side"
+} -result ok
+test check-11.17 {four units side by side are counted} -body {
+    rejects [pair units 8 pattern AAAABBBB/BBBBAAAA] pattern AAAABBBB/BBBBAAAA "4 units of A side by side"
+} -result ok
+test check-11.18 {pair units 0} -body {rejects [pair units 0] units 0} -result ok
+test check-11.19 {pair dummies 0} -body {rejects [pair dummies 0] dummies 0} -result ok
+test check-11.20 {pair dummies 5} -body {rejects [pair dummies 5] dummies 5} -result ok
 
 # Reading dict files
 proc read_error {name} {
