@@ -1,6 +1,7 @@
 # Layout invariants read from a flat .mag and its .ext: common centroid,
 # dummies on every side of each matched array, and a closed, contacted and
-# tied guard ring.
+# tied guard ring. A pair of devices with gates of their own must also be
+# interdigitated.
 # Every coordinate is in Magic's internal unit of the file (5 nm here).
 
 namespace eval cacimo::inv {
@@ -18,6 +19,9 @@ namespace eval cacimo::inv {
     variable mosfets {nfet_01v8 nfet_01v8_lvt nfet_03v3_nvt pfet_01v8_lvt}
     variable grid 5
     variable reach 1000
+
+    # Most units of one device side by side along a row of a pair
+    variable sidebyside 2
 
     # Longest stretch of a ring side without a contact up to metal1 (2 um)
     variable contactgap 400
@@ -230,8 +234,11 @@ proc cacimo::inv::devices {mag ext} {
 
 # Matched arrays among the devices whose ends differ: transistors grouped by
 # drain, resistors by their pair of end nets, and groups of one model joined
-# when they share a source, gate or end net. Each set is a dict of groups
-# (key -> gate pieces) and devices (indices into devices).
+# when they share a source, gate or end net. A pair of devices with gates of
+# their own shares no net, so sets of one model and size also join when the
+# outlines of their gates overlap, which they do when their units stand among
+# each other. Each set is a dict of groups (key -> gate pieces), devices
+# (indices into devices) and owners (index -> key).
 proc cacimo::inv::arrays {devices} {
     set active {}
     set count [dict create]
@@ -287,22 +294,56 @@ proc cacimo::inv::arrays {devices} {
         set sets [lappend keep [list $joined [lsort -unique $links]]]
     }
 
-    set result {}
+    # Join sets whose gates lie among each other
+    set placed {}
     foreach s $sets {
+        set keys [lindex $s 0]
+        set indices {}
+        foreach key $keys {
+            foreach member [dict get $groups $key] { lappend indices [dict get $member index] }
+        }
+        set model [lindex $keys 0 0]
+        set sizes [lsort -unique [lmap i $indices {dict get [lindex $devices $i] size}]]
+        set box [bbox [concat {*}[lmap i $indices {dict get [lindex $devices $i] rects}]]]
+        set joined 0
+        for {set k 0} {$k < [llength $placed]} {incr k} {
+            lassign [lindex $placed $k] others othermodel othersizes otherbox
+            if {$othermodel eq $model && $othersizes eq $sizes && [overlapping $box $otherbox]} {
+                lset placed $k [list [concat $others $keys] $model $sizes [bbox [list $box $otherbox]]]
+                set joined 1
+                break
+            }
+        }
+        if {!$joined} {
+            lappend placed [list $keys $model $sizes $box]
+        }
+    }
+
+    set result {}
+    foreach s $placed {
         set members [dict create]
         set indices {}
+        set owners [dict create]
         foreach key [lsort [lindex $s 0]] {
             set rects {}
             foreach member [dict get $groups $key] {
                 set i [dict get $member index]
                 lappend rects [dict get [lindex $devices $i] rects]
                 lappend indices $i
+                dict set owners $i $key
             }
             dict set members $key $rects
         }
-        lappend result [dict create groups $members devices $indices]
+        lappend result [dict create groups $members devices $indices owners $owners]
     }
     return $result
+}
+
+# Do two boxes share some area?
+proc cacimo::inv::overlapping {a b} {
+    lassign $a x0 y0 x1 y1
+    lassign $b u0 v0 u1 v1
+    expr {$x0 < $u1 && $u0 < $x1 && $y0 < $v1 && $v0 < $y1}
 }
 
 # A dummy has both ends on one net
@@ -464,6 +505,38 @@ proc cacimo::inv::describe {set devices units} {
         box [bbox [lmap u $own {dict get $u box}]] \
         x [lattice $xs [expr {2 * [tcl::mathfunc::min {*}$widths]}]] \
         y [lattice $ys [expr {2 * [tcl::mathfunc::min {*}$heights]}]]
+}
+
+# Longest run of units of one group side by side along a row of the array,
+# that is in neighbouring columns of its lattice on one row of it, as
+# {length key row}, the first of equals; row is the doubled centre line
+proc cacimo::inv::longest_run {array owners} {
+    lassign [dict get $array x] pitch offset
+    set rows [dict create]
+    foreach u [dict get $array units] {
+        lassign [centre [dict get $u box]] cx cy
+        set column [expr {$pitch ? round(double($cx - $offset) / $pitch) : 0}]
+        dict lappend rows [snap [dict get $array y] $cy] \
+            [list $column [dict get $owners [lindex [dict get $u devices] 0]]]
+    }
+    set best {0 {} {}}
+    foreach row [lsort -integer [dict keys $rows]] {
+        set run 0
+        set last {}
+        foreach entry [lsort -integer -index 0 [dict get $rows $row]] {
+            lassign $entry column key
+            if {[llength $last] && $key eq [lindex $last 1] && $column == [lindex $last 0] + 1} {
+                incr run
+            } else {
+                set run 1
+            }
+            if {$run > [lindex $best 0]} {
+                set best [list $run $key $row]
+            }
+            set last $entry
+        }
+    }
+    return $best
 }
 
 # Index of the box whose centre lies nearest to the centre of box, the
@@ -723,6 +796,7 @@ proc cacimo::inv::uncontacted {ring layers} {
 proc cacimo::inv::check {magtext exttext expect ring} {
     variable taps
     variable contactgap
+    variable sidebyside
     set mag [read_mag $magtext]
     set ext [read_ext $exttext]
     set ports [dict get $ext ports]
@@ -871,6 +945,34 @@ proc cacimo::inv::check {magtext exttext expect ring} {
             lappend results [list ring 0 "not tied: $tapkind-tap ring on [lindex $bodies 0], not $ring"]
         } else {
             lappend results [list ring 1 "closed, tied to [lindex $bodies 0]"]
+        }
+    }
+
+    # Interdigitation, for arrays of transistors on more than one gate net
+    set pairs {}
+    for {set k 0} {$k < [llength $matched]} {incr k} {
+        set s [lindex $matched $k]
+        set first [lindex $devices [lindex [dict get $s devices] 0]]
+        set controls [lsort -unique [lmap i [dict get $s devices] {dict get [lindex $devices $i] control}]]
+        if {[dict get $first kind] eq "mos" && [llength $controls] > 1} {
+            lappend pairs [list [lindex $described $k] [dict get $s owners]]
+        }
+    }
+    if {[llength $pairs]} {
+        set problems {}
+        foreach pair $pairs {
+            lassign $pair array owners
+            lassign [longest_run $array $owners] length key row
+            if {$length > $sidebyside} {
+                lappend problems "[dict get $array name] has $length units of [lindex $key 1]\
+                    side by side in its row at y = [um [expr {$row / 2.0}]] um, where $sidebyside are allowed"
+            }
+        }
+        if {[llength $problems]} {
+            lappend results [list interdigitated 0 [join $problems {; }]]
+        } else {
+            lappend results [list interdigitated 1 "[llength $pairs] arrays with gates of their own,\
+                at most $sidebyside units of a device side by side"]
         }
     }
     return $results

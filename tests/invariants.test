@@ -43,6 +43,7 @@ set cases {
     dummy_moved_0 dummy_moved_west_5 dummy_far dummy_extra_floating
     res_end_dummy_east_5
     ring_vssa ring_vss_sense ring_vdd3v3
+    pair_aabb pair_aaabbb pair_aaaabbbb pair_bbb_second mirror_aaaabbbb
 }
 set rings {clean_p vdd ring_vdd3v3 vdd}
 
@@ -422,6 +423,39 @@ test inv-14.3 {the run exits 1} -body {
     set argumentcode
 } -result 1
 
+# Pairs with gates of their own: at most two units of a device side by side
+proc run_length {cell} {
+    if {![regexp {has ([0-9]+) units of (\S+) side by side} [detail $cell interdigitated] -> length key]} {
+        return none
+    }
+    list $length $key
+}
+
+test inv-15.1 {pair two by two passes} -body {
+    list {*}[statuses pair_aabb] [status pair_aabb interdigitated]
+} -result {pass pass pass pass}
+
+test inv-15.2 {pair three by three fails} -body {
+    list {*}[statuses pair_aaabbb] [status pair_aaabbb interdigitated] [lindex [run_length pair_aaabbb] 0]
+} -result {pass pass pass FAIL 3}
+
+test inv-15.3 {pair four by four fails} -body {
+    list {*}[statuses pair_aaaabbbb] [status pair_aaaabbbb interdigitated] [lindex [run_length pair_aaaabbbb] 0]
+} -result {pass pass pass FAIL 4}
+
+test inv-15.4 {three units of B in the second row only} -body {
+    list {*}[statuses pair_bbb_second] [status pair_bbb_second interdigitated] [run_length pair_bbb_second]
+} -result {pass pass pass FAIL {3 sb}}
+
+test inv-15.5 {a mirror with one gate is no pair, four by four or two by two} -body {
+    list {*}[statuses mirror_aaaabbbb] [status mirror_aaaabbbb interdigitated] [status clean_n interdigitated]
+} -result {pass pass pass missing missing}
+
+test inv-15.6 {the pair two by two alone exits 0} -body {
+    lassign [run_check {*}[case_args pair_aabb]] paircode pairlines
+    list $paircode [lmap line $pairlines {lrange $line 1 2}]
+} -result {0 {{centroid pass} {dummies pass} {ring pass} {interdigitated pass}}}
+
 # Procs in plain Tcl
 set header "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
 
@@ -542,6 +576,52 @@ test inv-26.3 {dummy with a floating gate} -body {
 test inv-26.4 {resistor dummy off another net} -body {
     cacimo::inv::untied [dict create kind res control a_1_2# ends {vssa vssa}] vss
 } -result {both ends on vssa, not vss}
+
+# Runs along rows of units 100 apart, each {column row group}; the lattices
+# of an array are on doubled centres
+proc runs {units} {
+    set array [dict create x {200 0} y {200 0} units {}]
+    set owners [dict create]
+    set index 0
+    foreach unit $units {
+        lassign $unit column row group
+        set x [expr {$column * 100}]
+        set y [expr {$row * 100}]
+        dict lappend array units [dict create box [list [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]] devices $index]
+        dict set owners $index [list nfet $group]
+        incr index
+    }
+    lassign [cacimo::inv::longest_run $array $owners] length key row
+    list $length [lindex $key 1] [expr {$row / 200}]
+}
+
+test inv-27.1 {longest run, the longer one of A first} -body {
+    runs {{0 0 A} {1 0 A} {2 0 A} {3 0 B} {4 0 B}}
+} -result {3 A 0}
+
+test inv-27.2 {longest run, the longer one of B last} -body {
+    runs {{0 0 A} {1 0 A} {2 0 B} {3 0 B} {4 0 B}}
+} -result {3 B 0}
+
+test inv-27.3 {longest run in the upper row} -body {
+    runs {{0 0 A} {1 0 B} {2 0 B} {0 1 A} {1 1 A} {2 1 A}}
+} -result {3 A 1}
+
+test inv-27.4 {longest run in the lower row} -body {
+    runs {{0 0 A} {1 0 A} {2 0 A} {0 1 A} {1 1 B} {2 1 B}}
+} -result {3 A 0}
+
+test inv-27.5 {an empty column breaks a run} -body {
+    runs {{0 0 A} {1 0 A} {3 0 A} {4 0 B}}
+} -result {2 A 0}
+
+test inv-27.6 {units in the same column of two rows are not side by side} -body {
+    runs {{0 0 A} {0 1 A} {0 2 A} {1 0 B} {1 1 B} {1 2 B}}
+} -result {1 A 0}
+
+test inv-27.7 {units listed out of order} -body {
+    runs {{2 0 B} {0 0 B} {3 0 A} {1 0 B}}
+} -result {3 B 0}
 
 # Magic exits 0 after a script error, so the check must catch its own
 test inv-10.2 {no cell to check fails} -body {

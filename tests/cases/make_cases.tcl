@@ -442,6 +442,29 @@ foreach {case left right} {pair_worse_left 10 5 pair_worse_right 5 10} {
     finish $case
 }
 
+# Follower pairs of nfet_03v3_nvt units, 2/0.6 um with two fingers, drawn
+# through draw_array past the dict check: two, three and four units of a
+# device side by side, and three of B in the second row only. A mirror drawn
+# four by four is no pair, and the rule leaves it alone.
+foreach {case rows} {
+    pair_aabb {AABB BBAA}
+    pair_aaabbb {AAABBB BBBAAA}
+    pair_aaaabbbb {AAAABBBB BBBBAAAA}
+    pair_bbb_second {ABABAB ABBBAA}
+} {
+    cacimo::open_cell $case
+    label_ports [cacimo::draw_array nfet_03v3_nvt 600 2 1 $rows [dict create A 2000 B 2000] \
+        [dict create A da B db] [dict create A ga B gb] [dict create A sa B sb] vss] \
+        {da db ga gb sa sb vss} 1
+    finish $case
+}
+cacimo::open_cell mirror_aaaabbbb
+label_ports [cacimo::draw_array [dict get $spec device] [dict get $spec l_nm] \
+    [dict get $spec fingers] 1 {AAAABBBB BBBBAAAA} \
+    [dict create A [dict get $spec w_nm] B [dict get $spec wout_nm]] \
+    [dict create A da B db] g s vss] {da db g s vss} 1
+finish mirror_aaaabbbb
+
 # Pair of res_high_po bars, D A B B A D, with short dummies above and below
 # every active bar. Every dummy is tied to the ring through li at both ends.
 # Columns in shifts are drawn that many nm to the right, the end dummy
