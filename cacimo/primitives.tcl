@@ -20,6 +20,19 @@ proc cacimo::draw_mirror {name spec} {
     list $ports [list da db g s $ring]
 }
 
+# Two devices interdigitated on a common centroid, each with its own drain,
+# gate and source: A on da, ga and sa, B on db, gb and sb (ports da db ga gb
+# sa sb and the ring net).
+proc cacimo::draw_sfpair {name spec} {
+    set ring [dict get $spec ring]
+    set w [dict get $spec w_nm]
+    set ports [draw_array [dict get $spec device] [dict get $spec l_nm] \
+        [dict get $spec fingers] [dict get $spec dummies] [dict get $spec rows] \
+        [dict create A $w B $w] [dict create A da B db] [dict create A ga B gb] \
+        [dict create A sa B sb] $ring]
+    list $ports [list da db ga gb sa sb $ring]
+}
+
 # Check the dict, draw the cell and save it; nothing is written on an error.
 proc cacimo::generate {path name outdir} {
     set cells [read_cells $path]
