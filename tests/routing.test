@@ -1,4 +1,4 @@
-# The two halves of each committed mirror see the same wiring
+# The two halves of each committed mirror and follower pair see the same wiring
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -36,6 +36,58 @@ foreach {number cell} {1 mirror_n 2 mirror_p} {
             && [dict get $counts da run_nm] - [dict get $counts db run_nm] == $half}
     } -result 1
 }
+
+# Counts of one net of a pair with every net of the other device named as
+# its partner, so that B's counts read as A's
+proc swapped {counts net} {
+    set names {da db db da ga gb gb ga sa sb sb sa}
+    set crossings [dict create]
+    dict for {key n} [dict get $counts $net crossings] {
+        dict set crossings [string map $names $key] $n
+    }
+    set result [dict remove [dict get $counts $net] crossings]
+    dict set result crossings [lsort -stride 2 -index 0 $crossings]
+    return $result
+}
+
+proc own {counts net} {
+    set result [dict remove [dict get $counts $net] crossings]
+    dict set result crossings [lsort -stride 2 -index 0 [dict get $counts $net crossings]]
+    return $result
+}
+
+# Nets of A against those of B, as 1 where they count the same
+proc alike {counts} {
+    lmap {a b} {da db ga gb sa sb} {
+        expr {[own $counts $a] eq [swapped $counts $b]}
+    }
+}
+
+foreach {number cell} {5 cccs_sf 6 cccs_psrc} {
+    test routing-$number.1 "$cell: da and db, ga and gb, sa and sb have equal strips, tracks, spines, vias and crossings" -body {
+        alike [wiring [file join $root mag $cell.mag]]
+    } -result {1 1 1}
+}
+
+# A gate stub cut from its track must show up
+proc without_gate_via1 {path} {
+    set lines [split [read_file $path] \n]
+    set start [lsearch -exact $lines "<< via1 >>"]
+    set lowest ""
+    for {set i [expr {$start + 1}]} {[string match "rect *" [lindex $lines $i]]} {incr i} {
+        set y [lindex [lindex $lines $i] 2]
+        if {$lowest eq "" || $y < $lowesty} {
+            set lowest $i
+            set lowesty $y
+        }
+    }
+    set path [file join [scratch] [file tail $path]]
+    write_file $path [join [lreplace $lines $lowest $lowest] \n]
+}
+
+test routing-7.1 "cccs_sf with its lowest via1, on a gate track, removed counts apart on the gates only" -body {
+    alike [wiring [without_gate_via1 [file join $root mag cccs_sf.mag]]]
+} -result {1 0 1}
 
 # A track cut from its spine must show up, on either drain
 proc without_via2 {path side} {
