@@ -10,7 +10,8 @@ package require cacimo
 # Reference dicts
 set fet_base {primitive fet device nfet_01v8 w 3 l 2 fingers 2 ring vss}
 set mirror_base [dict get [cacimo::read_cells [file join $root cells mirror_n.tcl]] mirror_n]
-set pair_base [dict get [cacimo::read_cells [file join $root cells cccs.tcl]] cccs_sf]
+set pair_base {primitive sfpair device nfet_03v3_nvt w 5 l 0.9 fingers 2 units 4
+    pattern ABBA/BAAB dummies 1 ring vss}
 
 proc fet {args} {
     dict merge $::fet_base $args
@@ -204,13 +205,14 @@ test check-10.3 {ring in capitals} -body {rejects [fet ring VSS] ring VSS} -resu
 test check-10.4 {ring net name} -body {accepts [fet ring vss_1]} -result ok
 
 # Follower pairs
-test check-11.1 {cccs_sf passes with its rows} -body {
-    set spec [cacimo::check_cell cccs_sf $pair_base]
+test check-11.1 {pair passes with its rows} -body {
+    set spec [cacimo::check_cell c $pair_base]
     list [dict get $spec w_nm] [dict get $spec l_nm] [dict get $spec rows]
-} -result {5000 900 {ABBAABBAABBAABBAABBA BAABBAABBAABBAABBAAB}}
-test check-11.2 {cccs_psrc passes} -body {
-    accepts [dict get [cacimo::read_cells [file join $root cells cccs.tcl]] cccs_psrc]
-} -result ok
+} -result {5000 900 {ABBA BAAB}}
+test check-11.2 {cccs_sf and cccs_psrc pass} -body {
+    set cells [cacimo::read_cells [file join $root cells cccs.tcl]]
+    list [accepts [dict get $cells cccs_sf]] [accepts [dict get $cells cccs_psrc]]
+} -result {ok ok}
 test check-11.3 {ratio is no key of a pair} -body {rejects [pair ratio 1] ratio 1 "not a key"} -result ok
 foreach key {units pattern dummies} {
     test check-11.4.$key "pair without $key" -body {
