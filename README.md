@@ -30,6 +30,10 @@ on the ring net. Any other device, such as a dummy with a floating gate, fails
 the cell. The guard ring must be closed, and no side of it may go more than
 2 um without a tap contact up to metal1. It must carry exactly the net that
 the cell's dict names as its ring, which `make check` passes to the check.
+Two transistors of one model and size on different gate nets, whose gates lie
+among each other, are a pair with gates of their own. Along each row of a pair
+no more than two units of one device may stand side by side, and the check
+prints a fourth line for such a cell.
 The check prints one line per cell and invariant and fails on any violation,
 and `make test` runs it.
 
@@ -44,7 +48,7 @@ and `make test` runs it.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | sizing/ | hand sizing of the cccs, operating-point study scripts and the first-cut study circuit |
 | tests/ | tcltest suites, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | block description, study and bench results, mirror routing, design review table, CI time budget |
+| doc/ | block description, study and bench results, mirror routing, follower pair cells, design review table, CI time budget |
 
 ## The cccs
 
@@ -73,11 +77,15 @@ study. The block has no layout yet.
 | fet_n, fet_nlvt | fet | nfet_01v8 (2/0.5 um, 4 fingers), nfet_01v8_lvt (2/0.5 um, 2 fingers) | 1 | d g s vss |
 | fet_nvt | fet | nfet_03v3_nvt, 2/0.6 um, 2 fingers | 1 | d g s vss |
 | fet_plvt | fet | pfet_01v8_lvt, 2/0.35 um, 3 fingers | 1 | d g s vdd |
+| cccs_sf | sfpair | nfet_03v3_nvt, 5/0.9 um, 2 fingers a unit | 20 + 20, ABBA.../BAAB... | da db ga gb sa sb vss |
+| cccs_psrc | sfpair | pfet_01v8_lvt, 5/1 um, 2 fingers a unit | 12 + 12, ABBA.../BAAB... | da db ga gb sa sb vdd |
 
 A mirror has a common gate (g) and source (s). Device A is the reference and
 drains into da. Device B is the output, drains into db, and each of its units
 is wider by the ratio. The guard ring is the body connection and carries the
-supply named by the dict's ring key.
+supply named by the dict's ring key. A follower pair (sfpair) holds two
+separate devices, A on da, ga and sa and B on db, gb and sb, interdigitated on a
+common centroid (doc/cells_sfpair.md).
 
 ## Dicts
 
@@ -95,5 +103,6 @@ A dict file sets `cells(NAME)`. The keys of a mirror are:
 | dummies | rows and columns of tied-off dummy units on every side |
 | ring | net of the guard ring |
 
-A bad dict stops the build with one line that names the key and the value,
-and no file is written.
+An sfpair has the keys of a mirror without ratio, and its pattern may put no
+more than two units of a device side by side. A bad dict stops the build with
+one line that names the key and the value, and no file is written.
