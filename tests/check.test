@@ -254,6 +254,11 @@ test check-11.17 {four units side by side are counted} -body {
     rejects [pair units 8 pattern AAAABBBB/BBBBAAAA] pattern AAAABBBB/BBBBAAAA "4 units of A side by side"
 } -result ok
 test check-11.18 {pair units 0} -body {rejects [pair units 0] units 0} -result ok
+test check-11.21 {pair units not whole} -body {rejects [pair units four] units four} -result ok
+test check-11.22 {pair pattern with a dummy letter} -body {
+    rejects [pair pattern ABBD/BAAB] pattern ABBD/BAAB 'D'
+} -result ok
+test check-11.23 {pair with an empty pattern} -body {rejects [pair pattern {}] pattern {} "units of"} -result ok
 test check-11.19 {pair dummies 0} -body {rejects [pair dummies 0] dummies 0} -result ok
 test check-11.20 {pair dummies 5} -body {rejects [pair dummies 5] dummies 5} -result ok
 

@@ -623,6 +623,16 @@ test inv-27.7 {units listed out of order} -body {
     runs {{2 0 B} {0 0 B} {3 0 A} {1 0 B}}
 } -result {3 B 0}
 
+test inv-27.8 {no units, no run} -body {
+    lindex [cacimo::inv::longest_run [dict create x {200 0} y {200 0} units {}] {}] 0
+} -result 0
+
+test inv-27.9 {units in one column, on no lattice along x} -body {
+    set array [dict create x {0 10} y {200 0} units [list \
+        [dict create box {0 0 10 10} devices 0] [dict create box {0 200 10 210} devices 1]]]
+    lindex [cacimo::inv::longest_run $array {0 {nfet sa} 1 {nfet sa}}] 0
+} -result 1
+
 # Magic exits 0 after a script error, so the check must catch its own
 test inv-10.2 {no cell to check fails} -body {
     lindex [run_check] 0
