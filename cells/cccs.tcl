@@ -34,8 +34,8 @@ set cells(cccs_psrc) {
     w 5
     l 1
     fingers 2
-    units 12
-    pattern ABBAABBAABBA/BAABBAABBAAB
+    units 14
+    pattern ABBAABBAABBAAB/BAABBAABBAABBA
     dummies 1
     ring vdd
 }
@@ -46,7 +46,7 @@ set cells(cccs_pbias) {
     device pfet_01v8_lvt
     w 5
     l 1
-    fingers 24
+    fingers 28
     ring vdd
 }
 
@@ -55,8 +55,8 @@ set cells(cccs_rdeg) {
     primitive respair
     device res_high_po
     w 1.41
-    l 31.360
-    units 1
+    l 15.075
+    units 2
     dummies 1
     ring vss
 }
@@ -66,8 +66,8 @@ set cells(cccs_rdeg1) {
     primitive res
     device res_high_po
     w 1.41
-    l 31.360
-    units 1
+    l 15.075
+    units 2
     ring vss
 }
 
@@ -76,8 +76,8 @@ set cells(cccs_rin) {
     primitive respair
     device res_high_po
     w 1.41
-    l 20.505
-    units 1
+    l 9.650
+    units 2
     dummies 1
     ring vss
 }

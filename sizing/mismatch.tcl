@@ -14,9 +14,10 @@ set mismatch_avt {
 set mismatch_body 0.0206
 set mismatch_head 0.063
 
-# Sigma in ohm of a res_high_po bar of W x L um, OHM in all with END for its two heads
-proc resistor_sigma {w l ohm end} {
+# Sigma in ohm of BARS res_high_po bars of W x L um in series, OHM in all,
+# with END for the two heads of each bar
+proc resistor_sigma {w l ohm end {bars 1}} {
     global mismatch_body mismatch_head
-    expr {hypot($mismatch_body / sqrt($w * $l) * ($ohm - $end),
+    expr {sqrt($bars) * hypot($mismatch_body / sqrt($w * $l) * ($ohm / $bars - $end),
         sqrt(2) * $mismatch_head / sqrt($w + 0.1558) * $end / 2)}
 }

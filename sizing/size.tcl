@@ -74,11 +74,14 @@ if {abs($ib - [dict get $bias ib]) > 1e-9} {
     exit 1
 }
 
-# Input resistors and their worst low value
+# Input resistors and their worst low value. Each resistor of a pair is two
+# bars in series, the fewest that put A and B on a common centroid, and every
+# bar adds its two heads.
 set rh_sheet [p tt rh_sheet]
 set rh_end [p tt rh_end]
 set rin_w 1.41
-set rin_l [grid [expr {($rin - $rh_end) * $rin_w / $rh_sheet}]]
+set rh_units 2
+set rin_l [grid [expr {($rin / $rh_units - $rh_end) * $rin_w / $rh_sheet}]]
 set rin_low [expr {$rin * [p ss rh_sheet] / $rh_sheet}]
 
 # Follower M1: its threshold error acts as an input current dV / Rin
@@ -116,11 +119,11 @@ set through_m1 [expr {$gain_high / ($gm1_min * $rin_low)}]
 set sigma_i [expr {$sigma_sources / (sqrt(2) * sqrt((1 + $through_m1) ** 2 + 1))}]
 set veff_min [expr {min([p tt p_veff], [p ss p_veff], [p ff p_veff])}]
 
-# The degeneration's own mismatch (body and two heads, kit coefficients) comes
-# off first; the threshold term gets what is left
+# The degeneration's own mismatch (body and two heads of each bar, kit
+# coefficients) comes off first; the threshold term gets what is left
 set rdeg [expr {$vdeg / $ib}]
-set rdeg_l [grid [expr {($rdeg - $rh_end) * $rin_w / $rh_sheet}]]
-set sigma_rdeg [expr {[resistor_sigma $rin_w $rdeg_l $rdeg $rh_end] / $rdeg * $ib * $vdeg / ($vdeg + $veff_min)}]
+set rdeg_l [grid [expr {($rdeg / $rh_units - $rh_end) * $rin_w / $rh_sheet}]]
+set sigma_rdeg [expr {[resistor_sigma $rin_w $rdeg_l $rdeg $rh_end $rh_units] / $rdeg * $ib * $vdeg / ($vdeg + $veff_min)}]
 if {$sigma_rdeg >= $sigma_i} {
     puts stderr "size: the degeneration's mismatch alone ([format %.3f [expr {$sigma_rdeg * 1e6}]] uA) is over the source budget"
     exit 1
@@ -171,7 +174,7 @@ set rbody_units 4
 set rbody_l [grid [expr {($rbody / $rbody_units - [p tt rb_end]) * $rb_w / [p tt rb_sheet]}]]
 
 # Predicted gain at tt: A = 2 k a Rin G with the mirror's tracking and the body pair
-set rin_tt [expr {$rh_sheet * $rin_l / $rin_w + $rh_end}]
+set rin_tt [expr {$rh_units * ($rh_sheet * $rin_l / $rin_w + $rh_end)}]
 set rbody_tt [expr {$rbody_units * ([p tt rb_sheet] * $rbody_l / $rb_w + [p tt rb_end])}]
 proc predict {vctrl} {
     global rin_tt wr units_r lr vcm rbody_tt
@@ -198,11 +201,11 @@ set cells [list \
     cccs_pbias "single degenerated sources and the reference diode, as the pair" \
         [list primitive fet device pfet_01v8_lvt w $wp_finger l 1 fingers [expr {$fingersp * $unitsp}] ring vdd] \
     cccs_rdeg "degeneration of a pair of sources, [format %.0f [expr {$vdeg * 1000}]] mV" \
-        [list primitive respair device res_high_po w $rin_w l $rdeg_l units 1 dummies 1 ring vss] \
+        [list primitive respair device res_high_po w $rin_w l $rdeg_l units $rh_units dummies 1 ring vss] \
     cccs_rdeg1 "degeneration of a single source" \
-        [list primitive res device res_high_po w $rin_w l $rdeg_l units 1 ring vss] \
+        [list primitive res device res_high_po w $rin_w l $rdeg_l units $rh_units ring vss] \
     cccs_rin "input resistors" \
-        [list primitive respair device res_high_po w $rin_w l $rin_l units 1 dummies 1 ring vss] \
+        [list primitive respair device res_high_po w $rin_w l $rin_l units $rh_units dummies 1 ring vss] \
     cccs_rmos "MOSFET resistor, body tied to its own p-well" \
         [list primitive rmos_array device nfet_01v8_lvt w $wr l $lr fingers 1 units $units_r series 1 dummies 1 ring body] \
     cccs_rbody "body-tie pair from the buffer outputs to the Rmos p-well" \

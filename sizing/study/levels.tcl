@@ -6,7 +6,6 @@ set root [file dirname [file dirname $here]]
 source [file join $here runner.tcl]
 lappend auto_path $root
 package require cacimo
-set rin_cell [dict get [cacimo::read_cells [file join $root cells cccs.tcl]] cccs_rin]
 
 namespace eval study {
     variable here $::here
@@ -20,10 +19,6 @@ namespace eval study {
     variable step 0.5e-6
 
     variable netlist [file join $::root build spice cccs.spice]
-
-    # A copy of one Rin, for its value at each corner
-    variable rin_w [dict get $::rin_cell w]
-    variable rin_l [dict get $::rin_cell l]
 
     variable nodes {
         vin iinp "input level (signal ground)"
@@ -46,11 +41,8 @@ proc study::deck {corner {netlist ""}} {
     variable peak
     variable gain_high
     variable step
-    variable rin_w
-    variable rin_l
     set spec [dict get $corners $corner]
     set vdd [dict get $spec vdd]
-    set rl $rin_l
     set m1 [vdsat xdut.xsf.xma nfet_03v3_nvt]
     set m1s [vdsat xdut.xsgf.xm nfet_03v3_nvt]
     set m2 [vdsat xdut.xm23p.xma nfet_01v8]
@@ -72,7 +64,7 @@ proc study::deck {corner {netlist ""}} {
         "von ioutn 0 0.6" \
         "xdut vdd vss iinp iinn ioutp ioutn vctrl ibias cccs" \
         "vr r0 0 0.1" \
-        "xrin r0 0 0 sky130_fd_pr__res_high_po w=$rin_w l=$rl" \
+        "xrin r0 0 0 0 0 cccs_rin" \
         "" \
         ".control" \
         "set numdgt=8" \

@@ -38,6 +38,7 @@ namespace eval study {
     # Degeneration bars
     variable rdeg_w [dict get $::sizes cccs_rdeg w]
     variable rdeg_l [dict get $::sizes cccs_rdeg l]
+    variable rdeg_units [dict get $::sizes cccs_rdeg units]
     variable mirror [dict get $::sizes cccs_m23 ratio]
     variable gain 2.5
     variable shift 0.001
@@ -62,9 +63,11 @@ proc study::deck {corner} {
         "von ioutn 0 0.5" \
         "xdut vdd vss iinp iinn ioutp ioutn vctrl ibias cccs" \
         "vr r0 0 0.1" \
-        "xrin r0 0 0 sky130_fd_pr__res_high_po w=[dict get $::sizes cccs_rin w] l=[dict get $::sizes cccs_rin l]" \
+        "xrin r0 0 0 0 0 cccs_rin" \
         "vd d0 0 0.1" \
-        "xrd d0 0 0 sky130_fd_pr__res_high_po w=$study::rdeg_w l=$study::rdeg_l" \
+        "xrd d0 0 0 0 0 cccs_rdeg" \
+        "vb b1 0 0.1" \
+        "xrb b1 0 0 sky130_fd_pr__res_high_po w=$study::rdeg_w l=$study::rdeg_l" \
         "vh h1 0 0.1" \
         "xrh h1 0 0 sky130_fd_pr__res_high_po w=$study::rdeg_w l=[expr {2 * $study::rdeg_l}]" \
         "" \
@@ -78,7 +81,7 @@ proc study::deck {corner} {
         "let rin_ohm = -0.1 / i(vr)" \
         "set rin = \"\$&rin_ohm\"" \
         "let rdeg_ohm = -0.1 / i(vd)" \
-        "let rdeg_end = 2 * rdeg_ohm + 0.1 / i(vh)" \
+        "let rdeg_end = -0.2 / i(vb) + 0.1 / i(vh)" \
         "print rin_ohm rdeg_ohm rdeg_end"]
     foreach {role instance model w l} $devices {
         set m "@m.$instance.msky130_fd_pr__$model"
@@ -131,6 +134,7 @@ proc study::terms {run} {
     variable gain
     variable rdeg_w
     variable rdeg_l
+    variable rdeg_units
     set k $mirror
     set rin $figure($run,rin_ohm)
 
@@ -144,7 +148,7 @@ proc study::terms {run} {
     # Degenerated source: current error of a Vth error, and of the resistor's own error
     set rdeg $figure($run,rdeg_ohm)
     set rend $figure($run,rdeg_end)
-    set sigma_r [resistor_sigma $rdeg_w $rdeg_l $rdeg $rend]
+    set sigma_r [resistor_sigma $rdeg_w $rdeg_l $rdeg $rend $rdeg_units]
     foreach role {ib io} {
         set share [expr {$gm($role) / (1 + $gm($role) * $rdeg)}]
         set sigma_i($role) [expr {$share * $svth($role)}]
@@ -245,8 +249,9 @@ common-mode output offset (the mean of the two outputs), in uA, at a gain of
 - the follower's Ib source adds its error to M2 directly (k sigmaI) and
   through M1's Vgs (sigmaI / gm1 as a voltage error);
 - the output source adds its error to its output;
-- the degeneration resistors' own mismatch (body and both heads, from the
-  kit's coefficients) moves each source's current by the same two paths.
+- the degeneration resistors' own mismatch (the body and both heads of each
+  of their bars, from the kit's coefficients) moves each source's current by
+  the same two paths.
 
 The one signal-ground buffer serves both halves, so its errors move both
 inputs together and leave no output offset. The sources are degenerated, so

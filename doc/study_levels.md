@@ -21,20 +21,20 @@ once with M3 as wide as M2, which shows what the width compensation does.
 
 | Quantity | tt | ss | ff | ss cold | ff hot | ss, res high | ff, res low |
 |---|---|---|---|---|---|---|---|
-| Rin (kOhm) | 5 | 4.37 | 5.58 | 4.12 | 5.92 | 5.83 | 4.18 |
+| Rin (kOhm) | 5 | 4.37 | 5.58 | 4.13 | 5.91 | 5.82 | 4.19 |
 | input level (V) | 0.486 | 0.483 | 0.49 | 0.47 | 0.502 | 0.483 | 0.49 |
-| buffer output (V) | 0.432 | 0.45 | 0.405 | 0.343 | 0.512 | 0.451 | 0.405 |
-| node X (V) | 0.733 | 0.729 | 0.745 | 0.778 | 0.692 | 0.728 | 0.745 |
+| buffer output (V) | 0.432 | 0.45 | 0.405 | 0.343 | 0.512 | 0.45 | 0.405 |
+| node X (V) | 0.733 | 0.729 | 0.745 | 0.778 | 0.693 | 0.728 | 0.745 |
 | signal-ground buffer X (V) | 0.794 | 0.798 | 0.795 | 0.829 | 0.76 | 0.796 | 0.796 |
-| M3 drain (V) | 0.2 | 0.222 | 0.17 | 0.17 | 0.218 | 0.22 | 0.171 |
+| M3 drain (V) | 0.2 | 0.222 | 0.171 | 0.17 | 0.219 | 0.22 | 0.171 |
 | PMOS source drain (V) | 0.971 | 0.913 | 1.06 | 1.01 | 0.803 | 0.88 | 1.13 |
-| output swing 2.5 x 5 uA x Rin (mV) | 62.5 | 54.6 | 69.7 | 51.5 | 74 | 72.8 | 52.3 |
-| 1: M2 margin at the negative peak (mV) | 169 | 173 | 166 | 118 | 227 | 161 | 177 |
-| 2: signal-ground follower margin (mV) | 228 | 218 | 246 | 299 | 161 | 216 | 247 |
-| 3: output window, low side (mV) | 41.3 | 35.9 | 44.4 | 42.4 | 35.8 | 34 | 44.7 |
-| 3: output window, high side (mV) | 121 | 104 | 113 | 69.9 | 27.6 | 54.3 | 119 |
-| 4: M1 margin at the positive peak (mV) | 149 | 146 | 98.4 | 302 | 28.1 | 123 | 184 |
-| supply current (mA) | 0.361 | 0.357 | 0.362 | 0.344 | 0.362 | 0.35 | 0.365 |
-| gain at vctrl = vdd | 4.62 | 2.62 | 8.43 | 5 | 3.42 | 3.46 | 6.34 |
-| common-mode output offset, M3 widened as drawn (uA) | -0.0582 | -0.0911 | -0.0117 | -0.588 | 0.507 | -0.07 | -0.318 |
-| common-mode output offset, M3 equal to M2 (uA) | 1.08 | 1.04 | 1.15 | 0.61 | 1.56 | 1.04 | 0.851 |
+| output swing 2.5 x 5 uA x Rin (mV) | 62.5 | 54.6 | 69.8 | 51.6 | 73.8 | 72.7 | 52.4 |
+| 1: M2 margin at the negative peak (mV) | 169 | 172 | 166 | 118 | 227 | 160 | 177 |
+| 2: signal-ground follower margin (mV) | 228 | 218 | 246 | 299 | 162 | 217 | 247 |
+| 3: output window, low side (mV) | 41.4 | 36 | 44.4 | 42.5 | 36.1 | 34.2 | 44.7 |
+| 3: output window, high side (mV) | 127 | 111 | 119 | 74.6 | 28.1 | 61 | 125 |
+| 4: M1 margin at the positive peak (mV) | 149 | 146 | 98.4 | 302 | 28.5 | 123 | 183 |
+| supply current (mA) | 0.362 | 0.357 | 0.363 | 0.345 | 0.362 | 0.351 | 0.365 |
+| gain at vctrl = vdd | 4.62 | 2.62 | 8.44 | 5.01 | 3.41 | 3.46 | 6.36 |
+| common-mode output offset, M3 widened as drawn (uA) | -0.0471 | -0.0733 | -0.00165 | -0.563 | 0.517 | -0.0424 | -0.308 |
+| common-mode output offset, M3 equal to M2 (uA) | 1.09 | 1.06 | 1.16 | 0.636 | 1.58 | 1.07 | 0.862 |

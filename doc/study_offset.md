@@ -19,8 +19,9 @@ common-mode output offset (the mean of the two outputs), in uA, at a gain of
 - the follower's Ib source adds its error to M2 directly (k sigmaI) and
   through M1's Vgs (sigmaI / gm1 as a voltage error);
 - the output source adds its error to its output;
-- the degeneration resistors' own mismatch (body and both heads, from the
-  kit's coefficients) moves each source's current by the same two paths.
+- the degeneration resistors' own mismatch (the body and both heads of each
+  of their bars, from the kit's coefficients) moves each source's current by
+  the same two paths.
 
 The one signal-ground buffer serves both halves, so its errors move both
 inputs together and leave no output offset. The sources are degenerated, so
@@ -34,14 +35,14 @@ gate) set these poles.
 
 | Term (sigma, uA) | tt | ss | ff | ss cold | ff hot | ss, res high | ff, res low |
 |---|---|---|---|---|---|---|---|
-| follower pair (M1) | 0.433 / 0.000 | 0.496 / 0.000 | 0.388 / 0.000 | 0.526 / 0.000 | 0.366 / 0.000 | 0.372 / 0.000 | 0.518 / 0.000 |
-| M2 and M3 | 0.424 / 0.212 | 0.374 / 0.187 | 0.498 / 0.249 | 0.478 / 0.239 | 0.383 / 0.192 | 0.371 / 0.185 | 0.501 / 0.250 |
-| follower Ib sources | 0.239 / 0.077 | 0.287 / 0.084 | 0.207 / 0.072 | 0.299 / 0.093 | 0.199 / 0.066 | 0.205 / 0.067 | 0.287 / 0.091 |
-| output sources | 0.148 / 0.074 | 0.161 / 0.081 | 0.140 / 0.070 | 0.178 / 0.089 | 0.127 / 0.063 | 0.128 / 0.064 | 0.176 / 0.088 |
-| degeneration resistors | 0.271 / 0.103 | 0.275 / 0.097 | 0.269 / 0.108 | 0.267 / 0.098 | 0.270 / 0.104 | 0.266 / 0.101 | 0.275 / 0.103 |
-| sigma, all terms | 0.721 / 0.259 | 0.755 / 0.240 | 0.731 / 0.290 | 0.835 / 0.289 | 0.640 / 0.236 | 0.637 / 0.231 | 0.842 / 0.299 |
-| 3 sigma | 2.164 / 0.776 | 2.264 / 0.721 | 2.192 / 0.869 | 2.504 / 0.866 | 1.919 / 0.709 | 1.910 / 0.692 | 2.525 / 0.898 |
+| follower pair (M1) | 0.433 / 0.000 | 0.496 / 0.000 | 0.388 / 0.000 | 0.525 / 0.000 | 0.367 / 0.000 | 0.372 / 0.000 | 0.517 / 0.000 |
+| M2 and M3 | 0.424 / 0.212 | 0.374 / 0.187 | 0.498 / 0.249 | 0.478 / 0.239 | 0.383 / 0.192 | 0.371 / 0.186 | 0.501 / 0.251 |
+| follower Ib sources | 0.223 / 0.072 | 0.268 / 0.078 | 0.193 / 0.067 | 0.278 / 0.087 | 0.186 / 0.061 | 0.192 / 0.062 | 0.267 / 0.085 |
+| output sources | 0.139 / 0.069 | 0.151 / 0.075 | 0.130 / 0.065 | 0.166 / 0.083 | 0.118 / 0.059 | 0.120 / 0.060 | 0.164 / 0.082 |
+| degeneration resistors | 0.291 / 0.110 | 0.296 / 0.104 | 0.289 / 0.116 | 0.287 / 0.106 | 0.289 / 0.111 | 0.285 / 0.109 | 0.297 / 0.111 |
+| sigma, all terms | 0.722 / 0.259 | 0.754 / 0.240 | 0.733 / 0.290 | 0.831 / 0.288 | 0.643 / 0.237 | 0.640 / 0.232 | 0.839 / 0.299 |
+| 3 sigma | 2.166 / 0.777 | 2.261 / 0.720 | 2.198 / 0.871 | 2.493 / 0.863 | 1.929 / 0.712 | 1.919 / 0.695 | 2.518 / 0.896 |
 | simulated over predicted, 1 mV follower shift | 1.033 | 1.038 | 1.028 | 1.028 | 1.038 | 1.038 | 1.028 |
-| phase lag at 12 MHz, vctrl = vdd (deg) | 22.8 | 21.1 | 25.4 | 21.9 | 22.6 | 22.8 | 23.1 |
-| frequency of 45 degrees lag (MHz) | 25 | 26 | 22 | 26 | 24 | 24 | 24 |
-| -3 dB bandwidth (MHz) | 43 | 49 | 37 | 44 | 46 | 45 | 40 |
+| phase lag at 12 MHz, vctrl = vdd (deg) | 22.9 | 21.2 | 25.6 | 22.1 | 22.8 | 23.0 | 23.3 |
+| frequency of 45 degrees lag (MHz) | 24 | 26 | 22 | 25 | 24 | 24 | 24 |
+| -3 dB bandwidth (MHz) | 43 | 48 | 36 | 44 | 45 | 45 | 40 |
