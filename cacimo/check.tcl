@@ -4,6 +4,8 @@ namespace eval cacimo {
     variable keys [dict create \
         fet    {primitive device w l fingers ring} \
         mirror {primitive device w l fingers units ratio pattern dummies ring} \
+        respair {primitive device w l units dummies ring} \
+        res    {primitive device w l units ring} \
     ]
 }
 
@@ -89,6 +91,10 @@ proc cacimo::check_cell {cell spec} {
         if {![dict exists $spec $key]} {
             error "$cell: key $key is missing"
         }
+    }
+
+    if {$primitive in {respair res}} {
+        return [check_resistor $cell $spec]
     }
 
     set device [dict get $spec device]
@@ -188,4 +194,40 @@ proc cacimo::check_mirror {cell spec} {
     dict set spec wout_nm $rounded
     dict set spec rows $rows
     return $spec
+}
+
+# A resistor pair puts its bars in a row ABBA ABBA..., each resistor's bars in
+# series, so it needs an even number of bars for a common centroid.
+proc cacimo::check_resistor {cell spec} {
+    variable resistors
+    set primitive [dict get $spec primitive]
+    set device [dict get $spec device]
+    if {![dict exists $resistors $device]} {
+        fail $cell device $device "is not a known resistor ([join [dict keys $resistors] {, }])"
+    }
+    set model [dict get $resistors $device]
+    set um [list apply {{nm} {format %g [expr {$nm / 1000.0}]}}]
+
+    set w [length_nm $cell w [dict get $spec w]]
+    if {$w ni [dict get $model widths]} {
+        fail $cell w [dict get $spec w] "is not a width of $device\
+            ([join [lmap nm [dict get $model widths] {{*}$um $nm}] {, }] um)"
+    }
+    set l [length_nm $cell l [dict get $spec l]]
+    if {$l < [dict get $model lmin]} {
+        fail $cell l [dict get $spec l] "is below the shortest $device ([{*}$um [dict get $model lmin]] um)"
+    }
+
+    set units [count $cell units [dict get $spec units] 1 64]
+    if {$primitive eq "respair"} {
+        if {$units < 2 || $units % 2} {
+            fail $cell units $units "is not an even number of bars, which A and B need for a common centroid"
+        }
+        count $cell dummies [dict get $spec dummies] 1 4
+    }
+    set ring [dict get $spec ring]
+    if {![regexp {^[a-z][a-z0-9_]*$} $ring]} {
+        fail $cell ring $ring "is not a net name"
+    }
+    dict merge $spec [dict create w_nm $w l_nm $l]
 }

@@ -49,6 +49,7 @@ namespace eval cacimo {
         met3.space           {300  m3.2} \
         via2.met3.enc        {65   m3.4} \
         met3.area            {240000 m3.6} \
+        xpc.rpo.ext          {2160 licon.1c} \
     ]
 
     # Device table: model range in nm, Magic layer types and the well it sits in
@@ -68,6 +69,15 @@ namespace eval cacimo {
         pfet_01v8_lvt {
             polarity p lmin 350 lmax 20000 wmin 420 wmax 100000
             diff pdiff gate pfetlvt contact pdc tap nsubdiff tapcontact nsc well nwell
+        } \
+    ]
+
+    # Resistor table: the widths the kit draws and the shortest model length, in
+    # nm. Magic extracts L as the body drawn plus `ends`, 80 nm into each head.
+    variable resistors [dict create \
+        res_high_po {
+            widths {350 690 1410 2850 5730} lmin 500 ends 160
+            body xhrpoly head xpc tap psubdiff tapcontact psc well {}
         } \
     ]
 }

@@ -99,6 +99,22 @@ test build-1.5 {cell not set by the dict file} -setup {
     file delete -force $out
 } -result {1 1 {}}
 
+# Bad resistor dicts
+foreach {number name key value} {
+    6 bad_res_device device nokit
+    7 bad_res_length l 9.652
+    8 bad_res_units units 3
+} {
+    test build-1.$number "$name exits 1 with one error line naming $key and writes nothing" -setup {
+        set out [scratch]
+    } -body {
+        lassign [build [file join $here cases $name.tcl] $name $out] code lines
+        list $code [llength $lines] [string match "error: $name: $key = $value *" [lindex $lines 0]] [files $out]
+    } -cleanup {
+        file delete -force $out
+    } -result {1 1 1 {}}
+}
+
 # Repeat builds
 test build-2.1 {mirror_n builds the same twice} -setup {
     set first [scratch]

@@ -46,8 +46,11 @@ proc rejects {spec key value {why ""}} {
 }
 
 # Return ok when the dict without KEY fails with one line naming KEY as missing.
-proc lacks {key} {
-    set spec [dict remove $::fet_base $key]
+proc lacks {key {base ""}} {
+    if {$base eq ""} {
+        set base $::fet_base
+    }
+    set spec [dict remove $base $key]
     if {![catch {cacimo::check_cell c $spec} message]} {
         return accepted
     }
@@ -197,6 +200,82 @@ test check-10.1 {ring with a bang} -body {rejects [fet ring VSS!] ring VSS!} -re
 test check-10.2 {ring starting with a digit} -body {rejects [fet ring 1vss] ring 1vss} -result ok
 test check-10.3 {ring in capitals} -body {rejects [fet ring VSS] ring VSS} -result ok
 test check-10.4 {ring net name} -body {accepts [fet ring vss_1]} -result ok
+
+# Resistor pairs and single resistors
+set respair_base {primitive respair device res_high_po w 1.41 l 9.65 units 2 dummies 1 ring vss}
+
+proc respair {args} {
+    dict merge $::respair_base $args
+}
+
+proc res {args} {
+    dict merge [dict remove $::respair_base dummies] {primitive res} $args
+}
+
+test check-11.1 {respair passes with nm lengths} -body {
+    set spec [cacimo::check_cell c [respair]]
+    list [dict get $spec w_nm] [dict get $spec l_nm]
+} -result {1410 9650}
+test check-11.2 {res passes} -body {accepts [res]} -result ok
+test check-11.3 {the resistors of cells/cccs.tcl pass} -body {
+    set verdicts {}
+    dict for {name spec} [cacimo::read_cells [file join $root cells cccs.tcl]] {
+        if {[dict get $spec primitive] in {respair res}} {
+            lappend verdicts $name [accepts $spec]
+        }
+    }
+    lsort -stride 2 $verdicts
+} -result {cccs_rbody ok cccs_rdeg ok cccs_rdeg1 ok cccs_rin ok}
+foreach key {primitive device w l units dummies ring} {
+    test check-11.4.$key "respair without $key" -body [list lacks $key $respair_base] -result ok
+}
+test check-11.5 {device that the kit does not have} -body {
+    rejects [respair device nokit] device nokit "not a known resistor"
+} -result ok
+test check-11.6 {transistor as a resistor} -body {
+    rejects [res device nfet_01v8] device nfet_01v8 "not a known resistor"
+} -result ok
+test check-11.7 {resistor as a transistor} -body {
+    rejects [fet device res_high_po] device res_high_po "not a known device"
+} -result ok
+test check-11.8 {fingers on a respair} -body {rejects [respair fingers 2] fingers 2 "not a key"} -result ok
+test check-11.9 {dummies on a res} -body {rejects [res dummies 1] dummies 1 "not a key"} -result ok
+
+# The kit's widths only
+foreach w {0.35 0.69 1.41 2.85 5.73} {
+    test check-12.1.$w "w $w" -body [list accepts [respair w $w]] -result ok
+}
+foreach w {0.345 1.405 1.415 5.735 1} {
+    test check-12.2.$w "w $w" -body [list rejects [respair w $w] w $w "not a width"] -result ok
+}
+test check-12.3 {w off the grid} -body {rejects [respair w 1.412] w 1.412 grid} -result ok
+
+# Length from the kit's shortest, on the grid
+test check-12.4 {l below the shortest} -body {rejects [respair l 0.495] l 0.495 shortest} -result ok
+test check-12.5 {l at the shortest} -body {accepts [respair l 0.5]} -result ok
+test check-12.6 {l off the grid} -body {rejects [respair l 9.652] l 9.652 grid} -result ok
+test check-12.7 {l on the grid} -body {accepts [res l 9.655]} -result ok
+test check-12.8 {l not a number} -body {rejects [res l long] l long} -result ok
+test check-12.9 {l Inf} -body {rejects [respair l Inf] l Inf} -result ok
+
+# Bars per resistor
+test check-13.1 {respair of one bar} -body {rejects [respair units 1] units 1 even} -result ok
+test check-13.2 {respair of three bars} -body {rejects [respair units 3] units 3 even} -result ok
+test check-13.3 {respair of four bars} -body {accepts [respair units 4]} -result ok
+test check-13.4 {respair of 64 bars} -body {accepts [respair units 64]} -result ok
+test check-13.5 {respair of 66 bars} -body {rejects [respair units 66] units 66 "whole number"} -result ok
+test check-13.6 {respair of no bars} -body {rejects [respair units 0] units 0 "whole number"} -result ok
+test check-13.7 {res of one bar} -body {accepts [res units 1]} -result ok
+test check-13.8 {res of three bars} -body {accepts [res units 3]} -result ok
+test check-13.9 {res of 65 bars} -body {rejects [res units 65] units 65 "whole number"} -result ok
+test check-13.10 {units not whole} -body {rejects [res units 2.0] units 2.0} -result ok
+
+# Dummies and ring
+test check-13.11 {respair dummies 0} -body {rejects [respair dummies 0] dummies 0} -result ok
+test check-13.12 {respair dummies 4} -body {accepts [respair dummies 4]} -result ok
+test check-13.13 {respair dummies 5} -body {rejects [respair dummies 5] dummies 5} -result ok
+test check-13.14 {res ring in capitals} -body {rejects [res ring VSS] ring VSS} -result ok
+test check-13.15 {respair ring net name} -body {accepts [respair ring vss_1]} -result ok
 
 # Reading dict files
 proc read_error {name} {
