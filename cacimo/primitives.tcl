@@ -36,3 +36,32 @@ proc cacimo::generate {path name outdir} {
     }
     save_cell $name $outdir
 }
+
+# Nets along a resistor of n bars in series, from first to last
+proc cacimo::chain {first last prefix n} {
+    set nets [list $first]
+    for {set i 1} {$i < $n} {incr i} { lappend nets ${prefix}_$i }
+    lappend nets $last
+}
+
+# Two resistors of `units` bars each, in a row ABBA ABBA... between dummies,
+# with a row of short dummies at each end (ports a1 a2 b1 b2 and the ring net)
+proc cacimo::draw_respair {name spec} {
+    set units [dict get $spec units]
+    set frame [string repeat . [dict get $spec dummies]]
+    set row $frame[string repeat ABBA [expr {$units / 2}]]$frame
+    set chains [dict create A [chain a1 a2 A $units] B [chain b1 b2 B $units]]
+    set ring [dict get $spec ring]
+    set ports [draw_bars [dict get $spec device] [dict get $spec w_nm] [dict get $spec l_nm] \
+        $row $chains 1 $ring]
+    list $ports [list a1 a2 b1 b2 $ring]
+}
+
+# One resistor of `units` bars in series (ports a b and the ring net)
+proc cacimo::draw_res {name spec} {
+    set units [dict get $spec units]
+    set ring [dict get $spec ring]
+    set ports [draw_bars [dict get $spec device] [dict get $spec w_nm] [dict get $spec l_nm] \
+        [string repeat A $units] [dict create A [chain a b A $units]] 0 $ring]
+    list $ports [list a b $ring]
+}
