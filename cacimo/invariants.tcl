@@ -229,10 +229,11 @@ proc cacimo::inv::devices {mag ext} {
 }
 
 # Matched arrays among the devices whose ends differ: transistors grouped by
-# drain, resistors by their pair of end nets, and groups of one model joined
-# when they share a source, gate or end net. Each set is a dict of groups
-# (key -> gate pieces) and devices (indices into devices).
-proc cacimo::inv::arrays {devices} {
+# drain, resistors by the end nets of their bars in series, and groups of one
+# model joined when they share a source, gate or end net, or when they are
+# resistors whose bodies interleave. Each set is a dict of groups (key -> gate
+# pieces) and devices (indices into devices).
+proc cacimo::inv::arrays {devices ports} {
     set active {}
     set count [dict create]
     for {set i 0} {$i < [llength $devices]} {incr i} {
@@ -245,6 +246,8 @@ proc cacimo::inv::arrays {devices} {
             dict incr count $b
         }
     }
+
+    set outer [series $devices $active $ports]
 
     # The source is the end net that more transistors share
     set groups [dict create]
@@ -262,29 +265,36 @@ proc cacimo::inv::arrays {devices} {
                 set key [list [dict get $d model] $a]
             }
         } else {
-            set links [lsort [dict get $d ends]]
+            set links [dict get $outer $i]
             set key [list [dict get $d model] $links]
         }
         dict lappend groups $key [dict create links $links index $i]
     }
 
-    # Join groups that share a link net
+    # Join groups that share a link net, or resistors whose outlines overlap
     set sets {}
     foreach key [dict keys $groups] {
         set links {}
-        foreach member [dict get $groups $key] { lappend links {*}[dict get $member links] }
+        set rects {}
+        foreach member [dict get $groups $key] {
+            set d [lindex $devices [dict get $member index]]
+            lappend links {*}[dict get $member links]
+            if {[dict get $d kind] eq "res"} { lappend rects {*}[dict get $d rects] }
+        }
+        set box [expr {[llength $rects] ? [bbox $rects] : {}}]
         set joined [list $key]
         set keep {}
         foreach s $sets {
-            lassign $s keys netlist
-            if {[lindex $keys 0 0] eq [lindex $key 0] && [shares $netlist $links]} {
+            lassign $s keys netlist outline
+            if {[lindex $keys 0 0] eq [lindex $key 0] && ([shares $netlist $links] || [interleave $outline $box])} {
                 lappend joined {*}$keys
                 lappend links {*}$netlist
+                if {[llength $box]} { set box [bbox [list $box $outline]] }
             } else {
                 lappend keep $s
             }
         }
-        set sets [lappend keep [list $joined [lsort -unique $links]]]
+        set sets [lappend keep [list $joined [lsort -unique $links] $box]]
     }
 
     set result {}
@@ -303,6 +313,60 @@ proc cacimo::inv::arrays {devices} {
         lappend result [dict create groups $members devices $indices]
     }
     return $result
+}
+
+# Resistor bars in series: a net that is no port, and that joins the ends of
+# two bars of one model and no other terminal, lies inside one resistor.
+# Returns each active bar's index -> the sorted end nets of its resistor.
+proc cacimo::inv::series {devices active ports} {
+    set uses [dict create]
+    for {set i 0} {$i < [llength $devices]} {incr i} {
+        set d [lindex $devices $i]
+        set terminals [dict get $d ends]
+        if {[dict get $d kind] eq "mos"} { lappend terminals [dict get $d control] }
+        foreach net $terminals { dict lappend uses $net $i }
+    }
+
+    # Each bar starts as its own resistor, and a joining net merges two
+    set owner [dict create]
+    set bars [lmap i $active {expr {[dict get [lindex $devices $i] kind] eq "res" ? $i : [continue]}}]
+    foreach i $bars { dict set owner $i $i }
+    set inside {}
+    dict for {net users} $uses {
+        if {$net in $ports || [llength $users] != 2} { continue }
+        lassign $users i j
+        if {$i ni $bars || $j ni $bars || $i == $j
+                || [dict get [lindex $devices $i] model] ne [dict get [lindex $devices $j] model]} {
+            continue
+        }
+        lappend inside $net
+        set from [dict get $owner $j]
+        set to [dict get $owner $i]
+        dict for {k o} $owner {
+            if {$o == $from} { dict set owner $k $to }
+        }
+    }
+
+    set ends [dict create]
+    foreach i $bars {
+        foreach net [dict get [lindex $devices $i] ends] {
+            if {$net ni $inside} { dict lappend ends [dict get $owner $i] $net }
+        }
+    }
+    set result [dict create]
+    foreach i $bars {
+        set o [dict get $owner $i]
+        dict set result $i [lsort -unique [expr {[dict exists $ends $o] ? [dict get $ends $o] : {}}]]
+    }
+    return $result
+}
+
+# Do two outlines overlap by more than their edges? An empty one never does.
+proc cacimo::inv::interleave {a b} {
+    if {![llength $a] || ![llength $b]} { return 0 }
+    lassign $a a0 b0 a1 b1
+    lassign $b c0 d0 c1 d1
+    expr {$a0 < $c1 && $c0 < $a1 && $b0 < $d1 && $d0 < $b1}
 }
 
 # A dummy has both ends on one net
@@ -733,7 +797,7 @@ proc cacimo::inv::check {magtext exttext expect ring} {
     set units [units $mag $devices]
     set matched {}
     set unmatched {}
-    foreach s [arrays $devices] {
+    foreach s [arrays $devices $ports] {
         if {[dict size [dict get $s groups]] >= 2} {
             lappend matched $s
         } else {

@@ -43,6 +43,8 @@ set cases {
     dummy_moved_0 dummy_moved_west_5 dummy_far dummy_extra_floating
     res_end_dummy_east_5
     ring_vssa ring_vss_sense ring_vdd3v3
+    res_series_pair res_series_moved res_series_tapped res_series_no_end_dummy
+    res_series_single
 }
 set rings {clean_p vdd ring_vdd3v3 vdd}
 
@@ -295,6 +297,36 @@ test inv-7.5 {resistor pair on the 5 nm grid without a top dummy} -body {
     list {*}[statuses res_no_end_dummy_5nm] [side res_no_end_dummy_5nm]
 } -result {pass FAIL pass top}
 
+# Resistor pairs of two bars in series each
+test inv-7.6 {pair of two bars in series each passes} -body {
+    list {*}[statuses res_series_pair] [detail res_series_pair centroid]
+} -result {pass pass pass {1 arrays, centroids agree}}
+
+test inv-7.7 {bar of A moved 5 nm with its heads fails centroid} -body {
+    list {*}[statuses res_series_moved] [offset res_series_moved]
+} -result {FAIL pass pass {2.500 a1-a2/b1-b2}}
+
+test inv-7.8 {the net between A's bars made a port splits A in two} -body {
+    list {*}[statuses res_series_tapped] [lindex [offset res_series_tapped] 1]
+} -result {FAIL pass pass A_1-a1/A_1-a2/b1-b2}
+
+test inv-7.9 {pair without the end dummy above a bar of A} -body {
+    list {*}[statuses res_series_no_end_dummy] [side res_series_no_end_dummy]
+} -result {pass FAIL pass top}
+
+test inv-7.10 {one resistor of two bars is no matched array} -body {
+    list {*}[statuses res_series_single] [detail res_series_single centroid]
+} -result {FAIL FAIL pass {no matched array, where one is expected}}
+
+if {![llength $missing]} {
+    lassign [run_check [file join tests cases inv res_series_single.mag] single vss] singlecode singlelines
+}
+
+test inv-7.11 {one resistor of two bars passes as a single cell} -body {
+    need_magic
+    list $singlecode [lmap line $singlelines {lindex $line 2}]
+} -result {0 {pass pass pass}}
+
 # Devices without a class
 test inv-8.1 {added ndiode} -body {
     list {*}[layout diode_added] [string match *ndiode [detail diode_added layout]] [statuses diode_added]
@@ -542,6 +574,54 @@ test inv-26.3 {dummy with a floating gate} -body {
 test inv-26.4 {resistor dummy off another net} -body {
     cacimo::inv::untied [dict create kind res control a_1_2# ends {vssa vssa}] vss
 } -result {both ends on vssa, not vss}
+
+# Bars in series: four bars in a row ABBA, 10 units wide and 100 tall, and
+# the resistors they make
+proc bar {x y ends} {
+    dict create kind res model res_high_po body vss control c${x}_$y ends $ends size {10 100} \
+        rects [list [list $x $y [expr {$x + 10}] [expr {$y + 100}]]]
+}
+set abba [list [bar 0 0 {a1 m}] [bar 20 0 {b1 n}] [bar 40 0 {n b2}] [bar 60 0 {m a2}]]
+
+test inv-27.1 {two resistors of two bars each, interleaved, are one array} -body {
+    lmap s [cacimo::inv::arrays $abba {a1 a2 b1 b2}] {dict keys [dict get $s groups]}
+} -result {{{res_high_po {a1 a2}} {res_high_po {b1 b2}}}}
+
+test inv-27.2 {a net between two bars joins them} -body {
+    dict values [cacimo::inv::series $abba {0 1 2 3} {a1 a2 b1 b2}]
+} -result {{a1 a2} {b1 b2} {b1 b2} {a1 a2}}
+
+test inv-27.3 {a net between two bars that is a port does not join them} -body {
+    dict values [cacimo::inv::series $abba {0 1 2 3} {a1 a2 b1 b2 m}]
+} -result {{a1 m} {b1 b2} {b1 b2} {a2 m}}
+
+test inv-27.4 {a net between two bars that reaches a gate does not join them} -body {
+    set gate [dict create kind mos model nfet_01v8 body vss control m ends {d s} size {10 10} rects {{100 0 110 10}}]
+    dict values [cacimo::inv::series [concat $abba [list $gate]] {0 1 2 3 4} {a1 a2 b1 b2}]
+} -result {{a1 m} {b1 b2} {b1 b2} {a2 m}}
+
+test inv-27.5 {a net at the ends of three bars does not join them} -body {
+    dict values [cacimo::inv::series [list [bar 0 0 {a1 m}] [bar 20 0 {m a2}] [bar 40 0 {m a3}]] {0 1 2} {a1 a2 a3}]
+} -result {{a1 m} {a2 m} {a3 m}}
+
+test inv-27.6 {a net between bars of two models does not join them} -body {
+    set other [dict replace [bar 20 0 {m a2}] model res_xhigh_po]
+    dict values [cacimo::inv::series [list [bar 0 0 {a1 m}] $other] {0 1} {a1 a2}]
+} -result {{a1 m} {a2 m}}
+
+# Resistors of their own nets, B above A: outlines that touch stay apart, and
+# one unit of overlap joins them
+foreach {number y count} {1 100 2 2 99 1} {
+    test inv-28.$number "resistor B at y = $y over A, [expr {$count == 1 ? {overlapping} : {touching}}]" -body {
+        set rows [list [bar 0 0 {a1 m}] [bar 20 0 {m a2}] [bar 0 $y {b1 n}] [bar 20 $y {n b2}]]
+        llength [cacimo::inv::arrays $rows {a1 a2 b1 b2}]
+    } -result $count
+}
+
+test inv-28.3 {outlines that overlap, touch or are missing} -body {
+    list [cacimo::inv::interleave {0 0 10 10} {9 0 20 10}] [cacimo::inv::interleave {0 0 10 10} {10 0 20 10}] \
+        [cacimo::inv::interleave {} {0 0 10 10}]
+} -result {1 0 0}
 
 # Magic exits 0 after a script error, so the check must catch its own
 test inv-10.2 {no cell to check fails} -body {

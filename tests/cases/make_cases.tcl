@@ -537,6 +537,51 @@ res_pair res_no_end_dummy 1000 {} {top 2}
 res_pair res_no_end_dummy_5nm 1005 {} {top 2}
 res_pair res_end_dummy_east_5 1000 {} {} {top 2 5}
 
+# Resistor pair and single resistor of two bars in series each, from
+# tests/cases/res_cells.tcl. The pair's first active bar from the left is one
+# of A. The cases move it 5 nm east with its heads, make the net between A's
+# bars a port, and take away the end dummy above it.
+foreach cell {respair_2 res_2} {
+    cacimo::generate [file join $root tests cases res_cells.tcl] $cell $scratch
+}
+foreach {case cell} {res_series_pair respair_2 res_series_single res_2} {
+    start $case $cell
+    finish $case
+}
+
+set pair [file join $scratch respair_2.mag]
+set bodies [lmap piece [cacimo::inv::pieces [dict get [layers_nm $pair] ppolyres]] {cacimo::inv::bbox $piece}]
+set column [lindex [lsort -integer -unique [lmap b $bodies {lindex $b 0}]] 1]
+lassign [lsort -integer -index 1 [lmap b $bodies {expr {[lindex $b 0] == $column ? $b : [continue]}}]] \
+    below bar above
+set head [cacimo::rule xpc.rpo.ext]
+set whole [list [lindex $bar 0] [expr {[lindex $bar 1] - $head}] [lindex $bar 2] [expr {[lindex $bar 3] + $head}]]
+
+start res_series_moved respair_2
+box_nm {*}$whole
+erase viali
+select area xpolycontact,ppolyres
+move e [cacimo::um 5]
+select clear
+foreach r [dict get [layers_nm $pair] viali] {
+    if {[overlap $r $whole]} {
+        box_nm {*}$r
+        paint viali
+    }
+}
+finish res_series_moved
+
+regexp -line {^rlabel metal2 (-?\d+) (-?\d+) (-?\d+) (-?\d+) 0 A_1$} [slurp $pair] -> lx0 ly0 lx1 ly1
+start res_series_tapped respair_2
+box values {*}[lmap v [list $lx0 $ly0 $lx1 $ly1] {cacimo::um [expr {$v * 5}]}]
+port make 6
+finish res_series_tapped
+
+start res_series_no_end_dummy respair_2
+box_nm [lindex $above 0] [expr {[lindex $above 1] - $head}] [lindex $above 2] [expr {[lindex $above 3] + $head}]
+erase xpolycontact,ppolyres
+finish res_series_no_end_dummy
+
 # Devices the check has no class for: a diode added to mirror_n in the empty
 # track space of its bottom dummy row, halfway from its units up to the gate
 # bar of row 1, and fet_plvt with its gates on plain pmos
