@@ -61,4 +61,47 @@ foreach {number side} {3 left 4 right} {
     } -result {0 0}
 }
 
+# The two resistors of each committed resistor pair see the same wiring. Each
+# net of A counts as its partner of B, with A and B swapped in the names of
+# what it crosses.
+proc canonical {counts} {
+    set result {}
+    foreach net [lsort [dict keys $counts]] {
+        set tally [dict get $counts $net]
+        dict set tally crossings [lsort -stride 2 -index 0 [dict get $tally crossings]]
+        lappend result $net $tally
+    }
+    return $result
+}
+
+proc swapped {counts} {
+    set swap {a b b a A B B A}
+    set result [dict create]
+    dict for {net tally} $counts {
+        set crossings [dict create]
+        dict for {key n} [dict get $tally crossings] {
+            dict set crossings [string map $swap $key] $n
+        }
+        dict set tally crossings $crossings
+        dict set result [string map $swap $net] $tally
+    }
+    return $result
+}
+
+foreach {number cell} {5 cccs_rin 6 cccs_rdeg 7 cccs_rbody} {
+    test routing-$number.1 "$cell: A and B have equal strips, tracks, vias and crossings" -body {
+        set counts [wiring [file join $root mag $cell.mag]]
+        expr {[canonical $counts] eq [canonical [swapped $counts]]}
+    } -result 1
+}
+
+# A via taken away must show up
+test routing-8.1 {cccs_rin without its first via1 counts apart} -body {
+    set lines [split [read_file [file join $root mag cccs_rin.mag]] \n]
+    set first [expr {[lsearch -exact $lines "<< via1 >>"] + 1}]
+    set path [write_file [file join [scratch] cccs_rin.mag] [join [lreplace $lines $first $first] \n]]
+    set counts [wiring $path]
+    expr {[canonical $counts] eq [canonical [swapped $counts]]}
+} -result 0
+
 cleanupTests

@@ -58,7 +58,7 @@ proc wiring {path} {
     set net {}
     foreach p $pieces { lappend net "" }
     dict for {name label} $labels {
-        set plane [expr {[lindex $label 0] eq "metal1" ? "m1" : "m3"}]
+        set plane [dict get {metal1 m1 metal2 m2 metal3 m3} [lindex $label 0]]
         for {set i 0} {$i < [llength $pieces]} {incr i} {
             lassign [lindex $pieces $i] on typed
             if {$on eq $plane && [overlaps [list [lrange $label 1 end]] [lmap r $typed { lrange $r 1 end }]]} {
