@@ -23,10 +23,11 @@ signed off. `SIGNOFF OPEN` means every failing item is listed in
 ## Checks
 
 `make check` reads three invariants from every generated layout. The gate
-centroids of the devices of each matched array must coincide. Every matched
-array needs a dummy on each of its four sides, and a dummy is a unit of the
-array's own device, W and L, placed at the array's pitch, with every terminal
-on the ring net. Any other device, such as a dummy with a floating gate, fails
+centroids of the devices of each matched array must coincide. Resistor bars in
+series count as one resistor, and resistors whose bodies interleave as one
+array. Every matched array needs a dummy on each of its four sides, and a dummy
+is a unit of the array's own device, W and L, placed at the array's pitch, with
+every terminal on the ring net. Any other device, such as a dummy with a floating gate, fails
 the cell. The guard ring must be closed, and no side of it may go more than
 2 um without a tap contact up to metal1. It must carry exactly the net that
 the cell's dict names as its ring, which `make check` passes to the check.
@@ -44,7 +45,7 @@ and `make test` runs it.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | sizing/ | hand sizing of the cccs, operating-point study scripts and the first-cut study circuit |
 | tests/ | tcltest suites, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | block description, study and bench results, mirror routing, design review table, CI time budget |
+| doc/ | block description, study and bench results, mirror routing, resistor cells, design review table, CI time budget |
 
 ## The cccs
 
@@ -73,11 +74,21 @@ study. The block has no layout yet.
 | fet_n, fet_nlvt | fet | nfet_01v8 (2/0.5 um, 4 fingers), nfet_01v8_lvt (2/0.5 um, 2 fingers) | 1 | d g s vss |
 | fet_nvt | fet | nfet_03v3_nvt, 2/0.6 um, 2 fingers | 1 | d g s vss |
 | fet_plvt | fet | pfet_01v8_lvt, 2/0.35 um, 3 fingers | 1 | d g s vdd |
+| cccs_rin | respair | res_high_po, 1.41 x 9.65 um bars | 2 + 2 in series, ABBA | a1 a2 b1 b2 vss |
+| cccs_rdeg | respair | res_high_po, 1.41 x 15.075 um bars | 2 + 2 in series, ABBA | a1 a2 b1 b2 vss |
+| cccs_rbody | respair | res_high_po, 0.69 x 41.715 um bars | 4 + 4 in series, ABBAABBA | a1 a2 b1 b2 vss |
+| cccs_rdeg1 | res | res_high_po, 1.41 x 15.075 um bars | 2 in series | a b vss |
 
 A mirror has a common gate (g) and source (s). Device A is the reference and
 drains into da. Device B is the output, drains into db, and each of its units
 is wider by the ratio. The guard ring is the body connection and carries the
 supply named by the dict's ring key.
+
+A resistor pair runs resistor A from a1 to a2 and B from b1 to b2, each through
+its bars in series, with dummy bars on both sides and short ones at both ends
+(doc/cells_resistors.md). Its dict keys are primitive, device (res_high_po), w
+and l of one bar, units (bars of each resistor, even), dummies and ring. A
+single resistor (res) has the same keys without dummies.
 
 ## Dicts
 
