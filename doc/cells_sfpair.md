@@ -10,7 +10,7 @@ sources that the block places twice, as xpsi and xpso.
 | Cell | Device | Unit | Units | Pattern | Ring |
 |---|---|---|---|---|---|
 | cccs_sf | nfet_03v3_nvt | 2 fingers of 5/0.9 um | 20 + 20 | ABBAABBAABBAABBAABBA/BAABBAABBAABBAABBAAB | p-tap on vss |
-| cccs_psrc | pfet_01v8_lvt | 2 fingers of 5/1 um | 12 + 12 | ABBAABBAABBA/BAABBAABBAAB | n-tap in n-well on vdd |
+| cccs_psrc | pfet_01v8_lvt | 2 fingers of 5/1 um | 14 + 14 | ABBAABBAABBAAB/BAABBAABBAABBA | n-tap in n-well on vdd |
 
 ## Arrangement
 
@@ -70,16 +70,20 @@ counts the same as its partner in B, with the nets it crosses named by device.
 
 | cccs_psrc, per net | da | db | ga | gb | sa | sb |
 |---|---|---|---|---|---|---|
-| Strips | 12 | 12 | 12 | 12 | 24 | 24 |
-| Strip length, total | 69.90 um | 69.90 um | 11.94 um | 11.94 um | 160.92 um | 160.92 um |
-| Strip run beyond the contacts, total | 11.34 um | 11.34 um | 9.90 um | 9.90 um | 43.80 um | 43.80 um |
-| Tracks, total length | 2, 89.50 um | 2, 89.50 um | 2, 92.30 um | 2, 92.30 um | 2, 90.90 um | 2, 90.90 um |
+| Strips | 14 | 14 | 14 | 14 | 28 | 28 |
+| Strip length, total | 81.55 um | 81.55 um | 13.93 um | 13.93 um | 187.74 um | 187.74 um |
+| Strip run beyond the contacts, total | 13.23 um | 13.23 um | 11.55 um | 11.55 um | 51.10 um | 51.10 um |
+| Tracks, total length | 2, 102.06 um | 2, 102.06 um | 2, 104.86 um | 2, 104.86 um | 2, 103.46 um | 2, 103.46 um |
 | Spine length | 3.53 um | 3.53 um | 16.89 um | 16.89 um | 1.77 um | 1.77 um |
-| Via1, via2 | 12, 2 | 12, 2 | 12, 2 | 12, 2 | 24, 2 | 24, 2 |
-| Own strips crossing other tracks | 6 (db) | 6 (da) | 6 (gb) | 6 (ga) | 60 (da 24, db 24, sb 12) | 60 (da 24, db 24, sa 12) |
-| Strips of other nets crossing its tracks | 54 (db 6, sa 24, sb 24) | 54 (da 6, sa 24, sb 24) | 6 (gb) | 6 (ga) | 12 (sb) | 12 (sa) |
+| Via1, via2 | 14, 2 | 14, 2 | 14, 2 | 14, 2 | 28, 2 | 28, 2 |
+| Own strips crossing other tracks | 7 (db) | 7 (da) | 7 (gb) | 7 (ga) | 70 (da 28, db 28, sb 14) | 70 (da 28, db 28, sa 14) |
+| Strips of other nets crossing its tracks | 63 (db 7, sa 28, sb 28) | 63 (da 7, sa 28, sb 28) | 7 (gb) | 7 (ga) | 14 (sb) | 14 (sa) |
 | Own tracks crossing other spines | 0 | 0 | 0 | 0 | 2 (da) | 2 (db) |
 | Other tracks crossing its spine | 2 (sa) | 2 (sb) | 0 | 0 | 0 | 0 |
+
+The cccs_psrc counts are from the same script on the layout of 14 units a
+device, which the resistor bars' sizing asked for (doc/cells_resistors.md),
+at commit 2b5f7b4.
 
 The gate spines are the longest because the gate tracks of the two rows lie at
 the top and bottom of the array. Only the source tracks pass under a drain
@@ -109,22 +113,22 @@ cccs_psrc as well.
 ## Area
 
 The area is the sign-off's CELL.area_um2 from
-`signoff run signoff/cccs.toml --only drc,lvs,pex,lef,rebuilt` at commit
-f4cea9c. The gate area is the sum of W x L over the fingers of both devices,
+`signoff run signoff/cccs.toml --only drc,lvs,pex,lef,rebuilt`, at commit
+f4cea9c for cccs_sf and at commit 2b5f7b4 for cccs_psrc of 14 units. The gate area is the sum of W x L over the fingers of both devices,
 and the diffusion area that of the unit islands, each as wide as its fingers
 and strips and as tall as W.
 
 | Cell | Area | Gate W x L | Diffusion, active units | Diffusion, with dummies | Gate over area |
 |---|---|---|---|---|---|
 | cccs_sf | 2674.62 um2 | 360.0 um2 (80 fingers of 5 x 0.9 um) | 534.0 um2 (40 of 2.67 x 5 um) | 1174.8 um2 (88 units) | 13.5 % |
-| cccs_psrc | 1871.28 um2 | 240.0 um2 (48 fingers of 5 x 1 um) | 344.4 um2 (24 of 2.87 x 5 um) | 803.6 um2 (56 units) | 12.8 % |
+| cccs_psrc | 2103.4 um2 | 280.0 um2 (56 fingers of 5 x 1 um) | 401.8 um2 (28 of 2.87 x 5 um) | 918.4 um2 (64 units) | 13.3 % |
 
 A row repeats every 9.02 um, of which the units take 5 um. The rest holds the
 four source and drain tracks (1.61 um), the bar and its gap to the units
 (0.50 um), the two gate tracks (0.88 um), and the spacing between them. Over
-half the units are dummies, 48 of 88 in cccs_sf and 32 of 56 in cccs_psrc,
+half the units are dummies, 48 of 88 in cccs_sf and 36 of 64 in cccs_psrc,
 and three spines with their margin stand on each side.
 
-The block places cccs_sf once and cccs_psrc twice, 6417 um2 together, against
+The block places cccs_sf once and cccs_psrc twice, 6881 um2 together, against
 the 20000 um2 of the whole block in the area stretch row of
 signoff/cccs.limits.toml.
