@@ -83,7 +83,7 @@ counts the same as its partner in B, with the nets it crosses named by device.
 
 The cccs_psrc counts are from the same script on the layout of 14 units a
 device, which the resistor bars' sizing asked for (doc/cells_resistors.md),
-at commit 2b5f7b4.
+at commit e924cf2.
 
 The gate spines are the longest because the gate tracks of the two rows lie at
 the top and bottom of the array. Only the source tracks pass under a drain
@@ -114,7 +114,7 @@ cccs_psrc as well.
 
 The area is the sign-off's CELL.area_um2 from
 `signoff run signoff/cccs.toml --only drc,lvs,pex,lef,rebuilt`, at commit
-f4cea9c for cccs_sf and at commit 2b5f7b4 for cccs_psrc of 14 units. The gate area is the sum of W x L over the fingers of both devices,
+f4cea9c for cccs_sf and at commit e924cf2 for cccs_psrc of 14 units. The gate area is the sum of W x L over the fingers of both devices,
 and the diffusion area that of the unit islands, each as wide as its fingers
 and strips and as tall as W.
 
