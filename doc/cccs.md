@@ -145,7 +145,9 @@ differential sine at 2.4 MHz at both trimmed gains. On the block's schematic at
 commit 1d0344d THD is -50.7 dB at worst (ss, gain 2.5), and -50.0 dB with each
 output driving an Rin to the input level, against the -45 dB limit. It is
 almost all HD3. The FFT of the transient and the polynomial fit of the static
-transfer agree within 2.2 dB at every corner and gain.
+transfer agree within
+2.3 dB at every corner and gain (`signoff run signoff/cccs.toml` at commit
+6850590, worst 2.25 dB at tt and gain 2.1).
 
 The static HD3 is the sum of two terms of opposite sign, the Rmos and follower
 term and M3's tracking error under its cascode, and it passes through a null
