@@ -44,7 +44,7 @@ Findings
      - The offset budget had no term for the follower pair and named no gain. The follower mismatch reaches the output as 2 sqrt2 sigmaVth1 / Rmos, which the review puts at 0.29 uA with Rmos of 12 kOhm and M1 of 20 um2, and up to 0.9 uA at ff with vctrl = vdd. The 0.8 uA sigma budget, raised by 15 % for the higher gm/Id at ff and by the 18 % that a 40-sample sigma can read high, comes to 3.3 uA before the mean is added.
      - Medium. The offset rows could fail inside the tuning range.
      - The offset rows are judged at a gain of 2.5, with each sample trimmed to it first. The sigma budget is 0.65 uA at ff -40 C with every term counted, the follower pair included (the architecture, section Budgets).
-     - `tclsh sizing/study/offset.tcl` (doc/study_offset.md) gives the budget by term at every corner and crossing. On the first cut the case held and was worse than the review found (3 sigma of 5.4 to 7.4 uA), which led to the changes in doc/cccs.md and to the review rows D1 to D5 below. On the block as sized, 3 sigma is 1.9 to 2.6 uA. The mc bench (benches/mc.sp, doc/offset_mc.md) gives |mean| + 3 sigma of 2.45 to 2.75 uA for the differential offset and 0.83 to 0.93 uA for the common mode on the block's schematic, 40 samples at tt, ss and ff at commit 1ba82f2, and 200 samples put sigma 5 % above the hand budget. With the resistor bars split in two and the sources widened (commit 6850590) the 40 samples give 1.98 to 2.06 uA, a new draw of the same spread. At the crossings, run outside CI, the differential offset reaches 2.95 uA (ss cold), so the margin is thin.
+     - `tclsh sizing/study/offset.tcl` (doc/study_offset.md) gives the budget by term at every corner and crossing. On the first cut the case held and was worse than the review found (3 sigma of 5.4 to 7.4 uA), which led to the changes in doc/cccs.md and to the review rows D1 to D5 below. On the block as sized, 3 sigma is 1.9 to 2.6 uA. The mc bench (benches/mc.sp, doc/offset_mc.md) gives |mean| + 3 sigma of 2.45 to 2.75 uA for the differential offset and 0.83 to 0.93 uA for the common mode on the block's schematic, 40 samples at tt, ss and ff at commit 1ba82f2, and 200 samples put sigma 5 % above the hand budget. With the resistor bars split in two and the sources widened (commit 6850590) the 40 samples give 1.98 to 2.06 uA. The hand budget hardly moved (doc/study_offset.md), so we read most of the change as a new draw of 40 samples, whose sigma has a standard error of 11 %. At the crossings, run outside CI, the differential offset reaches 2.95 uA (ss cold), so the margin is thin.
    * - R7
      - At vctrl = vdd an nfet_01v8 resistor gives 102.6 uS at ss 85 C and 259 uS at ff -40 C, a spread of 2.5. Sized to reach a gain of 2.5 at ss, it is left with about 0.15 V of overdrive at gain 2.1 at ff. With a 20 kOhm Rin a balanced DC sweep then gave -40.1 dB THD for nfet_01v8 and -48.4 dB for nfet_01v8_lvt.
      - High. This is the binding THD risk of the design.
