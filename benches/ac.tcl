@@ -165,11 +165,5 @@ proc ac::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {ac::main $argv} message]} {
-        if {![string match "ac: *" $message]} {
-            set message "ac: $message"
-        }
-        puts stderr [lindex [split $message \n] 0]
-        exit 1
-    }
+    post::run ac ac::main $argv
 }

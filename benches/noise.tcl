@@ -155,11 +155,5 @@ proc noise::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {noise::main $argv} message]} {
-        if {![string match "noise: *" $message]} {
-            set message "noise: $message"
-        }
-        puts stderr [lindex [split $message \n] 0]
-        exit 1
-    }
+    post::run noise noise::main $argv
 }

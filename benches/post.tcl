@@ -47,3 +47,14 @@ proc post::read_rows {tag path columns what} {
     }
     return $rows
 }
+
+# Run a post script's main; any error is one line on stderr and exit 1
+proc post::run {tag main argv} {
+    if {[catch {$main $argv} message]} {
+        if {![string match "$tag: *" $message]} {
+            set message "$tag: $message"
+        }
+        puts stderr [lindex [split $message \n] 0]
+        exit 1
+    }
+}

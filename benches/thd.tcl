@@ -360,11 +360,5 @@ proc thd::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {thd::main $argv} message]} {
-        if {![string match "thd: *" $message]} {
-            set message "thd: $message"
-        }
-        puts stderr [lindex [split $message \n] 0]
-        exit 1
-    }
+    post::run thd thd::main $argv
 }
