@@ -113,14 +113,7 @@ proc thd::window {setup pairs} {
     if {abs($first - $settle) > $step_tolerance * $step} {
         error "thd: the window starts at [format %.6g $first] s, not at the settling time [format %.6g $settle] s"
     }
-    set row 1
-    foreach before [lrange $pairs 0 end-1] after [lrange $pairs 1 end] {
-        set taken [expr {[lindex $after 0] - [lindex $before 0]}]
-        if {abs($taken - $step) > $step_tolerance * $step} {
-            error "thd: uneven step of [format %.6g $taken] s before row $row of the window, [format %.6g $step] s expected"
-        }
-        incr row
-    }
+    even $pairs $step s "the window"
     set span [expr {([lindex $pairs end 0] - $first) * $frequency}]
     if {abs($span / $periods - 1.0) > $span_tolerance} {
         error "thd: the window spans [format %.10g $span] periods, not [format %.6g $periods]"
@@ -129,12 +122,24 @@ proc thd::window {setup pairs} {
     lmap pair [lrange $pairs 0 end-1] {lindex $pair 1}
 }
 
+# Every first column of PAIRS one STEP (in UNIT) after the one before
+proc thd::even {pairs step unit what} {
+    variable step_tolerance
+    set row 1
+    foreach before [lrange $pairs 0 end-1] after [lrange $pairs 1 end] {
+        set taken [expr {[lindex $after 0] - [lindex $before 0]}]
+        if {abs($taken - $step) > $step_tolerance * $step} {
+            error "thd: uneven step of [format %.6g $taken] $unit before row $row of $what, [format %.6g $step] $unit expected"
+        }
+        incr row
+    }
+}
+
 # DC sweep checked against the setup: from -peak to +peak in equal steps,
 # with enough points for the fit
 proc thd::sweep {setup pairs} {
     variable min_order
     variable points_per_term
-    variable step_tolerance
     variable end_tolerance
     set peak [dict get $setup peak]
     set order [dict get $setup order]
@@ -156,14 +161,7 @@ proc thd::sweep {setup pairs} {
         error "thd: the DC sweep runs from [format %.9g $low] to [format %.9g $high] A, not from -peak to +peak [format %.6g $peak] A"
     }
     set step [expr {($high - $low) / ([llength $pairs] - 1)}]
-    set row 1
-    foreach before [lrange $pairs 0 end-1] after [lrange $pairs 1 end] {
-        set taken [expr {[lindex $after 0] - [lindex $before 0]}]
-        if {abs($taken - $step) > $step_tolerance * $step} {
-            error "thd: uneven step of [format %.6g $taken] A before row $row of the DC sweep, [format %.6g $step] A expected"
-        }
-        incr row
-    }
+    even $pairs $step A "the DC sweep"
     return $pairs
 }
 
