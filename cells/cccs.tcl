@@ -21,7 +21,7 @@ set cells(cccs_m23) {
     l 2
     fingers 2
     units 4
-    ratio 1.0296
+    ratio 1.02962962963
     pattern ABBA/BAAB
     dummies 1
     ring vss

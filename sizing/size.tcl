@@ -110,7 +110,9 @@ set sigma_m23 [expr {2 * $gm2_max * [dict get $avt nfet_01v8] / sqrt($area2)}]
 # current for its width (m_ratio). The output source's drain sits under the
 # PMOS cascode, near its saturation edge, so it delivers less than the
 # follower's source (p_ratio). M3 is widened by m_ratio / p_ratio.
-set ratio [format %.4f [expr {round($w2 * [p tt m_ratio] / [p tt p_ratio] * 100) / 100.0 / $w2}]]
+# The output finger is rounded to 10 nm, so that it centres on the 5 nm grid,
+# and the ratio is written with enough digits to give that finger back
+set ratio [format %.12g [expr {round($w2 * [p tt m_ratio] / [p tt p_ratio] * 100) / 100.0 / $w2}]]
 
 # Sources: what is left of the budget goes to the four degenerated sources
 set sigma_sources [expr {sqrt($sigma_total ** 2 - $sigma_follower ** 2 - $sigma_m23 ** 2)}]
