@@ -406,14 +406,22 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gates sourc
 
     # Where the ring leaves units beyond the latch-up reach of a tap, each
     # dummy row gets a tap strip in its empty track band, tied to the ring
-    # on metal1. The reach is taken along x and y, as Magic grows it.
+    # on metal1. The reach is taken along x and y, as Magic grows it, so a
+    # point of diffusion is out of reach only when it lies beyond the reach
+    # of both sides in x and of both sides in y.
     set reach [rule tap.reach]
     set far 0
     foreach {dy0 dy1} $diffys {
-        if {$x0 < $ringx1 - $reach && $rowright > $ringx0 + $reach
-                && $dy0 < $ringy1 - $reach && $dy1 > $ringy0 + $reach} {
+        if {max($x0, $ringx0 + $reach) < min($rowright, $ringx1 - $reach)
+                && max($dy0, $ringy0 + $reach) < min($dy1, $ringy1 - $reach)} {
             set far 1
         }
+    }
+
+    # A single row has no dummy row to hold a strip
+    if {$far && ![llength $bands]} {
+        return -code error -errorcode {CACIMO REACH} \
+            "diffusion beyond the [expr {$reach / 1000}] um latch-up reach of the ring, and no dummy row for a tap strip"
     }
     if {$far} {
         foreach band $bands {

@@ -1,11 +1,18 @@
 # Primitive cells: each takes a checked dict and draws one cell
 
-# One unit transistor in its own ring (ports d g s and the ring net)
+# One unit transistor in its own ring (ports d g s and the ring net). Its
+# fingers stand in one row, which the ring's long sides keep within the
+# latch-up reach however many there are. Only a tall finger can leave the
+# middle of the island out of reach.
 proc cacimo::draw_fet {name spec} {
     set ring [dict get $spec ring]
-    set ports [draw_array [dict get $spec device] [dict get $spec l_nm] \
-        [dict get $spec fingers] 0 {A} [dict create A [dict get $spec w_nm]] \
-        [dict create A d] g s $ring]
+    try {
+        set ports [draw_array [dict get $spec device] [dict get $spec l_nm] \
+            [dict get $spec fingers] 0 {A} [dict create A [dict get $spec w_nm]] \
+            [dict create A d] g s $ring]
+    } trap {CACIMO REACH} {message} {
+        fail $name w [dict get $spec w] "with [dict get $spec fingers] fingers puts $message"
+    }
     list $ports [list d g s $ring]
 }
 

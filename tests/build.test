@@ -131,6 +131,26 @@ foreach {number name key value} {
     } -result {1 1 1 {}}
 }
 
+# A single row is kept within the latch-up reach by the ring's long sides,
+# so only a tall finger can leave diffusion out of reach
+test build-1.12 {fet_tall exits 1 with one error line on its w and writes nothing} -setup {
+    set out [scratch]
+} -body {
+    lassign [build [file join $here cases fet_tall.tcl] fet_tall $out] code lines
+    list $code [llength $lines] [string match "error: fet_tall: w = 40 *latch-up reach*" [lindex $lines 0]] [files $out]
+} -cleanup {
+    file delete -force $out
+} -result {1 1 1 {}}
+
+test build-1.13 {fet_long, 64 fingers of the tallest width in reach, builds} -setup {
+    set out [scratch]
+} -body {
+    lassign [build [file join $here cases fet_long.tcl] fet_long $out] code lines
+    list $code $lines [file exists [file join $out fet_long.mag]]
+} -cleanup {
+    file delete -force $out
+} -result {0 {} 1}
+
 # Repeat builds
 test build-2.1 {mirror_n builds the same twice} -setup {
     set first [scratch]
