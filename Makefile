@@ -11,6 +11,7 @@ CELLS := mirror_n mirror_p fet_n fet_nlvt fet_nvt fet_plvt
 
 # Cells of the cccs, whose dicts are all in cells/cccs.tcl
 CCCS_CELLS := cccs_sf cccs_psrc cccs_rin cccs_rdeg cccs_rbody cccs_rdeg1
+CCCS_CELLS += cccs_nref cccs_nmul cccs_pbias cccs_nsg cccs_ncb cccs_pcb cccs_sgf cccs_sgs cccs_ncas cccs_pcas
 CELLS += $(CCCS_CELLS)
 dict = $(if $(filter $(1),$(CCCS_CELLS)),cells/cccs.tcl,cells/$(1).tcl)
 
