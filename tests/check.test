@@ -265,6 +265,17 @@ test check-11.23 {pair with an empty pattern} -body {rejects [pair pattern {}] p
 test check-11.19 {pair dummies 0} -body {rejects [pair dummies 0] dummies 0} -result ok
 test check-11.20 {pair dummies 5} -body {rejects [pair dummies 5] dummies 5} -result ok
 
+# Single devices
+test check-12.1 {the fets of cells/cccs.tcl pass} -body {
+    set verdicts {}
+    dict for {name spec} [cacimo::read_cells [file join $root cells cccs.tcl]] {
+        if {[dict get $spec primitive] eq "fet"} {
+            lappend verdicts $name [accepts $spec]
+        }
+    }
+    lsort -stride 2 $verdicts
+} -result {cccs_ncas ok cccs_ncb ok cccs_nmul ok cccs_nref ok cccs_nsg ok cccs_pbias ok cccs_pcas ok cccs_pcb ok cccs_sgf ok cccs_sgs ok}
+
 # Resistor pairs and single resistors
 set respair_base {primitive respair device res_high_po w 1.41 l 9.65 units 2 dummies 1 ring vss}
 
