@@ -49,7 +49,7 @@ and `make test` runs it.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | sizing/ | hand sizing of the cccs, operating-point study scripts and the first-cut study circuit |
 | tests/ | tcltest suites, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | block description, study and bench results, mirror routing, follower pair and resistor cells, design review table, CI time budget |
+| doc/ | block description, study and bench results, mirror routing, follower pair, resistor and single-device cells, design review table, CI time budget |
 
 ## The cccs
 
@@ -80,6 +80,11 @@ study. The block has no layout yet.
 | fet_plvt | fet | pfet_01v8_lvt, 2/0.35 um, 3 fingers | 1 | d g s vdd |
 | cccs_sf | sfpair | nfet_03v3_nvt, 5/0.9 um, 2 fingers a unit | 20 + 20, ABBA.../BAAB... | da db ga gb sa sb vss |
 | cccs_psrc | sfpair | pfet_01v8_lvt, 5/1 um, 2 fingers a unit | 14 + 14, ABBA.../BAAB... | da db ga gb sa sb vdd |
+| cccs_nref, cccs_nmul, cccs_sgs, cccs_ncb, cccs_nsg | fet | nfet_01v8, 3/2 um fingers (1, 4, 4, 2 and 48) | 1 | d g s vss |
+| cccs_ncas | fet | nfet_01v8, 3/1 um, 16 fingers | 1 | d g s vss |
+| cccs_sgf | fet | nfet_03v3_nvt, 5/0.6 um, 6 fingers | 1 | d g s vss |
+| cccs_pbias | fet | pfet_01v8_lvt, 5/1 um, 28 fingers | 1 | d g s vdd |
+| cccs_pcb, cccs_pcas | fet | pfet_01v8_lvt, 3/1 um fingers (2 and 16) | 1 | d g s vdd |
 | cccs_rin | respair | res_high_po, 1.41 x 9.65 um bars | 2 + 2 in series, ABBA | a1 a2 b1 b2 vss |
 | cccs_rdeg | respair | res_high_po, 1.41 x 15.075 um bars | 2 + 2 in series, ABBA | a1 a2 b1 b2 vss |
 | cccs_rbody | respair | res_high_po, 0.69 x 41.715 um bars | 4 + 4 in series, ABBAABBA | a1 a2 b1 b2 vss |
@@ -90,7 +95,10 @@ drains into da. Device B is the output, drains into db, and each of its units
 is wider by the ratio. The guard ring is the body connection and carries the
 supply named by the dict's ring key. A follower pair (sfpair) holds two
 separate devices, A on da, ga and sa and B on db, gb and sb, interdigitated on a
-common centroid (doc/cells_sfpair.md).
+common centroid (doc/cells_sfpair.md). The single devices of the cccs (fet)
+hold all their fingers in one island (doc/cells_single.md). The block's own
+mirror, cccs_m23, is not drawn yet, because the dict check refuses the output
+width of 2.77992 um that its ratio gives.
 
 A resistor pair runs resistor A from a1 to a2 and B from b1 to b2, each through
 its bars in series, with dummy bars on both sides and short ones at both ends
