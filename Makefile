@@ -11,7 +11,7 @@ CELLS := mirror_n mirror_p fet_n fet_nlvt fet_nvt fet_plvt
 
 # Cells of the cccs, whose dicts are all in cells/cccs.tcl
 CCCS_CELLS := cccs_sf cccs_psrc cccs_rin cccs_rdeg cccs_rbody cccs_rdeg1
-CCCS_CELLS += cccs_nref cccs_nmul cccs_pbias cccs_nsg cccs_ncb cccs_pcb cccs_sgf cccs_sgs cccs_ncas cccs_pcas
+CCCS_CELLS += cccs_nref cccs_nmul cccs_pbias cccs_nsg cccs_ncb cccs_pcb cccs_sgf cccs_sgs cccs_ncas cccs_pcas cccs_m23
 CELLS += $(CCCS_CELLS)
 dict = $(if $(filter $(1),$(CCCS_CELLS)),cells/cccs.tcl,cells/$(1).tcl)
 
@@ -19,7 +19,7 @@ dict = $(if $(filter $(1),$(CCCS_CELLS)),cells/cccs.tcl,cells/$(1).tcl)
 BLOCKS := cccs
 
 # Cells that must hold a matched array; the rest hold single devices
-MATCHED := mirror_n mirror_p cccs_sf cccs_psrc cccs_rin cccs_rdeg cccs_rbody
+MATCHED := mirror_n mirror_p cccs_sf cccs_psrc cccs_rin cccs_rdeg cccs_rbody cccs_m23
 LIBRARY := $(wildcard cacimo/*.tcl)
 
 # xschem wants a writable ~/.xschem; keep it inside build/ so an empty HOME works

@@ -19,7 +19,7 @@ proc half {counts net other} {
     return $result
 }
 
-foreach {number cell} {1 mirror_n 2 mirror_p} {
+foreach {number cell dicts} {1 mirror_n mirror_n 2 mirror_p mirror_p 8 cccs_m23 cccs} {
     test routing-$number.1 "$cell: da and db have equal strips, tracks, spines, vias and crossings" -body {
         set counts [wiring [file join $root mag $cell.mag]]
         expr {[half $counts da db] eq [half $counts db da]}
@@ -30,7 +30,7 @@ foreach {number cell} {1 mirror_n 2 mirror_p} {
     # beyond the contacts shorter by the same.
     test routing-$number.2 "$cell: the strips of da and db differ only by the taller units of db" -body {
         set counts [wiring [file join $root mag $cell.mag]]
-        set spec [cacimo::check_cell $cell [dict get [cacimo::read_cells [file join $root cells $cell.tcl]] $cell]]
+        set spec [cacimo::check_cell $cell [dict get [cacimo::read_cells [file join $root cells $dicts.tcl]] $cell]]
         set half [expr {[dict get $counts da strips] * ([dict get $spec wout_nm] - [dict get $spec w_nm]) / 2}]
         expr {[dict get $counts db strip_nm] - [dict get $counts da strip_nm] == $half
             && [dict get $counts da run_nm] - [dict get $counts db run_nm] == $half}
