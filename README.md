@@ -85,6 +85,7 @@ study. The block has no layout yet.
 | cccs_sgf | fet | nfet_03v3_nvt, 5/0.6 um, 6 fingers | 1 | d g s vss |
 | cccs_pbias | fet | pfet_01v8_lvt, 5/1 um, 28 fingers | 1 | d g s vdd |
 | cccs_pcb, cccs_pcas | fet | pfet_01v8_lvt, 3/1 um fingers (2 and 16) | 1 | d g s vdd |
+| cccs_m23 | mirror | nfet_01v8, 2.7/2 um fingers, output 2.78/2 um | 4 + 4, ABBA/BAAB | da db g s vss |
 | cccs_rin | respair | res_high_po, 1.41 x 9.65 um bars | 2 + 2 in series, ABBA | a1 a2 b1 b2 vss |
 | cccs_rdeg | respair | res_high_po, 1.41 x 15.075 um bars | 2 + 2 in series, ABBA | a1 a2 b1 b2 vss |
 | cccs_rbody | respair | res_high_po, 0.69 x 41.715 um bars | 4 + 4 in series, ABBAABBA | a1 a2 b1 b2 vss |

@@ -18,7 +18,7 @@ output cascodes.
 | cccs_ncas | NMOS output cascode | nfet_01v8 | 16 of 3/1 um | p-tap on vss |
 | cccs_pcas | PMOS output cascode | pfet_01v8_lvt | 16 of 3/1 um | n-tap in n-well on vdd |
 
-The block's own mirror M2/M3, cccs_m23, is not drawn yet (see below).
+The block's own mirror M2/M3, cccs_m23, is drawn by the mirror primitive (see below).
 
 ## Arrangement
 
@@ -82,25 +82,20 @@ library does not have yet, and new dicts, which we leave to the sizing.
 
 ## cccs_m23
 
-The mirror dict check refuses cccs_m23:
-
-```
-error: cccs_m23: ratio = 1.0296 gives an output unit width of 2.77992 um, whose half is off the 5 nm grid
-```
-
-The check takes the output width as w x ratio in nm, 2700 x 1.0296 = 2779.92,
-and accepts it only if that is a whole number of nm within 1e-6 and a multiple
-of 10 nm. It does not round. The nearest width on the grid, 2.78 um, has a half
-of 1.39 um, which is on the grid, and differs from the dict's by 0.003 %. No
-ratio written as a decimal gives exactly 2.78 um from 2.7 um, since
-2780 / 2700 = 139 / 135. The cell is therefore not in the Makefile or the
-sign-off until the check or the sizing changes.
+cccs_m23 is M2 and M3 of one half, drawn by the mirror primitive like
+mirror_n: four units of two 2.7/2 um fingers each side, ABBA/BAAB, with M3's
+fingers 2.78 um wide. The mirror dict check first refused it, because the
+ratio was written as 1.0296 and 2700 x 1.0296 = 2779.92 nm is no whole width on
+the grid. The sizing now rounds the output finger to 10 nm, as before, and
+writes the ratio with twelve digits (1.02962962963), which gives the 2.78 um
+finger back to within 1e-6 nm. The width changed by 0.003 %. tests/routing.test
+counts da and db alike, as in the mirrors.
 
 ## Area
 
 The area is the sign-off's CELL.area_um2 from
 `signoff run signoff/cccs.toml --only drc,lvs,pex,lef,rebuilt` at commit
-98d5288, and the size is that of the cell's LEF. The gate area is W x L summed
+98d5288 (cccs_m23 at commit 0c943c6), and the size is that of the cell's LEF. The gate area is W x L summed
 over the fingers.
 
 | Cell | LEF size | Area | Gate W x L | Gate over area | Instances |
@@ -115,10 +110,11 @@ over the fingers.
 | cccs_sgs | 13.63 x 6.31 um | 91.05 um2 | 24 um2 | 26.4 % | 1 |
 | cccs_ncas | 25.11 x 6.31 um | 166.36 um2 | 48 um2 | 28.9 % | 2 |
 | cccs_pcas | 25.47 x 6.67 um | 169.88 um2 | 48 um2 | 28.3 % | 2 |
+| cccs_m23 | mirror of 8 + 8 fingers | 881.52 um2 | 87.68 um2 | 9.9 % | 2 |
 
 The fixed margins of the ring, tracks and spines dominate the small cells, and
 the long ones come to 28 to 39 % gate. The block places the ten cells 16 times,
-3365 um2 in all for 1154 um2 of gate. With the follower pairs (6881 um2) and the
-resistor cells (2504 um2), the cells drawn so far come to 12750 um2, before
-cccs_m23, cccs_rmos and the wiring between cells, against the 20000 um2 of the
+3365 um2 in all for 1154 um2 of gate, and the two cccs_m23 take 1763 um2.
+With the follower pairs (6881 um2) and the resistor cells (2504 um2), the cells
+drawn so far come to 14513 um2, before cccs_rmos and the wiring between cells, against the 20000 um2 of the
 block's area stretch row in signoff/cccs.limits.toml.
