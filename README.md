@@ -67,7 +67,7 @@ The schematics and symbols of the primitive cells come from
 `tclsh xschem/primitive_sch.tcl CELL [sym]`, and cccs.sch from
 `tclsh xschem/cccs_sch.tcl`; tests hold the committed files to their
 generators. doc/cccs.md describes the block, and doc/operating_point.md its
-study. The block has no layout yet.
+study. Every cell of the block is laid out except the MOSFET resistor, cccs_rmos, and the block itself has no layout yet.
 
 ## Cells
 

@@ -110,7 +110,7 @@ over the fingers.
 | cccs_sgs | 13.63 x 6.31 um | 91.05 um2 | 24 um2 | 26.4 % | 1 |
 | cccs_ncas | 25.11 x 6.31 um | 166.36 um2 | 48 um2 | 28.9 % | 2 |
 | cccs_pcas | 25.47 x 6.67 um | 169.88 um2 | 48 um2 | 28.3 % | 2 |
-| cccs_m23 | mirror of 8 + 8 fingers | 881.52 um2 | 87.68 um2 | 9.9 % | 2 |
+| cccs_m23 | 37.15 x 23.32 um | 881.52 um2 | 87.68 um2 | 9.9 % | 2 |
 
 The fixed margins of the ring, tracks and spines dominate the small cells, and
 the long ones come to 28 to 39 % gate. The block places the ten cells 16 times,
