@@ -5,6 +5,7 @@ namespace eval cacimo {
         fet    {primitive device w l fingers ring} \
         mirror {primitive device w l fingers units ratio pattern dummies ring} \
         sfpair {primitive device w l fingers units pattern dummies ring} \
+        rmos_array {primitive device w l fingers units series dummies ring} \
         respair {primitive device w l units dummies ring} \
         res    {primitive device w l units ring} \
     ]
@@ -126,6 +127,8 @@ proc cacimo::check_cell {cell spec} {
         set result [check_mirror $cell $result]
     } elseif {$primitive eq "sfpair"} {
         set result [check_sfpair $cell $result]
+    } elseif {$primitive eq "rmos_array"} {
+        set result [check_rmos $cell $result]
     }
     return $result
 }
@@ -187,6 +190,35 @@ proc cacimo::check_sfpair {cell spec} {
         }
     }
     dict set spec rows $rows
+    return $spec
+}
+
+# A MOSFET resistor: units of one 1.8 V nfet in parallel from a to b, in a
+# p-well of their own over deep n-well. Half the units face each way, so both
+# ends need an even number of them.
+proc cacimo::check_rmos {cell spec} {
+    variable devices
+    set device [dict get $spec device]
+    set wells [dict keys [dict filter $devices script {name model} {expr {[dict get $model tap] eq "psubdiff"}}]]
+    if {$device ni $wells} {
+        fail $cell device $device "is not a 1.8 V nfet ([join $wells {, }]), which rmos_array sets in a p-well over deep n-well"
+    }
+    if {[dict get $spec w_nm] % 10} {
+        fail $cell w [dict get $spec w] "has a half off the 5 nm grid, and units are centred on their row"
+    }
+    set units [count $cell units [dict get $spec units] 1 64]
+    if {$units % 2} {
+        fail $cell units $units "is odd, and half the units face each way so that a and b share a centroid"
+    }
+    set series [count $cell series [dict get $spec series] 1 64]
+    if {$series != 1} {
+        fail $cell series $series "puts units in series, and rmos_array draws them in parallel"
+    }
+    count $cell dummies [dict get $spec dummies] 1 4
+    set ring [dict get $spec ring]
+    if {$ring in {a b g vdd}} {
+        fail $cell ring $ring "is already a net of rmos_array (a, b, g and vdd, the deep n-well's)"
+    }
     return $spec
 }
 

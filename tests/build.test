@@ -131,6 +131,22 @@ foreach {number name key value} {
     } -result {1 1 1 {}}
 }
 
+# Bad MOSFET resistor dicts
+foreach {number name key value} {
+    12 rmos_nokit device nokit
+    13 rmos_units_0 units 0
+    14 rmos_series_0 series 0
+} {
+    test build-1.$number "$name exits 1 with one error line naming $key and writes nothing" -setup {
+        set out [scratch]
+    } -body {
+        lassign [build [file join $here cases $name.tcl] $name $out] code lines
+        list $code [llength $lines] [string match "error: $name: $key = $value *" [lindex $lines 0]] [files $out]
+    } -cleanup {
+        file delete -force $out
+    } -result {1 1 1 {}}
+}
+
 # Repeat builds
 test build-2.1 {mirror_n builds the same twice} -setup {
     set first [scratch]

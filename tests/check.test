@@ -341,6 +341,70 @@ test check-23.13 {respair dummies 5} -body {rejects [respair dummies 5] dummies 
 test check-23.14 {res ring in capitals} -body {rejects [res ring VSS] ring VSS} -result ok
 test check-23.15 {respair ring net name} -body {accepts [respair ring vss_1]} -result ok
 
+# MOSFET resistors
+set rmos_base {primitive rmos_array device nfet_01v8_lvt w 4.35 l 2 fingers 1 units 2 series 1
+    dummies 1 ring body}
+
+proc rmos {args} {
+    dict merge $::rmos_base $args
+}
+
+test check-31.1 {rmos_array passes with nm lengths} -body {
+    set spec [cacimo::check_cell c [rmos]]
+    list [dict get $spec w_nm] [dict get $spec l_nm]
+} -result {4350 2000}
+test check-31.2 {cccs_rmos passes} -body {
+    accepts [dict get [cacimo::read_cells [file join $root cells cccs.tcl]] cccs_rmos]
+} -result ok
+foreach key {primitive device w l fingers units series dummies ring} {
+    test check-31.3.$key "rmos_array without $key" -body [list lacks $key $rmos_base] -result ok
+}
+test check-31.4 {pattern is no key of rmos_array} -body {rejects [rmos pattern A/B] pattern A/B "not a key"} -result ok
+test check-31.5 {device the kit does not have} -body {
+    rejects [rmos device nokit] device nokit "not a known device"
+} -result ok
+test check-31.6 {nfet_01v8 passes} -body {accepts [rmos device nfet_01v8]} -result ok
+test check-31.7 {pfet in a p-well} -body {
+    rejects [rmos device pfet_01v8_lvt l 2] device pfet_01v8_lvt "not a 1.8 V nfet"
+} -result ok
+test check-31.8 {3.3 V nfet} -body {
+    rejects [rmos device nfet_03v3_nvt l 0.6] device nfet_03v3_nvt "not a 1.8 V nfet"
+} -result ok
+test check-31.9 {resistor as a MOSFET resistor} -body {
+    rejects [rmos device res_high_po] device res_high_po "not a known device"
+} -result ok
+test check-31.10 {w with half off the grid} -body {rejects [rmos w 4.355] w 4.355 half} -result ok
+test check-31.11 {w with half on the grid} -body {accepts [rmos w 4.36]} -result ok
+test check-31.12 {l below range} -body {rejects [rmos l 0.145] l 0.145 range} -result ok
+test check-31.13 {l off the grid} -body {rejects [rmos l 2.003] l 2.003 grid} -result ok
+
+# Units, face each way in equal numbers
+test check-32.1 {units 0} -body {rejects [rmos units 0] units 0 "whole number"} -result ok
+test check-32.2 {units 1} -body {rejects [rmos units 1] units 1 odd} -result ok
+test check-32.3 {units 3} -body {rejects [rmos units 3] units 3 odd} -result ok
+test check-32.4 {units 4} -body {accepts [rmos units 4]} -result ok
+test check-32.5 {units 64} -body {accepts [rmos units 64]} -result ok
+test check-32.6 {units 66} -body {rejects [rmos units 66] units 66 "whole number"} -result ok
+test check-32.7 {units not whole} -body {rejects [rmos units 2.0] units 2.0} -result ok
+
+# Series, parallel only
+test check-33.1 {series 0} -body {rejects [rmos series 0] series 0 "whole number"} -result ok
+test check-33.2 {series 2} -body {rejects [rmos series 2 units 4] series 2 parallel} -result ok
+test check-33.3 {series not a number} -body {rejects [rmos series one] series one} -result ok
+test check-33.4 {series 65} -body {rejects [rmos series 65] series 65 "whole number"} -result ok
+
+# Dummies, fingers and ring
+test check-34.1 {dummies 0} -body {rejects [rmos dummies 0] dummies 0} -result ok
+test check-34.2 {dummies 4} -body {accepts [rmos dummies 4]} -result ok
+test check-34.3 {dummies 5} -body {rejects [rmos dummies 5] dummies 5} -result ok
+test check-34.4 {fingers 0} -body {rejects [rmos fingers 0] fingers 0} -result ok
+test check-34.5 {fingers 2} -body {accepts [rmos fingers 2]} -result ok
+foreach net {a b g vdd} {
+    test check-34.6.$net "ring on $net" -body [list rejects [rmos ring $net] ring $net "already a net"] -result ok
+}
+test check-34.7 {ring in capitals} -body {rejects [rmos ring BODY] ring BODY} -result ok
+test check-34.8 {ring on vss} -body {accepts [rmos ring vss]} -result ok
+
 # Reading dict files
 proc read_error {name} {
     set path [file join $::here cases $name]
