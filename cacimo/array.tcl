@@ -73,6 +73,7 @@ proc cacimo::via2 {x y} {
 #   widths: letter -> unit width in nm (the first letter is the reference)
 #   drains, gates, sources: letter -> net, or one net that every letter shares
 #   ring: net
+#   outlinevar: a variable of the caller that takes the ring's outline
 # Dummy units (a frame `dummies` wide) have every terminal on the ring net.
 # Returns net -> {layer x0 y0 x1 y1} of the metal that carries each port.
 #
@@ -84,7 +85,7 @@ proc cacimo::via2 {x y} {
 #
 # Devices with gates of their own get a poly bar on each unit, and gate tracks
 # beyond the bars, to which each bar rises on metal1.
-proc cacimo::draw_array {device l fingers dummies rows widths drains gates sources ring} {
+proc cacimo::draw_array {device l fingers dummies rows widths drains gates sources ring {outlinevar ""}} {
     variable strip
     variable track_height
     variable track_pitch
@@ -403,6 +404,10 @@ proc cacimo::draw_array {device l fingers dummies rows widths drains gates sourc
     set ringy0 [expr {-$ring_width}]
     set ringy1 [expr {$y - 200 + $margin + $ring_width}]
     dict set portrects $ring [list m1 {*}[guard_ring $layers $ringx0 $ringy0 $ringx1 $ringy1]]
+    if {$outlinevar ne ""} {
+        upvar 1 $outlinevar outline
+        set outline [list $ringx0 $ringy0 $ringx1 $ringy1]
+    }
 
     # Where the ring leaves units beyond the latch-up reach of a tap, each
     # dummy row gets a tap strip in its empty track band, tied to the ring
@@ -477,4 +482,32 @@ proc cacimo::guard_ring {layers x0 y0 x1 y1} {
         rect $well [expr {$x0 - $enc}] [expr {$y0 - $enc}] [expr {$x1 + $enc}] [expr {$y1 + $enc}]
     }
     list $x0 $y0 $x1 [expr {$y0 + $w}]
+}
+
+# A deep n-well under the p-well inside a p-tap ring of outline x0 y0 x1 y1.
+# The n-well ring over its edge carries an n-tap ring of its own, next to the
+# p-well. Returns the bottom side of the n-tap ring for a label.
+proc cacimo::deep_well {x0 y0 x1 y1} {
+    variable ring_width
+    set inside [rule dnwell.nwell.enc]
+    set band [expr {$inside + [rule nwell.dnwell.enc]}]
+
+    # The p-well is the hole in the n-well ring
+    set hx0 [expr {$x0 - [rule ptap.nwell.space]}]
+    set hy0 [expr {$y0 - [rule ptap.nwell.space]}]
+    set hx1 [expr {$x1 + [rule ptap.nwell.space]}]
+    set hy1 [expr {$y1 + [rule ptap.nwell.space]}]
+    set wx0 [expr {$hx0 - $band}]
+    set wy0 [expr {$hy0 - $band}]
+    set wx1 [expr {$hx1 + $band}]
+    set wy1 [expr {$hy1 + $band}]
+    rect nwell $wx0 $wy0 $wx1 $hy0
+    rect nwell $wx0 $hy1 $wx1 $wy1
+    rect nwell $wx0 $hy0 $hx0 $hy1
+    rect nwell $hx1 $hy0 $wx1 $hy1
+    rect dnwell [expr {$hx0 - $inside}] [expr {$hy0 - $inside}] [expr {$hx1 + $inside}] [expr {$hy1 + $inside}]
+
+    set enc [expr {[rule nwell.ntap.enc] + $ring_width}]
+    guard_ring {tap nsubdiff tapcontact nsubdiffcont well {}} \
+        [expr {$hx0 - $enc}] [expr {$hy0 - $enc}] [expr {$hx1 + $enc}] [expr {$hy1 + $enc}]
 }

@@ -33,6 +33,24 @@ proc cacimo::draw_sfpair {name spec} {
     list $ports [list da db ga gb sa sb $ring]
 }
 
+# MOSFET resistor: units in parallel from a to b with gate g, in two rows. The
+# units of A have a on their left and those of B on their right, and the
+# second row is the first with A and B swapped, so both ends share a centroid
+# and see the same wiring. The units stand in their own p-well over deep
+# n-well (ports a b g, the ring net, which is the body, and vdd, the deep
+# n-well's).
+proc cacimo::draw_rmos_array {name spec} {
+    set ring [dict get $spec ring]
+    set half [expr {[dict get $spec units] / 2}]
+    set row [string range [string repeat AB $half] 0 [expr {$half - 1}]]
+    set w [dict get $spec w_nm]
+    set ports [draw_array [dict get $spec device] [dict get $spec l_nm] \
+        [dict get $spec fingers] [dict get $spec dummies] [list $row [string map {A B B A} $row]] \
+        [dict create A $w B $w] [dict create A b B a] g [dict create A a B b] $ring outline]
+    dict set ports vdd [list m1 {*}[deep_well {*}$outline]]
+    list $ports [list a b g $ring vdd]
+}
+
 # Check the dict, draw the cell and save it; nothing is written on an error.
 proc cacimo::generate {path name outdir} {
     set cells [read_cells $path]

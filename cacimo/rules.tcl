@@ -13,6 +13,9 @@ namespace eval cacimo {
         nwell.pdiff.enc      {180  difftap.8} \
         nwell.ntap.enc       {180  difftap.10} \
         nwell.width          {840  nwell.1} \
+        nwell.dnwell.enc     {400  nwell.5} \
+        dnwell.nwell.enc     {1030 nwell.6} \
+        ptap.nwell.space     {130  difftap.11} \
         poly.width           {150  poly.1a} \
         poly.space           {210  poly.2} \
         poly.diff.space      {75   poly.4} \
