@@ -137,43 +137,44 @@ C {devices/lab_pin.sym} 740 1560 0 0 {name=l98 lab=vop}
 C {devices/lab_pin.sym} 740 1580 0 0 {name=l99 lab=von}
 C {devices/lab_pin.sym} 740 1600 0 0 {name=l100 lab=vctrl}
 C {devices/lab_pin.sym} 740 1620 0 0 {name=l101 lab=body}
+C {devices/lab_pin.sym} 740 1640 0 0 {name=l102 lab=vdd}
 C {cccs_rbody.sym} 1200 0 0 0 {name=xrbody}
-C {devices/lab_pin.sym} 1140 20 0 0 {name=l102 lab=vop}
-C {devices/lab_pin.sym} 1140 40 0 0 {name=l103 lab=body}
-C {devices/lab_pin.sym} 1140 60 0 0 {name=l104 lab=von}
-C {devices/lab_pin.sym} 1140 80 0 0 {name=l105 lab=body}
-C {devices/lab_pin.sym} 1140 100 0 0 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 1140 20 0 0 {name=l103 lab=vop}
+C {devices/lab_pin.sym} 1140 40 0 0 {name=l104 lab=body}
+C {devices/lab_pin.sym} 1140 60 0 0 {name=l105 lab=von}
+C {devices/lab_pin.sym} 1140 80 0 0 {name=l106 lab=body}
+C {devices/lab_pin.sym} 1140 100 0 0 {name=l107 lab=vss}
 C {cccs_psrc.sym} 1200 220 0 0 {name=xpso}
-C {devices/lab_pin.sym} 1140 240 0 0 {name=l107 lab=pcp}
-C {devices/lab_pin.sym} 1140 260 0 0 {name=l108 lab=pcn}
-C {devices/lab_pin.sym} 1140 280 0 0 {name=l109 lab=vbp}
-C {devices/lab_pin.sym} 1140 300 0 0 {name=l110 lab=vbp}
-C {devices/lab_pin.sym} 1140 320 0 0 {name=l111 lab=sop}
-C {devices/lab_pin.sym} 1140 340 0 0 {name=l112 lab=son}
-C {devices/lab_pin.sym} 1140 360 0 0 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1140 240 0 0 {name=l108 lab=pcp}
+C {devices/lab_pin.sym} 1140 260 0 0 {name=l109 lab=pcn}
+C {devices/lab_pin.sym} 1140 280 0 0 {name=l110 lab=vbp}
+C {devices/lab_pin.sym} 1140 300 0 0 {name=l111 lab=vbp}
+C {devices/lab_pin.sym} 1140 320 0 0 {name=l112 lab=sop}
+C {devices/lab_pin.sym} 1140 340 0 0 {name=l113 lab=son}
+C {devices/lab_pin.sym} 1140 360 0 0 {name=l114 lab=vdd}
 C {cccs_rdeg.sym} 1200 440 0 0 {name=xrdo}
-C {devices/lab_pin.sym} 1140 460 0 0 {name=l114 lab=vdd}
-C {devices/lab_pin.sym} 1140 480 0 0 {name=l115 lab=sop}
-C {devices/lab_pin.sym} 1140 500 0 0 {name=l116 lab=vdd}
-C {devices/lab_pin.sym} 1140 520 0 0 {name=l117 lab=son}
-C {devices/lab_pin.sym} 1140 540 0 0 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 1140 460 0 0 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 1140 480 0 0 {name=l116 lab=sop}
+C {devices/lab_pin.sym} 1140 500 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 1140 520 0 0 {name=l118 lab=son}
+C {devices/lab_pin.sym} 1140 540 0 0 {name=l119 lab=vss}
 C {cccs_ncas.sym} 1200 660 0 0 {name=xcnp}
-C {devices/lab_pin.sym} 1140 680 0 0 {name=l119 lab=ioutp}
-C {devices/lab_pin.sym} 1140 700 0 0 {name=l120 lab=vcn}
-C {devices/lab_pin.sym} 1140 720 0 0 {name=l121 lab=ncp}
-C {devices/lab_pin.sym} 1140 740 0 0 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 1140 680 0 0 {name=l120 lab=ioutp}
+C {devices/lab_pin.sym} 1140 700 0 0 {name=l121 lab=vcn}
+C {devices/lab_pin.sym} 1140 720 0 0 {name=l122 lab=ncp}
+C {devices/lab_pin.sym} 1140 740 0 0 {name=l123 lab=vss}
 C {cccs_ncas.sym} 1200 880 0 0 {name=xcnn}
-C {devices/lab_pin.sym} 1140 900 0 0 {name=l123 lab=ioutn}
-C {devices/lab_pin.sym} 1140 920 0 0 {name=l124 lab=vcn}
-C {devices/lab_pin.sym} 1140 940 0 0 {name=l125 lab=ncn}
-C {devices/lab_pin.sym} 1140 960 0 0 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 1140 900 0 0 {name=l124 lab=ioutn}
+C {devices/lab_pin.sym} 1140 920 0 0 {name=l125 lab=vcn}
+C {devices/lab_pin.sym} 1140 940 0 0 {name=l126 lab=ncn}
+C {devices/lab_pin.sym} 1140 960 0 0 {name=l127 lab=vss}
 C {cccs_pcas.sym} 1200 1100 0 0 {name=xcpp}
-C {devices/lab_pin.sym} 1140 1120 0 0 {name=l127 lab=ioutp}
-C {devices/lab_pin.sym} 1140 1140 0 0 {name=l128 lab=vcp}
-C {devices/lab_pin.sym} 1140 1160 0 0 {name=l129 lab=pcp}
-C {devices/lab_pin.sym} 1140 1180 0 0 {name=l130 lab=vdd}
+C {devices/lab_pin.sym} 1140 1120 0 0 {name=l128 lab=ioutp}
+C {devices/lab_pin.sym} 1140 1140 0 0 {name=l129 lab=vcp}
+C {devices/lab_pin.sym} 1140 1160 0 0 {name=l130 lab=pcp}
+C {devices/lab_pin.sym} 1140 1180 0 0 {name=l131 lab=vdd}
 C {cccs_pcas.sym} 1200 1320 0 0 {name=xcpn}
-C {devices/lab_pin.sym} 1140 1340 0 0 {name=l131 lab=ioutn}
-C {devices/lab_pin.sym} 1140 1360 0 0 {name=l132 lab=vcp}
-C {devices/lab_pin.sym} 1140 1380 0 0 {name=l133 lab=pcn}
-C {devices/lab_pin.sym} 1140 1400 0 0 {name=l134 lab=vdd}
+C {devices/lab_pin.sym} 1140 1340 0 0 {name=l132 lab=ioutn}
+C {devices/lab_pin.sym} 1140 1360 0 0 {name=l133 lab=vcp}
+C {devices/lab_pin.sym} 1140 1380 0 0 {name=l134 lab=pcn}
+C {devices/lab_pin.sym} 1140 1400 0 0 {name=l135 lab=vdd}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+C {devices/iopin.sym} 100 0 0 0 {name=p_vdd_100 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M0
 W="tcleval([cacimo_w cccs_rmos A])"
 L="tcleval([dict get $::cells(cccs_rmos) l])"

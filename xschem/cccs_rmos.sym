@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 0 40 0 {}
-L 4 40 0 40 100 {}
-L 4 40 100 -40 100 {}
-L 4 -40 100 -40 0 {}
+L 4 40 0 40 120 {}
+L 4 40 120 -40 120 {}
+L 4 -40 120 -40 0 {}
 L 7 -60 20 -40 20 {}
 B 5 -62.5 17.5 -57.5 22.5 {name=a dir=inout}
 T {a} -35 14 0 0 0.2 0.2 {}
@@ -23,5 +23,8 @@ T {g} -35 54 0 0 0.2 0.2 {}
 L 7 -60 80 -40 80 {}
 B 5 -62.5 77.5 -57.5 82.5 {name=body dir=inout}
 T {body} -35 74 0 0 0.2 0.2 {}
+L 7 -60 100 -40 100 {}
+B 5 -62.5 97.5 -57.5 102.5 {name=vdd dir=inout}
+T {vdd} -35 94 0 0 0.2 0.2 {}
 T {@symname} -40 -20 0 0 0.25 0.25 {}
-T {@name} -40 105 0 0 0.25 0.25 {}
+T {@name} -40 125 0 0 0.25 0.25 {}

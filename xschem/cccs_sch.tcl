@@ -35,7 +35,7 @@ set instances {
     xrdi   cccs_rdeg  {vdd sip vdd sin vss}
     xm23p  cccs_m23   {vop ncp xp vss vss}
     xm23n  cccs_m23   {von ncn xn vss vss}
-    xrmos  cccs_rmos  {vop von vctrl body}
+    xrmos  cccs_rmos  {vop von vctrl body vdd}
     xrbody cccs_rbody {vop body von body vss}
 
     xpso   cccs_psrc  {pcp pcn vbp vbp sop son vdd}

@@ -11,7 +11,7 @@ set ports {
     fet        {d g s @ring}
     mirror     {da db g s @ring}
     sfpair     {da db ga gb sa sb @ring}
-    rmos_array {a b g @ring}
+    rmos_array {a b g @ring vdd}
     respair    {a1 a2 b1 b2 @ring}
     res        {a b @ring}
 }
@@ -101,6 +101,10 @@ proc schematic {cell} {
                 [terminal 20 0 $ring 1] [terminal 220 0 $ring 0]
         }
         rmos_array {
+            # The deep n-well under the p-well is tied to vdd. Magic extracts
+            # no device between the two wells, so the pin has no device here.
+            lappend lines [terminal 100 0 vdd 1]
+
             # Units in series along the channel; their drains and sources alternate
             set series [dict get $spec series]
             for {set i 0} {$i < $series} {incr i} {

@@ -152,8 +152,8 @@ proc study::replace_once {text from to} {
 
 # Rmos gate at vctrl plus the buffer outputs' common mode, by an ideal source
 proc study::tracking_netlist {text} {
-    replace_once $text "\nxrmos vop von vctrl body cccs_rmos\n" \
-        "\nxrmos vop von gate body cccs_rmos\negate gate vctrl body offset 1\nvoffset offset 0 $study::gate_offset\n"
+    replace_once $text "\nxrmos vop von vctrl body vdd cccs_rmos\n" \
+        "\nxrmos vop von gate body vdd cccs_rmos\negate gate vctrl body offset 1\nvoffset offset 0 $study::gate_offset\n"
 }
 
 # One half of the signal-ground shunt device at each input, and the
