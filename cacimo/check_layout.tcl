@@ -14,6 +14,17 @@ proc read_file {path} {
     return $text
 }
 
+# Name of the net under a rectangle of one layer, in the 5 nm units of the
+# check, in the cell that Magic has loaded
+proc net_at {layer x0 y0 x1 y1} {
+    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum [expr {$v * 0.005}]}]
+    select clear
+    select area $layer
+    set net [getnode]
+    select clear
+    return $net
+}
+
 # Returns the count of failed lines
 proc check_cells {triples} {
     if {[llength $triples] == 0 || [llength $triples] % 3} {
@@ -50,7 +61,7 @@ proc check_cells {triples} {
             extract no all
             extract all
             set exttext [read_file [file join $scratch $copy.ext]]
-            cacimo::inv::check $magtext $exttext $expect $ring
+            cacimo::inv::check $magtext $exttext $expect $ring net_at
         } results]} {
             puts "$cell layout: FAIL [lindex [split $results \n] 0]"
             incr failed

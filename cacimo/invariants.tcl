@@ -1,7 +1,7 @@
 # Layout invariants read from a flat .mag and its .ext: common centroid,
 # dummies on every side of each matched array, and a closed, contacted and
 # tied guard ring. A pair of devices with gates of their own must also be
-# interdigitated.
+# interdigitated, and a p-well over deep n-well needs an n-tap ring of its own.
 # Every coordinate is in Magic's internal unit of the file (5 nm here).
 
 namespace eval cacimo::inv {
@@ -25,6 +25,10 @@ namespace eval cacimo::inv {
 
     # Longest stretch of a ring side without a contact up to metal1 (2 um)
     variable contactgap 400
+
+    # Net of the n-tap ring around a deep n-well; the cccs ties every deep
+    # n-well to its supply
+    variable deepwell vdd
 }
 
 # Sections of a .mag: layer -> list of {x0 y0 x1 y1}, and the label names
@@ -420,6 +424,67 @@ proc cacimo::inv::idle {device} {
 proc cacimo::inv::shares {a b} {
     foreach net $a { if {$net in $b} { return 1 } }
     return 0
+}
+
+# A transistor of units in parallel, as a MOSFET resistor is, has one group
+# and nothing to match it with: a set of one group whose transistors all lie
+# between the same two nets, in two units or more. A single device of several
+# fingers is one unit and stays out.
+proc cacimo::inv::two_ended {set devices units} {
+    if {[dict size [dict get $set groups]] != 1} { return 0 }
+    set members [dict get $set devices]
+    set ends {}
+    foreach i $members {
+        set d [lindex $devices $i]
+        if {[dict get $d kind] ne "mos"} { return 0 }
+        lappend ends [lsort [dict get $d ends]]
+    }
+    if {[llength [lsort -unique $ends]] != 1} { return 0 }
+    set held [lmap u $units {expr {[shares [dict get $u devices] $members] ? 1 : [continue]}}]
+    expr {[llength $held] >= 2}
+}
+
+# The set of a transistor of units in parallel, with its one group named by
+# both ends
+proc cacimo::inv::by_ends {set devices} {
+    set first [lindex $devices [lindex [dict get $set devices] 0]]
+    set key [list [dict get $first model] [lsort [dict get $first ends]]]
+    dict set set groups [dict create $key [concat {*}[dict values [dict get $set groups]]]]
+}
+
+# Distance in nm between the gate edges that each end of a transistor of
+# units in parallel owns, as {distance ends}. Magic lists a gate's terminals
+# from the leftmost, the lowest first where they share an x, so the first end
+# owns the left edge of a gate across x and the bottom edge of one along x.
+# Each edge is weighted by its width.
+proc cacimo::inv::ends_offset {set devices} {
+    variable grid
+    set sums [dict create]
+    foreach i [dict get $set devices] {
+        set d [lindex $devices $i]
+        lassign [bbox [dict get $d rects]] x0 y0 x1 y1
+        lassign [dict get $d size] w l
+        lassign [dict get $d ends] first second
+        if {$x1 - $x0 == $l} {
+            set edges [list $first [expr {2 * $x0}] [expr {$y0 + $y1}] $second [expr {2 * $x1}] [expr {$y0 + $y1}]]
+        } else {
+            set edges [list $first [expr {$x0 + $x1}] [expr {2 * $y0}] $second [expr {$x0 + $x1}] [expr {2 * $y1}]]
+        }
+        foreach {net x y} $edges {
+            if {![dict exists $sums $net]} { dict set sums $net {0 0 0} }
+            lassign [dict get $sums $net] weight mx my
+            dict set sums $net [list [expr {$weight + $w}] [expr {$mx + $w * $x}] [expr {$my + $w * $y}]]
+        }
+    }
+    lassign [lsort [dict keys $sums]] a b
+    lassign [dict get $sums $a] wa xa ya
+    lassign [dict get $sums $b] wb xb yb
+    if {$xa * $wb == $xb * $wa && $ya * $wb == $yb * $wa} {
+        return [list 0.0 "$a/$b"]
+    }
+    set dx [expr {(double($xa) / $wa - double($xb) / $wb) / 2 * $grid}]
+    set dy [expr {(double($ya) / $wa - double($yb) / $wb) / 2 * $grid}]
+    list [expr {max(hypot($dx, $dy), 1e-6)}] "$a/$b"
 }
 
 # Largest distance in nm between the centroid of any group and the first one
@@ -854,13 +919,88 @@ proc cacimo::inv::uncontacted {ring layers} {
     return $result
 }
 
+# The tap piece of rings (a list of kind, piece) with the smallest outline
+# that encloses every target, as {kind piece}, or {} for none
+proc cacimo::inv::innermost {rings targets} {
+    set best {}
+    set least ""
+    foreach {kind piece} $rings {
+        if {![encloses $piece $targets]} { continue }
+        lassign [bbox $piece] x0 y0 x1 y1
+        set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        if {$least eq "" || $area < $least} {
+            set least $area
+            set best [list $kind $piece]
+        }
+    }
+    return $best
+}
+
+# The well line of a cell with a deep n-well: the p-tap ring (inner) on a
+# deep n-well that reaches under all of it, and the n-tap ring (outer) around
+# it, closed, contacted and on the supply
+proc cacimo::inv::well {layers ports kind inner outer netat} {
+    variable contactgap
+    variable deepwell
+    if {![dict exists $layers dnwell]} {
+        return [list well 0 "no deep n-well under the p-tap ring"]
+    }
+    if {$kind ne "p"} {
+        return [list well 0 "no p-tap ring around the devices over the deep n-well"]
+    }
+    set box [bbox $inner]
+    lassign $box x0 y0 x1 y1
+    set covered 0
+    foreach r [overlaps [dict get $layers dnwell] [list $box]] {
+        lassign $r u0 v0 u1 v1
+        incr covered [expr {($u1 - $u0) * ($v1 - $v0)}]
+    }
+    if {$covered < ($x1 - $x0) * ($y1 - $y0)} {
+        return [list well 0 "the deep n-well does not reach under the whole p-tap ring"]
+    }
+    if {![llength $outer]} {
+        return [list well 0 "open: no n-tap ring encloses the p-tap ring"]
+    }
+    set bare {}
+    dict for {side length} [uncontacted $outer $layers] {
+        if {$length > $contactgap} { lappend bare "[um $length] um of its $side side" }
+    }
+    if {[llength $bare]} {
+        return [list well 0 "not contacted: [join $bare { and }] without a tap contact up to metal1, where [um $contactgap] um is allowed"]
+    }
+    set tap ""
+    foreach layer {nsubdiff mvnsubdiff} {
+        foreach r [layer_rects $layers $layer] {
+            if {$r in $outer} {
+                set tap [list $layer {*}$r]
+                break
+            }
+        }
+        if {$tap ne ""} { break }
+    }
+    if {![llength $netat] || $tap eq ""} {
+        return [list well 0 "cannot name the net of the n-tap ring"]
+    }
+    set net [{*}$netat {*}$tap]
+    if {$net ni $ports} {
+        return [list well 0 "not tied: the n-tap ring's net $net reaches no port label"]
+    }
+    if {$net ne $deepwell} {
+        return [list well 0 "not tied: n-tap ring on $net, not $deepwell"]
+    }
+    list well 1 "n-tap ring around the p-tap ring, closed, tied to $net"
+}
+
 # Check one cell. Returns a list of {invariant ok detail}.
 #   expect: "array" when the cell must hold a matched array
 #   ring: the net that the guard ring and every dummy terminal must carry
-proc cacimo::inv::check {magtext exttext expect ring} {
+#   netat: a command that, given a layer and a rectangle of it, returns the
+#     name of its net; it names the net of an n-tap ring around a deep n-well
+proc cacimo::inv::check {magtext exttext expect ring {netat {}}} {
     variable taps
     variable contactgap
     variable sidebyside
+    variable deepwell
     set mag [read_mag $magtext]
     set ext [read_ext $exttext]
     set ports [dict get $ext ports]
@@ -871,9 +1011,13 @@ proc cacimo::inv::check {magtext exttext expect ring} {
     set units [units $mag $devices]
     set matched {}
     set unmatched {}
+    set ended {}
     foreach s [arrays $devices $ports] {
         if {[dict size [dict get $s groups]] >= 2} {
             lappend matched $s
+        } elseif {[two_ended $s $devices $units]} {
+            lappend ended [llength $matched]
+            lappend matched [by_ends $s $devices]
         } else {
             lappend unmatched $s
         }
@@ -888,15 +1032,22 @@ proc cacimo::inv::check {magtext exttext expect ring} {
     } else {
         set worst 0.0
         set where ""
-        foreach s $matched {
-            set offset [centroid_offset [dict get $s groups]]
+        for {set k 0} {$k < [llength $matched]} {incr k} {
+            set s [lindex $matched $k]
+            if {$k in $ended} {
+                lassign [ends_offset $s $devices] offset names
+                set names "ends $names"
+            } else {
+                set offset [centroid_offset [dict get $s groups]]
+                set names "groups [join [lmap key [dict keys [dict get $s groups]] {join [lindex $key 1] -}] /]"
+            }
             if {$offset > $worst} {
                 set worst $offset
-                set where [lmap key [dict keys [dict get $s groups]] {join [lindex $key 1] -}]
+                set where $names
             }
         }
         if {$worst > 0} {
-            lappend results [list centroid 0 "groups [join $where /] are [format %.3f $worst] nm apart"]
+            lappend results [list centroid 0 "$where are [format %.3f $worst] nm apart"]
         } else {
             lappend results [list centroid 1 "[llength $matched] arrays, centroids agree"]
         }
@@ -974,21 +1125,18 @@ proc cacimo::inv::check {magtext exttext expect ring} {
         }
     }
 
-    # Guard ring
-    set tapkind ""
+    # Guard ring: the innermost tap ring around every device
+    set layers [dict get $mag layers]
     set taprects {}
-    foreach layer $taps {
-        if {[dict exists [dict get $mag layers] $layer]} {
-            lappend taprects {*}[dict get [dict get $mag layers] $layer]
-            set tapkind [expr {[string match *nsub* $layer] ? "n" : "p"}]
-        }
+    set rings {}
+    foreach kind {p n} {
+        set rects [layer_rects $layers [lmap t $taps {expr {[string match *nsub* $t] == ($kind eq "n") ? $t : [continue]}}]]
+        lappend taprects {*}$rects
+        foreach piece [pieces $rects] { lappend rings $kind $piece }
     }
     set targets {}
     foreach d $devices { lappend targets {*}[dict get $d rects] }
-    set enclosing {}
-    foreach piece [pieces $taprects] {
-        if {[encloses $piece $targets]} { set enclosing $piece; break }
-    }
+    lassign [innermost $rings $targets] tapkind enclosing
     if {[llength $taprects] == 0} {
         lappend results [list ring 0 "no guard ring"]
     } elseif {[llength $enclosing] == 0} {
@@ -1010,6 +1158,17 @@ proc cacimo::inv::check {magtext exttext expect ring} {
         } else {
             lappend results [list ring 1 "closed, tied to [lindex $bodies 0]"]
         }
+    }
+
+    # Deep n-well: the p-tap ring stands in a p-well of its own, and an n-tap
+    # ring on the n-well over the deep n-well's edge stands around it
+    set outer {}
+    if {$tapkind eq "p"} {
+        set ntaps [concat {*}[lmap {kind piece} $rings {expr {$kind eq "n" ? [list n $piece] : [continue]}}]]
+        lassign [innermost $ntaps $enclosing] -> outer
+    }
+    if {[dict exists $layers dnwell] || [llength $outer]} {
+        lappend results [well $layers $ports $tapkind $enclosing $outer $netat]
     }
 
     # Interdigitation, for arrays of transistors on more than one gate net

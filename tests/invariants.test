@@ -46,8 +46,13 @@ set cases {
     pair_aabb pair_aaabbb pair_aaaabbbb pair_bbb_second mirror_aaaabbbb
     res_series_pair res_series_moved res_series_tapped res_series_no_end_dummy
     res_series_single
+    rmos_clean rmos_one_way rmos_ring_vss rmos_well_cut rmos_well_bare rmos_well_vss
+    rmos_well_unlabelled rmos_no_dnwell rmos_dnwell_edge rmos_dnwell_in_5
 }
 set rings {clean_p vdd ring_vdd3v3 vdd}
+foreach cell $cases {
+    if {[string match rmos_* $cell]} { dict set rings $cell body }
+}
 
 # Run check_layout.tcl on the "path expect ring" triples in ARGS in one Magic
 # process, and return the exit code and the result lines as a list of
@@ -488,6 +493,66 @@ test inv-15.6 {the pair two by two alone exits 0} -body {
     list $paircode [lmap line $pairlines {lrange $line 1 2}]
 } -result {0 {{centroid pass} {dummies pass} {ring pass} {interdigitated pass}}}
 
+# MOSFET resistors in a p-well over deep n-well: both rings, and the ends
+# of the transistor on one centroid
+proc well_statuses {cell} {
+    lmap invariant {centroid dummies ring well} {
+        status $cell $invariant
+    }
+}
+
+test inv-16.1 {MOSFET resistor passes with both rings} -body {
+    list {*}[well_statuses rmos_clean] [detail rmos_clean ring] [detail rmos_clean well]
+} -result {pass pass pass pass {closed, tied to body} {n-tap ring around the p-tap ring, closed, tied to vdd}}
+
+test inv-16.2 {the MOSFET resistor alone exits 0} -body {
+    lassign [run_check {*}[case_args rmos_clean]] rmoscode rmoslines
+    list $rmoscode [lmap line $rmoslines {lrange $line 1 2}]
+} -result {0 {{centroid pass} {dummies pass} {ring pass} {well pass}}}
+
+test inv-16.3 {both units turned one way put the ends one gate length apart} -body {
+    list {*}[well_statuses rmos_one_way] [detail rmos_one_way centroid]
+} -result {FAIL pass pass pass {ends a/b are 1000.000 nm apart}}
+
+test inv-16.4 {p-tap ring on vss where the dict names body} -body {
+    list {*}[well_statuses rmos_ring_vss] [detail rmos_ring_vss ring]
+} -result {pass FAIL FAIL pass {not tied: p-tap ring on vss, not body}}
+
+test inv-16.5 {n-tap ring cut on its left side} -body {
+    list {*}[well_statuses rmos_well_cut] [detail rmos_well_cut well]
+} -result {pass pass pass FAIL {open: no n-tap ring encloses the p-tap ring}}
+
+test inv-16.6 {n-tap ring without contacts on its left side} -body {
+    list {*}[well_statuses rmos_well_bare] \
+        [regexp {^not contacted: [0-9.]+ um of its left side without a tap contact up to metal1, where 2.000 um is allowed$} \
+            [detail rmos_well_bare well]]
+} -result {pass pass pass FAIL 1}
+
+test inv-16.7 {n-tap ring on vss} -body {
+    list {*}[well_statuses rmos_well_vss] [detail rmos_well_vss well]
+} -result {pass pass pass FAIL {not tied: n-tap ring on vss, not vdd}}
+
+test inv-16.8 {n-tap ring without its label} -body {
+    list {*}[well_statuses rmos_well_unlabelled] \
+        [regexp {^not tied: the n-tap ring's net \S+ reaches no port label$} [detail rmos_well_unlabelled well]]
+} -result {pass pass pass FAIL 1}
+
+test inv-16.9 {no deep n-well under the rings} -body {
+    list {*}[well_statuses rmos_no_dnwell] [detail rmos_no_dnwell well]
+} -result {pass pass pass FAIL {no deep n-well under the p-tap ring}}
+
+test inv-16.10 {deep n-well whose edge is the p-tap ring's} -body {
+    well_statuses rmos_dnwell_edge
+} -result {pass pass pass pass}
+
+test inv-16.11 {deep n-well whose edge is 5 nm inside the p-tap ring} -body {
+    list {*}[well_statuses rmos_dnwell_in_5] [detail rmos_dnwell_in_5 well]
+} -result {pass pass pass FAIL {the deep n-well does not reach under the whole p-tap ring}}
+
+test inv-16.12 {cells without a deep n-well print no well line} -body {
+    lmap cell {clean_n clean_p res_pair single_fet ring_gap} {status $cell well}
+} -result {missing missing missing missing missing}
+
 # Procs in plain Tcl
 set header "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
 
@@ -712,6 +777,75 @@ test inv-38.3 {outlines that overlap, touch or are missing} -body {
     list [cacimo::inv::interleave {0 0 10 10} {9 0 20 10}] [cacimo::inv::interleave {0 0 10 10} {10 0 20 10}] \
         [cacimo::inv::interleave {} {0 0 10 10}]
 } -result {1 0 0}
+
+# Transistors of units in parallel: a gate 2 wide and 10 tall at x, with
+# its ends listed left first, and the edges each end owns
+proc gate {x ends} {
+    dict create kind mos model nfet_01v8 body vss control g ends $ends size {10 2} \
+        rects [list [list $x 0 [expr {$x + 2}] 10]]
+}
+
+proc ends_apart {gates} {
+    set devices [lmap g $gates {gate {*}$g}]
+    set indices [lmap g $gates {expr {[lsearch -exact $gates $g]}}]
+    cacimo::inv::ends_offset [dict create devices $indices] $devices
+}
+
+test inv-39.1 {units facing both ways put the ends on one centroid} -body {
+    ends_apart {{0 {a b}} {20 {b a}}}
+} -result {0.0 a/b}
+
+test inv-39.2 {units facing one way put the ends a gate length apart} -body {
+    ends_apart {{0 {a b}} {20 {a b}}}
+} -result {10.0 a/b}
+
+test inv-39.3 {the order of the devices does not matter} -body {
+    ends_apart {{20 {b a}} {0 {a b}}}
+} -result {0.0 a/b}
+
+test inv-39.4 {a gate along x owns its bottom edge to the first end} -body {
+    set lying [dict create kind mos model nfet_01v8 body vss control g ends {a b} size {10 2} rects {{0 0 10 2}}]
+    set standing [dict create kind mos model nfet_01v8 body vss control g ends {b a} size {10 2} rects {{0 20 10 22}}]
+    cacimo::inv::ends_offset [dict create devices {0 1}] [list $lying $standing]
+} -result {0.0 a/b}
+
+test inv-39.5 {a set of one group in two units is two-ended, in one unit it is not} -body {
+    set devices [list [gate 0 {a b}] [gate 20 {b a}]]
+    set set [dict create groups {{nfet_01v8 b} {}} devices {0 1}]
+    list [cacimo::inv::two_ended $set $devices {{box {} devices 0} {box {} devices 1}}] \
+        [cacimo::inv::two_ended $set $devices {{box {} devices {0 1}}}]
+} -result {1 0}
+
+test inv-39.6 {units on other ends are not two-ended} -body {
+    set devices [list [gate 0 {a b}] [gate 20 {b c}]]
+    cacimo::inv::two_ended [dict create groups {{nfet_01v8 b} {}} devices {0 1}] $devices \
+        {{box {} devices 0} {box {} devices 1}}
+} -result 0
+
+test inv-39.7 {the innermost of two enclosing rings, in either order} -body {
+    set outer {{0 0 100 10} {0 90 100 100} {0 0 10 100} {90 0 100 100}}
+    set inner {{20 20 80 25} {20 75 80 80} {20 20 25 80} {75 20 80 80}}
+    list [lindex [cacimo::inv::innermost [list n $outer p $inner] $target] 0] \
+        [lindex [cacimo::inv::innermost [list p $inner n $outer] $target] 0] \
+        [cacimo::inv::innermost [list n $outer] {{120 40 140 60}}]
+} -result {p p {}}
+
+test inv-39.8 {a well ring that nothing can name fails} -body {
+    set layers [dict create dnwell {{-10 -10 110 110}} nsubdiff {{-30 -30 130 -20}}]
+    set outer {{-30 -30 130 -20} {-30 120 130 130} {-30 -30 -20 130} {120 -30 130 130}}
+    dict set layers nsubdiffcont [list {-28 -28 128 -22} {-28 122 128 128} {-28 -28 -22 128} {122 -28 128 128}]
+    dict set layers viali [dict get $layers nsubdiffcont]
+    cacimo::inv::well $layers {vdd} p $ring $outer {}
+} -result {well 0 {cannot name the net of the n-tap ring}}
+
+test inv-39.9 {a well ring on vdd passes, on another port fails} -body {
+    set layers [dict create dnwell {{-10 -10 110 110}} nsubdiff {{-30 -30 130 -20}}]
+    set outer {{-30 -30 130 -20} {-30 120 130 130} {-30 -30 -20 130} {120 -30 130 130}}
+    dict set layers nsubdiffcont [list {-28 -28 128 -22} {-28 122 128 128} {-28 -28 -22 128} {122 -28 128 128}]
+    dict set layers viali [dict get $layers nsubdiffcont]
+    list [lindex [cacimo::inv::well $layers {vdd vss} p $ring $outer {apply {args {return vdd}}}] 1] \
+        [lindex [cacimo::inv::well $layers {vdd vss} p $ring $outer {apply {args {return vss}}}] 2]
+} -result {1 {not tied: n-tap ring on vss, not vdd}}
 
 # Magic exits 0 after a script error, so the check must catch its own
 test inv-10.2 {no cell to check fails} -body {

@@ -605,6 +605,66 @@ box_nm [lindex $above 0] [expr {[lindex $above 1] - $head}] [lindex $above 2] [e
 erase xpolycontact,ppolyres
 finish res_series_no_end_dummy
 
+# MOSFET resistor of two units in a p-well over deep n-well, from
+# tests/cases/rmos_cells.tcl. The cases cut the n-tap ring on its left side,
+# take the contacts off that side, name the p-tap ring vss and the n-tap ring
+# vss or nothing, take the deep n-well away or draw it with its left edge on
+# the p-tap ring's and 5 nm inside it, and turn both units the same way.
+cacimo::generate [file join $root tests cases rmos_cells.tcl] rmos_2 $scratch
+set rmos [file join $scratch rmos_2.mag]
+lassign [cacimo::inv::bbox [rects_of [layers_nm $rmos] {psubdiff psubdiffcont}]] px0 py0 px1 py1
+lassign [cacimo::inv::bbox [rects_of [layers_nm $rmos] {nsubdiff nsubdiffcont}]] nx0 ny0 nx1 ny1
+set middle [expr {($ny0 + $ny1) / 2 / 5 * 5}]
+
+start rmos_clean rmos_2
+finish rmos_clean
+
+start rmos_well_cut rmos_2
+box_nm $nx0 [expr {$middle - 1000}] [expr {$nx0 + $cacimo::ring_width}] [expr {$middle + 1000}]
+erase nsubdiff,nsubdiffcont
+finish rmos_well_cut
+
+start rmos_well_bare rmos_2
+box_nm $nx0 [expr {$ny0 + $cacimo::ring_width}] [expr {$nx0 + $cacimo::ring_width}] [expr {$ny1 - $cacimo::ring_width}]
+erase nsubdiffcont
+paint nsubdiff
+finish rmos_well_bare
+
+# The label of each ring lies on its bottom side
+foreach {case x0 y0 x1} [list rmos_ring_vss $px0 $py0 $px1 rmos_well_vss $nx0 $ny0 $nx1] {
+    start $case rmos_2
+    box_nm $x0 $y0 $x1 [expr {$y0 + $cacimo::ring_width}]
+    select area labels
+    setlabel text vss
+    finish $case
+}
+
+start rmos_well_unlabelled rmos_2
+box_nm $nx0 $ny0 $nx1 [expr {$ny0 + $cacimo::ring_width}]
+erase labels
+finish rmos_well_unlabelled
+
+lassign [cacimo::inv::bbox [rects_of [layers_nm $rmos] dnwell]] dx0 dy0 dx1 dy1
+foreach {case left} [list rmos_no_dnwell {} rmos_dnwell_edge $px0 rmos_dnwell_in_5 [expr {$px0 + 5}]] {
+    start $case rmos_2
+    box_nm $dx0 $dy0 $dx1 $dy1
+    erase dnwell
+    if {$left ne ""} {
+        box_nm $left $dy0 $dx1 $dy1
+        paint dnwell
+    }
+    finish $case
+}
+
+set spec [cacimo::check_cell rmos_2 [dict get [cacimo::read_cells [file join $root tests cases rmos_cells.tcl]] rmos_2]]
+set w [dict get $spec w_nm]
+cacimo::open_cell rmos_one_way
+set ports [cacimo::draw_array [dict get $spec device] [dict get $spec l_nm] 1 1 {A B} \
+    [dict create A $w B $w] b g a body outline]
+dict set ports vdd [list m1 {*}[cacimo::deep_well {*}$outline]]
+label_ports $ports {a b g body vdd} 1
+finish rmos_one_way
+
 # Devices the check has no class for: a diode added to mirror_n in the empty
 # track space of its bottom dummy row, halfway from its units up to the gate
 # bar of row 1, and fet_plvt with its gates on plain pmos
