@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := mirror_n mirror_p fet_n fet_nlvt fet_nvt fet_plvt
 
 # Cells of the cccs, whose dicts are all in cells/cccs.tcl
-CCCS_CELLS := cccs_sf cccs_psrc cccs_rin cccs_rdeg cccs_rbody cccs_rdeg1
+CCCS_CELLS := cccs_sf cccs_psrc cccs_rin cccs_rdeg cccs_rbody cccs_rdeg1 cccs_rmos
 CELLS += $(CCCS_CELLS)
 dict = $(if $(filter $(1),$(CCCS_CELLS)),cells/cccs.tcl,cells/$(1).tcl)
 
@@ -18,7 +18,7 @@ dict = $(if $(filter $(1),$(CCCS_CELLS)),cells/cccs.tcl,cells/$(1).tcl)
 BLOCKS := cccs
 
 # Cells that must hold a matched array; the rest hold single devices
-MATCHED := mirror_n mirror_p cccs_sf cccs_psrc cccs_rin cccs_rdeg cccs_rbody
+MATCHED := mirror_n mirror_p cccs_sf cccs_psrc cccs_rin cccs_rdeg cccs_rbody cccs_rmos
 LIBRARY := $(wildcard cacimo/*.tcl)
 
 # xschem wants a writable ~/.xschem; keep it inside build/ so an empty HOME works
