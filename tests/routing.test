@@ -1,4 +1,5 @@
-# The two halves of each committed mirror and follower pair see the same wiring
+# The two halves of each committed mirror and follower pair, and the two ends
+# of the MOSFET resistor, see the same wiring
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -155,5 +156,21 @@ test routing-8.1 {cccs_rin without its first via1 counts apart} -body {
     set counts [wiring $path]
     expr {[canonical $counts] eq [canonical [swapped $counts]]}
 } -result 0
+
+# The two ends of the MOSFET resistor see the same wiring, each counting as
+# the other with a and b swapped in what it crosses
+proc ends {path} {
+    dict filter [wiring $path] key a b
+}
+
+test routing-9.1 {cccs_rmos: a and b have equal strips, tracks, spines, vias and crossings} -body {
+    set counts [ends [file join $root mag cccs_rmos.mag]]
+    list [dict get $counts a via1] [expr {[canonical $counts] eq [canonical [swapped $counts]]}]
+} -result {2 1}
+
+test routing-9.2 {cccs_rmos with the innermost via2 on the right, on b, removed counts apart} -body {
+    set counts [ends [without_via2 [file join $root mag cccs_rmos.mag] right]]
+    list [dict get $counts b via2] [expr {[canonical $counts] eq [canonical [swapped $counts]]}]
+} -result {3 0}
 
 cleanupTests
