@@ -35,6 +35,11 @@ Two transistors of one model and size on different gate nets, whose gates lie
 among each other, are a pair with gates of their own. Along each row of a pair
 no more than two units of one device may stand side by side, and the check
 prints a fourth line for such a cell.
+A transistor made of units in parallel, as the MOSFET resistor is, has its two
+ends matched instead, and the gate edges that each end owns must share a
+centroid. A cell with a deep n-well prints a line of its own, well. The deep
+n-well must reach under the whole p-tap ring, and an n-tap ring on vdd must
+enclose the p-tap ring, closed and contacted as the guard ring is.
 The check prints one line per cell and invariant and fails on any violation,
 and `make test` runs it.
 
@@ -49,7 +54,7 @@ and `make test` runs it.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | sizing/ | hand sizing of the cccs, operating-point study scripts and the first-cut study circuit |
 | tests/ | tcltest suites, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | block description, study and bench results, mirror routing, follower pair and resistor cells, design review table, CI time budget |
+| doc/ | block description, study and bench results, mirror routing, follower pair, resistor and MOSFET resistor cells, design review table, CI time budget |
 
 ## The cccs
 
@@ -84,6 +89,7 @@ study. The block has no layout yet.
 | cccs_rdeg | respair | res_high_po, 1.41 x 15.075 um bars | 2 + 2 in series, ABBA | a1 a2 b1 b2 vss |
 | cccs_rbody | respair | res_high_po, 0.69 x 41.715 um bars | 4 + 4 in series, ABBAABBA | a1 a2 b1 b2 vss |
 | cccs_rdeg1 | res | res_high_po, 1.41 x 15.075 um bars | 2 in series | a b vss |
+| cccs_rmos | rmos_array | nfet_01v8_lvt, 4.35/2 um, 1 finger | 2 in parallel, A/B | a b g body vdd |
 
 A mirror has a common gate (g) and source (s). Device A is the reference and
 drains into da. Device B is the output, drains into db, and each of its units
@@ -97,6 +103,13 @@ its bars in series, with dummy bars on both sides and short ones at both ends
 (doc/cells_resistors.md). Its dict keys are primitive, device (res_high_po), w
 and l of one bar, units (bars of each resistor, even), dummies and ring. A
 single resistor (res) has the same keys without dummies.
+
+A MOSFET resistor (rmos_array) runs its units in parallel from a to b with
+gate g, half of them turned, in a p-well of its own over deep n-well. Its ring
+is the p-well's tap ring, on the dict's ring net, and an n-tap ring on vdd
+stands around it (doc/cells_rmos.md). Its dict keys are primitive, device
+(nfet_01v8 or nfet_01v8_lvt), w, l, fingers, units (an even number), series
+(1), dummies and ring.
 
 ## Dicts
 
