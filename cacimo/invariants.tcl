@@ -1000,7 +1000,6 @@ proc cacimo::inv::check {magtext exttext expect ring {netat {}}} {
     variable taps
     variable contactgap
     variable sidebyside
-    variable deepwell
     set mag [read_mag $magtext]
     set ext [read_ext $exttext]
     set ports [dict get $ext ports]
