@@ -151,6 +151,22 @@ test build-1.13 {fet_long, 64 fingers of the tallest width in reach, builds} -se
     file delete -force $out
 } -result {0 {} 1}
 
+# Bad MOSFET resistor dicts
+foreach {number name key value} {
+    14 rmos_nokit device nokit
+    15 rmos_units_0 units 0
+    16 rmos_series_0 series 0
+} {
+    test build-1.$number "$name exits 1 with one error line naming $key and writes nothing" -setup {
+        set out [scratch]
+    } -body {
+        lassign [build [file join $here cases $name.tcl] $name $out] code lines
+        list $code [llength $lines] [string match "error: $name: $key = $value *" [lindex $lines 0]] [files $out]
+    } -cleanup {
+        file delete -force $out
+    } -result {1 1 1 {}}
+}
+
 # Repeat builds
 test build-2.1 {mirror_n builds the same twice} -setup {
     set first [scratch]
