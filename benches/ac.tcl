@@ -140,15 +140,8 @@ proc ac::peaking {points} {
 }
 
 proc ac::main {argv} {
-    global env
     variable frequency
-    lassign $argv folder
-    if {$folder eq ""} {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            error "ac: give the run folder, or set SIGNOFF_DIR"
-        }
-        set folder $env(SIGNOFF_DIR)
-    }
+    set folder [post::folder ac $argv]
 
     set rows [read_sweep [file join $folder ac.dat]]
     check_grid $rows

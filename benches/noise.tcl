@@ -135,14 +135,7 @@ proc noise::figures {names row path} {
 }
 
 proc noise::main {argv} {
-    global env
-    lassign $argv folder
-    if {$folder eq ""} {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            error "noise: give the run folder, or set SIGNOFF_DIR"
-        }
-        set folder $env(SIGNOFF_DIR)
-    }
+    set folder [post::folder noise $argv]
 
     set path [file join $folder noise.raw]
     lassign [read_raw $path] names rows

@@ -58,3 +58,15 @@ proc post::run {tag main argv} {
         exit 1
     }
 }
+
+# The run folder: the first argument, or else $SIGNOFF_DIR
+proc post::folder {tag argv} {
+    lassign $argv folder
+    if {$folder eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "$tag: give the run folder, or set SIGNOFF_DIR"
+        }
+        set folder $::env(SIGNOFF_DIR)
+    }
+    return $folder
+}

@@ -329,15 +329,8 @@ proc thd::agreement {first second} {
 }
 
 proc thd::main {argv} {
-    global env
     variable highest
-    lassign $argv folder
-    if {$folder eq ""} {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            error "thd: give the run folder, or set SIGNOFF_DIR"
-        }
-        set folder $env(SIGNOFF_DIR)
-    }
+    set folder [post::folder thd $argv]
 
     set setup [read_setup [file join $folder thd_setup.txt]]
     set samples [window $setup [read_pairs [file join $folder thd_tran.dat]]]
