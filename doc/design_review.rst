@@ -119,7 +119,7 @@ The first cut missed the offset row by a factor of two, so the architecture was 
      - With Rmos, a pair of res_xhigh_po resistors and the kit's p-well to deep n-well diode, the operating point put the p-well at 0.531 V with both Rmos terminals at 0.476 V, and with linear resistors it did not finish in 10 minutes. The diode alone behaves.
      - Medium for the extracted netlist, which will carry the diode.
      - The body-tie pair is res_high_po, not res_xhigh_po: on the block's schematic the res_xhigh_po model overflowed ("out of range for ^") during gmin stepping at ss and the tune run failed. The layout of cccs_rmos (doc/cells_rmos.md) puts the p-well over deep n-well with an n-tap ring on vdd, and Magic's extraction carries the junction as 72.5 fF from body to vdd and no diode device, so the schematic gets a vdd pin and no device.
-     - The tune bench with the extracted cccs_rmos in the block (tests/cases, commit cdb1017) converges at tt, ss and ff. gain_high moves by +0.96 %, +0.62 % and +1.59 %, and the gain at vctrl = 1 V by +0.14 to +0.27 %, all from the diffusion resistance that the schematic gives Rmos and the extraction leaves out. With the kit's p-well to deep n-well diode model added by hand, ngspice converged to a false operating point (the p-well at -0.59 V at ss and +1.21 V at ff, with currents that do not balance at the p-well), and with a 0 V source in series with the same diode every figure equals the extracted cell's. The cause of that false point is not found, and it is listed in signoff/pending under the operating-point study.
+     - The tune bench with the extracted cccs_rmos in the block (tests/cases, commit cdb1017) converges at tt, ss and ff. gain_high moves by +0.96 %, +0.62 % and +1.59 %, and the gain at vctrl = 1 V by +0.14 to +0.27 %, all from the diffusion resistance that the schematic gives Rmos and the extraction leaves out. With the kit's p-well to deep n-well diode model added to the extracted cell, ngspice converged to a false operating point (the p-well at -0.59 V at ss and +1.21 V at ff, with currents that do not balance at the p-well), and with a 0 V source in series with the same diode every figure equals the extracted cell's. The cause of that false point is not found, and it is listed in signoff/pending under the operating-point study.
    * - D5
      - The offset budget left out the degeneration resistors' own mismatch. With the kit's coefficients (2.06 % um for the body, 6.3 % um for each head) a 7.5 kOhm, 1.41/31 um bar is off by about 0.3 %, or 0.11 uA of a 40 uA source, next to 0.17 uA from its threshold. The review's total came to 3 sigma of 2.47 uA, about 2.9 uA once a 40-sample sigma reads 18 % high.
      - Low. The offset row closes only narrowly.
