@@ -5,6 +5,21 @@ the 8-core one it runs on now. Every part below has a budget in minutes on two
 cores, and a part that grows past its budget is split or cut back before it lands.
 The table is renewed whenever a bench, a cell or a fault is added.
 
+## Measured at commit e5ff236
+
+Every cell of the block is laid out and in the sign-off (23 cells with the
+library's own), with the double_rmos_length fault. On a clean clone of that
+commit:
+
+| Part | What runs | Measured |
+|---|---|---|
+| whole CI, 8 cores | `bash .ci/run`, 589 tcltest cases | 94 s |
+| whole CI, 2 cores | `taskset -c 0,1 bash .ci/run` | 167 s |
+| drc, lvs, pex of 24 items, inside the 8-core run | the sign-off's own times | 9 s, 5 s and 5 s |
+| faults, inside the 8-core run | four planted faults, the two spec faults re-simulating their rows | 28 s |
+
+Every part stays far inside its budget.
+
 ## Measured at commit 3e4b5c6
 
 The ac, noise, thd, thd_loaded and mc benches and the no_width_compensation
