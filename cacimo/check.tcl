@@ -133,13 +133,17 @@ proc cacimo::check_cell {cell spec} {
     return $result
 }
 
+# Rows are centred on their axis, so a unit's width needs a whole 5 nm half
+proc cacimo::centred_width {cell spec} {
+    if {[dict get $spec w_nm] % 10} {
+        fail $cell w [dict get $spec w] "has a half off the 5 nm grid, and units are centred on their row"
+    }
+}
+
 proc cacimo::check_mirror {cell spec} {
     set w [dict get $spec w_nm]
 
-    # Rows are centred on their axis, so both widths need a whole 5 nm half.
-    if {$w % 10} {
-        fail $cell w [dict get $spec w] "has a half off the 5 nm grid, and units are centred on their row"
-    }
+    centred_width $cell $spec
 
     set units [count $cell units [dict get $spec units] 1 64]
     set dummies [count $cell dummies [dict get $spec dummies] 1 4]
@@ -173,10 +177,7 @@ proc cacimo::check_mirror {cell spec} {
 
 # Two separate devices interdigitated on a common centroid
 proc cacimo::check_sfpair {cell spec} {
-    set w [dict get $spec w_nm]
-    if {$w % 10} {
-        fail $cell w [dict get $spec w] "has a half off the 5 nm grid, and units are centred on their row"
-    }
+    centred_width $cell $spec
     set units [count $cell units [dict get $spec units] 1 64]
     count $cell dummies [dict get $spec dummies] 1 4
     set pattern [dict get $spec pattern]
@@ -203,9 +204,7 @@ proc cacimo::check_rmos {cell spec} {
     if {$device ni $wells} {
         fail $cell device $device "is not a 1.8 V nfet ([join $wells {, }]), which rmos_array sets in a p-well over deep n-well"
     }
-    if {[dict get $spec w_nm] % 10} {
-        fail $cell w [dict get $spec w] "has a half off the 5 nm grid, and units are centred on their row"
-    }
+    centred_width $cell $spec
     set units [count $cell units [dict get $spec units] 1 64]
     if {$units % 2} {
         fail $cell units $units "is odd, and half the units face each way so that a and b share a centroid"
