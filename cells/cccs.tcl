@@ -146,13 +146,13 @@ set cells(cccs_nmul) {
     ring vss
 }
 
-# signal-ground reference diode
+# signal-ground reference diode, folded to 9 um fingers to fit the bias rows
 set cells(cccs_nsg) {
     primitive fet
     device nfet_01v8
-    w 3
+    w 9
     l 2
-    fingers 48
+    fingers 16
     ring vss
 }
 
