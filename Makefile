@@ -15,7 +15,8 @@ CCCS_CELLS += cccs_nref cccs_nmul cccs_pbias cccs_nsg cccs_ncb cccs_pcb cccs_sgf
 CELLS += $(CCCS_CELLS)
 dict = $(if $(filter $(1),$(CCCS_CELLS)),cells/cccs.tcl,cells/$(1).tcl)
 
-# Blocks drawn in xschem from primitive cells; their dicts are in cells/BLOCK.tcl
+# Blocks drawn in xschem from primitive cells, whose sizes are in cells/BLOCK.tcl
+# and whose layouts place those cells by the floorplan in cells/BLOCK_floorplan.tcl
 BLOCKS := cccs
 
 # Cells that must hold a matched array; the rest hold single devices
@@ -25,16 +26,18 @@ LIBRARY := $(wildcard cacimo/*.tcl)
 # xschem wants a writable ~/.xschem; keep it inside build/ so an empty HOME works
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all mag netlists lef check test check-tests signoff clean
+.PHONY: all mag netlists lef gds check test check-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: mag netlists lef
 
-mag: $(CELLS:%=build/mag/%.mag)
+mag: $(CELLS:%=build/mag/%.mag) $(BLOCKS:%=build/mag/%.mag)
 
 netlists: $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
 
-lef: $(CELLS:%=build/lef/%.lef)
+lef: $(CELLS:%=build/lef/%.lef) $(BLOCKS:%=build/lef/%.lef)
+
+gds: $(BLOCKS:%=build/gds/%.gds)
 
 build/mag/%.mag: cells/%.tcl $(LIBRARY)
 	@mkdir -p build/mag
@@ -43,6 +46,15 @@ build/mag/%.mag: cells/%.tcl $(LIBRARY)
 $(CCCS_CELLS:%=build/mag/%.mag): build/mag/%.mag: cells/cccs.tcl $(LIBRARY)
 	@mkdir -p build/mag
 	CACIMO_ARGS="$< $* build/mag" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/build.tcl > build/mag/$*.out
+
+build/mag/cccs.mag: cells/cccs_floorplan.tcl xschem/cccs_sch.tcl $(CCCS_CELLS:%=build/mag/%.mag) $(LIBRARY)
+	@mkdir -p build/mag
+	CACIMO_ARGS="$< cccs build/mag" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/build.tcl > build/mag/cccs.out 2>&1 || { cat build/mag/cccs.out; exit 1; }
+
+# GDS of a block from the .mag tree, never committed
+build/gds/%.gds: build/mag/%.mag cacimo/gds.tcl
+	@mkdir -p build/gds
+	CACIMO_ARGS="build/mag $* build/gds" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
 
 build/lef/%.lef: build/mag/%.mag cacimo/lef.tcl
 	@mkdir -p build/lef

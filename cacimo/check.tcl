@@ -8,6 +8,7 @@ namespace eval cacimo {
         rmos_array {primitive device w l fingers units series dummies ring} \
         respair {primitive device w l units dummies ring} \
         res    {primitive device w l units ring} \
+        block  {primitive schematic gap rows halves pins edge sides} \
     ]
 }
 
@@ -97,6 +98,9 @@ proc cacimo::check_cell {cell spec} {
 
     if {$primitive in {respair res}} {
         return [check_resistor $cell $spec]
+    }
+    if {$primitive eq "block"} {
+        return [check_block $cell $spec]
     }
 
     set device [dict get $spec device]
@@ -291,4 +295,19 @@ proc cacimo::check_resistor {cell spec} {
         fail $cell ring $ring "is not a net name"
     }
     dict merge $spec [dict create w_nm $w l_nm $l]
+}
+
+# A block's dict: its gap is a length on the grid, and its halves pair up
+proc cacimo::check_block {cell spec} {
+    set gap [length_nm $cell gap [dict get $spec gap]]
+    if {$gap <= 0} {
+        fail $cell gap [dict get $spec gap] "is not a positive length"
+    }
+    if {[llength [dict get $spec halves]] % 2} {
+        fail $cell halves [dict get $spec halves] "is not a list of p and n nets"
+    }
+    if {![llength [dict get $spec rows]]} {
+        fail $cell rows {} "holds no row"
+    }
+    return $spec
 }

@@ -65,6 +65,9 @@ proc cacimo::generate {path name outdir} {
         error "$path: sets no cells($name)"
     }
     set spec [check_cell $name [dict get $cells $name]]
+    if {[dict get $spec primitive] eq "block"} {
+        return [generate_block $name $spec $outdir]
+    }
     open_cell $name
     lassign [draw_[dict get $spec primitive] $name $spec] rects order
     set index 1
@@ -102,4 +105,24 @@ proc cacimo::draw_res {name spec} {
     set ports [draw_bars [dict get $spec device] [dict get $spec w_nm] [dict get $spec l_nm] \
         [string repeat A $units] [dict create A [chain a b A $units]] 0 $ring]
     list $ports [list a b $ring]
+}
+
+# A block from its floorplan, over the cells already built in outdir. Magic
+# names the net of each spine, so this runs inside Magic.
+proc cacimo::generate_block {name spec outdir} {
+    addpath $outdir
+    set load [list apply {{dir cell} {cacimo::block::read_mag [file join $dir $cell.mag]}} $outdir]
+    set layout [block::layout $spec $load cacimo::spine_net]
+    block::write_mag $name $layout [file join $outdir $name.mag]
+}
+
+# Net of a metal3 spine of a cell, as Magic traces it
+proc cacimo::spine_net {cell rect} {
+    load $cell
+    box values {*}[lmap v $rect {format %.3fum [expr {$v / 1000.0}]}]
+    select clear
+    select area metal3
+    set net [getnode]
+    select clear
+    return $net
 }

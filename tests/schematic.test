@@ -16,7 +16,10 @@ proc committed {path} {
 # Every dict of every file in cells/; the block's cells also have symbols
 foreach path [lsort [glob [file join $root cells *.tcl]]] {
     set file [file rootname [file tail $path]]
-    foreach cell [lsort [dict keys [cacimo::read_cells $path]]] {
+    set cells [cacimo::read_cells $path]
+    foreach cell [lsort [dict keys $cells]] {
+        # A block's schematic is drawn by its own generator, tested below
+        if {[dict get $cells $cell primitive] eq "block"} continue
         test schematic-$cell "xschem/$cell.sch is what primitive_sch.tcl writes" -body {
             set written [exec tclsh [file join $root xschem primitive_sch.tcl] $cell]
             expr {$written eq [committed [file join $root xschem $cell.sch]]}

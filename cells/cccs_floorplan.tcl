@@ -1,0 +1,43 @@
+# Floorplan of the cccs, read by cacimo::generate_block; the nets come from xschem/cccs_sch.tcl
+
+# Rows run from the bottom edge up. A row holds items of three kinds:
+#   centre I        one instance centred on the axis (flip: its A half goes left)
+#   pair P N        a per-half pair, P left of the axis and drawn as N mirrored
+#   bias I ...      bias instances from left to right, centred as a group
+# Pins default to the channel above the row for spines and below it for the
+# resistors' ends and the rings; `pins` turns a port of an instance the other
+# way (up or down), and `edge` takes a port straight out of the block.
+set cells(cccs) {
+    primitive block
+    schematic xschem/cccs_sch.tcl
+    gap 2
+    rows {
+        {centre xrin}
+        {centre xsf flip}
+        {pair xm23p xm23n}
+        {centre xrmos}
+        {centre xrbody}
+        {bias xnvb xnbp xnref xnvcn}
+        {bias xpref xnvcp xpvcp xsgf}
+        {bias xpvb xsgs xrref xrvb xrsg}
+        {bias xpvcn xrvcn xrvcp}
+        {bias xpsg}
+        {centre xpsi flip}
+        {centre xrdi}
+        {centre xpso flip}
+        {centre xrdo}
+        {pair xcnp xcnn}
+        {pair xcpp xcpn}
+    }
+    halves {iinp iinn xp xn vop von sip sin ncp ncn sop son pcp pcn ioutp ioutn}
+    pins {
+        xrin {a1 up a2 up b1 up b2 up}
+        xsf {ga down gb down}
+    }
+    edge {
+        xrin {a1 bottom b1 bottom}
+        xcpp {d top}
+        xcpn {d top}
+    }
+    sides {vctrl left ibias left}
+}
