@@ -107,7 +107,7 @@ proc study::models {spec {mismatch 0}} {
 # Models, seed, temperature and vdd of one corner; a seed draws a mismatch sample
 proc study::header {spec {seed ""}} {
     set lines [models $spec [expr {$seed ne ""}]]
-    lappend lines ".option seed=[expr {$seed eq "" ? 1 : $seed}]" ".temp [dict get $spec temp]" \
+    lappend lines ".option seed=[expr {$seed eq "" ? 1 : $seed}] klu" ".temp [dict get $spec temp]" \
         ".param vdd=[dict get $spec vdd]"
     join $lines \n
 }
