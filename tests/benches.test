@@ -1,6 +1,7 @@
 # The tune post script, the gain trim, the sign of the gain, the startup
-# bench with a stuck bias, the ac bench's phase against a deck of its own
-# and the signs of the mc bench's figures, the decks run by signoff sim
+# bench with a stuck bias, a held bias net and a missing net, the ac bench's
+# phase against a deck of its own and the signs of the mc bench's figures,
+# the decks run by signoff sim
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -217,7 +218,7 @@ proc sweep_ends {} {
 }
 
 proc cases {} {
-    simulate cases tests/cases/benches.toml {gain_ac startup_no_ibias}
+    simulate cases tests/cases/benches.toml gain_ac
 }
 
 proc trim {name target} {
@@ -238,21 +239,132 @@ test benches-1.2 {tune and the AC run agree within 2 % at vctrl = vdd} -body {
     expr {abs($ceiling - $gain) < 0.02 * abs($gain)}
 } -result 1
 
-# Startup with a stuck bias
-test benches-2.1 {the no-ibias deck differs from the startup bench in its title, ibias and include only} -body {
+# Startup
+set bias_nets {vbp vb vcn vcp xs sg body}
+
+# Lines of the case deck CASE that differ from benches/startup.sp once ADDED is taken out
+proc startup_differ {case {added {}}} {
+    set mine [split [read_file [file join $::here cases $case]] \n]
+    if {$added ne ""} {
+        set index [lsearch -exact $mine $added]
+        if {$index < 0} {
+            return "no line '$added'"
+        }
+        set mine [lreplace $mine $index $index]
+    }
     set differ {}
-    foreach mine [split [read_file [file join $here cases startup_no_ibias.sp]] \n] \
-            bench [split [read_file [file join $root benches startup.sp]] \n] {
-        if {$mine ne $bench} {
-            lappend differ $mine
+    foreach line $mine bench [split [read_file [file join $::root benches startup.sp]] \n] {
+        if {$line ne $bench} {
+            lappend differ $line
         }
     }
-    set differ
+    return $differ
+}
+
+# Exit code, settled, and vcp at the operating point and at 6 us, with vcp
+# held at HELD_OP and then at HELD_END
+proc startup_held {held_op held_end} {
+    set name startup_held_${held_op}_$held_end
+    set code [lindex [simulate $name tests/cases/startup.toml startup_vcp_held \
+        --at held_op=$held_op --at held_end=$held_end] 0]
+    list $code [figure $name startup_vcp_held settled] [figure $name startup_vcp_held vvcp_op] \
+        [figure $name startup_vcp_held vvcp_6us]
+}
+
+test startup-1.1 {the no-ibias deck differs from the startup bench in its title, ibias and include only} -body {
+    startup_differ startup_ibias_off.sp
 } -result {{cccs startup with an ibias that never arrives} {ibias vdd ibias dc 10u pwl(0 0 1u 0)} {.include benches/hold.inc}}
 
-test benches-2.2 {startup reports 0 when ibias never arrives} -body {
-    list [lindex [cases] 0] [figure cases startup_no_ibias settled]
+test startup-1.2 {the held-vcp deck is the startup bench with its title, one source and its include changed} -body {
+    startup_differ startup_vcp_held.sp {vheld xdut.vcp 0 dc {held_op} pwl(0 0 1u {held_end})}
+} -result {{cccs startup with vcp held at held_op in the operating point and at held_end after the ramp} {.include benches/hold.inc}}
+
+test startup-1.3 {the missing-net deck reads xdut.bulk in place of xdut.body and changes nothing else but its title and include} -body {
+    startup_differ startup_missing_net.sp
+} -result {{cccs startup reading a net that the block does not have} {.include benches/hold.inc} {let vbody_op = v(xdut.bulk)} {let vbody_6us = v(xdut.bulk)[last]}}
+
+# The held-vcp tests below judge the vcp lines; every other net must use the same lines
+test startup-1.4 {every bias net is read, printed and checked in the lines that vcp uses} -body {
+    set lines [split [read_file [file join $root benches startup.sp]] \n]
+    set absent {}
+    foreach net $bias_nets {
+        set vector v$net
+        foreach line [list "let ${vector}_op = 0" "let ${vector}_op = v(xdut.$net)" \
+                "let ${vector}_6us = v(xdut.$net)\[last\]" "echo \"${vector}_op = \$&${vector}_op\"" \
+                "echo \"${vector}_6us = \$&${vector}_6us\""] {
+            if {[lsearch -exact $lines $line] < 0} {
+                lappend absent $line
+            }
+        }
+        set check "if abs(${vector}_6us - ${vector}_op) > max(0.05 * abs(${vector}_op), 0.01)"
+        set index [lsearch -exact $lines $check]
+        if {$index < 0 || [lrange $lines $index+1 $index+2] ne {{  let settled = 0} end}} {
+            lappend absent $check
+        }
+    }
+    set absent
+} -result {}
+
+test startup-2.1 {the startup bench prints every bias net at the operating point and at 6 us} -body {
+    set code [lindex [simulate startup signoff/cccs.toml startup] 0]
+    set read {}
+    foreach net $bias_nets {
+        foreach when {op 6us} {
+            if {![string is double -strict [figure startup startup v${net}_$when]]} {
+                lappend read v${net}_$when
+            }
+        }
+    }
+    list $code $read
+} -result {0 {}}
+
+test startup-2.2 {startup reports 0 when ibias never arrives} -body {
+    set code [lindex [simulate ibias_off tests/cases/startup.toml startup_ibias_off] 0]
+    list $code [figure ibias_off startup_ibias_off settled]
 } -result {0 0}
+
+# Held vcp: 5 % of 0.3 V is 15 mV, more than 10 mV, and 5 % of 0.15 V is
+# 7.5 mV, less than 10 mV
+test startup-3.1 {vcp 16 mV above 0.3 V reads 0} -body {
+    startup_held 0.3 0.316
+} -result {0 0 0.3 0.316}
+
+test startup-3.2 {vcp 14 mV above 0.3 V reads 1} -body {
+    startup_held 0.3 0.314
+} -result {0 1 0.3 0.314}
+
+test startup-3.3 {vcp 16 mV below 0.3 V reads 0} -body {
+    startup_held 0.3 0.284
+} -result {0 0 0.3 0.284}
+
+test startup-3.4 {vcp 11 mV above 0.15 V reads 0} -body {
+    startup_held 0.15 0.161
+} -result {0 0 0.15 0.161}
+
+test startup-3.5 {vcp 9 mV above 0.15 V reads 1} -body {
+    startup_held 0.15 0.159
+} -result {0 1 0.15 0.159}
+
+test startup-3.6 {vcp 11 mV below 0.15 V reads 0} -body {
+    startup_held 0.15 0.139
+} -result {0 0 0.15 0.139}
+
+# The held net alone trips the check, as a branch that fails to start would
+test startup-3.7 {with vcp 16 mV above 0.3 V the supply current moves under 1 %} -body {
+    startup_held 0.3 0.316
+    set name startup_held_0.3_0.316
+    set before [figure $name startup_vcp_held idd_ua_op]
+    set after [figure $name startup_vcp_held idd_ua_6us]
+    expr {abs($after - $before) < 0.01 * abs($before)}
+} -result 1
+
+# An unknown vector is an ngspice error, which voids the run even though the
+# deck still prints its figures
+test startup-4.1 {a deck that reads a net the block does not have fails} -body {
+    lassign [simulate missing_net tests/cases/startup.toml startup_missing_net] code output
+    list [expr {$code != 0}] [regexp {Error: RHS "v\(xdut\.bulk\)" invalid} $output] \
+        [regexp -line {^Error: RHS "v\(xdut\.bulk\)" invalid} [run_log missing_net startup_missing_net]]
+} -result {1 1 1}
 
 # Gain trim
 test trim-1.1 {target at 0.98 of the reach is met within 1 %} -body {
