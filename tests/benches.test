@@ -323,8 +323,8 @@ test startup-2.2 {startup reports 0 when ibias never arrives} -body {
     list $code [figure ibias_off startup_ibias_off settled]
 } -result {0 0}
 
-# Held vcp: 5 % of 0.3 V is 15 mV, more than 10 mV, and 5 % of 0.15 V is
-# 7.5 mV, less than 10 mV
+# Held vcp. 5 % of 0.3 V is 15 mV, above the 10 mV floor, and 5 % of 0.15 V
+# is 7.5 mV, below it.
 test startup-3.1 {vcp 16 mV above 0.3 V reads 0} -body {
     startup_held 0.3 0.316
 } -result {0 0 0.3 0.316}
