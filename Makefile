@@ -63,10 +63,22 @@ build/spice/cccs.spice: $(wildcard xschem/cccs_*.sch xschem/cccs_*.sym) xschem/c
 # Net of a cell's guard ring, from its dict; the check itself reads no dicts
 ring = $(shell echo 'lappend auto_path .; package require cacimo; puts [dict get [cacimo::read_cells $(call dict,$(1))] $(1) ring]' | tclsh)
 
-check: mag
+# Blocks with a layout in build/mag/BLOCK.mag, each checked against the
+# floorplan dict cells(BLOCK) in cells/BLOCK_floorplan.tcl; none is drawn yet
+BLOCK_LAYOUTS :=
+
+# Path, axis, centred instances and pairs of a block, from its floorplan
+block_args = $(shell echo 'lappend auto_path .; package require cacimo; \
+    set plan [dict get [cacimo::read_cells cells/$(1)_floorplan.tcl] $(1)]; \
+    lassign [cacimo::block_roles $$plan] centred pairs; \
+    puts "build/mag/$(1).mag [dict get $$plan axis] centred $$centred pairs $$pairs"' | tclsh)
+
+check: mag $(BLOCK_LAYOUTS:%=build/mag/%.mag)
 	CACIMO_ARGS="$(foreach c,$(CELLS),build/mag/$(c).mag $(if $(filter $(c),$(MATCHED)),array,single) $(call ring,$(c)))" \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/check_layout.tcl 2>&1 | grep -E '^[a-z0-9_]+ [a-z]+: ' ; \
-	    exit $${PIPESTATUS[0]}
+	    status=$${PIPESTATUS[0]} ; \
+	    $(foreach b,$(BLOCK_LAYOUTS),CACIMO_ARGS="$(call block_args,$(b)) cells $(CELLS)" tclsh cacimo/check_block.tcl || status=1 ; ) \
+	    exit $$status
 
 test: all check check-tests signoff
 
