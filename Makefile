@@ -76,5 +76,12 @@ check-tests:
 signoff: all
 	signoff run signoff/cccs.toml
 
+# Capacitance and wire resistance of the block's matched nets. The block's
+# [[cell]] in signoff/cccs.toml must ask for parasitics = "rc".
+.PHONY: matched
+matched: all
+	signoff extract -j 2 signoff/cccs.toml cccs
+	tclsh benches/matched_nets.tcl build/extracted/cccs.spice
+
 clean:
 	rm -rf build

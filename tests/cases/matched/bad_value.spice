@@ -1,0 +1,8 @@
+* A capacitor whose value has no scale we know
+.subckt bad_value iinp iinn vss
+Rw0 iinp iinp__1 10
+Rw1 iinn iinn__1 10
+Cw0 iinp__1 vss 5f
+Cw1 iinn__1 vss
++ 5q
+.ends bad_value
