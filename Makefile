@@ -76,14 +76,14 @@ build/spice/cccs.spice: $(wildcard xschem/cccs_*.sch xschem/cccs_*.sym) xschem/c
 ring = $(shell echo 'lappend auto_path .; package require cacimo; puts [dict get [cacimo::read_cells $(call dict,$(1))] $(1) ring]' | tclsh)
 
 # Blocks with a layout in build/mag/BLOCK.mag, each checked against the
-# floorplan dict cells(BLOCK) in cells/BLOCK_floorplan.tcl; none is drawn yet
-BLOCK_LAYOUTS :=
+# floorplan dict cells(BLOCK) in cells/BLOCK_floorplan.tcl
+BLOCK_LAYOUTS := $(BLOCKS)
 
 # Path, axis, centred instances and pairs of a block, from its floorplan
 block_args = $(shell echo 'lappend auto_path .; package require cacimo; \
     set plan [dict get [cacimo::read_cells cells/$(1)_floorplan.tcl] $(1)]; \
     lassign [cacimo::block_roles $$plan] centred pairs; \
-    puts "build/mag/$(1).mag [dict get $$plan axis] centred $$centred pairs $$pairs"' | tclsh)
+    puts "build/mag/$(1).mag [expr {round([dict get $$plan axis] * 1000)}] centred $$centred pairs $$pairs"' | tclsh)
 
 check: mag $(BLOCK_LAYOUTS:%=build/mag/%.mag)
 	CACIMO_ARGS="$(foreach c,$(CELLS),build/mag/$(c).mag $(if $(filter $(c),$(MATCHED)),array,single) $(call ring,$(c)))" \

@@ -125,7 +125,7 @@ proc cacimo::block::spines {mag} {
 # spine.
 proc cacimo::block::describe {name mag net_of} {
     set ports [dict get $mag ports]
-    set cell [dict create bbox [dict get $mag bbox] ports $ports spines {} strips {} rings {}]
+    set cell [dict create bbox [dict get $mag bbox] ports $ports spines {} strips {} heads {} rings {}]
     foreach column [spines $mag] {
         set net [{*}$net_of $name $column]
         if {$net in $ports} {
@@ -139,7 +139,16 @@ proc cacimo::block::describe {name mag net_of} {
             continue
         }
         if {$layer eq "metal2"} {
+            # The strip's own via1 marks the head of the resistor it ends
+            set head [expr {($x0 + $x1) / 2}]
+            foreach r [getdef [dict get $mag rects] via1 {}] {
+                lassign $r a b c d
+                if {$a >= $x0 && $c <= $x1 && $b >= $y0 && $d <= $y1} {
+                    set head [expr {($a + $c) / 2}]
+                }
+            }
             dict set cell strips $net [list $x0 $y0 $x1 $y1]
+            dict set cell heads $net $head
         } elseif {$layer eq "metal1"} {
             # A ring is labelled on its bottom side, and its left side reaches the top
             set top $y1
@@ -280,24 +289,27 @@ proc cacimo::block::pins_of {instance cell placement nets row centred side turns
                 lappend here [list spine [expr {([lindex $r 0] + [lindex $r 2]) / 2}] $r [expr {$way eq "" ? "up" : $way}]]
             }
         } elseif {[dict exists $cell strips $port]} {
-            # Ends of a resistor: the a ports left of the cell's middle and the
-            # b ports right, mirrored with the cell
             set r [xform $placement [dict get $cell strips $port]]
-            set letter [string index $port 0]
-            set same [lsort [lsearch -all -inline -glob [dict keys [dict get $cell strips]] ${letter}*]]
-            set rank [expr {[lsearch $same $port] + 1}]
-            set towards [expr {($letter eq "a") == ([lindex $placement 0] == 1) ? -1 : 1}]
-            lappend here [list strip [expr {$middle + $towards * $rank * $trunk_pitch}] $r [expr {$way eq "" ? "down" : $way}]]
+            lappend here [list strip [strip_x $cell $placement $port $nets $side $middle] $r [expr {$way eq "" ? "down" : $way}]]
         } else {
             lassign [dict get $cell rings $port] x0 y0 x1 top width
             lassign [xform $placement [list $x0 $y0 $x1 $top]] rx0 ry0 rx1 ry1
             set way [expr {$way eq "" ? "down" : $way}]
             set yside [expr {$way eq "down" ? $ry0 : $ry1 - $width}]
-            set xs [list $middle]
-            if {[dict size [dict get $cell rings]] > 1 && $port eq "vdd"} {
-                # The n-tap ring around a p-well leaves beside the p-well's own pin
-                set xs [list [expr {$middle - 2 * $trunk_pitch}] [expr {$middle + 2 * $trunk_pitch}]]
+            # On the middle of the ring, or on a mirrored pair of places clear
+            # of the resistor ends; the n-tap ring around a p-well leaves beside
+            # the p-well's own pin
+            set ends [lmap p [dict keys [dict get $cell strips]] {strip_x $cell $placement $p $nets $side $middle}]
+            set offset [expr {[dict size [dict get $cell rings]] > 1 && $port eq "vdd" ? 2 * $trunk_pitch : 0}]
+            while 1 {
+                set clear 1
+                foreach e $ends {
+                    if {abs(abs($e - $middle) - $offset) < $trunk_pitch} { set clear 0 }
+                }
+                if {$clear} break
+                incr offset 100
             }
+            set xs [expr {$offset ? [list [expr {$middle - $offset}] [expr {$middle + $offset}]] : [list $middle]}]
             foreach px $xs {
                 lappend here [list ring $px [list $px $yside $px [expr {$yside + $width}]] $way]
             }
@@ -320,6 +332,61 @@ proc cacimo::block::pins_of {instance cell placement nets row centred side turns
     return $pins
 }
 
+# Where the stub of a resistor's end leaves its metal2 strip. The two ends of
+# a matched pair that belong to the two halves sit at mirrored places, chosen
+# so that each runs as far along its strip from the head as its twin does:
+# with the heads at h and g from the cell's middle, at (h - g) / 2 and back.
+# The ends of shared nets take the places left over, a ports left of the
+# middle and b ports right, mirrored with the cell.
+proc cacimo::block::strip_x {cell placement port nets side middle} {
+    variable trunk_pitch
+    set a [lindex $placement 0]
+    set netof [dict create]
+    foreach p [dict get $cell ports] n $nets {
+        dict set netof $p $n
+    }
+    set taken {0}
+    set places [dict create]
+    foreach p [lsort [dict keys [dict get $cell strips]]] {
+        set n [dict get $netof $p]
+        if {![dict exists $side $n] || [dict get $side $n] ne "left"} continue
+        foreach q [dict keys [dict get $cell strips]] {
+            set m [dict get $netof $q]
+            if {[dict exists $side $m] && [dict get $side $m] eq "right" && [string index $q 1] eq [string index $p 1]} {
+                set h [expr {$a * [dict get $cell heads $p] + [lindex $placement 1] - $middle}]
+                set g [expr {$a * [dict get $cell heads $q] + [lindex $placement 1] - $middle}]
+                set u [expr {($h - $g) / 10 * 5}]
+                dict set places $p [expr {$middle + $u}]
+                dict set places $q [expr {$middle - $u}]
+                lappend taken $u [expr {-$u}]
+            }
+        }
+    }
+    if {[dict exists $places $port]} {
+        return [dict get $places $port]
+    }
+    set letter [string index $port 0]
+    set same [lsort [lsearch -all -inline -glob [dict keys [dict get $cell strips]] ${letter}*]]
+    set towards [expr {($letter eq "a") == ($a == 1) ? -1 : 1}]
+    set rank 0
+    set offset 0
+    foreach p $same {
+        if {[dict exists $places $p]} continue
+        while 1 {
+            incr offset $trunk_pitch
+            set clear 1
+            foreach u $taken {
+                if {abs($towards * $offset - $u) < $trunk_pitch} { set clear 0 }
+            }
+            if {$clear} break
+        }
+        if {$p eq $port} {
+            return [expr {$middle + $towards * $offset}]
+        }
+    }
+    fail "$port: no place on its strip"
+}
+
 # Tracks of one channel. Segments whose pins all come from below take the
 # lowest tracks, those whose pins all come from above the highest, and the
 # rest lie between, so that a stub from below never crosses one from above.
@@ -338,7 +405,8 @@ proc cacimo::block::tracks {segments} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             set t [lindex $segments $j]
             if {$j ni $taken && [dict get $t mirror] eq [dict get $s net]
-                    && [dict get $t x0] == -[dict get $s x1] && [dict get $t x1] == -[dict get $s x0]} {
+                    && [dict get $t x0] == -[dict get $s x1] && [dict get $t x1] == -[dict get $s x0]
+                    && min([dict get $s x1], [dict get $t x1]) + $stub + $clear < max([dict get $s x0], [dict get $t x0])} {
                 lappend group $j
                 lappend taken $j
                 break
@@ -347,7 +415,7 @@ proc cacimo::block::tracks {segments} {
         set up [dict get $s up]
         set down [dict get $s down]
         set band [expr {$up && !$down ? 0 : (!$up && $down ? 2 : 1)}]
-        lappend groups [list $band [dict get $s x0] [dict get $s net] $group]
+        lappend groups [list $band [dict get $s x0] [dict get $s net] $group [dict get $s lines]]
     }
     set groups [lsort -index 2 $groups]
     set groups [lsort -integer -index 1 $groups]
@@ -358,25 +426,29 @@ proc cacimo::block::tracks {segments} {
     foreach band {0 1 2} {
         set lines {}
         foreach g $groups {
-            lassign $g b x0 net members
+            lassign $g b x0 net members width
             if {$b != $band} continue
             set line 0
             while 1 {
                 set free 1
                 foreach m $members {
                     set s [lindex $segments $m]
-                    foreach other [lindex $lines $line] {
-                        if {[dict get $s x0] - $stub - $clear < [dict get $other x1] && [dict get $other x0] < [dict get $s x1] + $stub + $clear} {
-                            set free 0
+                    for {set k $line} {$k < $line + $width} {incr k} {
+                        foreach other [lindex $lines $k] {
+                            if {[dict get $s x0] - $stub - $clear < [dict get $other x1] && [dict get $other x0] < [dict get $s x1] + $stub + $clear} {
+                                set free 0
+                            }
                         }
                     }
                 }
                 if {$free} break
                 incr line
             }
-            while {[llength $lines] <= $line} { lappend lines {} }
+            while {[llength $lines] < $line + $width} { lappend lines {} }
             foreach m $members {
-                lset lines $line [concat [lindex $lines $line] [list [lindex $segments $m]]]
+                for {set k $line} {$k < $line + $width} {incr k} {
+                    lset lines $k [concat [lindex $lines $k] [list [lindex $segments $m]]]
+                }
                 dict set assigned $m [expr {$base + $line}]
             }
         }
@@ -570,7 +642,7 @@ proc cacimo::block::layout {spec load_cell net_of} {
                 }
                 set mirror [expr {[dict exists $twin $net] ? [dict get $twin $net] : $net}]
                 dict lappend segments $channel [dict create net $net mirror $mirror x0 $x0 x1 $x1 \
-                    pins $group up $up down $down edge $edge]
+                    pins $group up $up down $down edge $edge lines [getdef $spec wide $net 1]]
             }
         }
         if {[llength [getdef $trunks $net {}]] == 2 && !$joined} {
@@ -637,12 +709,16 @@ proc cacimo::block::layout {spec load_cell net_of} {
         set i 0
         foreach s $list {
             set ty [track_y $channely $channel [dict get $assigned $i]]
+            set tys {}
+            for {set k 0} {$k < [dict get $s lines]} {incr k} {
+                lappend tys [expr {$ty + $k * $pitch}]
+            }
             set net [dict get $s net]
             set x0 [dict get $s x0]
             set x1 [dict get $s x1]
             set m2x0 [expr {[dict get $s edge] eq "left" ? -$outer : $x0 - 200}]
             set m2x1 [expr {[dict get $s edge] eq "right" ? $outer : $x1 + 200}]
-            set r [list $m2x0 [expr {$ty - $halftrack}] $m2x1 [expr {$ty + $halftrack}]]
+            set r [list $m2x0 [expr {$ty - $halftrack}] $m2x1 [expr {[lindex $tys end] + $halftrack}]]
             dict lappend paint metal2 $r
             lappend owner [list metal2 $net $r]
             if {[dict get $s edge] ne ""} {
@@ -654,13 +730,15 @@ proc cacimo::block::layout {spec load_cell net_of} {
             foreach s2 [dict keys $trunkx $net,*] {
                 set tx [dict get $trunkx $s2]
                 if {$tx >= $x0 && $tx <= $x1} {
-                    dict lappend paint via2 [square $tx $ty 140]
-                    dict lappend trunkys $s2 $ty
+                    foreach y $tys {
+                        dict lappend paint via2 [square $tx $y 140]
+                        dict lappend trunkys $s2 $y
+                    }
                 }
             }
             foreach pin [dict get $s pins] {
                 set f [dict get $shift [dict get $pin row]]
-                lappend pinpaint [list $pin $ty $f]
+                lappend pinpaint [list $pin $tys $f]
             }
             incr i
         }
@@ -671,11 +749,12 @@ proc cacimo::block::layout {spec load_cell net_of} {
         top [expr {[dict get $channely $rowcount] + [dict get $heights $rowcount] - 350}]]
     foreach pin $pins {
         if {[dict get $pin edge] ne ""} {
-            lappend pinpaint [list $pin [dict get $edgey [dict get $pin edge]] [dict get $shift [dict get $pin row]]]
+            lappend pinpaint [list $pin [list [dict get $edgey [dict get $pin edge]]] [dict get $shift [dict get $pin row]]]
         }
     }
     foreach entry $pinpaint {
-        lassign $entry pin ty f
+        lassign $entry pin tys f
+        set ty [expr {[dict get $pin way] eq "up" ? [lindex $tys end] : [lindex $tys 0]}]
         set net [dict get $pin net]
         set x [dict get $pin x]
         lassign [dict get $pin rect] rx0 ry0 rx1 ry1
@@ -715,7 +794,9 @@ proc cacimo::block::layout {spec load_cell net_of} {
         set r [list [expr {$x - $half}] [expr {min($from, $to)}] [expr {$x + $half}] [expr {max($from, $to)}]]
         dict lappend paint metal3 $r
         lappend owner [list metal3 $net $r]
-        dict lappend paint via2 [square $x $ty 140]
+        foreach y $tys {
+            dict lappend paint via2 [square $x $y 140]
+        }
         if {[dict get $pin edge] ne ""} {
             if {$up} {
                 set r [list [expr {$x - 150}] [expr {$ty - 200}] [expr {$x + 150}] $top]
@@ -748,8 +829,30 @@ proc cacimo::block::layout {spec load_cell net_of} {
         lappend labels [list $net metal3 $r port]
     }
 
+    # Two stubs of one net that land on one track closer than a via2 pitch
+    # share one via and a metal3 patch
+    set kept {}
+    foreach v [lsort -unique [dict get $paint via2]] {
+        lassign $v x0 y0 x1 y1
+        set near [lsearch -all -inline -index 1 $kept $y0]
+        set merged 0
+        foreach k $near {
+            if {abs([lindex $k 0] - $x0) < 400} {
+                set lo [expr {min([lindex $k 0], $x0) + 140}]
+                set hi [expr {max([lindex $k 0], $x0) + 140}]
+                dict lappend paint metal3 [list [expr {$lo - 200}] [expr {$y0 + 140 - 220}] [expr {$hi + 200}] [expr {$y0 + 140 + 220}]]
+                set merged 1
+            }
+        }
+        if {!$merged} {
+            lappend kept $v
+        }
+    }
+    dict set paint via2 $kept
+
     clearances $owner
     dict create instances $placed paint $paint labels $labels ports $blockports \
+        axis [expr {round([dict get $spec axis] * 1000)}] \
         box [list -$outer 0 $outer $top] centred $centred pairs $pairs
 }
 
@@ -776,23 +879,30 @@ proc cacimo::block::clearances {owner} {
     }
 }
 
+# A rectangle in nm about the axis, in Magic's 5 nm units in the cell
+proc cacimo::block::units {rect axis} {
+    lassign $rect x0 y0 x1 y1
+    format "%d %d %d %d" [expr {($x0 + $axis) / 5}] [expr {$y0 / 5}] [expr {($x1 + $axis) / 5}] [expr {$y1 / 5}]
+}
+
 # Write the block's .mag: paint, instances, labels and ports, in Magic's
 # 5 nm units with a fixed timestamp
 proc cacimo::block::write_mag {name layout path} {
+    set axis [dict get $layout axis]
     set lines [list magic "tech sky130A" "magscale 1 2" "timestamp 0"]
     foreach layer {metal2 metal3 via1 via2} {
         set list [lsort -unique [dict get $layout paint $layer]]
         if {![llength $list]} continue
         lappend lines "<< $layer >>"
         foreach r $list {
-            lappend lines "rect [join [lmap v $r {expr {$v / 5}}] { }]"
+            lappend lines "rect [units $r $axis]"
         }
     }
     dict for {instance value} [dict get $layout instances] {
         lassign $value cell placement bbox
         lassign $placement a c f
         lappend lines "use $cell  $instance" "timestamp 0" \
-            "transform $a 0 [expr {$c / 5}] 0 1 [expr {$f / 5}]" \
+            "transform $a 0 [expr {($c + $axis) / 5}] 0 1 [expr {$f / 5}]" \
             "box [join [lmap v $bbox {expr {$v / 5}}] { }]"
     }
     lappend lines "<< labels >>"
@@ -802,7 +912,7 @@ proc cacimo::block::write_mag {name layout path} {
         lassign $label net layer r kind
         set index [lsearch -exact $ports $net]
         if {$index >= 0 && ($kind ne "port" || $net in $seen)} continue
-        lappend lines "rlabel $layer [join [lmap v $r {expr {$v / 5}}] { }] 0 $net"
+        lappend lines "rlabel $layer [units $r $axis] 0 $net"
         if {$index >= 0} {
             lappend lines "port [expr {$index + 1}] nsew"
             lappend seen $net

@@ -8,7 +8,7 @@ namespace eval cacimo {
         rmos_array {primitive device w l fingers units series dummies ring} \
         respair {primitive device w l units dummies ring} \
         res    {primitive device w l units ring} \
-        block  {primitive schematic gap rows halves pins edge sides} \
+        block  {primitive schematic axis gap rows halves wide pins edge sides} \
     ]
 }
 
@@ -302,6 +302,9 @@ proc cacimo::check_block {cell spec} {
     set gap [length_nm $cell gap [dict get $spec gap]]
     if {$gap <= 0} {
         fail $cell gap [dict get $spec gap] "is not a positive length"
+    }
+    if {![decimal [dict get $spec axis]] || round([dict get $spec axis] * 1000) % 5} {
+        fail $cell axis [dict get $spec axis] "is not a position on the 5 nm grid in um"
     }
     if {[llength [dict get $spec halves]] % 2} {
         fail $cell halves [dict get $spec halves] "is not a list of p and n nets"

@@ -244,12 +244,12 @@ set plan {
     primitive block
     axis 0
     rows {
-        {{pair xrinp xrinn}}
-        {{left xnref} {centre xsf} {right xpbias}}
-        {{pair xm23p xm23n} {centre xrmos}}
+        {pair xrinp xrinn}
+        {bias xnref xpbias}
+        {centre xsf flip}
+        {pair xm23p xm23n}
+        {centre xrmos}
     }
-    instances {xrinp cccs_rin xrinn cccs_rin xnref cccs_nref xsf cccs_sf xpbias cccs_pbias
-        xm23p cccs_m23 xm23n cccs_m23 xrmos cccs_rmos}
 }
 
 proc roles_error {plan} {
@@ -263,6 +263,7 @@ proc with_rows {rows} {
     dict replace $::plan rows $rows
 }
 
+set shape "not centre with one instance, pair with two or bias with some"
 test block-8.1 {centred instances and pairs in floorplan order} -body {
     cacimo::block_roles $plan
 } -result {{xsf xrmos} {xrinp xrinn xm23p xm23n}}
@@ -275,52 +276,55 @@ test block-8.2 {floorplan read from a file as make check reads it} -setup {
     file delete -force $folder
 } -result {{xsf xrmos} {xrinp xrinn xm23p xm23n}}
 test block-8.3 {pair with one instance} -body {
-    roles_error [with_rows {{{pair xrinp}}}]
-} -result {row 1 of the floorplan has the item 'pair xrinp', not centre, left or right with one instance or pair with two}
+    roles_error [with_rows {{pair xrinp}}]
+} -result "row 1 of the floorplan is 'pair xrinp', $shape"
 test block-8.4 {centre with two instances} -body {
-    roles_error [with_rows {{{centre xsf}} {{centre xsf xrmos}}}]
-} -result {row 2 of the floorplan has the item 'centre xsf xrmos', not centre, left or right with one instance or pair with two}
+    roles_error [with_rows {{centre xsf} {centre xsf xrmos}}]
+} -result "row 2 of the floorplan is 'centre xsf xrmos', $shape"
 test block-8.5 {item of an unknown kind} -body {
-    roles_error [with_rows {{{middle xsf}}}]
-} -result {row 1 of the floorplan has the item 'middle xsf', not centre, left or right with one instance or pair with two}
-test block-8.6 {bare instance as an item} -body {
-    roles_error [with_rows {{xsf}}]
-} -result {row 1 of the floorplan has the item 'xsf', not centre, left or right with one instance or pair with two}
-test block-8.7 {empty item} -body {
-    roles_error [with_rows {{{}}}]
-} -result {row 1 of the floorplan has the item '', not centre, left or right with one instance or pair with two}
-test block-8.8 {item that is no list} -body {
-    roles_error [with_rows [list [list "centre \{xsf"]]]
-} -result "row 1 of the floorplan has the item 'centre \{xsf', not centre, left or right with one instance or pair with two"
-test block-8.9 {instance not among the instances} -body {
-    roles_error [with_rows {{{centre xsf}} {{pair xm23p xm1n}}}]
-} -result {row 2 of the floorplan places xm1n, which is not among its instances}
+    roles_error [with_rows {{middle xsf}}]
+} -result "row 1 of the floorplan is 'middle xsf', $shape"
+test block-8.6 {bare instance as a row} -body {
+    roles_error [with_rows {xsf}]
+} -result "row 1 of the floorplan is 'xsf', $shape"
+test block-8.7 {empty row} -body {
+    roles_error [with_rows {{}}]
+} -result "row 1 of the floorplan is '', $shape"
+test block-8.8 {row that is no list} -body {
+    roles_error [with_rows [list "centre \{xsf"]]
+} -result "row 1 of the floorplan is 'centre \{xsf', $shape"
+test block-8.9 {bias with no instance} -body {
+    roles_error [with_rows {{bias}}]
+} -result "row 1 of the floorplan is 'bias', $shape"
 test block-8.10 {instance placed twice} -body {
-    roles_error [with_rows {{{centre xsf}} {{left xsf}}}]
+    roles_error [with_rows {{centre xsf} {bias xnref xsf}}]
 } -result {the floorplan places xsf twice}
 test block-8.11 {pair of one instance with itself} -body {
-    roles_error [with_rows {{{pair xm23p xm23p}}}]
+    roles_error [with_rows {{pair xm23p xm23p}}]
 } -result {the floorplan places xm23p twice}
-test block-8.12 {row that is no list} -body {
-    roles_error [with_rows [list "\{centre xsf"]]
-} -result {row 1 of the floorplan is not a list}
+test block-8.12 {centre with a word other than flip} -body {
+    roles_error [with_rows {{centre xsf turned}}]
+} -result "row 1 of the floorplan is 'centre xsf turned', $shape"
 test block-8.13 {no rows} -body {
     roles_error [dict remove $plan rows]
 } -result {the floorplan has no key rows}
-test block-8.14 {no instances} -body {
-    roles_error [dict remove $plan instances]
-} -result {the floorplan has no key instances}
+test block-8.14 {name that is no instance} -body {
+    roles_error [with_rows {{centre cccs_sf}}]
+} -result {row 1 of the floorplan places 'cccs_sf', which is no instance name}
 test block-8.15 {primitive other than block} -body {
     roles_error [dict replace $plan primitive fet]
 } -result {the floorplan's primitive is 'fet', not block}
 test block-8.16 {floorplan that is no dict} -body {
     roles_error {primitive block axis}
 } -result {the floorplan is not a dict}
-test block-8.17 {instances that are no dict} -body {
-    roles_error [dict replace $plan instances {xsf}]
-} -result {the floorplan's instances are not a dict of instance and cell}
+test block-8.17 {rows that are no list} -body {
+    roles_error [dict replace $plan rows "\{centre xsf"]
+} -result {the floorplan's rows are not a list}
 test block-8.18 {bias cells alone give empty lists} -body {
-    cacimo::block_roles [with_rows {{{left xnref} {right xpbias}}}]
+    cacimo::block_roles [with_rows {{bias xnref xpbias}}]
 } -result {{} {}}
+test block-8.19 {the block's own floorplan} -body {
+    cacimo::block_roles [dict get [cacimo::read_cells [file join $root cells cccs_floorplan.tcl]] cccs]
+} -result {{xrin xsf xrmos xrbody xpsi xrdi xpso xrdo} {xm23p xm23n xcnp xcnn xcpp xcpn}}
 
 cleanupTests
