@@ -30,9 +30,9 @@ set cells(cccs) {
         {bias xpvcn xrvcn xrvcp}
         {bias xpsg}
         {centre xpsi flip}
-        {centre xrdi}
+        {centre xrdi flip}
         {centre xpso flip}
-        {centre xrdo}
+        {centre xrdo flip}
         {pair xcnp xcnn}
         {pair xcpp xcpn}
     }

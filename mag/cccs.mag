@@ -4,18 +4,16 @@ magscale 1 2
 timestamp 0
 << metal2 >>
 rect -219 0 -159 630
-rect -229 69563 5337 69623
-rect -229 84838 5337 84898
 rect -24 47711 4642 47771
 rect -26 52874 10102 52934
-rect -2741 92073 -2681 92214
-rect -2777 94211 -2717 94352
+rect -2741 91833 -2681 91974
+rect -2777 93971 -2717 94112
 rect -30 58985 30 59126
 rect -30 61559 30 61700
 rect -30 6880 30 7021
-rect -30 69995 30 70136
-rect -30 76834 30 76975
-rect -30 85270 30 85411
+rect -30 69875 30 70016
+rect -30 76714 30 76855
+rect -30 85030 30 85171
 rect -30 922 30 1063
 rect -30 15592 30 15733
 rect -350 15472 -290 15613
@@ -23,10 +21,10 @@ rect -3574 41307 -3514 41448
 rect -3715 44885 -3655 45026
 rect -3717 48419 -3657 48560
 rect -3945 23312 -3885 23453
-rect -4790 96197 -4730 96827
+rect -4790 95957 -4730 96587
 rect -510 29176 -450 29317
-rect -5337 69443 229 69503
-rect -5337 84718 229 84778
+rect -5337 69443 -149 69503
+rect -5337 84598 -149 84658
 rect -6984 6568 -149 6628
 rect -8662 28384 -7372 28444
 rect -8662 69323 -5117 69383
@@ -35,11 +33,11 @@ rect -8822 22880 -7092 23180
 rect -8822 28744 -77 29044
 rect -8822 14608 -948 14908
 rect -8982 28264 -658 28324
-rect -8982 93863 -4824 93923
-rect -9142 84598 -5117 84658
-rect -9142 96037 -4860 96097
-rect -9302 93743 -4684 93803
-rect -9302 95917 -4720 95977
+rect -8982 93623 -4824 93683
+rect -9142 84478 -5117 84538
+rect -9142 95797 -4860 95857
+rect -9302 93503 -4684 93563
+rect -9302 95677 -4720 95737
 rect -9462 28624 -280 28684
 rect -9462 15088 9462 15148
 rect -9782 6448 9782 6508
@@ -48,28 +46,28 @@ rect -10582 52874 -86 52934
 rect -10742 44297 10742 44357
 rect -10742 46991 -84 47051
 rect -10742 69203 -5397 69263
-rect -10742 84478 -5397 84538
+rect -10742 84358 -5397 84418
 rect -10902 44177 10902 44237
-rect -10902 93623 -4964 93683
+rect -10902 93383 -4964 93443
 rect -11062 46871 11062 46931
-rect -11062 95797 -5000 95857
+rect -11062 95557 -5000 95617
 rect -11542 22760 -3875 22820
 rect -11542 28504 -440 28564
 rect -11542 41115 -3504 41175
 rect -11542 6688 11542 6748
-rect -11542 69803 11542 69863
+rect -11542 69683 11542 69743
 rect -11542 730 11542 790
-rect -11542 85078 11542 85138
-rect -11542 91881 -2671 91941
+rect -11542 84838 11542 84898
+rect -11542 91641 -2671 91701
 rect -11702 44657 -3645 44717
 rect -11702 47951 -3647 48011
 rect -11702 53474 -1376 53534
 rect -11702 58757 11702 58817
 rect -11702 61331 11702 61391
-rect -11702 69683 -440 69743
-rect -11702 76606 11702 76666
-rect -11702 84958 -440 85018
-rect -11702 93983 -2707 94043
+rect -11702 69563 -440 69623
+rect -11702 76486 11702 76546
+rect -11702 84718 -440 84778
+rect -11702 93743 -2707 93803
 rect -11702 14968 -280 15028
 rect -11942 22640 11222 22700
 rect -11942 44057 9622 44117
@@ -82,10 +80,10 @@ rect 2245 58517 10262 58577
 rect 2290 41115 11542 41175
 rect 2300 41307 2360 41448
 rect 2385 58637 10742 58697
-rect 2671 91881 11542 91941
-rect 2681 92073 2741 92214
-rect 2707 93983 11702 94043
-rect 2717 94211 2777 94352
+rect 2671 91641 11542 91701
+rect 2681 91833 2741 91974
+rect 2707 93743 11702 93803
+rect 2717 93971 2777 94112
 rect 280 28624 9462 28684
 rect 280 14968 11702 15028
 rect 290 15472 350 15613
@@ -103,27 +101,27 @@ rect 3875 22760 11542 22820
 rect 3885 23312 3945 23453
 rect 4242 47951 11702 48011
 rect 440 28504 11542 28564
-rect 440 69683 11702 69743
-rect 440 84958 11702 85018
+rect 440 69563 11702 69623
+rect 440 84718 11702 84778
 rect 4412 48383 4472 48524
 rect 450 29176 510 29317
 rect 4637 44657 11702 44717
 rect 4647 44885 4707 45026
-rect 4684 93743 9302 93803
-rect 4720 95917 9302 95977
-rect 4730 96197 4790 96827
+rect 4684 93503 9302 93563
+rect 4720 95677 9302 95737
+rect 4730 95957 4790 96587
 rect 4739 41307 4799 41448
-rect 4824 93863 8982 93923
-rect 4860 96037 9142 96097
-rect 4964 93623 10902 93683
+rect 4824 93623 8982 93683
+rect 4860 95797 9142 95857
+rect 4964 93383 10902 93443
 rect 4973 53906 5033 54047
 rect 4984 47231 10422 47291
-rect 5000 95797 11062 95857
+rect 5000 95557 11062 95617
 rect 5117 69323 8662 69383
-rect 5117 84598 9142 84658
+rect 5117 84478 9142 84538
 rect 5123 53714 10422 53774
 rect 5397 69203 10742 69263
-rect 5397 84478 10742 84538
+rect 5397 84358 10742 84418
 rect 5828 48383 5888 48524
 rect 5978 48071 10102 48131
 rect 658 28264 8982 28324
@@ -142,17 +140,19 @@ rect 948 14608 8822 14908
 rect 114 52994 10742 53054
 rect 116 46991 10742 47051
 rect 149 6568 6984 6628
+rect 149 69443 5337 69503
+rect 149 84598 5337 84658
 rect 159 0 219 630
 rect 169 44537 11542 44597
 << metal3 >>
 rect -229 2494 -149 6642
 rect -229 546 -149 2582
-rect -229 69549 -149 71567
-rect -229 84824 -149 86842
+rect -229 69429 -149 71359
+rect -229 84584 -149 86514
 rect -24 45211 56 47785
 rect -26 48745 54 52948
-rect -2751 91867 -2671 92155
-rect -2787 93969 -2707 94293
+rect -2751 91627 -2671 91915
+rect -2787 93729 -2707 94053
 rect -3584 41101 -3504 41389
 rect -360 28610 -280 30484
 rect -360 14954 -280 15554
@@ -162,28 +162,28 @@ rect -3955 22746 -3875 23394
 rect -40 58743 40 59067
 rect -40 61317 40 61641
 rect -40 6674 40 6962
-rect -40 69789 40 70077
+rect -40 69669 40 69957
 rect -40 716 40 1004
-rect -40 76592 40 76916
-rect -40 85064 40 85352
+rect -40 76472 40 76796
+rect -40 84824 40 85112
 rect -40 15074 40 15674
-rect -4764 92487 -4684 93817
-rect -4800 94625 -4720 95991
-rect -4800 94625 -4720 96281
-rect -4904 92399 -4824 93937
-rect -4940 94537 -4860 96111
-rect -5044 93241 -4964 93697
-rect -5080 95379 -5000 95871
+rect -4764 92247 -4684 93577
+rect -4800 94385 -4720 95751
+rect -4800 94385 -4720 96041
+rect -4904 92159 -4824 93697
+rect -4940 94297 -4860 95871
+rect -5044 93001 -4964 93457
+rect -5080 95139 -5000 95631
 rect -5197 65630 -5117 69397
-rect -5197 80905 -5117 84672
+rect -5197 80785 -5117 84552
 rect -520 2318 -440 6522
 rect -520 28490 -440 29258
-rect -520 69669 -440 71655
-rect -520 84944 -440 86930
+rect -520 69549 -440 71623
+rect -520 84704 -440 86778
 rect -5337 65454 -5257 69517
-rect -5337 80729 -5257 84792
+rect -5337 80609 -5257 84672
 rect -5477 66966 -5397 69277
-rect -5477 82241 -5397 84552
+rect -5477 82121 -5397 84432
 rect -598 25791 -518 28578
 rect -598 28490 -440 28578
 rect -6704 10951 -6624 14562
@@ -194,22 +194,22 @@ rect -738 25967 -658 28338
 rect -7452 26677 -7372 28458
 rect -8662 14474 -8582 69397
 rect -8822 14594 -8742 29058
-rect -8982 28250 -8902 93937
-rect -9142 84584 -9062 96111
-rect -9302 93729 -9222 95991
+rect -8982 28250 -8902 93697
+rect -9142 84464 -9062 95871
+rect -9302 93489 -9222 95751
 rect -9462 15074 -9382 28698
 rect -9622 44043 -9542 44163
 rect -9782 6434 -9702 6554
 rect -1028 14594 -948 18737
 rect -10582 44403 -10502 52948
-rect -10742 44283 -10662 84552
-rect -10902 44163 -10822 93697
-rect -11062 46857 -10982 95871
+rect -10742 44283 -10662 84432
+rect -10902 44163 -10822 93457
+rect -11062 46857 -10982 95631
 rect -11222 22626 -11142 22746
-rect -11542 200 -11462 91955
-rect -11702 14954 -11622 96627
+rect -11542 200 -11462 91715
+rect -11702 14954 -11622 96387
 rect -11942 0 11942 400
-rect -11942 96427 11942 96827
+rect -11942 96187 11942 96587
 rect -1308 20251 -1228 22714
 rect -1456 53460 -1376 54024
 rect -157 28730 -77 30660
@@ -221,8 +221,8 @@ rect 2133 44523 2213 44931
 rect 2245 54268 2325 58591
 rect 2290 41101 2370 41389
 rect 2385 55510 2465 58711
-rect 2671 91867 2751 92155
-rect 2707 93969 2787 94293
+rect 2671 91627 2751 91915
+rect 2707 93729 2787 94053
 rect 280 28610 360 30572
 rect 280 14954 360 15554
 rect 29 41721 109 44491
@@ -247,35 +247,35 @@ rect 4242 47937 4322 49071
 rect 440 2406 520 6522
 rect 440 28490 520 29258
 rect 440 28490 598 28578
-rect 440 69669 520 71743
-rect 440 84944 520 87018
+rect 440 69549 520 71535
+rect 440 84704 520 86690
 rect 4402 47817 4482 48465
 rect 4562 47697 4642 48983
 rect 4637 44643 4717 44967
-rect 4684 92487 4764 93817
-rect 4720 94625 4800 95991
-rect 4720 94625 4800 96281
+rect 4684 92247 4764 93577
+rect 4720 94385 4800 95751
+rect 4720 94385 4800 96041
 rect 4729 41101 4809 41389
 rect 4803 53460 4883 54594
-rect 4824 92399 4904 93937
+rect 4824 92159 4904 93697
 rect 4844 45299 4924 46945
-rect 4860 94537 4940 96111
+rect 4860 94297 4940 95871
 rect 4907 41721 4987 44131
 rect 4963 53340 5043 53988
-rect 4964 93241 5044 93697
+rect 4964 93001 5044 93457
 rect 4984 45211 5064 47305
-rect 5000 95379 5080 95871
+rect 5000 95139 5080 95631
 rect 5047 41633 5127 44611
 rect 5117 65630 5197 69397
-rect 5117 80905 5197 84672
+rect 5117 80785 5197 84552
 rect 5123 53700 5203 54506
 rect 5124 46053 5204 46945
 rect 518 25791 598 28578
 rect 5187 42475 5267 44131
-rect 5257 65454 5337 69637
-rect 5257 80729 5337 84912
+rect 5257 65454 5337 69517
+rect 5257 80609 5337 84672
 rect 5397 66966 5477 69277
-rect 5397 82241 5477 84552
+rect 5397 82121 5477 84432
 rect 5658 47937 5738 49071
 rect 5818 47817 5898 48465
 rect 5978 48057 6058 48983
@@ -299,9 +299,9 @@ rect 7522 46417 7602 47665
 rect 77 28730 157 30748
 rect 8582 14474 8662 69397
 rect 8742 14594 8822 29058
-rect 8902 28250 8982 93937
-rect 9062 84584 9142 96111
-rect 9222 93729 9302 95991
+rect 8902 28250 8982 93697
+rect 9062 84464 9142 95871
+rect 9222 93489 9302 95751
 rect 9382 15074 9462 28698
 rect 948 14594 1028 18737
 rect 9542 44043 9622 47185
@@ -311,32 +311,32 @@ rect 10022 48057 10102 52948
 rect 10182 53580 10262 58591
 rect 10342 47217 10422 53788
 rect 10502 44403 10582 47665
-rect 10662 44283 10742 84552
-rect 10822 44163 10902 93697
-rect 10982 46857 11062 95871
+rect 10662 44283 10742 84432
+rect 10822 44163 10902 93457
+rect 10982 46857 11062 95631
 rect 11142 22626 11222 22746
 rect 11302 47337 11382 61045
 rect 114 49987 194 53068
-rect 11462 200 11542 91955
+rect 11462 200 11542 91715
 rect 116 46453 196 47065
-rect 11622 14954 11702 96627
+rect 11622 14954 11702 96387
 rect 1228 20251 1308 22714
 rect 149 2582 229 6642
 rect 149 546 229 2670
-rect 149 69429 229 71479
-rect 149 84704 229 86754
+rect 149 69429 229 71447
+rect 149 84584 229 86602
 rect 169 41633 249 44611
 << via1 >>
 rect -26 59066 26 59118
 rect -26 61640 26 61692
 rect -26 6961 26 7013
-rect -26 70076 26 70128
-rect -26 76915 26 76967
-rect -26 85351 26 85403
+rect -26 69956 26 70008
+rect -26 76795 26 76847
+rect -26 85111 26 85163
 rect -26 1003 26 1055
 rect -26 15673 26 15725
-rect -2737 92154 -2685 92206
-rect -2773 94292 -2721 94344
+rect -2737 91914 -2685 91966
+rect -2773 94052 -2721 94104
 rect -346 15553 -294 15605
 rect -3570 41388 -3518 41440
 rect -3711 44966 -3659 45018
@@ -347,8 +347,8 @@ rect -1442 54023 -1390 54075
 rect 2145 48464 2197 48516
 rect 2147 44930 2199 44982
 rect 2304 41388 2356 41440
-rect 2685 92154 2737 92206
-rect 2721 94292 2773 94344
+rect 2685 91914 2737 91966
+rect 2721 94052 2773 94104
 rect 294 15553 346 15605
 rect 3561 53987 3613 54039
 rect 3889 23393 3941 23445
@@ -365,27 +365,27 @@ rect 7248 48464 7300 48516
 rect -217 2510 -161 2566
 rect -217 562 -161 618
 rect -217 6570 -161 6626
-rect -217 69565 -161 69621
-rect -217 71495 -161 71551
-rect -217 84840 -161 84896
-rect -217 86770 -161 86826
-rect -2739 91883 -2683 91939
-rect -2739 92083 -2683 92139
-rect -2775 93985 -2719 94041
-rect -2775 94221 -2719 94277
+rect -217 69445 -161 69501
+rect -217 71287 -161 71343
+rect -217 84600 -161 84656
+rect -217 86442 -161 86498
+rect -2739 91643 -2683 91699
+rect -2739 91843 -2683 91899
+rect -2775 93745 -2719 93801
+rect -2775 93981 -2719 94037
 rect -28 58759 28 58815
 rect -28 58995 28 59051
 rect -28 61333 28 61389
 rect -28 61569 28 61625
 rect -28 6690 28 6746
 rect -28 6890 28 6946
-rect -28 69805 28 69861
-rect -28 70005 28 70061
+rect -28 69685 28 69741
+rect -28 69885 28 69941
 rect -28 732 28 788
-rect -28 76608 28 76664
-rect -28 76844 28 76900
-rect -28 85080 28 85136
-rect -28 85280 28 85336
+rect -28 76488 28 76544
+rect -28 76724 28 76780
+rect -28 84840 28 84896
+rect -28 85040 28 85096
 rect -28 932 28 988
 rect -28 15090 28 15146
 rect -28 15602 28 15658
@@ -401,27 +401,27 @@ rect -3715 47953 -3659 48009
 rect -3715 48429 -3659 48485
 rect -3943 22762 -3887 22818
 rect -3943 23322 -3887 23378
-rect -4752 93745 -4696 93801
-rect -4788 95919 -4732 95975
-rect -4788 96209 -4732 96265
-rect -4892 93865 -4836 93921
-rect -4928 96039 -4872 96095
-rect -5032 93625 -4976 93681
-rect -5068 95799 -5012 95855
+rect -4752 93505 -4696 93561
+rect -4788 95679 -4732 95735
+rect -4788 95969 -4732 96025
+rect -4892 93625 -4836 93681
+rect -4928 95799 -4872 95855
+rect -5032 93385 -4976 93441
+rect -5068 95559 -5012 95615
 rect -508 2334 -452 2390
 rect -508 28506 -452 28562
 rect -508 29186 -452 29242
 rect -508 6450 -452 6506
-rect -508 69685 -452 69741
-rect -508 71583 -452 71639
-rect -508 84960 -452 85016
-rect -508 86858 -452 86914
+rect -508 69565 -452 69621
+rect -508 71551 -452 71607
+rect -508 84720 -452 84776
+rect -508 86706 -452 86762
 rect -5185 69325 -5129 69381
-rect -5185 84600 -5129 84656
+rect -5185 84480 -5129 84536
 rect -5325 69445 -5269 69501
-rect -5325 84720 -5269 84776
+rect -5325 84600 -5269 84656
 rect -5465 69205 -5409 69261
-rect -5465 84480 -5409 84536
+rect -5465 84360 -5409 84416
 rect -6692 14490 -6636 14546
 rect -6832 14610 -6776 14666
 rect -6832 14730 -6776 14786
@@ -445,11 +445,11 @@ rect -8810 14610 -8754 14666
 rect -8810 14730 -8754 14786
 rect -8810 14850 -8754 14906
 rect -8970 28266 -8914 28322
-rect -8970 93865 -8914 93921
-rect -9130 84600 -9074 84656
-rect -9130 96039 -9074 96095
-rect -9290 93745 -9234 93801
-rect -9290 95919 -9234 95975
+rect -8970 93625 -8914 93681
+rect -9130 84480 -9074 84536
+rect -9130 95799 -9074 95855
+rect -9290 93505 -9234 93561
+rect -9290 95679 -9234 95735
 rect -9450 28626 -9394 28682
 rect -9450 15090 -9394 15146
 rect -9610 44059 -9554 44115
@@ -462,29 +462,29 @@ rect -10570 52876 -10514 52932
 rect -10730 44299 -10674 44355
 rect -10730 46993 -10674 47049
 rect -10730 69205 -10674 69261
-rect -10730 84480 -10674 84536
+rect -10730 84360 -10674 84416
 rect -10890 44179 -10834 44235
-rect -10890 93625 -10834 93681
+rect -10890 93385 -10834 93441
 rect -11050 46873 -10994 46929
-rect -11050 95799 -10994 95855
+rect -11050 95559 -10994 95615
 rect -11210 22642 -11154 22698
 rect -11530 22762 -11474 22818
 rect -11530 28506 -11474 28562
 rect -11530 41117 -11474 41173
 rect -11530 6690 -11474 6746
-rect -11530 69805 -11474 69861
+rect -11530 69685 -11474 69741
 rect -11530 732 -11474 788
-rect -11530 85080 -11474 85136
-rect -11530 91883 -11474 91939
+rect -11530 84840 -11474 84896
+rect -11530 91643 -11474 91699
 rect -11690 44659 -11634 44715
 rect -11690 47953 -11634 48009
 rect -11690 53476 -11634 53532
 rect -11690 58759 -11634 58815
 rect -11690 61333 -11634 61389
-rect -11690 69685 -11634 69741
-rect -11690 76608 -11634 76664
-rect -11690 84960 -11634 85016
-rect -11690 93985 -11634 94041
+rect -11690 69565 -11634 69621
+rect -11690 76488 -11634 76544
+rect -11690 84720 -11634 84776
+rect -11690 93745 -11634 93801
 rect -11690 14970 -11634 15026
 rect -12 47713 44 47769
 rect -1296 22642 -1240 22698
@@ -506,10 +506,10 @@ rect 2257 58519 2313 58575
 rect 2302 41117 2358 41173
 rect 2302 41317 2358 41373
 rect 2397 58639 2453 58695
-rect 2683 91883 2739 91939
-rect 2683 92083 2739 92139
-rect 2719 93985 2775 94041
-rect 2719 94221 2775 94277
+rect 2683 91643 2739 91699
+rect 2683 91843 2739 91899
+rect 2719 93745 2775 93801
+rect 2719 93981 2775 94037
 rect 292 28626 348 28682
 rect 292 30500 348 30556
 rect 292 14970 348 15026
@@ -544,41 +544,41 @@ rect 452 2422 508 2478
 rect 452 28506 508 28562
 rect 452 29186 508 29242
 rect 452 6450 508 6506
-rect 452 69685 508 69741
-rect 452 71671 508 71727
-rect 452 84960 508 85016
-rect 452 86946 508 87002
+rect 452 69565 508 69621
+rect 452 71463 508 71519
+rect 452 84720 508 84776
+rect 452 86618 508 86674
 rect 4574 47713 4630 47769
 rect 4574 48911 4630 48967
 rect 4649 44659 4705 44715
 rect 4649 44895 4705 44951
-rect 4696 93745 4752 93801
-rect 4732 95919 4788 95975
-rect 4732 96209 4788 96265
+rect 4696 93505 4752 93561
+rect 4732 95679 4788 95735
+rect 4732 95969 4788 96025
 rect 4741 41117 4797 41173
 rect 4741 41317 4797 41373
 rect 4815 53476 4871 53532
 rect 4815 54522 4871 54578
-rect 4836 93865 4892 93921
+rect 4836 93625 4892 93681
 rect 4856 46873 4912 46929
-rect 4872 96039 4928 96095
+rect 4872 95799 4928 95855
 rect 4919 44059 4975 44115
 rect 4975 53356 5031 53412
 rect 4975 53916 5031 53972
-rect 4976 93625 5032 93681
+rect 4976 93385 5032 93441
 rect 4996 47233 5052 47289
-rect 5012 95799 5068 95855
+rect 5012 95559 5068 95615
 rect 5059 44539 5115 44595
 rect 5129 69325 5185 69381
-rect 5129 84600 5185 84656
+rect 5129 84480 5185 84536
 rect 5135 53716 5191 53772
 rect 5135 54434 5191 54490
 rect 5136 46873 5192 46929
 rect 5199 44059 5255 44115
-rect 5269 69565 5325 69621
-rect 5269 84840 5325 84896
+rect 5269 69445 5325 69501
+rect 5269 84600 5325 84656
 rect 5409 69205 5465 69261
-rect 5409 84480 5465 84536
+rect 5409 84360 5465 84416
 rect 5670 47953 5726 48009
 rect 5670 48999 5726 49055
 rect 5830 47833 5886 47889
@@ -628,11 +628,11 @@ rect 89 28866 145 28922
 rect 89 28986 145 29042
 rect 89 30676 145 30732
 rect 8914 28266 8970 28322
-rect 8914 93865 8970 93921
-rect 9074 84600 9130 84656
-rect 9074 96039 9130 96095
-rect 9234 93745 9290 93801
-rect 9234 95919 9290 95975
+rect 8914 93625 8970 93681
+rect 9074 84480 9130 84536
+rect 9074 95799 9130 95855
+rect 9234 93505 9290 93561
+rect 9234 95679 9290 95735
 rect 9394 28626 9450 28682
 rect 9394 15090 9450 15146
 rect 9554 44059 9610 44115
@@ -659,12 +659,12 @@ rect 10674 52996 10730 53052
 rect 10674 58639 10730 58695
 rect 10674 61213 10730 61269
 rect 10674 69205 10730 69261
-rect 10674 84480 10730 84536
+rect 10674 84360 10730 84416
 rect 10834 44179 10890 44235
 rect 10834 58399 10890 58455
-rect 10834 93625 10890 93681
+rect 10834 93385 10890 93441
 rect 10994 46873 11050 46929
-rect 10994 95799 11050 95855
+rect 10994 95559 11050 95615
 rect 11154 22642 11210 22698
 rect 11314 47353 11370 47409
 rect 11314 53236 11370 53292
@@ -676,19 +676,19 @@ rect 11474 44539 11530 44595
 rect 11474 47833 11530 47889
 rect 11474 53356 11530 53412
 rect 11474 6690 11530 6746
-rect 11474 69805 11530 69861
+rect 11474 69685 11530 69741
 rect 11474 732 11530 788
-rect 11474 85080 11530 85136
-rect 11474 91883 11530 91939
+rect 11474 84840 11530 84896
+rect 11474 91643 11530 91699
 rect 11634 44659 11690 44715
 rect 11634 47953 11690 48009
 rect 11634 53476 11690 53532
 rect 11634 58759 11690 58815
 rect 11634 61333 11690 61389
-rect 11634 69685 11690 69741
-rect 11634 76608 11690 76664
-rect 11634 84960 11690 85016
-rect 11634 93985 11690 94041
+rect 11634 69565 11690 69621
+rect 11634 76488 11690 76544
+rect 11634 84720 11690 84776
+rect 11634 93745 11690 93801
 rect 11634 14970 11690 15026
 rect 1240 22642 1296 22698
 rect 126 52996 182 53052
@@ -697,9 +697,9 @@ rect 161 2598 217 2654
 rect 161 562 217 618
 rect 161 6570 217 6626
 rect 161 69445 217 69501
-rect 161 71407 217 71463
-rect 161 84720 217 84776
-rect 161 86682 217 86738
+rect 161 71375 217 71431
+rect 161 84600 217 84656
+rect 161 86530 217 86586
 rect 181 44539 237 44595
 use cccs_rin  xrin
 timestamp 0
@@ -799,31 +799,31 @@ transform -1 0 4997 0 1 61695
 box -694 -94 10688 7298
 use cccs_rdeg  xrdi
 timestamp 0
-transform 1 0 -1086 0 1 71743
+transform -1 0 1086 0 1 71623
 box -178 -1670 2350 4653
 use cccs_psrc  xpso
 timestamp 0
-transform -1 0 4997 0 1 76970
+transform -1 0 4997 0 1 76850
 box -694 -94 10688 7298
 use cccs_rdeg  xrdo
 timestamp 0
-transform 1 0 -1086 0 1 87018
+transform -1 0 1086 0 1 86778
 box -178 -1670 2350 4653
 use cccs_ncas  xcnp
 timestamp 0
-transform -1 0 -378 0 1 92209
+transform -1 0 -378 0 1 91969
 box -178 -58 4844 1204
 use cccs_ncas  xcnn
 timestamp 0
-transform 1 0 378 0 1 92209
+transform 1 0 378 0 1 91969
 box -178 -58 4844 1204
 use cccs_pcas  xcpp
 timestamp 0
-transform -1 0 -414 0 1 94347
+transform -1 0 -414 0 1 94107
 box -214 -94 4880 1240
 use cccs_pcas  xcpn
 timestamp 0
-transform 1 0 414 0 1 94347
+transform 1 0 414 0 1 94107
 box -214 -94 4880 1240
 << labels >>
 rlabel metal2 -9782 6448 9782 6508 0 sg
@@ -848,22 +848,22 @@ rlabel metal2 658 28264 8982 28324 0 ncn
 rlabel metal2 -11942 44057 -11822 44117 0 ibias
 port 8 nsew
 rlabel metal2 -10902 44177 10902 44237 0 vcn
-rlabel metal2 -5337 69443 229 69503 0 sip
-rlabel metal2 -229 69563 5337 69623 0 sin
-rlabel metal2 -9142 84598 -5117 84658 0 pcp
-rlabel metal2 5117 84598 9142 84658 0 pcn
-rlabel metal2 -5337 84718 229 84778 0 sop
-rlabel metal2 -229 84838 5337 84898 0 son
+rlabel metal2 -5337 69443 -149 69503 0 sip
+rlabel metal2 149 69443 5337 69503 0 sin
+rlabel metal2 -9142 84478 -5117 84538 0 pcp
+rlabel metal2 5117 84478 9142 84538 0 pcn
+rlabel metal2 -5337 84598 -149 84658 0 sop
+rlabel metal2 149 84598 5337 84658 0 son
 rlabel metal2 -219 0 -159 60 0 iinp
 port 3 nsew
 rlabel metal2 159 0 219 60 0 iinn
 port 4 nsew
-rlabel metal2 -4790 96767 -4730 96827 0 ioutp
+rlabel metal2 -4790 96527 -4730 96587 0 ioutp
 port 5 nsew
-rlabel metal2 4730 96767 4790 96827 0 ioutn
+rlabel metal2 4730 96527 4790 96587 0 ioutn
 port 6 nsew
 rlabel metal3 -11942 0 11942 400 0 vss
 port 2 nsew
-rlabel metal3 -11942 96427 11942 96827 0 vdd
+rlabel metal3 -11942 96187 11942 96587 0 vdd
 port 1 nsew
 << end >>
