@@ -26,7 +26,7 @@ LIBRARY := $(wildcard cacimo/*.tcl)
 # xschem wants a writable ~/.xschem; keep it inside build/ so an empty HOME works
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all mag netlists lef gds check test check-tests signoff clean
+.PHONY: all mag netlists lef gds picture check test check-tests signoff clean
 .DELETE_ON_ERROR:
 
 all: mag netlists lef
@@ -55,6 +55,13 @@ build/mag/cccs.mag: cells/cccs_floorplan.tcl xschem/cccs_sch.tcl $(CCCS_CELLS:%=
 build/gds/%.gds: build/mag/%.mag cacimo/gds.tcl
 	@mkdir -p build/gds
 	CACIMO_ARGS="build/mag $* build/gds" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
+
+# Picture of the block for its layout page, drawn by KLayout from the GDS
+PYTHON_EXE ?= python3
+picture: doc/pictures/cccs.png
+
+doc/pictures/%.png: build/gds/%.gds doc/pictures/render.py
+	$(PYTHON_EXE) doc/pictures/render.py $< $@
 
 build/lef/%.lef: build/mag/%.mag cacimo/lef.tcl
 	@mkdir -p build/lef
