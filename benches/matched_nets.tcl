@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Capacitance and wire resistance of each pair of matched nets, from a netlist
-# extracted with wire resistance (parasitics = "rc")
+# Capacitance and series resistance of each pair of matched nets, from a
+# netlist extracted with wire resistance (parasitics = "rc")
 
 namespace eval matched {
     variable pairs {iinp/iinn xp/xn vop/von sip/sin sop/son ncp/ncn pcp/pcn ioutp/ioutn}
@@ -110,8 +110,9 @@ proc matched::block {path} {
     list $name $ports($name) $body($name)
 }
 
-# Elements of the block, each {letter name nodes value}, with no value for a
-# device; any line we cannot read stops the report
+# Elements of the block, each {kind name nodes value}: a capacitor or a wire
+# resistor with its value, or a device with its terminals and no value. Any
+# line we cannot read stops the report.
 proc matched::elements {path statements} {
     set elements {}
     foreach statement $statements {
@@ -119,17 +120,28 @@ proc matched::elements {path statements} {
         set words [regexp -all -inline {\S+} $text]
         set name [lindex $words 0]
         set letter [string tolower [string index $name 0]]
+
+        # A resistor with a model after its nodes is a device, such as a poly
+        # resistor; one with only a value is wire.
+        set after [lsearch -all -inline -not [lrange $words 3 end] *=*]
+        if {$letter eq "r" && [llength [lsearch -all -regexp $after {^[A-Za-z_]}]]} {
+            set letter device
+        }
+
         switch -- $letter {
             c - r {
                 if {[llength $words] != 4} {
                     error "line $number of $path is not a two-terminal element with a value: '$text'"
                 }
+                set kind [expr {$letter eq "c" ? "capacitor" : "resistor"}]
                 set value [value [lindex $words 3]]
                 if {$value eq ""} {
-                    set kind [expr {$letter eq "c" ? "capacitor" : "resistor"}]
                     error "$kind $name on line $number of $path has no value we can read: '[lindex $words 3]'"
                 }
-                lappend elements [list $letter $name [string tolower [lrange $words 1 2]] $value]
+                lappend elements [list $kind $name [string tolower [lrange $words 1 2]] $value]
+            }
+            device {
+                lappend elements [list device $name [string tolower [lrange $words 1 2]] {}]
             }
             x - m - d - q - j {
                 # Nodes come before the model, which is the last word that is not a parameter
@@ -137,7 +149,7 @@ proc matched::elements {path statements} {
                 if {$model < 2} {
                     error "line $number of $path is a device with no nodes or no model: '$text'"
                 }
-                lappend elements [list $letter $name [string tolower [lrange $words 1 $model-1]] {}]
+                lappend elements [list device $name [string tolower [lrange $words 1 $model-1]] {}]
             }
             default {
                 error "line $number of $path is no element we can read: '$text'"
@@ -162,37 +174,45 @@ proc matched::owner {node nets} {
     return ""
 }
 
-# For every net asked for: found, capacitors, capacitance in fF and wire resistance in ohms
+# For every net asked for: found, whether its own node is there, capacitors,
+# capacitance in fF, wire resistors as {node node conductance} and the nodes
+# that are device terminals
 proc matched::figures {ports elements names} {
     set nets {}
     foreach net $names {
-        dict set nets $net {found 0 capacitors 0 cap 0.0 res 0.0}
+        dict set nets $net {found 0 node 0 capacitors 0 cap 0.0 wires {} terminals {}}
     }
     set owners {}
     foreach node $ports {
         set net [owner $node $nets]
         if {$net ne ""} {
             dict set nets $net found 1
+            if {$node eq $net} {
+                dict set nets $net node 1
+            }
         }
     }
 
     foreach element $elements {
-        lassign $element letter name nodes value
+        lassign $element kind name nodes value
         set owned {}
         foreach node $nodes {
             if {![dict exists $owners $node]} {
-                dict set owners $node [owner $node $nets]
+                set net [owner $node $nets]
+                dict set owners $node $net
+                if {$net ne ""} {
+                    dict set nets $net found 1
+                    if {$node eq $net} {
+                        dict set nets $net node 1
+                    }
+                }
             }
-            set net [dict get $owners $node]
-            lappend owned $net
-            if {$net ne ""} {
-                dict set nets $net found 1
-            }
+            lappend owned [dict get $owners $node]
         }
         lassign $owned first second
 
-        switch -- $letter {
-            c {
+        switch -- $kind {
+            capacitor {
                 # A capacitor between two pieces of one net does not load it
                 if {$first eq $second} {
                     continue
@@ -206,18 +226,149 @@ proc matched::figures {ports elements names} {
                     }
                 }
             }
-            r {
-                # A resistor from one net to another is a device or a short, not wire
-                # resistance of either net, so it is left out of both sums.
+            resistor {
+                # A resistor from one net to another is a device or a short,
+                # not wire of either net, so it is left out of both networks.
                 if {$first eq $second && $first ne ""} {
                     dict with nets $first {
-                        set res [expr {$res + $value}]
+                        lappend wires [list {*}$nodes [expr {$value == 0.0 ? "short" : 1.0 / $value}]]
+                    }
+                }
+            }
+            device {
+                foreach node $nodes net $owned {
+                    if {$net ne ""} {
+                        dict set nets $net terminals $node 1
                     }
                 }
             }
         }
     }
     return $nets
+}
+
+# Resistance in ohms from NODE to every node of TERMINALS shorted together,
+# through WIRES, each {node node conductance} or {node node short}. The
+# network is reduced one node at a time, the node with fewest neighbours
+# first, which is Gaussian elimination of its conductance matrix.
+proc matched::series {net node wires terminals} {
+    if {![dict size $terminals]} {
+        throw {MATCHED NET} "no device terminal on net $net"
+    }
+
+    # The terminals become one node, named "" because no SPICE node is
+    # empty, and a wire of zero ohms joins its two ends into one node.
+    set alias {}
+    foreach terminal [dict keys $terminals] {
+        dict set alias $terminal ""
+    }
+    foreach wire $wires {
+        lassign $wire a b conductance
+        if {$conductance ne "short"} {
+            continue
+        }
+        set a [root $alias $a]
+        set b [root $alias $b]
+        if {$a eq $b} {
+            continue
+        } elseif {$a eq ""} {
+            dict set alias $b ""
+        } else {
+            dict set alias $a $b
+        }
+    }
+    set source [root $alias $node]
+    if {$source eq ""} {
+        return 0.0
+    }
+
+    # Conductance matrix as neighbours and the conductance to each
+    set network {}
+    foreach wire $wires {
+        lassign $wire a b conductance
+        if {$conductance eq "short"} {
+            continue
+        }
+        set a [root $alias $a]
+        set b [root $alias $b]
+        if {$a eq $b} {
+            continue
+        }
+        foreach {here there} [list $a $b $b $a] {
+            if {[dict exists $network $here $there]} {
+                dict set network $here $there [expr {[dict get $network $here $there] + $conductance}]
+            } else {
+                dict set network $here $there $conductance
+            }
+        }
+    }
+
+    # Keep what the node reaches
+    set reached [dict create $source 1]
+    set queue [list $source]
+    while {[llength $queue]} {
+        set queue [lassign $queue here]
+        if {![dict exists $network $here]} {
+            continue
+        }
+        foreach next [dict keys [dict get $network $here]] {
+            if {![dict exists $reached $next]} {
+                dict set reached $next 1
+                lappend queue $next
+            }
+        }
+    }
+    if {![dict exists $reached ""]} {
+        throw {MATCHED NET} "node $node of net $net reaches no device terminal through its wires"
+    }
+    set network [dict filter $network script {key links} {dict exists $reached $key}]
+
+    # Eliminate every inner node
+    set inner [lsort [lsearch -all -inline -not -exact [dict keys $network] $source]]
+    set inner [lsearch -all -inline -not -exact $inner ""]
+    while {[llength $inner]} {
+        set least [lindex $inner 0]
+        set fewest [dict size [dict get $network $least]]
+        foreach candidate $inner {
+            set degree [dict size [dict get $network $candidate]]
+            if {$degree < $fewest} {
+                set least $candidate
+                set fewest $degree
+            }
+        }
+        set inner [lsearch -all -inline -not -exact $inner $least]
+
+        set links [dict get $network $least]
+        dict unset network $least
+        set total 0.0
+        dict for {neighbour conductance} $links {
+            set total [expr {$total + $conductance}]
+            dict unset network $neighbour $least
+        }
+        set neighbours [dict keys $links]
+        foreach a $neighbours {
+            set share [expr {[dict get $links $a] / $total}]
+            foreach b $neighbours {
+                if {$a eq $b} {
+                    continue
+                }
+                set added [expr {$share * [dict get $links $b]}]
+                if {[dict exists $network $a $b]} {
+                    set added [expr {$added + [dict get $network $a $b]}]
+                }
+                dict set network $a $b $added
+            }
+        }
+    }
+    expr {1.0 / [dict get $network $source ""]}
+}
+
+# What NODE is joined to in ALIAS, followed to its end
+proc matched::root {alias node} {
+    while {[dict exists $alias $node] && $node ne ""} {
+        set node [dict get $alias $node]
+    }
+    return $node
 }
 
 # "" when P and N are within SHARE of their mean or FLOOR, whichever is
@@ -268,10 +419,25 @@ proc matched::main {argv} {
     # Netlist
     lassign [block $path] circuit ports statements
     set elements [elements $path $statements]
-    if {![llength [lsearch -all -index 0 $elements r]]} {
+    if {![llength [lsearch -all -index 0 $elements resistor]]} {
         error "subcircuit $circuit of $path holds no resistor, so it was not extracted with wire resistance"
     }
     set nets [figures $ports $elements [lsort -unique $names]]
+
+    # Series resistance, or why a net has none
+    dict for {net figures} $nets {
+        dict set nets $net res ""
+        dict set nets $net problem ""
+        if {![dict get $figures node]} {
+            dict set nets $net problem "net $net has no node of its own name"
+            continue
+        }
+        try {
+            dict set nets $net res [series $net $net [dict get $figures wires] [dict get $figures terminals]]
+        } trap {MATCHED NET} message {
+            dict set nets $net problem $message
+        }
+    }
 
     # Report
     puts "matched nets of subcircuit $circuit in $path"
@@ -288,6 +454,8 @@ proc matched::main {argv} {
                 lappend reasons "no net $net in subcircuit $circuit"
             } elseif {![dict get $nets $net capacitors]} {
                 lappend reasons "no capacitor on net $net"
+            } elseif {[dict get $nets $net problem] ne ""} {
+                lappend reasons [dict get $nets $net problem]
             }
         }
         if {![llength $reasons]} {
@@ -298,7 +466,7 @@ proc matched::main {argv} {
             puts [format "%-16s %12.3f %12.3f %+9.2f %14.3f %14.3f %+9.2f" $pair \
                 $cap_p $cap_n [mismatch $cap_p $cap_n] $res_p $res_n [mismatch $res_p $res_n]]
             lappend reasons [compare capacitance fF $cap_p $cap_n $cap_share $cap_floor] \
-                [compare "wire resistance" ohm $res_p $res_n $res_share $res_floor]
+                [compare "series resistance" ohm $res_p $res_n $res_share $res_floor]
         }
         foreach reason $reasons {
             if {$reason ne ""} {

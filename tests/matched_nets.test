@@ -1,5 +1,6 @@
 # The matched-net report: pairs on either side of its limits, what it counts
-# on a net, the netlists it refuses, and cccs_sf as Magic extracts it
+# on a net, series resistance of hand-made networks, the netlists it refuses,
+# and cccs_sf and the block as Magic extracts them
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -88,22 +89,26 @@ set limits {
     frev {capacitance 0.22 fF apart at 5 fF fails, n larger} 1
         {{frev_p/frev_n 4.890 5.110 -4.40 10.000 10.000 +0.00}
         {FAIL frev_p/frev_n: capacitance 4.890 and 5.110 fF differ by 0.220 fF, more than the limit of 0.200 fF}}
-    rin {resistance 1.98 ohm apart at 100 ohm passes} 0
+    rin {resistance 1.98 ohm apart at 100 ohm passes, p larger} 0
         {{rin_p/rin_n 10.000 10.000 +0.00 100.990 99.010 +1.98}}
+    rinrev {resistance 1.98 ohm apart at 100 ohm passes, n larger} 0
+        {{rinrev_p/rinrev_n 10.000 10.000 +0.00 99.010 100.990 -1.98}}
     rout {resistance 2.02 ohm apart at 100 ohm fails, p larger} 1
         {{rout_p/rout_n 10.000 10.000 +0.00 101.010 98.990 +2.02}
-        {FAIL rout_p/rout_n: wire resistance 101.010 and 98.990 ohm differ by 2.020 ohm, more than the limit of 2.000 ohm}}
+        {FAIL rout_p/rout_n: series resistance 101.010 and 98.990 ohm differ by 2.020 ohm, more than the limit of 2.000 ohm}}
     rrev {resistance 2.02 ohm apart at 100 ohm fails, n larger} 1
         {{rrev_p/rrev_n 10.000 10.000 +0.00 98.990 101.010 -2.02}
-        {FAIL rrev_p/rrev_n: wire resistance 98.990 and 101.010 ohm differ by 2.020 ohm, more than the limit of 2.000 ohm}}
-    rfin {resistance 0.18 ohm apart at 5 ohm passes on the floor} 0
+        {FAIL rrev_p/rrev_n: series resistance 98.990 and 101.010 ohm differ by 2.020 ohm, more than the limit of 2.000 ohm}}
+    rfin {resistance 0.18 ohm apart at 5 ohm passes on the floor, p larger} 0
         {{rfin_p/rfin_n 10.000 10.000 +0.00 5.090 4.910 +3.60}}
+    rfinrev {resistance 0.18 ohm apart at 5 ohm passes on the floor, n larger} 0
+        {{rfinrev_p/rfinrev_n 10.000 10.000 +0.00 4.910 5.090 -3.60}}
     rfout {resistance 0.22 ohm apart at 5 ohm fails, p larger} 1
         {{rfout_p/rfout_n 10.000 10.000 +0.00 5.110 4.890 +4.40}
-        {FAIL rfout_p/rfout_n: wire resistance 5.110 and 4.890 ohm differ by 0.220 ohm, more than the limit of 0.200 ohm}}
+        {FAIL rfout_p/rfout_n: series resistance 5.110 and 4.890 ohm differ by 0.220 ohm, more than the limit of 0.200 ohm}}
     rfrev {resistance 0.22 ohm apart at 5 ohm fails, n larger} 1
         {{rfrev_p/rfrev_n 10.000 10.000 +0.00 4.890 5.110 -4.40}
-        {FAIL rfrev_p/rfrev_n: wire resistance 4.890 and 5.110 ohm differ by 0.220 ohm, more than the limit of 0.200 ohm}}
+        {FAIL rfrev_p/rfrev_n: series resistance 4.890 and 5.110 ohm differ by 0.220 ohm, more than the limit of 0.200 ohm}}
 }
 set number 1
 foreach {net title code lines} $limits {
@@ -118,9 +123,23 @@ test matched-3.1 {a capacitor between two pieces of a net is left out, one to th
     rows limits.spice inner_p/inner_n
 } -result {0 {{inner_p/inner_n 12.000 12.000 +0.00 20.000 20.000 +0.00}}}
 
-test matched-3.2 {a resistor from one net to the other is wire resistance of neither} -body {
+test matched-3.2 {a resistor from one net to the other is wire of neither} -body {
     rows limits.spice cross_p/cross_n
 } -result {0 {{cross_p/cross_n 10.000 10.000 +0.00 10.000 10.000 +0.00}}}
+
+# By hand, hand_p is 5 + 10 * 30 / (10 + 30) = 12.5 ohm: the stub carries no
+# current, the jumper puts the 10 ohm leg's end on a device, and the wire
+# between the two devices is shorted. In bridge_n, with 1 A into the net's node
+# and the devices at 0 V, the nodes are at a = 4/7 and b = 3/7 of the node's
+# voltage V, and the current (V - 4V/7) / 10 + (V - 3V/7) / 20 = V / 14 gives
+# 14 ohm.
+test matched-3.4 {series resistance of two hand-made networks} -body {
+    rows limits.spice hand_p/bridge_n
+} -result {1 {{hand_p/bridge_n 10.000 10.000 +0.00 12.500 14.000 -11.32} {FAIL hand_p/bridge_n: series resistance 12.500 and 14.000 ohm differ by 1.500 ohm, more than the limit of 0.265 ohm}}}
+
+test matched-3.5 {a net whose own node is a device terminal has no series resistance} -body {
+    rows limits.spice tap_p/tap_n
+} -result {0 {{tap_p/tap_n 10.000 10.000 +0.00 0.000 0.150 -200.00}}}
 
 test matched-3.3 {one failing pair fails the run, and every pair is still reported} -body {
     rows limits.spice "cout_p/cout_n cin_p/cin_n"
@@ -131,9 +150,25 @@ test matched-4.1 {a missing net fails its pair} -body {
     rows limits.spice "cin_p/nonet cin_p/cin_n"
 } -result {1 {{FAIL cin_p/nonet: no net nonet in subcircuit limits} {cin_p/cin_n 100.990 99.010 +1.98 10.000 10.000 +0.00}}}
 
-test matched-4.2 {a net with no capacitor fails its pair} -body {
+test matched-4.2 {a net with no capacitor fails its pair, as does its partner with no device} -body {
     rows limits.spice bare_p/bare_n
-} -result {1 {{FAIL bare_p/bare_n: no capacitor on net bare_n}}}
+} -result {1 {{FAIL bare_p/bare_n: no device terminal on net bare_p} {FAIL bare_p/bare_n: no capacitor on net bare_n}}}
+
+test matched-4.3 {a net with no device terminal fails its pair} -body {
+    rows limits.spice lone_p/lone_n
+} -result {1 {{FAIL lone_p/lone_n: no device terminal on net lone_p}}}
+
+test matched-4.4 {a net whose node is cut from its device fails its pair} -body {
+    rows limits.spice split_p/split_n
+} -result {1 {{FAIL split_p/split_n: node split_n of net split_n reaches no device terminal through its wires}}}
+
+test matched-4.5 {a net with no node of its own name fails its pair} -body {
+    rows limits.spice gone_p/gone_n
+} -result {1 {{FAIL gone_p/gone_n: net gone_p has no node of its own name}}}
+
+test matched-4.6 {both nets of a pair are reported} -body {
+    rows limits.spice lone_p/split_n
+} -result {1 {{FAIL lone_p/split_n: no device terminal on net lone_p} {FAIL lone_p/split_n: node split_n of net split_n reaches no device terminal through its wires}}}
 
 # Netlists and arguments it refuses: exit 1 and one line, no figure
 set refused {
@@ -141,6 +176,8 @@ set refused {
         {matched_nets: line 6 of CASES/garbled.spice is not a two-terminal element with a value: 'Cw1 iinn__1 5f'}
     bad_value.spice iinp/iinn {a capacitor value with an unknown scale}
         {matched_nets: capacitor Cw1 on line 6 of CASES/bad_value.spice has no value we can read: '5q'}
+    bad_resistor.spice iinp/iinn {a resistor value with an unknown scale}
+        {matched_nets: resistor Rw1 on line 4 of CASES/bad_resistor.spice has no value we can read: '10q'}
     stray.spice iinp/iinn {a line with no element name}
         {matched_nets: line 5 of CASES/stray.spice is no element we can read: 'iinn__1 vss 5f'}
     missing.spice iinp/iinn {a netlist that is not there}
@@ -164,7 +201,7 @@ set refused {
     cccs.spice iinp/iinp {a net paired with itself}
         {matched_nets: 'iinp/iinp' is not a pair of two nets written p/n}
 }
-set number 3
+set number 7
 foreach {netlist pairs title message} $refused {
     test matched-4.$number "$title fails" -body {
         report [file join $cases $netlist] $pairs
@@ -179,11 +216,11 @@ test matched-4.$number {no arguments fail} -body {
 # cccs_sf, whose two halves are the pairs da/db, ga/gb and sa/sb
 set sf_pairs "da/db ga/gb sa/sb"
 
-# The resistor sums of the netlist that signoff extract writes differ between
-# the halves of this cell, so every pair fails on wire resistance.
+# Magic's reduced network of this cell gives resistor sums that differ by 45 to
+# 107 % between the halves, while the series resistance of each pair agrees.
 test matched-5.1 {cccs_sf extracted with wire resistance gives its figures} -body {
     rows [file join $here fixtures cccs_sf.spice] $sf_pairs
-} -result {1 {{da/db 56.297 56.297 +0.00 38847.650 11751.139 +107.10} {FAIL da/db: wire resistance 38847.650 and 11751.139 ohm differ by 27096.511 ohm, more than the limit of 505.988 ohm} {ga/gb 68.409 68.409 +0.00 658841.135 241686.795 +92.65} {FAIL ga/gb: wire resistance 658841.135 and 241686.795 ohm differ by 417154.340 ohm, more than the limit of 9005.279 ohm} {sa/sb 83.964 83.964 +0.00 2267939.605 3565575.581 -44.49} {FAIL sa/sb: wire resistance 2267939.605 and 3565575.581 ohm differ by 1297635.976 ohm, more than the limit of 58335.152 ohm}}}
+} -result {0 {{da/db 56.297 56.297 +0.00 6.310 6.310 -0.00} {ga/gb 68.409 68.409 +0.00 11.981 11.981 +0.00} {sa/sb 83.964 83.964 +0.00 8.244 8.244 -0.00}}}
 
 # Lines of the report on cccs_sf that are neither a row of one of its pairs
 # nor a FAIL line on a figure of one
@@ -195,7 +232,7 @@ proc strays {output} {
         if {$pair ni $::sf_pairs} {
             lappend strays $line
         } elseif {[lindex $fields 0] eq "FAIL"} {
-            if {![regexp {^FAIL \S+: (capacitance|wire resistance) } $line]} {
+            if {![regexp {^FAIL \S+: (capacitance|series resistance) } $line]} {
                 lappend strays $line
             }
         } elseif {[llength $fields] != 7} {
@@ -231,5 +268,19 @@ test matched-5.2 {cccs_sf as extracted now gives a row for each pair and nothing
     list [expr {$code in {0 1}}] [llength [lsearch -all -exact $rows da/db]] \
         [llength [lsearch -all -exact $rows ga/gb]] [llength [lsearch -all -exact $rows sa/sb]] [strays $output]
 } -result {1 1 1 1 {}}
+
+# The block at commit fd7b633. The series resistance of every net agrees
+# within 1e-6 ohm with a dense solve of the same conductance matrix.
+test matched-6.1 {the block extracted with wire resistance gives its figures} -body {
+    rows [file join $here fixtures cccs.spice]
+} -result [list 0 [list \
+    {iinp/iinn 84.448 83.931 +0.61 18.384 18.439 -0.30} \
+    {xp/xn 169.247 169.919 -0.40 9.775 9.781 -0.06} \
+    {vop/von 147.793 147.910 -0.08 7.248 7.252 -0.06} \
+    {sip/sin 75.028 76.530 -1.98 13.342 13.367 -0.19} \
+    {sop/son 75.028 76.530 -1.98 13.342 13.367 -0.19} \
+    {ncp/ncn 75.384 75.903 -0.69 19.752 19.752 +0.00} \
+    {pcp/pcn 73.963 73.924 +0.05 13.513 13.540 -0.20} \
+    {ioutp/ioutn 34.473 34.473 +0.00 17.622 17.622 +0.00}]]
 
 cleanupTests

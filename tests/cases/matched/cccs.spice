@@ -3,16 +3,19 @@
 .subckt cccs_unit iinp iinn vss
 Cw0 iinp vss 5f
 Rw0 iinp iinp__1 3
+X0 iinp__1 vss vss sky130_fd_pr__res_high_po_1p41 l=9.65
 .ends cccs_unit
 .subckt cccs vdd vss iinp iinn ioutp ioutn vctrl
 + ibias
 X0 xp__label4xt0 iinp__label2xt0 vop__label6xt0 vss sky130_fd_pr__nfet_03v3_nvt ad=0.725 pd=5.29
 + as=0 ps=0 w=5 l=0.9
 X1 xn__label5xt0 iinn__label3xt0 von__label7xt0 vss sky130_fd_pr__nfet_03v3_nvt ad=0.725 pd=5.29 as=0 ps=0 w=5 l=0.9
-X2 ioutp ncp vss vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0 ps=0 w=5 l=0.9
-X3 ioutn ncn vss vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0 ps=0 w=5 l=0.9
-X4 sip vss vss sky130_fd_pr__res_high_po_1p41 l=9.65
-X5 sin vss vss sky130_fd_pr__res_high_po_1p41 l=9.65
+X2 ioutp__1 ncp__1 vss vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0 ps=0 w=5 l=0.9
+X3 ioutn__1 ncn__1 vss vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0 ps=0 w=5 l=0.9
+X4 sip__2 sop__1 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+X5 sin__2 son__1 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+X6 pcp__1 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1
+X7 pcn__1 vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1
 Rw0 iinp iinp__label2xn1 12.5
 Rw1 iinp__label2xn1 iinp__label2xt0 7.5
 Rw2 iinn iinn__label3xn1 0.0125k
