@@ -99,7 +99,7 @@ check: mag $(BLOCK_LAYOUTS:%=build/mag/%.mag)
 	    $(foreach b,$(BLOCK_LAYOUTS),CACIMO_ARGS="$(call block_args,$(b)) cells $(CELLS)" tclsh cacimo/check_block.tcl || status=1 ; ) \
 	    exit $$status
 
-test: all check check-tests signoff
+test: all check check-tests matched signoff
 
 check-tests:
 	tclsh tests/all.tcl
@@ -107,7 +107,7 @@ check-tests:
 signoff: all
 	signoff run signoff/cccs.toml
 
-# Capacitance and wire resistance of the block's matched nets. The block's
+# Capacitance and series resistance of the block's matched nets. The block's
 # [[cell]] in signoff/cccs.toml must ask for parasitics = "rc".
 .PHONY: matched
 matched: all

@@ -29,7 +29,7 @@ proc cacimo::block_roles {plan} {
         incr index
         set size [expr {[string is list $row] ? [llength $row] : 0}]
         set kind [expr {$size ? [lindex $row 0] : ""}]
-        set names [lrange $row 1 end]
+        set names [expr {$size ? [lrange $row 1 end] : {}}]
         if {!(($kind eq "centre" && ($size == 2 || ($size == 3 && [lindex $row 2] eq "flip")))
                 || ($kind eq "pair" && $size == 3) || ($kind eq "bias" && $size >= 2))} {
             error "row $index of the floorplan is '$row', not centre with one instance, pair with two or bias with some"

@@ -227,6 +227,6 @@ test loader-1.5 {a seed reads the mismatch section and sets the seed} -body {
     set lines [split [study::header [dict get $study::corners tt] 7] \n]
     list [expr {".param MC_MM_SWITCH=1" in $lines}] [expr {".param MC_MM_SWITCH=0" in $lines}] \
         [lsearch -inline -glob $lines ".option seed=*"]
-} -result {1 0 {.option seed=7}}
+} -result {1 0 {.option seed=7 klu}}
 
 cleanupTests
