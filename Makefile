@@ -107,11 +107,11 @@ check-tests:
 signoff: all
 	signoff run signoff/cccs.toml
 
-# Capacitance and series resistance of the block's matched nets. The block's
-# [[cell]] in signoff/cccs.toml must ask for parasitics = "rc".
+# Capacitance and series resistance of the block's matched nets, on the
+# block extracted with wire resistance
 .PHONY: matched
 matched: all
-	signoff extract -j 2 signoff/cccs.toml cccs
+	signoff extract -j 2 signoff/cccs_rc.toml cccs
 	tclsh benches/matched_nets.tcl build/extracted/cccs.spice
 
 clean:

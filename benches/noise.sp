@@ -19,8 +19,10 @@ hn ndiff 0 voutn -1
 
 * The last argument of noise keeps every device's terms for the flicker
 * share. noise leaves the integrated plot current, so the spectra are one
-* plot back.
+* plot back. ngspice runs .noise only on its sparse solver, so the deck leaves
+* KLU, which the trim used, before it.
 .control
+option sparse
 noise v(nout) iin dec 10 100k 10meg 1
 setplot previous
 set filetype = ascii
