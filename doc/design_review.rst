@@ -214,3 +214,38 @@ Findings of the common-mode input study
      - Not fixed. More overdrive is not available, because at ss the 2.5 trim already puts vctrl at 1.37 V with vdd at 1.4 V. Holding the common mode of the inputs in place of the signal-ground node still leaves 0.53 to 1.22 % and adds 0.49 to 0.67 uA of offset sigma. Driving the Rmos gate from vctrl plus the movement of the buffer outputs' common mode leaves at most 0.73 % with an ideal source, and needs another buffer and branch. Either is a change of the architecture and needs its design review first. A tuning loop that sees the same common-mode current would trim the error out, which the filter's architecture must then provide.
      - `tclsh sizing/study/cm_input.tcl` (doc/study_cm_input.md), at every corner and crossing, with the two levers as variants. Listed in signoff/pending under the operating-point study.
 
+
+Review of the block layout and the common-mode loop
+---------------------------------------------------
+
+The architecture's sections on the block layout and on the common-mode input current were reviewed before either was built, by one reviewer who had the requirements and the whole plan and worked cases from the block's studies, the cell sizes and one run of the kit's pw2dn model. The rows give the reviewer's failing cases and figures, and what covers each one now. L1 and L2 are about the common-mode loop of the signal-ground buffer, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - L1
+     - With a loop that holds the common mode of Rmos at a reference Vref, the input level is Vref + Vgs(M1), and Vgs(M1) runs from 127 mV at ss cold to -10 mV at ff hot. The output windows at those crossings admit input levels of 0.428 to 0.545 V and 0.466 to 0.530 V, so Vref would have to be at most 0.418 V and at least 0.476 V at once. A fixed level of 0.447 V misses both windows by 29 mV, a threshold-based reference moves 90 mV from 85 C to -40 C, and ibias times a res_high_po resistor leaves the window by 40 mV at ss with high sheet resistance.
+     - High. The filter's stages could not drive each other at the crossings.
+     - The reference is a replica of today's chain (vb, a native copy of the signal-ground follower and a native copy of M1 at M1's current density), so that the loop removes only what the common-mode current does. The claim that the loop flattens the tuning curve over corners is withdrawn, and all four level conditions are checked again with the loop in place (the architecture, section Common-mode input current).
+     - Not built yet. The loop, its reference and the rerun of the level and cm_input studies with it come with the common-mode loop. Until then the row cm_gain_shift and finding C1 stand in signoff/pending.
+   * - L2
+     - Magic extracts the p-well of Rmos over its deep n-well as about 47 fF of area capacitance, while the kit's pw2dn junction model gives 132 fF at tt and 167 fF at ss for the same well (394 um2, 87 um of edge). With the 47.7 kOhm of the body pair at ss and high sheet resistance, the sense pole of the loop falls from 43 MHz on the extracted block to 17 MHz with the junction, so a loop set to 60 degrees of margin on the extracted block keeps 34.
+     - Medium. The loop could ring or oscillate in silicon while passing on the extracted netlist.
+     - The loop's stability deck adds a pw2dn diode sized from the drawn p-well on the body node, anode on the p-well and cathode on the deep n-well at vdd, and the margin is held with it as well as on the extracted block.
+     - Not built yet: the stability deck comes with the common-mode loop. The false operating point that the diode gave on the extracted cccs_rmos (row D4) is still open in signoff/pending.
+   * - L3
+     - The eight cells that hold both halves are 294 um tall stacked on the axis with no spacing, the M2/M3 row is 92 um wide and cccs_nsg alone was 114 um long. The box is then at least 0.027 mm2, while the 31 instances cover 0.0149 mm2 and would need a fill of 75 % to meet the 0.02 mm2 stretch row.
+     - Medium, on a stretch row.
+     - The area is estimated from the cells' LEF sizes and a fill factor before drawing, and the floorplan may merge the two cccs_psrc into one array of four devices and the two cccs_rdeg likewise, fold long cells, and stand centred cells in two columns (the architecture, section Floorplan). The block as first drawn takes only one of these moves: cccs_nsg is folded to 16 fingers of 9/2 um so that it fits the bias rows. Its box is 119.4 by 482.9 um, 0.0577 mm2 at 25 % fill, which misses the stretch row by a factor of 2.9 (doc/cccs_layout.md, Area).
+     - The stretch row area on the extracted block, printed by every `signoff run` and gating nothing, and the estimate and measured box in doc/cccs_layout.md.
+   * - L4
+     - A settle test on device currents (@m probes) voids every run on the extracted netlist, which renumbers its devices. The startup bench as first built reads only pins and the supply current, so it runs, but a 10 uA bias branch that fails to start moves the supply current by about 3 %, inside the 5 % test.
+     - Low, in part. The row would pass a block with one bias branch dead.
+     - The startup bench also reads the bias nets that the top cell labels (vbp, vb, vcn, vcp, xs, sg and body), each within 5 % of its operating point or 10 mV, whichever is larger, and a net the block does not label voids the run. No bench probes a device.
+     - The startup row on the extracted block (settled = 1 at tt, ss and ff). tests/benches.test holds one bias net 16 mV and 11 mV off past the limit (settled = 0) and 14 mV and 9 mV off inside it (settled = 1), and a deck that reads a net the block does not have fails its run (startup-3.1 to 3.7 and 4.1).

@@ -11,6 +11,10 @@ make        # every layout, netlist and view from source, into build/
 make test   # the project's tests, then the sign-off
 ```
 
+`make gds` writes build/gds/cccs.gds from the .mag tree (GDS is never
+committed), `make picture` draws doc/pictures/cccs.png from it with KLayout, and
+`make matched` prints the matched-net report of the extracted block.
+
 ## Requirements
 
 Magic, xschem, netgen, ngspice, tclsh with tcllib, and the sky130A kit under
@@ -43,6 +47,21 @@ enclose the p-tap ring, closed and contacted as the guard ring is.
 The check prints one line per cell and invariant and fails on any violation,
 and `make test` runs it.
 
+A block gets four lines of its own from cacimo/check_block.tcl. The top cell
+may paint only metal1 to metal3, via1 and via2 (paint). Every instance that the
+floorplan centres must be centred on the axis to the 5 nm grid (centred). The
+two instances of every per-half cell must be mirror images about the axis, the
+p instance left (mirrored). Every instance's cell must be among the cells that
+the same run checks (cells).
+
+The matched-net report (benches/matched_nets.tcl, `make matched`) reads the
+block's extracted netlist and compares eight pairs of nets of the two halves:
+iinp/iinn, xp/xn, vop/von, sip/sin, sop/son, ncp/ncn, pcp/pcn and ioutp/ioutn.
+For each net it prints the capacitance to other nets and the series resistance
+from the net's labelled node to its device terminals, and it fails a pair whose
+figures differ by more than 2 % or 0.2 fF (0.2 ohm), whichever is larger
+(doc/cccs_layout.md, Matched nets). `make test` runs it before the sign-off.
+
 ## Folders
 
 | Folder | Contents |
@@ -54,7 +73,7 @@ and `make test` runs it.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | sizing/ | hand sizing of the cccs, operating-point study scripts and the first-cut study circuit |
 | tests/ | tcltest suites, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | block description, study and bench results, mirror routing, follower pair, resistor, MOSFET resistor and single-device cells, design review table, CI time budget |
+| doc/ | block description, block layout, study and bench results, mirror routing, follower pair, resistor, MOSFET resistor and single-device cells, design review table, CI time budget |
 
 ## The cccs
 
@@ -72,8 +91,31 @@ The schematics and symbols of the primitive cells come from
 `tclsh xschem/primitive_sch.tcl CELL [sym]`, and cccs.sch from
 `tclsh xschem/cccs_sch.tcl`; tests hold the committed files to their
 generators. doc/cccs.md describes the block, and doc/operating_point.md its
-study. Every cell of the block is laid out and signed off, and the block itself
-has no layout yet.
+study. Every cell of the block is laid out and signed off.
+
+## The block layout
+
+The top cell cccs holds the 31 instances of the schematic and adds only metal2,
+metal3, via1 and via2. Its floorplan is the dict `cells(cccs)` in
+cells/cccs_floorplan.tcl, which names the rows from the bottom edge up and
+whether each is a centred cell, a per-half pair or a row of bias cells.
+`cacimo::generate_block` (cacimo/block.tcl) reads the instances and nets from
+xschem/cccs_sch.tcl, places the rows about the axis at x = 0 and routes every
+pin through the channels between them, so a resized cell moves its neighbours
+when `make` runs again. The sign-off extracts the block with wire resistance.
+
+| Pin | Where |
+|---|---|
+| iinp, iinn | bottom edge, metal2, p left of the axis |
+| ioutp, ioutn | top edge, metal2, p left of the axis |
+| vctrl, ibias | left edge, metal2 |
+| vss | metal3 strap across the bottom edge |
+| vdd | metal3 strap across the top edge |
+
+The inner nets vbp, vb, vcn, vcp, xs, sg, body, xp, xn, vop, von and the rest of
+the schematic's nets are labelled on the top cell's metal, so that benches can
+read them on the extracted netlist. doc/cccs_layout.md describes the floorplan,
+the routing, the area and the first figures of the extracted block.
 
 ## Cells
 
@@ -86,7 +128,8 @@ has no layout yet.
 | fet_plvt | fet | pfet_01v8_lvt, 2/0.35 um, 3 fingers | 1 | d g s vdd |
 | cccs_sf | sfpair | nfet_03v3_nvt, 5/0.9 um, 2 fingers a unit | 20 + 20, ABBA.../BAAB... | da db ga gb sa sb vss |
 | cccs_psrc | sfpair | pfet_01v8_lvt, 5/1 um, 2 fingers a unit | 14 + 14, ABBA.../BAAB... | da db ga gb sa sb vdd |
-| cccs_nref, cccs_nmul, cccs_sgs, cccs_ncb, cccs_nsg | fet | nfet_01v8, 3/2 um fingers (1, 4, 4, 2 and 48) | 1 | d g s vss |
+| cccs_nref, cccs_nmul, cccs_sgs, cccs_ncb | fet | nfet_01v8, 3/2 um fingers (1, 4, 4 and 2) | 1 | d g s vss |
+| cccs_nsg | fet | nfet_01v8, 9/2 um, 16 fingers | 1 | d g s vss |
 | cccs_ncas | fet | nfet_01v8, 3/1 um, 16 fingers | 1 | d g s vss |
 | cccs_sgf | fet | nfet_03v3_nvt, 5/0.6 um, 6 fingers | 1 | d g s vss |
 | cccs_pbias | fet | pfet_01v8_lvt, 5/1 um, 28 fingers | 1 | d g s vdd |
@@ -104,9 +147,7 @@ is wider by the ratio. The guard ring is the body connection and carries the
 supply named by the dict's ring key. A follower pair (sfpair) holds two
 separate devices, A on da, ga and sa and B on db, gb and sb, interdigitated on a
 common centroid (doc/cells_sfpair.md). The single devices of the cccs (fet)
-hold all their fingers in one island (doc/cells_single.md). The block's own
-mirror, cccs_m23, is not drawn yet, because the dict check refuses the output
-width of 2.77992 um that its ratio gives.
+hold all their fingers in one island (doc/cells_single.md).
 
 A resistor pair runs resistor A from a1 to a2 and B from b1 to b2, each through
 its bars in series, with dummy bars on both sides and short ones at both ends

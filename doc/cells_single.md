@@ -10,7 +10,7 @@ output cascodes.
 | cccs_nref | ibias diode | nfet_01v8 | 1 of 3/2 um | p-tap on vss |
 | cccs_nmul | mirror of ibias to the branch current | nfet_01v8 | 4 of 3/2 um | p-tap on vss |
 | cccs_pbias | single degenerated sources and the reference diode | pfet_01v8_lvt | 28 of 5/1 um | n-tap in n-well on vdd |
-| cccs_nsg | signal-ground reference diode | nfet_01v8 | 48 of 3/2 um | p-tap on vss |
+| cccs_nsg | signal-ground reference diode | nfet_01v8 | 16 of 9/2 um | p-tap on vss |
 | cccs_ncb | NMOS cascode bias diode | nfet_01v8 | 2 of 3/2 um | p-tap on vss |
 | cccs_pcb | PMOS cascode bias diode | pfet_01v8_lvt | 2 of 3/1 um | n-tap in n-well on vdd |
 | cccs_sgf | signal-ground follower | nfet_03v3_nvt | 6 of 5/0.6 um | p-tap on vss |
@@ -31,7 +31,7 @@ spines and carries the body net of the dict. The cells have no dummies, and
 `make check` checks them as single cells.
 
 An island is 0.29 um longer than its fingers at a pitch of L + 0.29 um, so
-cccs_nsg is 110.2 um long and its cell 114.4 um by 6.3 um. Around an nfet
+cccs_nsg, with 16 fingers, is 36.9 um long and its cell 41.1 um by 12.3 um. Around an nfet
 island, the ring, its margins and the spines add 4.18 um to the length, and the
 tracks, the bar and the ring 3.31 um to the finger width. The pfets add
 0.36 um more each way for the n-well around their ring.
@@ -69,16 +69,16 @@ are weaker than an array would be.
   have a neighbour. The one finger of cccs_nref has the edge on both sides and
   two of the four of cccs_nmul on one, so the two sides of the ibias mirror see
   different stress from the island's ends.
-- cccs_nsg is one island 110 um long. It matches no other device, and its
-  length does no harm to latch-up, but a cell of 18 to 1 is longer than any
-  other of the block (cccs_sf, the longest so far, is 72 um). Folded into four
-  rows of 12 fingers at the row pitch of draw_array, it would be about 32 um
-  by 22 um.
+- cccs_nsg was first one island 110 um long, with 48 fingers of 3/2 um, a
+  cell of 18 to 1 and longer than the block is wide. For the block's bias
+  rows it is now 16 fingers of 9/2 um, the same W and L, in a cell 41.1 um by
+  12.3 um that lines up with the cccs_pbias cells (doc/cccs_layout.md). It
+  matches no other device, so the wider fingers cost no matching.
 
 One array for cccs_nref with its two cccs_nmul, and one for the four
-cccs_pbias, would put each mirror on one centroid between dummies, and a fet
-primitive with rows would fold cccs_nsg. Both need primitives or keys that the
-library does not have yet, and new dicts, which we leave to the sizing.
+cccs_pbias, would put each mirror on one centroid between dummies. That needs a
+primitive or keys that the library does not have yet, and new dicts, which we
+leave to the sizing.
 
 ## cccs_m23
 
@@ -103,7 +103,7 @@ over the fingers.
 | cccs_nref | 6.76 x 6.31 um | 45.99 um2 | 6 um2 | 13.0 % | 1 |
 | cccs_nmul | 13.63 x 6.31 um | 91.05 um2 | 24 um2 | 26.4 % | 2 |
 | cccs_pbias | 40.95 x 8.67 um | 355.04 um2 | 140 um2 | 39.4 % | 4 |
-| cccs_nsg | 114.39 x 6.31 um | 752.04 um2 | 288 um2 | 38.3 % | 1 |
+| cccs_nsg | 41.11 x 12.31 um | 506.06 um2 | 288 um2 | 56.9 % | 1 |
 | cccs_ncb | 9.05 x 6.31 um | 61.01 um2 | 12 um2 | 19.7 % | 1 |
 | cccs_pcb | 7.41 x 6.67 um | 49.42 um2 | 6 um2 | 12.1 % | 1 |
 | cccs_sgf | 9.81 x 8.31 um | 90.86 um2 | 18 um2 | 19.8 % | 1 |
@@ -113,8 +113,6 @@ over the fingers.
 | cccs_m23 | 37.15 x 23.32 um | 881.52 um2 | 87.68 um2 | 9.9 % | 2 |
 
 The fixed margins of the ring, tracks and spines dominate the small cells, and
-the long ones come to 28 to 39 % gate. The block places the ten cells 16 times,
-3365 um2 in all for 1154 um2 of gate, and the two cccs_m23 take 1763 um2.
-With the follower pairs (6881 um2) and the resistor cells (2504 um2), the cells
-drawn so far come to 14513 um2, before cccs_rmos and the wiring between cells, against the 20000 um2 of the
-block's area stretch row in signoff/cccs.limits.toml.
+the long ones come to 28 to 57 % gate. The block places the ten cells 16 times,
+3119 um2 in all for 1154 um2 of gate, and the two cccs_m23 take 1763 um2. The
+31 instances of the block cover 14689 um2 (doc/cccs_layout.md, Area).
