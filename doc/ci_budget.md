@@ -5,6 +5,49 @@ the 8-core one it runs on now. Every part below has a budget in minutes on two
 cores, and a part that grows past its budget is split or cut back before it lands.
 The table is renewed whenever a bench, a cell or a fault is added.
 
+## Measured at commit d062641
+
+The block is laid out and every bench of the specification runs on its
+extraction. On a clean clone of that commit, with an empty HOME:
+
+| Part | What runs | Measured |
+|---|---|---|
+| whole CI, 2 cores | `taskset -c 0,1 bash .ci/run`, 765 tcltest cases | 1499 s (25 min), at most 0.82 GB |
+| spec, inside that run | every bench on the block extracted with capacitance only | 684 s |
+| faults, inside that run | six planted faults, no_width_compensation re-running the 120 mc runs on one core | 723 s |
+| drc, lvs, pex, lef | 25 items each | 25 s, 14 s, 14 s and 11 s |
+
+The benches on the extracted block, each run's own time inside the 2-core
+sign-off (a run is one corner, gain or sample):
+
+| Bench | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|
+| tune | 3 | 21 | 65 |
+| supply | 3 | 1 | 4 |
+| startup | 3 | 5 | 17 |
+| ac | 6 | 5 | 31 |
+| noise | 6 | 6 | 36 |
+| thd | 6 | 41 | 248 |
+| thd_loaded | 6 | 48 | 288 |
+| mc | 120 | 5 | 635 |
+
+CI extracts the block with capacitance only. With wire resistance the same
+benches cost five to ten times as much: in `signoff run signoff/cccs_rc.toml
+--only spec -j 7` at commit 4f47be0 a run took 87 s (tune), 47 s (ac), 296 s
+(thd), 354 s (thd_loaded) and 44 s (mc), 170 core-minutes in all, and the mc
+fault would add 89 minutes on one core. That is past the 60 minutes of a
+2-core machine. We found where the time goes before choosing. The rc netlist
+has 4110 nodes and 42239 resistors, because the sign-off reduces Magic's
+resistor network into dense meshes, most of them on vss (1389 nodes, over
+30000 resistors) and vdd. A Newton step costs 10 to 13 ms on it with KLU,
+against about 1 ms with capacitance only, and ngspice's default sparse solver
+is five times slower still. The netlist also takes 9 s to read, and an
+operating point from far away takes 200 to 260 steps of gmin stepping, which
+the gain trim used to need at most of its 22 bisection steps. The trim now brackets
+the target by regula falsi with the Illinois step, to the same resolution in
+vctrl, and its steps start near the last solution. No bench was made less
+exact. The rc figures are kept in doc/cccs_layout.md, from runs outside CI.
+
 ## Measured at commit e5ff236
 
 Every cell of the block is laid out and in the sign-off (23 cells with the
