@@ -217,6 +217,47 @@ commit 07c8e95. The offset rows are |mean| + 3 sigma of 40 samples.
 | hd2 | at most -55 dB (stretch) | ff, gain 2.1 | -123.4 | -109.8 | -79.84 |
 | hd2 | at most -55 dB (stretch) | ff, gain 2.5 | -123.4 | -110.2 | -78.86 |
 | halfpath_mismatch | none (3 sigma, %) | tt, gain 2.5 | 1.704 | 1.273 | 1.382 |
+## The crossings
+
+Every bench was run once outside CI on the extracted block, with capacitance
+only, at the four crossings of signoff/crossings.toml: `signoff sim
+signoff/crossings.toml tune supply startup ac noise thd thd_loaded mc --corner
+ss_cold,ff_hot,ss_rhigh,ff_rlow` at commit e2fc883. The offset rows give the
+end of mean +/- 3 sigma that lies further from zero.
+
+| Row | Limit | Gain | ss_cold | ff_hot | ss_rhigh | ff_rlow |
+|---|---|---|---|---|---|---|
+| gain_span_low | at most 2.1 | - | 0.063 | 0.058 | 0.061 | 0.060 |
+| gain_span_high | at least 2.5 | - | 5.136 | 3.469 | 3.528 | 6.498 |
+| gain_monotonic | at least 1 | - | 1 | 1 | 1 | 1 |
+| phase_lag_12m | at most 30 deg | 2.1 | 18.99 | 23.90 | 23.64 | 18.38 |
+| phase_lag_12m | at most 30 deg | 2.5 | 20.20 | 25.24 | 25.07 | 19.48 |
+| thd_fft | at most -45 dB | 2.1 | -60.76 | -56.09 | -60.40 | -62.56 |
+| thd_fft | at most -45 dB | 2.5 | -54.40 | -49.54 | -52.68 | -55.46 |
+| thd_poly | at most -45 dB | 2.1 | -62.52 | -58.89 | -64.44 | -64.31 |
+| thd_poly | at most -45 dB | 2.5 | -55.49 | -50.91 | -54.19 | -56.41 |
+| thd_agree | at most 3 dB | 2.1 | 1.757 | 2.806 | 4.036 | 1.757 |
+| thd_agree | at most 3 dB | 2.5 | 1.090 | 1.363 | 1.507 | 0.951 |
+| noise_1m | at most 20 pA/rtHz | 2.1 | 5.541 | 5.694 | 5.685 | 5.616 |
+| noise_1m | at most 20 pA/rtHz | 2.5 | 4.937 | 5.070 | 5.075 | 4.985 |
+| supply_current | at most 1.5 mA | - | 0.345 | 0.362 | 0.351 | 0.365 |
+| startup | at least 1 | - | 1 | 1 | 1 | 1 |
+| offset_diff | within 3 uA | 2.5 | -3.07 | -2.31 | -2.31 | -3.09 |
+| offset_cm | within 3 uA | 2.5 | -1.61 | 1.26 | -0.87 | -1.37 |
+| thd_fft_loaded | at most -45 dB | 2.1 | -60.00 | -54.47 | -57.93 | -61.78 |
+| thd_fft_loaded | at most -45 dB | 2.5 | -53.86 | -48.46 | -51.08 | -54.95 |
+| hd2 | at most -55 dB (stretch) | 2.1 | -114.4 | -110.9 | -110.0 | -115.1 |
+| hd2 | at most -55 dB (stretch) | 2.5 | -113.5 | -110.6 | -109.4 | -114.5 |
+| halfpath_mismatch | none (3 sigma, %) | 2.5 | -1.58 | -1.31 | -1.33 | -1.57 |
+
+Two rows miss. The differential offset reaches -3.07 uA at ss_cold and
+-3.09 uA at ff_rlow, against 3 uA. On the schematic those crossings gave 2.95
+uA, and the extracted block reads about 0.5 uA higher at every corner (First
+figures, above), a shift whose cause we have not analysed yet. thd_agree reads
+4.04 dB at ss_rhigh and gain 2.1, where the static HD3 is near its null (-64.4
+dB), as at tt and 2.1. Neither is mended yet and neither crossing is a corner
+of the configuration. The crossings have not been run with wire resistance.
+
 ## Matched nets
 
 The two halves of the block are drawn as mirror images, so each net of one half has a partner in the other. We compare eight such pairs on the netlist that the sign-off extracts with wire resistance (`parasitics = "rc"`): iinp/iinn, xp/xn, vop/von, sip/sin, sop/son, ncp/ncn, pcp/pcn and ioutp/ioutn. `make matched` extracts the block and prints two figures for each net:
