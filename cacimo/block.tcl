@@ -389,7 +389,8 @@ proc cacimo::block::strip_x {cell placement port nets side middle} {
 
 # Tracks of one channel. Segments whose pins all come from below take the
 # lowest tracks, those whose pins all come from above the highest, and the
-# rest lie between, so that a stub from below never crosses one from above.
+# rest lie between, so that a stub from below never crosses one from above,
+# with a spare line between two bands.
 # A mirrored pair of segments shares one track. Returns segment index -> track
 # and the count of tracks.
 proc cacimo::block::tracks {segments} {
@@ -452,7 +453,14 @@ proc cacimo::block::tracks {segments} {
                 dict set assigned $m [expr {$base + $line}]
             }
         }
-        incr base [llength $lines]
+        # A spare line between bands keeps the end of a stub from below clear
+        # of the end of one from above on the next line
+        if {[llength $lines]} {
+            incr base [expr {[llength $lines] + 1}]
+        }
+    }
+    if {$base} {
+        incr base -1
     }
     list $assigned $base
 }
@@ -829,18 +837,22 @@ proc cacimo::block::layout {spec load_cell net_of} {
         lappend labels [list $net metal3 $r port]
     }
 
-    # Two stubs of one net that land on one track closer than a via2 pitch
-    # share one via and a metal3 patch
+    # Two stubs of one net that land on one track closer than the metal3
+    # spacing are joined by a metal3 patch there, and share one via where
+    # two would stand closer than a via2 pitch
     set kept {}
     foreach v [lsort -unique [dict get $paint via2]] {
         lassign $v x0 y0 x1 y1
         set near [lsearch -all -inline -index 1 $kept $y0]
         set merged 0
         foreach k $near {
-            if {abs([lindex $k 0] - $x0) < 400} {
+            set apart [expr {abs([lindex $k 0] - $x0)}]
+            if {$apart < 700} {
                 set lo [expr {min([lindex $k 0], $x0) + 140}]
                 set hi [expr {max([lindex $k 0], $x0) + 140}]
                 dict lappend paint metal3 [list [expr {$lo - 200}] [expr {$y0 + 140 - 220}] [expr {$hi + 200}] [expr {$y0 + 140 + 220}]]
+            }
+            if {$apart < 400} {
                 set merged 1
             }
         }

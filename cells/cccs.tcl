@@ -146,13 +146,13 @@ set cells(cccs_nmul) {
     ring vss
 }
 
-# signal-ground reference diode, folded to 9 um fingers to fit the bias rows
+# signal-ground reference diode, folded to 4.8 um fingers, in the model bin of 3 um, to fit a bias row
 set cells(cccs_nsg) {
     primitive fet
     device nfet_01v8
-    w 9
+    w 4.8
     l 2
-    fingers 16
+    fingers 30
     ring vss
 }
 

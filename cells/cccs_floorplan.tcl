@@ -24,8 +24,9 @@ set cells(cccs) {
         {centre xrmos}
         {pair xm23p xm23n}
         {centre xrbody}
-        {bias xnvb xnbp xnref xnvcn}
-        {bias xpref xnvcp xpvcp xsgf}
+        {bias xnvb}
+        {bias xnbp xnref xnvcn xsgf}
+        {bias xpref xnvcp xpvcp}
         {bias xpvb xsgs xrref xrvb xrsg}
         {bias xpvcn xrvcn xrvcp}
         {bias xpsg}

@@ -220,8 +220,8 @@ set cells [list \
         [list primitive fet device nfet_01v8 w 3 l 2 fingers 1 ring vss] \
     cccs_nmul "mirror of ibias to the branch current" \
         [list primitive fet device nfet_01v8 w 3 l 2 fingers [expr {int(round($ib / $ibias))}] ring vss] \
-    cccs_nsg "signal-ground reference diode, folded to 9 um fingers to fit the bias rows" \
-        [list primitive fet device nfet_01v8 w 9 l 2 fingers 16 ring vss] \
+    cccs_nsg "signal-ground reference diode, folded to 4.8 um fingers, in the model bin of 3 um, to fit a bias row" \
+        [list primitive fet device nfet_01v8 w 4.8 l 2 fingers 30 ring vss] \
     cccs_ncb "NMOS cascode bias diode" \
         [list primitive fet device nfet_01v8 w 3 l 2 fingers 2 ring vss] \
     cccs_pcb "PMOS cascode bias diode" \

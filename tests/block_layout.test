@@ -71,7 +71,7 @@ test layout-3.2 {twins that overlap at the axis take two lines} -body {
         [segment sip -20000 900 mirror sin] [segment sin -900 20000 mirror sip]]] assigned count
     list $count [expr {[dict get $assigned 0] != [dict get $assigned 1]}]
 } -result {2 1}
-test layout-3.3 {pins from below take lower lines than pins from above, in both orders} -body {
+test layout-3.3 {pins from below take lower lines than pins from above, a spare line apart, in both orders} -body {
     set from_below [segment a -5000 5000 up 1 down 0]
     set from_above [segment b -5000 5000 up 0 down 1]
     set both [segment c -5000 5000 up 1 down 1]
@@ -79,7 +79,10 @@ test layout-3.3 {pins from below take lower lines than pins from above, in both 
     lassign [cacimo::block::tracks [list $from_below $both $from_above]] second
     list [dict get $first 2] [dict get $first 1] [dict get $first 0] \
         [dict get $second 0] [dict get $second 1] [dict get $second 2]
-} -result {0 1 2 0 1 2}
+} -result {0 2 4 0 2 4}
+test layout-3.6 {a channel of one band has no spare line} -body {
+    lindex [cacimo::block::tracks [list [segment a 0 1000] [segment b 0 1000]]] 1
+} -result 2
 test layout-3.4 {a wide segment takes as many lines, and the next one starts above them} -body {
     lassign [cacimo::block::tracks [list [segment vop -9000 -1000 lines 3] [segment xp -9000 -1000]]] assigned count
     list [dict get $assigned 0] [dict get $assigned 1] $count
