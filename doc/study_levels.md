@@ -16,25 +16,25 @@ and plus (high side: PMOS cascode and source) the amplified swing of
 2.5 x 5 uA x Rin, and M1's Vds over its Vdsat at the positive peak. The gain at
 vctrl = vdd is the highest the block reaches, and it must be at least 2.5.
 The common-mode output offset is the mean of the two output currents with zero
-input (positive out of the block), once as drawn (M3 fingers of 2.77992 um) and
+input (positive out of the block), once as drawn (M3 fingers of 2.78 um) and
 once with M3 as wide as M2, which shows what the width compensation does.
 
 | Quantity | tt | ss | ff | ss cold | ff hot | ss, res high | ff, res low |
 |---|---|---|---|---|---|---|---|
 | Rin (kOhm) | 5 | 4.37 | 5.58 | 4.13 | 5.91 | 5.82 | 4.19 |
-| input level (V) | 0.486 | 0.483 | 0.49 | 0.47 | 0.502 | 0.483 | 0.49 |
-| buffer output (V) | 0.432 | 0.45 | 0.405 | 0.343 | 0.512 | 0.45 | 0.405 |
-| node X (V) | 0.733 | 0.729 | 0.745 | 0.778 | 0.693 | 0.728 | 0.745 |
+| input level (V) | 0.483 | 0.477 | 0.488 | 0.466 | 0.498 | 0.477 | 0.488 |
+| buffer output (V) | 0.429 | 0.446 | 0.403 | 0.339 | 0.509 | 0.446 | 0.403 |
+| node X (V) | 0.733 | 0.729 | 0.745 | 0.779 | 0.693 | 0.728 | 0.745 |
 | signal-ground buffer X (V) | 0.794 | 0.798 | 0.795 | 0.829 | 0.76 | 0.796 | 0.796 |
-| M3 drain (V) | 0.2 | 0.222 | 0.171 | 0.17 | 0.219 | 0.22 | 0.171 |
+| M3 drain (V) | 0.2 | 0.222 | 0.17 | 0.17 | 0.219 | 0.22 | 0.171 |
 | PMOS source drain (V) | 0.971 | 0.913 | 1.06 | 1.01 | 0.803 | 0.88 | 1.13 |
 | output swing 2.5 x 5 uA x Rin (mV) | 62.5 | 54.6 | 69.8 | 51.6 | 73.8 | 72.7 | 52.4 |
-| 1: M2 margin at the negative peak (mV) | 169 | 172 | 166 | 118 | 227 | 160 | 177 |
-| 2: signal-ground follower margin (mV) | 228 | 218 | 246 | 299 | 162 | 217 | 247 |
-| 3: output window, low side (mV) | 41.4 | 36 | 44.4 | 42.5 | 36.1 | 34.2 | 44.7 |
-| 3: output window, high side (mV) | 127 | 111 | 119 | 74.6 | 28.1 | 61 | 125 |
-| 4: M1 margin at the positive peak (mV) | 149 | 146 | 98.4 | 302 | 28.5 | 123 | 183 |
+| 1: M2 margin at the negative peak (mV) | 166 | 168 | 163 | 115 | 224 | 156 | 175 |
+| 2: signal-ground follower margin (mV) | 232 | 223 | 249 | 303 | 166 | 222 | 250 |
+| 3: output window, low side (mV) | 41.3 | 35.8 | 44.4 | 42.4 | 36 | 34.1 | 44.7 |
+| 3: output window, high side (mV) | 127 | 111 | 119 | 74.7 | 31.7 | 61.2 | 125 |
+| 4: M1 margin at the positive peak (mV) | 152 | 150 | 99.3 | 305 | 31 | 127 | 185 |
 | supply current (mA) | 0.362 | 0.357 | 0.363 | 0.345 | 0.362 | 0.351 | 0.365 |
-| gain at vctrl = vdd | 4.62 | 2.62 | 8.44 | 5.01 | 3.41 | 3.46 | 6.36 |
-| common-mode output offset, M3 widened as drawn (uA) | -0.0471 | -0.0733 | -0.00165 | -0.563 | 0.517 | -0.0424 | -0.308 |
-| common-mode output offset, M3 equal to M2 (uA) | 1.09 | 1.06 | 1.16 | 0.636 | 1.58 | 1.07 | 0.862 |
+| gain at vctrl = vdd | 4.64 | 2.64 | 8.47 | 5.04 | 3.43 | 3.49 | 6.37 |
+| common-mode output offset, M3 widened as drawn (uA) | -0.0576 | -0.0856 | -0.0102 | -0.577 | 0.509 | -0.054 | -0.316 |
+| common-mode output offset, M3 equal to M2 (uA) | 1.08 | 1.05 | 1.15 | 0.624 | 1.57 | 1.06 | 0.855 |
