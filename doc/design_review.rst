@@ -242,10 +242,55 @@ The architecture's sections on the block layout and on the common-mode input cur
    * - L3
      - The eight cells that hold both halves are 294 um tall stacked on the axis with no spacing, the M2/M3 row is 92 um wide and cccs_nsg alone was 114 um long. The box is then at least 0.027 mm2, while the 31 instances cover 0.0149 mm2 and would need a fill of 75 % to meet the 0.02 mm2 stretch row.
      - Medium, on a stretch row.
-     - The area is estimated from the cells' LEF sizes and a fill factor before drawing, and the floorplan may merge the two cccs_psrc into one array of four devices and the two cccs_rdeg likewise, fold long cells, and stand centred cells in two columns (the architecture, section Floorplan). The block as first drawn takes only one of these moves: cccs_nsg is folded to 16 fingers of 9/2 um so that it fits the bias rows. Its box is 119.4 by 482.9 um, 0.0577 mm2 at 25 % fill, which misses the stretch row by a factor of 2.9 (doc/cccs_layout.md, Area).
+     - The area is estimated from the cells' LEF sizes and a fill factor before drawing, and the floorplan may merge the two cccs_psrc into one array of four devices and the two cccs_rdeg likewise, fold long cells, and stand centred cells in two columns (the architecture, section Floorplan). The block as drawn takes none of these moves. Only cccs_nsg is folded, to 30 fingers of 4.8/2 um, so that it fits a bias row. Its box is 119.4 by 503.2 um, 0.0601 mm2 at 25 % fill, which misses the stretch row by a factor of 3.0 (doc/cccs_layout.md, Area).
      - The stretch row area on the extracted block, printed by every `signoff run` and gating nothing, and the estimate and measured box in doc/cccs_layout.md.
    * - L4
      - A settle test on device currents (@m probes) voids every run on the extracted netlist, which renumbers its devices. The startup bench as first built reads only pins and the supply current, so it runs, but a 10 uA bias branch that fails to start moves the supply current by about 3 %, inside the 5 % test.
      - Low, in part. The row would pass a block with one bias branch dead.
      - The startup bench also reads the bias nets that the top cell labels (vbp, vb, vcn, vcp, xs, sg and body), each within 5 % of its operating point or 10 mV, whichever is larger, and a net the block does not label voids the run. No bench probes a device.
      - The startup row on the extracted block (settled = 1 at tt, ss and ff). tests/benches.test holds one bias net 16 mV and 11 mV off past the limit (settled = 0) and 14 mV and 9 mV off inside it (settled = 1), and a deck that reads a net the block does not have fails its run (startup-3.1 to 3.7 and 4.1).
+
+Review of the block as laid out
+-------------------------------
+
+The block as first laid out changed the plan in five ways: the order of its rows (Rmos right over the follower pair, the bias rows between the body-tie pair and the sources), its channel routing, the fold of cccs_nsg, a sign-off in CI on the extraction with capacitance only, and a matched-net report on series resistance in place of the sum of a net's resistors. One reviewer who had no part in the layout got the requirements and those changes, and worked cases through them on the block at commit d062641 with `signoff sim` at the corners and crossings, ngspice reruns of the sign-off's run folders and a resistance solve of the extracted network. The figures in the failing cases are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - B1
+     - The extracted block misses the differential offset row at two crossings. With capacitance only, |mean| + 3 sigma of 40 samples is 3.074 uA at ss cold and 3.089 uA at ff with low sheet resistance, where the schematic gave 2.949 and 2.943 uA. Eight paired samples with wire resistance move every sample by +0.20 and +0.19 uA, so the wire-resistance estimate is 3.04 and 3.05 uA.
+     - Medium to high. The offset budget is exceeded at combinations that the corner ranges allow, and CI does not run them.
+     - Not mended yet. After cccs_nsg was refolded (B5, commit a1626e8) the same run gives -2.71 and -2.73 uA at those crossings. The extracted netlist numbers its devices anew with each layout, so that run is a new draw of 40 samples, and the 0.35 uA between the two draws is the spread of the figure. The margin at these crossings is nil. The extracted block also reads about 0.4 to 0.5 uA higher than the schematic at tt, ss and ff, and that cause is not analysed yet. Removing the offset of B2 would give back about 0.2 uA, and a higher Rin is the block's next lever (doc/cccs.md).
+     - The crossing run of every bench on the extracted block (doc/cccs_layout.md, The crossings), and the pending row cacimo:study:crossings with the two figures.
+   * - B2
+     - With wire resistance and no mismatch, ioutp - ioutn is 0.234, 0.200 and 0.319 uA at tt, ss and ss cold, where the schematic and the capacitance-only extraction give below 1e-8 uA. Shorting selected nets' wire resistors leaves 0.111 uA with an ideal vdd, 0.137 uA with an ideal vbp and 0.024 uA with vdd, vss and vbp all ideal. The bias diode's current flows in the vbp trunks, so the p-side source gates sit 0.57 mV and the n-side ones 1.91 mV below the vbp label. The unmirrored bias cells draw their current through the vdd trunks, so the vdd ends of the degeneration resistors sit 5.03 mV (sip) and 4.23 mV (sin) below the pin.
+     - Medium. It is 7 to 11 % of the offset budget, the same in every copy of the block, and likely the source of the HD2 of -74 dB with wire resistance against -112 dB without.
+     - Not mended yet. The fix is routing: the source pairs' vbp gates tapped from one point on the axis on a branch that carries no DC current, and the degeneration pairs' vdd ends fed by a mirrored branch of their own. CI's extraction has no wire resistance, so no row of CI can see this offset.
+     - Not covered. The reviewer's operating point with wire resistance at tt is the only run that shows it.
+   * - B3
+     - About 80 of the 100 ohm that the extraction puts inside cccs_rmos, from each unit's terminal to its spine, comes from how the extractor attaches a transistor terminal. It puts the terminal at one node in the middle of the 4.35 um gate edge and reaches the diffusion through 70.3 and 174.9 ohm, where the channel's current really leaves along the whole edge into about 12 contacts (about 18 to 21 ohm by hand). With physical terminals the follower-to-Rmos path falls from 70.9 to 32 ohm and gain_high at ss rises from 2.551 to 2.635. Multiplying every wire resistor by 1.4, near the kit's high-resistance case, gives 2.5055, 0.2 % over the row.
+     - Medium. The reach at ss reads lower than the silicon will give, and the floorplan was moved for it.
+     - None in the block. The extraction is the sign-off's own, and CI judges the block on its capacitance-only netlist, where gain_high at ss is 2.67. The wire-resistance figures in doc/cccs_layout.md carry the artefact, and the page says so.
+     - The wire-resistance run outside CI (doc/cccs_layout.md, First figures of the extracted block).
+   * - B4
+     - The matched-net report measures each net from its label to all its device terminals shorted together, which is not the path that sets the gain. Adding 40 ohm to each p-side Rmos unit raises the follower-to-Rmos resistance from 70.9 to 90.9 ohm, about 1 % of gain at ss by hand, but moves the report's vop figure only from 7.248 to 7.316 ohm (+0.94 %, under both limits). The shared nets vbp, vdd and sg, where B2's asymmetries lie, are not in the report.
+     - Medium to low. The eight pairs do agree device to device within 1.5 % today.
+     - Not mended yet. The report needs resistances between the devices of each pair (the follower sources to each Rmos unit) and each half's taps on the shared nets (the vbp gates, the degeneration vdd ends, the M2 and M3 sources, the Rin ends on sg).
+     - tests/matched_nets.test holds the report as built. No test covers the missing paths.
+   * - B5
+     - cccs_nsg folded to 16 fingers of 9/2 um falls in another W bin of the nfet_01v8 model than its 3 um fingers. It lowered vb by 7.7 to 11.9 mV and the signal ground by 6.0 to 9.3 mV over the seven corners, the M2 margin at ss cold by 7 mV, and left doc/study_levels.md stale.
+     - Low. Every level condition still held.
+     - Refolded at commit a1626e8 to 30 fingers of 4.8/2 um, in the same W bin of 3 to 5 um as the first fingers, alone in a bias row. On the schematic vb now sits 5.0, 6.8 and 3.4 mV and sg 3.9, 5.3 and 2.7 mV below the first drawing's at tt, ss and ff: the bin matches, and the rest is the model's width terms inside the bin. We accept that rest, because every margin keeps at least 31 mV.
+     - `tclsh sizing/study/levels.tcl` rerun at commit a1626e8 (doc/study_levels.md), every margin positive at every corner and crossing; `signoff sim signoff/cccs.toml startup --schematic` for vb and sg.
+   * - B6
+     - With wire resistance the noise bench gives no value at ss and gain 2.5. The flicker term of X802, a dummy unit of the follower pair whose terminals the extraction puts on separate pieces of vss, reads -nan, and the post script fails on it, although the total spectra are finite.
+     - Low for the filter designer, medium for a sign-off with wire resistance.
+     - None yet. The post script fails on any nan by design, so that a broken run never reads as low noise, and on the capacitance-only netlist that CI judges the term is finite. A rule that drops devices whose every terminal is on one supply net would have to be written and tested first.
+     - The wire-resistance noise run at commit d062641. At commit a1626e8, whose extraction numbers the devices anew, the same point gives 5.514 pA/rtHz (doc/cccs_layout.md, First figures), so the case depends on the draw and is not covered by any run now.

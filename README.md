@@ -129,7 +129,7 @@ the routing, the area and the first figures of the extracted block.
 | cccs_sf | sfpair | nfet_03v3_nvt, 5/0.9 um, 2 fingers a unit | 20 + 20, ABBA.../BAAB... | da db ga gb sa sb vss |
 | cccs_psrc | sfpair | pfet_01v8_lvt, 5/1 um, 2 fingers a unit | 14 + 14, ABBA.../BAAB... | da db ga gb sa sb vdd |
 | cccs_nref, cccs_nmul, cccs_sgs, cccs_ncb | fet | nfet_01v8, 3/2 um fingers (1, 4, 4 and 2) | 1 | d g s vss |
-| cccs_nsg | fet | nfet_01v8, 9/2 um, 16 fingers | 1 | d g s vss |
+| cccs_nsg | fet | nfet_01v8, 4.8/2 um, 30 fingers | 1 | d g s vss |
 | cccs_ncas | fet | nfet_01v8, 3/1 um, 16 fingers | 1 | d g s vss |
 | cccs_sgf | fet | nfet_03v3_nvt, 5/0.6 um, 6 fingers | 1 | d g s vss |
 | cccs_pbias | fet | pfet_01v8_lvt, 5/1 um, 28 fingers | 1 | d g s vdd |

@@ -10,7 +10,7 @@ output cascodes.
 | cccs_nref | ibias diode | nfet_01v8 | 1 of 3/2 um | p-tap on vss |
 | cccs_nmul | mirror of ibias to the branch current | nfet_01v8 | 4 of 3/2 um | p-tap on vss |
 | cccs_pbias | single degenerated sources and the reference diode | pfet_01v8_lvt | 28 of 5/1 um | n-tap in n-well on vdd |
-| cccs_nsg | signal-ground reference diode | nfet_01v8 | 16 of 9/2 um | p-tap on vss |
+| cccs_nsg | signal-ground reference diode | nfet_01v8 | 30 of 4.8/2 um | p-tap on vss |
 | cccs_ncb | NMOS cascode bias diode | nfet_01v8 | 2 of 3/2 um | p-tap on vss |
 | cccs_pcb | PMOS cascode bias diode | pfet_01v8_lvt | 2 of 3/1 um | n-tap in n-well on vdd |
 | cccs_sgf | signal-ground follower | nfet_03v3_nvt | 6 of 5/0.6 um | p-tap on vss |
@@ -31,7 +31,7 @@ spines and carries the body net of the dict. The cells have no dummies, and
 `make check` checks them as single cells.
 
 An island is 0.29 um longer than its fingers at a pitch of L + 0.29 um, so
-cccs_nsg, with 16 fingers, is 36.9 um long and its cell 41.1 um by 12.3 um. Around an nfet
+cccs_nsg, with 30 fingers, is 69.0 um long and its cell 73.2 um by 8.1 um. Around an nfet
 island, the ring, its margins and the spines add 4.18 um to the length, and the
 tracks, the bar and the ring 3.31 um to the finger width. The pfets add
 0.36 um more each way for the n-well around their ring.
@@ -71,9 +71,11 @@ are weaker than an array would be.
   different stress from the island's ends.
 - cccs_nsg was first one island 110 um long, with 48 fingers of 3/2 um, a
   cell of 18 to 1 and longer than the block is wide. For the block's bias
-  rows it is now 16 fingers of 9/2 um, the same W and L, in a cell 41.1 um by
-  12.3 um that lines up with the cccs_pbias cells (doc/cccs_layout.md). It
-  matches no other device, so the wider fingers cost no matching.
+  rows it is now 30 fingers of 4.8/2 um, the same W and L, in a cell 73.2 um
+  by 8.1 um that fills a bias row of its own (doc/cccs_layout.md). Fingers of
+  4.8 um stay in the model's W bin of 3 to 5 um, as 3 um fingers are, while a
+  first fold to 9 um fingers moved vb by up to 12 mV (doc/design_review.rst,
+  row B5). It matches no other device, so the wider fingers cost no matching.
 
 One array for cccs_nref with its two cccs_nmul, and one for the four
 cccs_pbias, would put each mirror on one centroid between dummies. That needs a
@@ -103,7 +105,7 @@ over the fingers.
 | cccs_nref | 6.76 x 6.31 um | 45.99 um2 | 6 um2 | 13.0 % | 1 |
 | cccs_nmul | 13.63 x 6.31 um | 91.05 um2 | 24 um2 | 26.4 % | 2 |
 | cccs_pbias | 40.95 x 8.67 um | 355.04 um2 | 140 um2 | 39.4 % | 4 |
-| cccs_nsg | 41.11 x 12.31 um | 506.06 um2 | 288 um2 | 56.9 % | 1 |
+| cccs_nsg | 73.17 x 8.11 um | 593.41 um2 | 288 um2 | 48.5 % | 1 |
 | cccs_ncb | 9.05 x 6.31 um | 61.01 um2 | 12 um2 | 19.7 % | 1 |
 | cccs_pcb | 7.41 x 6.67 um | 49.42 um2 | 6 um2 | 12.1 % | 1 |
 | cccs_sgf | 9.81 x 8.31 um | 90.86 um2 | 18 um2 | 19.8 % | 1 |
@@ -113,6 +115,6 @@ over the fingers.
 | cccs_m23 | 37.15 x 23.32 um | 881.52 um2 | 87.68 um2 | 9.9 % | 2 |
 
 The fixed margins of the ring, tracks and spines dominate the small cells, and
-the long ones come to 28 to 57 % gate. The block places the ten cells 16 times,
-3119 um2 in all for 1154 um2 of gate, and the two cccs_m23 take 1763 um2. The
-31 instances of the block cover 14689 um2 (doc/cccs_layout.md, Area).
+the long ones come to 28 to 49 % gate. The block places the ten cells 16 times,
+3206 um2 in all for 1154 um2 of gate, and the two cccs_m23 take 1763 um2. The
+31 instances of the block cover 14776 um2 (doc/cccs_layout.md, Area).
