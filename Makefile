@@ -52,9 +52,9 @@ build/mag/cccs.mag: cells/cccs_floorplan.tcl xschem/cccs_sch.tcl $(CCCS_CELLS:%=
 	CACIMO_ARGS="$< cccs build/mag" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/build.tcl > build/mag/cccs.out 2>&1 || { cat build/mag/cccs.out; exit 1; }
 
 # GDS of a block from the .mag tree, never committed
-build/gds/%.gds: build/mag/%.mag cacimo/gds.tcl
+build/gds/%.gds: build/mag/%.mag cacimo/write_view.tcl
 	@mkdir -p build/gds
-	CACIMO_ARGS="build/mag $* build/gds" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/gds.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
+	CACIMO_ARGS="build/mag $* build/gds gds" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/write_view.tcl > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
 
 # Picture of the block for its layout page, drawn by KLayout from the GDS
 PYTHON_EXE ?= python3
@@ -63,9 +63,9 @@ picture: doc/pictures/cccs.png
 doc/pictures/%.png: build/gds/%.gds doc/pictures/render.py
 	$(PYTHON_EXE) doc/pictures/render.py $< $@
 
-build/lef/%.lef: build/mag/%.mag cacimo/lef.tcl
+build/lef/%.lef: build/mag/%.mag cacimo/write_view.tcl
 	@mkdir -p build/lef
-	CACIMO_ARGS="build/mag $* build/lef" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/lef.tcl > build/lef/$*.out 2>&1 || { cat build/lef/$*.out; exit 1; }
+	CACIMO_ARGS="build/mag $* build/lef lef" magic -dnull -noconsole -rcfile $(MAGICRC) cacimo/write_view.tcl > build/lef/$*.out 2>&1 || { cat build/lef/$*.out; exit 1; }
 
 build/spice/%.spice: xschem/%.sch cells/%.tcl xschem/xschemrc
 	@mkdir -p build/spice build/home/.xschem

@@ -13,18 +13,7 @@ foreach old [glob -nocomplain -directory $outdir *.mag] {
     file delete $old
 }
 
-proc slurp {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root tests helpers.tcl]
 
 # Bounding box of a committed cell as Magic writes it into a use: paint and
 # labels, in the cell's own units
@@ -32,7 +21,7 @@ proc cell_box {cell} {
     set xs {}
     set ys {}
     set section ""
-    foreach line [split [slurp [file join $::root mag $cell.mag]] \n] {
+    foreach line [split [read_file [file join $::root mag $cell.mag]] \n] {
         regexp {^<< (\S+) >>$} $line -> section
         if {$section ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
             lappend xs $x0 $x1
@@ -103,7 +92,7 @@ proc block {uses {paint {}} {labels {}}} {
 }
 
 proc write {case text} {
-    spit [file join $::outdir $case.mag] $text
+    write_file [file join $::outdir $case.mag] $text
 }
 
 proc with {uses args} {
