@@ -682,11 +682,6 @@ proc cacimo::block::layout {spec load_cell net_of} {
     dict set channely $rowcount $y
     incr y [dict get $heights $rowcount]
     set top [expr {$y + $strap_gap + $strap}]
-    proc track_y {channely channel line} {
-        variable margin
-        variable pitch
-        expr {[dict get $channely $channel] + $margin + $line * $pitch + $pitch / 2}
-    }
 
     # Instances, now in y
     set placed [dict create]
@@ -699,10 +694,6 @@ proc cacimo::block::layout {spec load_cell net_of} {
                 [dict get $cell bbox]]
         }
         incr row
-    }
-    set shift [dict create]
-    foreach pin $pins {
-        dict set shift [dict get $pin row] [lindex $rowy [dict get $pin row]]
     }
 
     # Paint
@@ -745,7 +736,7 @@ proc cacimo::block::layout {spec load_cell net_of} {
                 }
             }
             foreach pin [dict get $s pins] {
-                set f [dict get $shift [dict get $pin row]]
+                set f [lindex $rowy [dict get $pin row]]
                 lappend pinpaint [list $pin $tys $f]
             }
             incr i
@@ -757,7 +748,7 @@ proc cacimo::block::layout {spec load_cell net_of} {
         top [expr {[dict get $channely $rowcount] + [dict get $heights $rowcount] - 350}]]
     foreach pin $pins {
         if {[dict get $pin edge] ne ""} {
-            lappend pinpaint [list $pin [list [dict get $edgey [dict get $pin edge]]] [dict get $shift [dict get $pin row]]]
+            lappend pinpaint [list $pin [list [dict get $edgey [dict get $pin edge]]] [lindex $rowy [dict get $pin row]]]
         }
     }
     foreach entry $pinpaint {
@@ -866,6 +857,13 @@ proc cacimo::block::layout {spec load_cell net_of} {
     dict create instances $placed paint $paint labels $labels ports $blockports \
         axis [expr {round([dict get $spec axis] * 1000)}] \
         box [list -$outer 0 $outer $top] centred $centred pairs $pairs
+}
+
+# Middle of a line of tracks in a channel
+proc cacimo::block::track_y {channely channel line} {
+    variable margin
+    variable pitch
+    expr {[dict get $channely $channel] + $margin + $line * $pitch + $pitch / 2}
 }
 
 proc cacimo::block::square {x y half} {
