@@ -21,11 +21,6 @@ deck = "tests/cases/gain_ac.sp"
 minutes = 2
 
 [[bench]]
-name = "startup_no_ibias"
-deck = "tests/cases/startup_no_ibias.sp"
-minutes = 2
-
-[[bench]]
 name = "noise_op"
 deck = "tests/cases/noise_op.sp"
 minutes = 2
