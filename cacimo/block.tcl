@@ -467,8 +467,8 @@ proc cacimo::block::tracks {segments} {
 
 # Lay out a block from its floorplan dict. `load_cell` returns the parsed
 # .mag of a cell, and `net_of` names the net of a cell's spine. Returns a dict
-# of instances (cell and placement), paint (layer -> rects), labels and
-# ports, all in nm.
+# of instances (cell and placement), paint (layer -> rects), labels, ports and
+# the axis, all in nm.
 proc cacimo::block::layout {spec load_cell net_of} {
     variable stub
     variable track
@@ -498,7 +498,7 @@ proc cacimo::block::layout {spec load_cell net_of} {
     foreach cellname [lsort -unique [dict values $cellof]] {
         dict set cells $cellname [describe $cellname [{*}$load_cell $cellname] $net_of]
     }
-    lassign [rows_in_x $spec $cells $cellof] rows widest centred pairs
+    lassign [rows_in_x $spec $cells $cellof] rows widest centred
 
     # Pins, with the channel each enters: channel k lies under row k
     set pins {}
@@ -855,8 +855,7 @@ proc cacimo::block::layout {spec load_cell net_of} {
 
     clearances $owner
     dict create instances $placed paint $paint labels $labels ports $blockports \
-        axis [expr {round([dict get $spec axis] * 1000)}] \
-        box [list -$outer 0 $outer $top] centred $centred pairs $pairs
+        axis [expr {round([dict get $spec axis] * 1000)}]
 }
 
 # Middle of a line of tracks in a channel
