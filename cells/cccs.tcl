@@ -17,11 +17,11 @@ set cells(cccs_sf) {
 set cells(cccs_m23) {
     primitive mirror
     device nfet_01v8
-    w 2.7
+    w 2.4
     l 2
     fingers 2
     units 4
-    ratio 1.02962962963
+    ratio 1.03333333333
     pattern ABBA/BAAB
     dummies 1
     ring vss
@@ -34,8 +34,8 @@ set cells(cccs_psrc) {
     w 5
     l 1
     fingers 2
-    units 14
-    pattern ABBAABBAABBAAB/BAABBAABBAABBA
+    units 16
+    pattern ABBAABBAABBAABBA/BAABBAABBAABBAAB
     dummies 1
     ring vdd
 }
@@ -46,7 +46,7 @@ set cells(cccs_pbias) {
     device pfet_01v8_lvt
     w 5
     l 1
-    fingers 28
+    fingers 32
     ring vdd
 }
 
@@ -86,7 +86,7 @@ set cells(cccs_rin) {
 set cells(cccs_rmos) {
     primitive rmos_array
     device nfet_01v8_lvt
-    w 4.35
+    w 4.47
     l 2
     fingers 1
     units 2
@@ -100,7 +100,7 @@ set cells(cccs_rbody) {
     primitive respair
     device res_high_po
     w 0.69
-    l 41.715
+    l 41.570
     units 4
     dummies 1
     ring vss

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -214 -94 7976 1640
+rect -214 -94 9008 1640
 << pmoslvt >>
 rect 58 326 258 1326
 rect 316 326 516 1326
@@ -33,6 +33,10 @@ rect 6250 326 6450 1326
 rect 6508 326 6708 1326
 rect 6766 326 6966 1326
 rect 7024 326 7224 1326
+rect 7282 326 7482 1326
+rect 7540 326 7740 1326
+rect 7798 326 7998 1326
+rect 8056 326 8256 1326
 << pdiff >>
 rect 0 1314 58 1326
 rect 0 338 12 1314
@@ -150,6 +154,22 @@ rect 7224 1314 7282 1326
 rect 7224 338 7236 1314
 rect 7270 338 7282 1314
 rect 7224 326 7282 338
+rect 7482 1314 7540 1326
+rect 7482 338 7494 1314
+rect 7528 338 7540 1314
+rect 7482 326 7540 338
+rect 7740 1314 7798 1326
+rect 7740 338 7752 1314
+rect 7786 338 7798 1314
+rect 7740 326 7798 338
+rect 7998 1314 8056 1326
+rect 7998 338 8010 1314
+rect 8044 338 8056 1314
+rect 7998 326 8056 338
+rect 8256 1314 8314 1326
+rect 8256 338 8268 1314
+rect 8302 338 8314 1314
+rect 8256 326 8314 338
 << pdiffc >>
 rect 12 338 46 1314
 rect 270 338 304 1314
@@ -180,33 +200,37 @@ rect 6462 338 6496 1314
 rect 6720 338 6754 1314
 rect 6978 338 7012 1314
 rect 7236 338 7270 1314
+rect 7494 338 7528 1314
+rect 7752 338 7786 1314
+rect 8010 338 8044 1314
+rect 8268 338 8302 1314
 << nsubdiff >>
-rect -178 1592 7940 1604
+rect -178 1592 8972 1604
 rect -178 1558 -108 1592
-rect 7870 1558 7940 1592
-rect -178 1546 7940 1558
+rect 8902 1558 8972 1592
+rect -178 1546 8972 1558
 rect -178 1506 -120 1546
 rect -178 40 -166 1506
 rect -132 40 -120 1506
-rect 7882 1506 7940 1546
+rect 8914 1506 8972 1546
 rect -178 0 -120 40
-rect 7882 40 7894 1506
-rect 7928 40 7940 1506
-rect 7882 0 7940 40
-rect -178 -12 7940 0
+rect 8914 40 8926 1506
+rect 8960 40 8972 1506
+rect 8914 0 8972 40
+rect -178 -12 8972 0
 rect -178 -46 -108 -12
-rect 7870 -46 7940 -12
-rect -178 -58 7940 -46
+rect 8902 -46 8972 -12
+rect -178 -58 8972 -46
 << nsubdiffcont >>
-rect -108 1558 7870 1592
+rect -108 1558 8902 1592
 rect -166 40 -132 1506
-rect 7894 40 7928 1506
-rect -108 -46 7870 -12
+rect 8926 40 8960 1506
+rect -108 -46 8902 -12
 << poly >>
-rect 0 1408 7282 1426
+rect 0 1408 8314 1426
 rect 0 1374 16 1408
-rect 7266 1374 7282 1408
-rect 0 1356 7282 1374
+rect 8298 1374 8314 1408
+rect 0 1356 8314 1374
 rect 58 1326 258 1356
 rect 316 1326 516 1356
 rect 574 1326 774 1356
@@ -235,6 +259,10 @@ rect 6250 1326 6450 1356
 rect 6508 1326 6708 1356
 rect 6766 1326 6966 1356
 rect 7024 1326 7224 1356
+rect 7282 1326 7482 1356
+rect 7540 1326 7740 1356
+rect 7798 1326 7998 1356
+rect 8056 1326 8256 1356
 rect 58 300 258 326
 rect 316 300 516 326
 rect 574 300 774 326
@@ -263,15 +291,19 @@ rect 6250 300 6450 326
 rect 6508 300 6708 326
 rect 6766 300 6966 326
 rect 7024 300 7224 326
+rect 7282 300 7482 326
+rect 7540 300 7740 326
+rect 7798 300 7998 326
+rect 8056 300 8256 326
 << polycont >>
-rect 16 1374 7266 1408
+rect 16 1374 8298 1408
 << locali >>
 rect -166 1558 -108 1592
-rect 7870 1558 7928 1592
+rect 8902 1558 8960 1592
 rect -166 1506 -132 1558
-rect 7894 1506 7928 1558
+rect 8926 1506 8960 1558
 rect 0 1374 16 1408
-rect 7266 1374 7282 1408
+rect 8298 1374 8314 1408
 rect 12 1314 46 1330
 rect 12 322 46 338
 rect 270 1314 304 1330
@@ -330,14 +362,22 @@ rect 6978 1314 7012 1330
 rect 6978 322 7012 338
 rect 7236 1314 7270 1330
 rect 7236 322 7270 338
+rect 7494 1314 7528 1330
+rect 7494 322 7528 338
+rect 7752 1314 7786 1330
+rect 7752 322 7786 338
+rect 8010 1314 8044 1330
+rect 8010 322 8044 338
+rect 8268 1314 8302 1330
+rect 8268 322 8302 338
 rect -166 -12 -132 40
-rect 7894 -12 7928 40
+rect 8926 -12 8960 40
 rect -166 -46 -108 -12
-rect 7870 -46 7928 -12
+rect 8902 -46 8960 -12
 << viali >>
-rect -108 1558 7870 1592
+rect -108 1558 8902 1592
 rect -166 40 -132 1506
-rect 16 1374 7266 1408
+rect 16 1374 8298 1408
 rect 12 338 46 1314
 rect 270 338 304 1314
 rect 528 338 562 1314
@@ -367,23 +407,27 @@ rect 6462 338 6496 1314
 rect 6720 338 6754 1314
 rect 6978 338 7012 1314
 rect 7236 338 7270 1314
-rect 7894 40 7928 1506
-rect -108 -46 7870 -12
+rect 7494 338 7528 1314
+rect 7752 338 7786 1314
+rect 8010 338 8044 1314
+rect 8268 338 8302 1314
+rect 8926 40 8960 1506
+rect -108 -46 8902 -12
 << metal1 >>
-rect -178 1592 7940 1604
+rect -178 1592 8972 1604
 rect -178 1558 -108 1592
-rect 7870 1558 7940 1592
-rect -178 1546 7940 1558
+rect 8902 1558 8972 1592
+rect -178 1546 8972 1558
 rect -178 1506 -120 1546
 rect -178 40 -166 1506
 rect -132 40 -120 1506
-rect 7882 1506 7940 1546
-rect 4 1417 7278 1420
-rect 4 1408 7220 1417
+rect 8914 1506 8972 1546
+rect 4 1417 8310 1420
+rect 4 1408 8252 1417
 rect 4 1374 16 1408
-rect 4 1365 7220 1374
-rect 7272 1365 7278 1417
-rect 4 1362 7278 1365
+rect 4 1365 8252 1374
+rect 8304 1365 8310 1417
+rect 4 1362 8310 1365
 rect 0 1314 58 1326
 rect 0 338 12 1314
 rect 46 338 58 1314
@@ -584,22 +628,50 @@ rect 6708 123 6711 175
 rect 6763 123 6766 175
 rect 6708 117 6766 123
 rect 7224 175 7282 338
+rect 7482 1314 7540 1326
+rect 7482 338 7494 1314
+rect 7528 338 7540 1314
+rect 7482 263 7540 338
+rect 7482 211 7485 263
+rect 7537 211 7540 263
+rect 7482 205 7540 211
+rect 7740 1314 7798 1326
+rect 7740 338 7752 1314
+rect 7786 338 7798 1314
 rect 7224 123 7227 175
 rect 7279 123 7282 175
 rect 7224 117 7282 123
+rect 7740 175 7798 338
+rect 7998 1314 8056 1326
+rect 7998 338 8010 1314
+rect 8044 338 8056 1314
+rect 7998 263 8056 338
+rect 7998 211 8001 263
+rect 8053 211 8056 263
+rect 7998 205 8056 211
+rect 8256 1314 8314 1326
+rect 8256 338 8268 1314
+rect 8302 338 8314 1314
+rect 7740 123 7743 175
+rect 7795 123 7798 175
+rect 7740 117 7798 123
+rect 8256 175 8314 338
+rect 8256 123 8259 175
+rect 8311 123 8314 175
+rect 8256 117 8314 123
 rect -178 0 -120 40
-rect 7882 40 7894 1506
-rect 7928 40 7940 1506
-rect 7882 0 7940 40
-rect -178 -12 7940 0
+rect 8914 40 8926 1506
+rect 8960 40 8972 1506
+rect 8914 0 8972 40
+rect -178 -12 8972 0
 rect -178 -46 -108 -12
-rect 7870 -46 7940 -12
-rect -178 -58 7940 -46
+rect 8902 -46 8972 -12
+rect -178 -58 8972 -46
 << via1 >>
-rect 7220 1408 7272 1417
-rect 7220 1374 7266 1408
-rect 7266 1374 7272 1408
-rect 7220 1365 7272 1374
+rect 8252 1408 8304 1417
+rect 8252 1374 8298 1408
+rect 8298 1374 8304 1408
+rect 8252 1365 8304 1374
 rect 261 211 313 263
 rect 3 123 55 175
 rect 777 211 829 263
@@ -628,17 +700,21 @@ rect 6453 211 6505 263
 rect 6195 123 6247 175
 rect 6969 211 7021 263
 rect 6711 123 6763 175
+rect 7485 211 7537 263
 rect 7227 123 7279 175
+rect 8001 211 8053 263
+rect 7743 123 7795 175
+rect 8259 123 8311 175
 << metal2 >>
-rect 7208 1419 7762 1420
-rect 7208 1417 7694 1419
-rect 7208 1365 7220 1417
-rect 7272 1365 7694 1417
-rect 7208 1363 7694 1365
-rect 7750 1363 7762 1419
-rect 7208 1362 7762 1363
-rect -12 265 7482 266
-rect -12 263 7414 265
+rect 8240 1419 8794 1420
+rect 8240 1417 8726 1419
+rect 8240 1365 8252 1417
+rect 8304 1365 8726 1417
+rect 8240 1363 8726 1365
+rect 8782 1363 8794 1419
+rect 8240 1362 8794 1363
+rect -12 265 8514 266
+rect -12 263 8446 265
 rect -12 211 261 263
 rect 313 211 777 263
 rect 829 211 1293 263
@@ -653,12 +729,14 @@ rect 4957 211 5421 263
 rect 5473 211 5937 263
 rect 5989 211 6453 263
 rect 6505 211 6969 263
-rect 7021 211 7414 263
-rect -12 209 7414 211
-rect 7470 209 7482 265
-rect -12 208 7482 209
-rect -12 177 7622 178
-rect -12 175 7554 177
+rect 7021 211 7485 263
+rect 7537 211 8001 263
+rect 8053 211 8446 263
+rect -12 209 8446 211
+rect 8502 209 8514 265
+rect -12 208 8514 209
+rect -12 177 8654 178
+rect -12 175 8586 177
 rect -12 123 3 175
 rect 55 123 519 175
 rect 571 123 1035 175
@@ -674,34 +752,36 @@ rect 5215 123 5679 175
 rect 5731 123 6195 175
 rect 6247 123 6711 175
 rect 6763 123 7227 175
-rect 7279 123 7554 175
-rect -12 121 7554 123
-rect 7610 121 7622 177
-rect -12 120 7622 121
+rect 7279 123 7743 175
+rect 7795 123 8259 175
+rect 8311 123 8586 175
+rect -12 121 8586 123
+rect 8642 121 8654 177
+rect -12 120 8654 121
 << via2 >>
-rect 7694 1363 7750 1419
-rect 7414 209 7470 265
-rect 7554 121 7610 177
+rect 8726 1363 8782 1419
+rect 8446 209 8502 265
+rect 8586 121 8642 177
 << metal3 >>
-rect 7682 1419 7762 1452
-rect 7682 1363 7694 1419
-rect 7750 1363 7762 1419
-rect 7682 1330 7762 1363
-rect 7402 265 7482 298
-rect 7402 209 7414 265
-rect 7470 209 7482 265
-rect 7402 176 7482 209
-rect 7542 177 7622 210
-rect 7542 121 7554 177
-rect 7610 121 7622 177
-rect 7542 88 7622 121
+rect 8714 1419 8794 1452
+rect 8714 1363 8726 1419
+rect 8782 1363 8794 1419
+rect 8714 1330 8794 1363
+rect 8434 265 8514 298
+rect 8434 209 8446 265
+rect 8502 209 8514 265
+rect 8434 176 8514 209
+rect 8574 177 8654 210
+rect 8574 121 8586 177
+rect 8642 121 8654 177
+rect 8574 88 8654 121
 << labels >>
-rlabel metal3 7402 176 7482 298 0 d
+rlabel metal3 8434 176 8514 298 0 d
 port 1 nsew
-rlabel metal3 7682 1330 7762 1452 0 g
+rlabel metal3 8714 1330 8794 1452 0 g
 port 2 nsew
-rlabel metal3 7542 88 7622 210 0 s
+rlabel metal3 8574 88 8654 210 0 s
 port 3 nsew
-rlabel metal1 -178 -58 7940 0 0 vdd
+rlabel metal1 -178 -58 8972 0 0 vdd
 port 4 nsew
 << end >>

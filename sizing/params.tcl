@@ -17,6 +17,9 @@ namespace eval study {
     variable vcm 0.43
     variable vnc 0.2
     variable vdeg 0.3
+
+    # M2 and M3: eight fingers of m_finger/2 um, as sizing/size.tcl draws them
+    variable m_finger 2.4
 }
 
 # One deck a corner: each device alone, driven by ideal sources
@@ -26,6 +29,8 @@ proc study::deck {corner} {
     variable ib
     variable vcm
     variable vdeg
+    variable m_finger
+    set m_width [expr {8 * $m_finger}]
     set rdeg [expr {$vdeg / $ib}]
     set spec [dict get $corners $corner]
     set vdd [dict get $spec vdd]
@@ -47,24 +52,24 @@ proc study::deck {corner} {
         "vfg fg 0 0.5" \
         "xf fd fg fsm 0 sky130_fd_pr__nfet_03v3_nvt W=5 L=0.9 nf=1 m=32" \
         "" \
-        "* shunt device: nfet_01v8 21.6/2 as a diode at the branch current" \
+        "* shunt device: nfet_01v8 $m_width/2 as a diode at the branch current" \
         "im 0 md $ib" \
         "vmd md mg 0" \
-        "xm mg mg 0 0 sky130_fd_pr__nfet_01v8 W=21.6 L=2 nf=1" \
+        "xm mg mg 0 0 sky130_fd_pr__nfet_01v8 W=$m_width L=2 nf=1" \
         "vm2 m2d 0 $vcm" \
-        "xm2 m2d mg 0 0 sky130_fd_pr__nfet_01v8 W=21.6 L=2 nf=1" \
+        "xm2 m2d mg 0 0 sky130_fd_pr__nfet_01v8 W=$m_width L=2 nf=1" \
         "vm3 m3d 0 $study::vnc" \
-        "xm3 m3d mg 0 0 sky130_fd_pr__nfet_01v8 W=21.6 L=2 nf=1" \
+        "xm3 m3d mg 0 0 sky130_fd_pr__nfet_01v8 W=$m_width L=2 nf=1" \
         "" \
-        "* M2 and M3 for the width compensation, 8 fingers of 2.7/2 as size.tcl draws" \
+        "* M2 and M3 for the width compensation, 8 fingers of $m_finger/2 as size.tcl draws" \
         "* them, on a diode of the same fingers, whose gate sits where X does" \
         "in 0 nd $ib" \
         "vnd nd ng 0" \
-        "xn ng ng 0 0 sky130_fd_pr__nfet_01v8 W=2.7 L=2 nf=1 mult=8 m=8" \
+        "xn ng ng 0 0 sky130_fd_pr__nfet_01v8 W=$m_finger L=2 nf=1 mult=8 m=8" \
         "vn2 n2d 0 $vcm" \
-        "xn2 n2d ng 0 0 sky130_fd_pr__nfet_01v8 W=2.7 L=2 nf=1 mult=8 m=8" \
+        "xn2 n2d ng 0 0 sky130_fd_pr__nfet_01v8 W=$m_finger L=2 nf=1 mult=8 m=8" \
         "vn3 n3d 0 $study::vnc" \
-        "xn3 n3d ng 0 0 sky130_fd_pr__nfet_01v8 W=2.7 L=2 nf=1 mult=8 m=8" \
+        "xn3 n3d ng 0 0 sky130_fd_pr__nfet_01v8 W=$m_finger L=2 nf=1 mult=8 m=8" \
         "" \
         "* source: pfet_01v8_lvt 80/1 as a diode at the branch current" \
         "vps ps 0 $vdd" \
@@ -173,7 +178,7 @@ set lines [list \
     "# Single kit devices at [format %g [expr {$study::ib * 1e6}]] uA, a common mode of $study::vcm V and M3's drain at $study::vnc V," \
     "# and the two degenerated sources at $study::vdeg V across their resistors." \
     "# Units: A/V2, V, S, F, 1/V, ohm per square, ohm." \
-    "set bias {ib [format %g $study::ib] vcm $study::vcm vnc $study::vnc vdeg $study::vdeg}"]
+    "set bias {ib [format %g $study::ib] vcm $study::vcm vnc $study::vnc vdeg $study::vdeg m_finger $study::m_finger}"]
 foreach corner $used {
     set values {}
     foreach name $names {

@@ -93,11 +93,17 @@ set area1 [expr {([dict get $avt nfet_03v3_nvt] / $sigma_v1) ** 2}]
 set units1 [expr {int([up [expr {$area1 / $l1 / ($w1_finger * $fingers1)}] 2])}]
 set w1 [expr {$units1 * $w1_finger * $fingers1}]
 
-# M2 and M3: 21.6/2 um. The level study (X and condition 1) allows 24/2, but
-# at that W/L the static HD3 at tt and gain 2.1 nulls between the Rmos term
-# and M3's tracking error, and the transient at 2.4 MHz then reads 3.5 dB
-# worse than the static fit (doc/thd.md). Their offset term is checked.
-set w2 2.7
+# M2 and M3: 19.2/2 um. The level study (X and condition 1) allows 24/2, but
+# the static HD3 passes through a null between the Rmos term and M3's tracking
+# error, and near it the transient at 2.4 MHz reads worse than the static fit,
+# because node X's capacitance draws the third harmonic of X's swing (doc/thd.md).
+# A lower W/L moves the null out of the range at tt and ss and lowers that
+# capacitance. Their offset term is checked.
+set w2 2.4
+if {[catch {dict get $bias m_finger} m_finger] || abs($m_finger - $w2) > 1e-9} {
+    puts stderr "size: the parameters were not taken on fingers of $w2 um; rerun sizing/params.tcl with m_finger $w2"
+    exit 1
+}
 set l2 2
 set fingers2 2
 set units2 4

@@ -9,7 +9,7 @@ gm values, to be set against the mc bench once that exists.
 
 Each cell gives the sigma of the differential output offset, then that of the
 common-mode output offset (the mean of the two outputs), in uA, at a gain of
-2.5 (A = 2.5, k = 1.0296). The terms are:
+2.5 (A = 2.5, k = 1.03333333333). The terms are:
 
 - a Vth error of a follower acts as an input current of dV / Rin, so the pair
   gives sqrt2 sigmaVth A / Rin at the outputs (a simulated 1 mV shift of one
@@ -36,13 +36,13 @@ gate) set these poles.
 | Term (sigma, uA) | tt | ss | ff | ss cold | ff hot | ss, res high | ff, res low |
 |---|---|---|---|---|---|---|---|
 | follower pair (M1) | 0.433 / 0.000 | 0.496 / 0.000 | 0.388 / 0.000 | 0.525 / 0.000 | 0.367 / 0.000 | 0.372 / 0.000 | 0.517 / 0.000 |
-| M2 and M3 | 0.424 / 0.212 | 0.374 / 0.187 | 0.498 / 0.249 | 0.478 / 0.239 | 0.383 / 0.192 | 0.371 / 0.186 | 0.501 / 0.251 |
-| follower Ib sources | 0.223 / 0.072 | 0.268 / 0.078 | 0.193 / 0.067 | 0.278 / 0.087 | 0.186 / 0.061 | 0.192 / 0.062 | 0.267 / 0.085 |
-| output sources | 0.139 / 0.069 | 0.151 / 0.075 | 0.130 / 0.065 | 0.166 / 0.083 | 0.118 / 0.059 | 0.120 / 0.060 | 0.164 / 0.082 |
-| degeneration resistors | 0.291 / 0.110 | 0.296 / 0.104 | 0.289 / 0.116 | 0.287 / 0.106 | 0.289 / 0.111 | 0.285 / 0.109 | 0.297 / 0.111 |
-| sigma, all terms | 0.722 / 0.259 | 0.754 / 0.240 | 0.733 / 0.290 | 0.831 / 0.288 | 0.643 / 0.237 | 0.640 / 0.232 | 0.839 / 0.299 |
-| 3 sigma | 2.166 / 0.777 | 2.261 / 0.720 | 2.198 / 0.871 | 2.493 / 0.863 | 1.929 / 0.712 | 1.919 / 0.695 | 2.518 / 0.896 |
+| M2 and M3 | 0.421 / 0.210 | 0.370 / 0.185 | 0.496 / 0.248 | 0.475 / 0.237 | 0.381 / 0.190 | 0.367 / 0.184 | 0.499 / 0.250 |
+| follower Ib sources | 0.210 / 0.068 | 0.253 / 0.074 | 0.182 / 0.064 | 0.262 / 0.082 | 0.175 / 0.058 | 0.181 / 0.059 | 0.252 / 0.080 |
+| output sources | 0.130 / 0.065 | 0.142 / 0.071 | 0.123 / 0.061 | 0.157 / 0.078 | 0.111 / 0.056 | 0.113 / 0.056 | 0.155 / 0.077 |
+| degeneration resistors | 0.293 / 0.111 | 0.299 / 0.105 | 0.291 / 0.117 | 0.289 / 0.107 | 0.291 / 0.112 | 0.288 / 0.110 | 0.299 / 0.112 |
+| sigma, all terms | 0.716 / 0.256 | 0.746 / 0.236 | 0.728 / 0.288 | 0.823 / 0.284 | 0.638 / 0.235 | 0.634 / 0.229 | 0.832 / 0.296 |
+| 3 sigma | 2.147 / 0.768 | 2.237 / 0.709 | 2.183 / 0.865 | 2.468 / 0.851 | 1.915 / 0.706 | 1.901 / 0.687 | 2.497 / 0.887 |
 | simulated over predicted, 1 mV follower shift | 1.033 | 1.038 | 1.028 | 1.028 | 1.038 | 1.038 | 1.028 |
-| phase lag at 12 MHz, vctrl = vdd (deg) | 22.9 | 21.2 | 25.6 | 22.1 | 22.8 | 23.0 | 23.3 |
+| phase lag at 12 MHz, vctrl = vdd (deg) | 23.1 | 21.4 | 25.8 | 22.3 | 22.8 | 23.2 | 23.4 |
 | frequency of 45 degrees lag (MHz) | 24 | 26 | 22 | 25 | 24 | 24 | 24 |
-| -3 dB bandwidth (MHz) | 43 | 48 | 36 | 44 | 45 | 45 | 40 |
+| -3 dB bandwidth (MHz) | 42 | 47 | 36 | 43 | 45 | 44 | 39 |
