@@ -24,14 +24,14 @@ set cells(cccs) {
         {centre xrmos}
         {pair xm23p xm23n}
         {centre xrbody}
+        {centre xpsi flip}
+        {centre xrdi flip}
         {bias xnvb}
         {bias xnbp xnref xnvcn xsgf}
         {bias xpref xnvcp xpvcp}
         {bias xpvb xsgs xrref xrvb xrsg}
         {bias xpvcn xrvcn xrvcp}
         {bias xpsg}
-        {centre xpsi flip}
-        {centre xrdi flip}
         {centre xpso flip}
         {centre xrdo flip}
         {pair xcnp xcnn}
