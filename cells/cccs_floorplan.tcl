@@ -12,7 +12,10 @@
 # The Rmos current must not cross wire between the follower's source, where
 # the loop holds the input voltage, and Rmos. So Rmos sits right over the
 # follower pair, both meet on a wide track in the channel between them, and
-# M2 takes the current from there on its own branch.
+# M2 takes the current from there on its own branch. The follower's sources
+# sit below the bias strip, so that node X (their drains, M1's drains and the
+# gates of M2 and M3) stays short: its capacitance turns the phase of the third
+# harmonic at 2.4 MHz (doc/thd.md).
 set cells(cccs) {
     primitive block
     schematic xschem/cccs_sch.tcl
