@@ -127,19 +127,19 @@ the routing, the area and the first figures of the extracted block.
 | fet_nvt | fet | nfet_03v3_nvt, 2/0.6 um, 2 fingers | 1 | d g s vss |
 | fet_plvt | fet | pfet_01v8_lvt, 2/0.35 um, 3 fingers | 1 | d g s vdd |
 | cccs_sf | sfpair | nfet_03v3_nvt, 5/0.9 um, 2 fingers a unit | 20 + 20, ABBA.../BAAB... | da db ga gb sa sb vss |
-| cccs_psrc | sfpair | pfet_01v8_lvt, 5/1 um, 2 fingers a unit | 14 + 14, ABBA.../BAAB... | da db ga gb sa sb vdd |
+| cccs_psrc | sfpair | pfet_01v8_lvt, 5/1 um, 2 fingers a unit | 16 + 16, ABBA.../BAAB... | da db ga gb sa sb vdd |
 | cccs_nref, cccs_nmul, cccs_sgs, cccs_ncb | fet | nfet_01v8, 3/2 um fingers (1, 4, 4 and 2) | 1 | d g s vss |
 | cccs_nsg | fet | nfet_01v8, 4.8/2 um, 30 fingers | 1 | d g s vss |
 | cccs_ncas | fet | nfet_01v8, 3/1 um, 16 fingers | 1 | d g s vss |
 | cccs_sgf | fet | nfet_03v3_nvt, 5/0.6 um, 6 fingers | 1 | d g s vss |
-| cccs_pbias | fet | pfet_01v8_lvt, 5/1 um, 28 fingers | 1 | d g s vdd |
+| cccs_pbias | fet | pfet_01v8_lvt, 5/1 um, 32 fingers | 1 | d g s vdd |
 | cccs_pcb, cccs_pcas | fet | pfet_01v8_lvt, 3/1 um fingers (2 and 16) | 1 | d g s vdd |
-| cccs_m23 | mirror | nfet_01v8, 2.7/2 um fingers, output 2.78/2 um | 4 + 4, ABBA/BAAB | da db g s vss |
+| cccs_m23 | mirror | nfet_01v8, 2.4/2 um fingers, output 2.48/2 um | 4 + 4, ABBA/BAAB | da db g s vss |
 | cccs_rin | respair | res_high_po, 1.41 x 9.65 um bars | 2 + 2 in series, ABBA | a1 a2 b1 b2 vss |
 | cccs_rdeg | respair | res_high_po, 1.41 x 15.075 um bars | 2 + 2 in series, ABBA | a1 a2 b1 b2 vss |
-| cccs_rbody | respair | res_high_po, 0.69 x 41.715 um bars | 4 + 4 in series, ABBAABBA | a1 a2 b1 b2 vss |
+| cccs_rbody | respair | res_high_po, 0.69 x 41.57 um bars | 4 + 4 in series, ABBAABBA | a1 a2 b1 b2 vss |
 | cccs_rdeg1 | res | res_high_po, 1.41 x 15.075 um bars | 2 in series | a b vss |
-| cccs_rmos | rmos_array | nfet_01v8_lvt, 4.35/2 um, 1 finger | 2 in parallel, A/B | a b g body vdd |
+| cccs_rmos | rmos_array | nfet_01v8_lvt, 4.47/2 um, 1 finger | 2 in parallel, A/B | a b g body vdd |
 
 A mirror has a common gate (g) and source (s). Device A is the reference and
 drains into da. Device B is the output, drains into db, and each of its units

@@ -80,7 +80,7 @@ review checked before they were built (doc/design_review.rst, rows D1 to D5).
    (200/0.9 um, sigmaVth 0.61 mV).
 3. **Deeper source degeneration.** Each pfet_01v8_lvt source drops 0.3 V
    across its res_high_po degeneration (7.5 kOhm), twice the first cut's drop,
-   and is 120/1 um. The sources come in matched pairs: the two followers'
+   and is 160/1 um. The sources come in matched pairs: the two followers'
    sources in one, the two outputs' in the other. The PMOS cascode gate is
    biased by a diode with the same degeneration, so the cascode's source
    follows the degenerated source node over supply and corner.
@@ -98,7 +98,7 @@ review checked before they were built (doc/design_review.rst, rows D1 to D5).
    for this pair, but its model overflowed during the operating point at ss.
 
 Everything else is as the architecture has it: Rin of 5 kOhm, M2 and M3 of
-nfet_01v8 (21.6/2 um, see Distortion), cascoded outputs, and every bias from ibias. The sizes are
+nfet_01v8 (19.2/2 um, see Distortion), cascoded outputs, and every bias from ibias. The sizes are
 stated once, in cells/cccs.tcl, which `tclsh sizing/size.tcl` writes from the
 budgets.
 
@@ -154,8 +154,9 @@ term and M3's tracking error under its cascode, and it passes through a null
 inside the tuning range at some corners. Near a null the transient reads worse
 than the fit, because the gate capacitance at node X draws a current that
 carries X's square-law swing and turns the phase of the third harmonic. M2 and
-M3 are sized at 21.6/2 um so that the null at tt falls below gain 2.1
-(doc/thd.md, Static against dynamic distortion).
+M3 are sized at 19.2/2 um so that the null falls below gain 2.1 at tt and ss,
+and their gates load node X less (doc/thd.md, Static against dynamic
+distortion, and the block's layout page, thd_agree on the layout).
 
 HD2 on the schematic is -123 dB at every point, which is the numerical floor of
 the bench and not a property of the block: both halves are identical, so even

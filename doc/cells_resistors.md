@@ -39,7 +39,7 @@ neither dummies nor end dummies.
 |---|---|---|---|---|
 | cccs_rin | 2 | 1.41 x 9.65 | ABBA | 1 |
 | cccs_rdeg | 2 | 1.41 x 15.075 | ABBA | 1 |
-| cccs_rbody | 4 | 0.69 x 41.715 | ABBAABBA | 1 |
+| cccs_rbody | 4 | 0.69 x 41.57 | ABBAABBA | 1 |
 | cccs_rdeg1 | 2 | 1.41 x 15.075 | AA | none |
 
 cccs_rin and cccs_rdeg were a single bar per resistor, which a pair cannot put

@@ -10,7 +10,7 @@ units stand in a p-well of their own over deep n-well.
 
 | Cell | Device | Unit | Units | Rows | Rings |
 |---|---|---|---|---|---|
-| cccs_rmos | nfet_01v8_lvt | 1 finger of 4.35/2 um | 2 in parallel from a to b | A/B | p-tap on body, inside an n-tap on vdd |
+| cccs_rmos | nfet_01v8_lvt | 1 finger of 4.47/2 um | 2 in parallel from a to b | A/B | p-tap on body, inside an n-tap on vdd |
 
 ## Arrangement
 
