@@ -126,11 +126,19 @@ proc margin {row value} {
     return [number [tcl::mathfunc::min {*}$margins]]
 }
 
-proc number {value} {
-    if {$value == round($value) && abs($value) < 1000} {
+# Three significant digits, or the decimals of a reference figure
+proc decimals {value} {
+    if {$value == 0} {
+        return 0
+    }
+    expr {max(0, 2 - int(floor(log10(abs($value)))))}
+}
+
+proc number {value {reference {}}} {
+    if {$reference eq "" && $value == round($value) && abs($value) < 1000} {
         return [expr {round($value)}]
     }
-    set digits [expr {max(0, 2 - int(floor(log10(abs($value)))))}]
+    set digits [decimals [expr {$reference eq "" ? $value : $reference}]]
     return [format %.${digits}f $value]
 }
 
@@ -177,8 +185,14 @@ if {$mode eq "compare" && [llength $argv] == 4} {
             set flag -
             if {[dict exists $schematic [list $name $where]]} {
                 set before [dict get $schematic [list $name $where]]
-                set shift [number [expr {$value - $before}]]
-                set flag [expr {[past $row $before $value] ? "yes" : ""}]
+                # A row with limits on both sides is read as a magnitude
+                if {[dict exists $row min] && [dict exists $row max]} {
+                    set flag [expr {[past $row [expr {abs($before)}] [expr {abs($value)}]] ? "yes" : ""}]
+                    set shift [number [expr {abs($value) - abs($before)}] $value]
+                } else {
+                    set flag [expr {[past $row $before $value] ? "yes" : ""}]
+                    set shift [number [expr {$value - $before}] $value]
+                }
                 set before [number $before]
             }
             regsub { gain_target=} $where {, } place

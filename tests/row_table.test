@@ -50,11 +50,11 @@ proc line_of {output row} {
 
 test margin-max {a figure just over a maximum has a negative margin} -body {
     line_of [table compare {{phase_lag_12m,tt gain_target=2.1,30.01,deg,layout}} VALUES VALUES] phase_lag_12m
-} -result {| phase_lag_12m | at most 30 deg | tt, 2.1 | 30.0 | 30.0 | 0 |  | -0.0100 |}
+} -result {| phase_lag_12m | at most 30 deg | tt, 2.1 | 30.0 | 30.0 | 0.0 |  | -0.0100 |}
 
 test margin-min {a figure just under a minimum has a negative margin} -body {
     line_of [table compare {{gain_span_high,ss,2.499,,layout}} VALUES VALUES] gain_span_high
-} -result {| gain_span_high | at least 2.5 | ss | 2.50 | 2.50 | 0 |  | -0.001000 |}
+} -result {| gain_span_high | at least 2.5 | ss | 2.50 | 2.50 | 0.00 |  | -0.001000 |}
 
 test offset-end-order-1 {the offset end further from zero is kept, negative first} -body {
     line_of [table columns [list \
@@ -77,6 +77,16 @@ test shift-marked {a shift of 1.01 degrees is marked and one of 0.99 is not} -bo
     file delete -force $folder
     lmap line [lrange [split [lindex $output 1] \n] 2 end] {lindex [split $line |] 7}
 } -result {{ yes } {  }}
+
+test offset-magnitude {an offset that changes sign is compared by magnitude, and 0.11 uA is marked} -body {
+    set folder [scratch]
+    set limits [write_file [file join $folder limits.toml] $::limit_text]
+    set before [write_file [file join $folder before.csv] "${::header}offset_diff,\"tt gain_target=2.5, 3sigma of 40 samples\",-2.0,uA,schematic\n"]
+    set after [write_file [file join $folder after.csv] "${::header}offset_diff,\"tt gain_target=2.5, 3sigma of 40 samples\",2.11,uA,layout\n"]
+    set output [execute tclsh $::script compare $limits $before $after 2>@1]
+    file delete -force $folder
+    lindex [split [lindex $output 1] \n] 2
+} -result {| offset_diff | -3 to 3 uA | tt, 2.5 | -2 | 2.11 | 0.11 | yes | 0.890 |}
 
 test missing-values {a missing values file fails} -body {
     set folder [scratch]

@@ -27,16 +27,21 @@ The picture is drawn by `make picture` from the GDS of the committed layout.
 | 3 | cccs_rmos | centred |
 | 4 | cccs_m23 | per-half pair |
 | 5 | cccs_rbody | centred |
-| 6 to 11 | cccs_nsg, cccs_nmul, cccs_nref, cccs_ncb, cccs_pbias, cccs_pcb, cccs_sgf, cccs_sgs, cccs_rdeg1 | bias rows |
-| 12 | cccs_psrc (followers' sources) | centred, mirrored |
-| 13 | cccs_rdeg (their degeneration) | centred, mirrored |
+| 6 | cccs_psrc (followers' sources) | centred, mirrored |
+| 7 | cccs_rdeg (their degeneration) | centred, mirrored |
+| 8 to 13 | cccs_nsg, cccs_nmul, cccs_nref, cccs_ncb, cccs_pbias, cccs_pcb, cccs_sgf, cccs_sgs, cccs_rdeg1 | bias rows |
 | 14 | cccs_psrc (outputs' sources) | centred, mirrored |
 | 15 | cccs_rdeg (their degeneration) | centred, mirrored |
 | 16 | cccs_ncas | per-half pair |
 | 17 | cccs_pcas | per-half pair |
 
-The bias rows sit between the signal ground and the sources, where their nets
-are needed. Most of them (vbp, vcn, vcp) go up, and sg goes down to cccs_rin.
+The followers' sources stand right over the body tie, so that node X (their
+drains, the followers' drains and the gates of M2 and M3) spans rows 2 to 6
+only. Its capacitance sets how far the transient THD departs from the static
+fit (thd_agree on the layout, below). With these sources above the bias rows,
+as first drawn, X ran through the bias strip and carried 12 fF more. The bias
+rows sit between the followers' and the outputs' sources, where their nets are
+needed. Most of them (vbp, vcn, vcp) go up, and sg goes down to cccs_rin.
 cccs_nsg, first 48 fingers of 3/2 um in a cell 114 um long, is folded to 30
 fingers of 4.8/2 um, the same W and L, so that it fits a bias row. Fingers of
 4.8 um stay in the model's W bin of 3 to 5 um. A first fold to 9 um fingers
@@ -90,9 +95,9 @@ flattened, and extraction with wire resistance.
 
 ## Area
 
-The 31 instances' LEF boxes come to 14776 um2, and the eight centred cells
-stacked on the axis to 293.6 um with no channel between them. The stretch row
-of 20000 um2 needs a fill of 74 % at that cell area, and a column as wide as
+The 31 instances' LEF boxes come to 15338 um2, and the eight centred cells
+stacked on the axis to 293.9 um with no channel between them. The stretch row
+of 20000 um2 needs a fill of 77 % at that cell area, and a column as wide as
 the widest centred cell (cccs_sf, 71.6 um) and as tall as the stack is already
 21000 um2 before any channel. The stretch row therefore cannot be met by a
 single column of rows, only by the moves that the architecture allows: merging
@@ -104,13 +109,15 @@ signed off. Only cccs_nsg was folded, to fit a bias row.
 
 | Figure | Value |
 |---|---|
-| instances' cell area | 14776 um2 |
-| block box | 119.42 by 503.25 um, 60098 um2 |
+| instances' cell area | 15338 um2 |
+| block box | 124.58 by 502.38 um, 62587 um2 |
 | fill | 25 % |
-| stretch row area | at most 20000 um2, missed by a factor of 3.0 |
+| stretch row area | at most 20000 um2, missed by a factor of 3.1 |
 
 The box is the sign-off's figure cccs.area_um2 (`signoff run
-signoff/cccs.toml` at commit a1626e8). Most of the empty space lies beside the
+signoff/cccs.toml` at commit 1b256cc). The sources grew from 140 to 160 um
+with the resizing of M2 and M3 (thd_agree on the layout, below), which widened
+the block by 5.2 um. Most of the empty space lies beside the
 narrow centred cells (cccs_rin, cccs_rbody and the two cccs_rdeg are 12.6 to
 13 um wide in rows 72 to 76 um wide), so the merges and two columns are where
 the area is.
