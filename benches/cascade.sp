@@ -141,10 +141,16 @@ echo "gain_trim2 = $&gain_trim2"
 
 * The cascade
 * Links closed and block 1's hold sources opened. Block 2's outputs stay at
-* its own input level. iin1 drives +I into iinp1 and -I out of iinn1, so its
-* step of 1 uA is a step of 2 uA at block 1's differential input.
+* its own input level. iin1 drives +I into iinp1 and -I out of iinn1.
+* Its step is the trim's divided by the gain, so that block 2 is read over the
+* same 2 uA span of differential input as in its own trim. With the trim's
+* step at block 1, block 2's third-order curvature over the wider span moves
+* its gain by about as much as block 1's common-mode offset does.
+.csparam step_high = {0.5e-6 / cascade_gain}
 .control
 setplot const
+let step_low = -step_high
+let step_span = 2 * step_high
 let cm_offset_ua = 0
 let diff_offset_ua = 0
 let input_shift_mv = 0
@@ -174,17 +180,17 @@ let diff_offset_ua = (i(vlinkp) - i(vlinkn)) * 1e6
 let input_shift_mv = ((v(iinp2) + v(iinn2)) / 2 - level2) * 1e3
 
 * Balanced step at block 1's input
-dc iin1 -0.5u 0.5u 1u
+dc iin1 $&step_low $&step_high $&step_span
 let link_p_low_ua = i(vlinkp)[0] * 1e6
 let link_n_low_ua = i(vlinkn)[0] * 1e6
 let link_p_high_ua = i(vlinkp)[1] * 1e6
 let link_n_high_ua = i(vlinkn)[1] * 1e6
 let link_step = i(vlinkp)[1] - i(vlinkn)[1] - i(vlinkp)[0] + i(vlinkn)[0]
 let output_step = i(voutp2)[1] - i(voutn2)[1] - i(voutp2)[0] + i(voutn2)[0]
-let gain1 = link_step / 2u
+let gain1 = link_step / (2 * step_span)
 let gain2 = output_step / link_step
 let gain2_shift_pct = (gain2 / trim_target - 1) * 100
-let gain_cascade = output_step / 2u
+let gain_cascade = output_step / (2 * step_span)
 let gain_cascade_shift_pct = (gain_cascade / (trim_target * trim_target) - 1) * 100
 
 echo "cm_offset_ua = $&cm_offset_ua"
