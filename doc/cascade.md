@@ -78,7 +78,9 @@ alike and their trims agree.
 
 Block 1's common-mode output offset is small at tt and ss, where the width
 compensation of M3 nulls it (block page, Offset), and block 2's gain moves by
-less than 0.1 % there. At ss_cold the offset is -0.57 uA, and block 2's gain
+less than 0.1 % there. The study's table of levers, made before the width
+compensation (commit 1ba82f2), gives -0.766 uA and 1.17 % at tt, and no longer
+describes the block. At ss_cold the offset is -0.57 uA, and block 2's gain
 rises by 0.92 %, close to the 1 % that the row cm_gain_shift allows for up
 to 3 uA. The current flows out of block 2's inputs, so its input level falls
 while the Rmos gate stays at vctrl, and Rmos gains overdrive as the study
