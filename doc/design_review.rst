@@ -195,6 +195,11 @@ Findings of the THD bench
      - Medium. A binding row failed, and the static figure read 3.5 dB better than the block does at 2.4 MHz.
      - M2 and M3 are 21.6/2 um (sizing/size.tcl), which moves the static null below gain 2.1 at tt at an unchanged offset budget. Two attempts that removed M3's tracking error (a cascode on M2, a higher M3 drain) moved the null onto other points, and halving the gate area at the same W/L took 3 sigma of offset to 2.91 uA (doc/thd.md, Static against dynamic distortion). The transient's own X-node term was not lowered.
      - `signoff sim signoff/cccs.toml thd --schematic`: worst agreement 2.20 dB (tt, 2.1), THD -50.7 dB at worst. The extracted block will move the null and is not built yet.
+   * - T2
+     - On the extracted block (commit 9475883) the FFT and the fit differed by 3.26 dB at tt and gain 2.1, and by 4.02 dB at the crossing ss_rhigh (a1626e8). The wiring adds 164 to 171 fF to node X, and a copy of the netlist without the capacitors on xp and xn gave 2.18 dB, the schematic's figure.
+     - Medium. A binding row failed in CI.
+     - M2 and M3 are 19.2/2 um, resized through sizing/size.tcl, which lowers Cx times X's swing and moves the static null further below 2.1; the followers' sources stand next to the follower, which takes 12 fF off X. The miss at ss_rhigh (3.24 dB) is out of reach of the width, because the ff null then walks onto gain 2.1, and the gate area is held by the offset margin (doc/cccs_layout.md, thd_agree on the layout).
+     - `signoff run signoff/cccs.toml` at commit 1b256cc: worst 2.30 dB (tt, 2.1). `signoff sim signoff/crossings.toml ... --corner ss_cold,ff_hot,ss_rhigh,ff_rlow`: 3.24 dB at ss_rhigh, listed in signoff/pending.
 
 Findings of the common-mode input study
 ---------------------------------------

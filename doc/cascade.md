@@ -76,6 +76,26 @@ alike and their trims agree.
 | gain of the cascade, gain_cascade | 6.2442 | 6.2422 | 6.2982 | 6.2445 |
 | cascade against 6.25, gain_cascade_shift_pct (%) | -0.0925 | -0.125 | 0.771 | -0.0878 |
 
+The block was then resized (M2 and M3 at 19.2/2 um, the block's layout page,
+thd_agree on the layout), and the extracted run was repeated at commit
+859f065 with `taskset -c 2,3 signoff sim signoff/cascade.toml cascade --corner
+tt,ss,ss_cold` (150 s for the command):
+
+| Quantity | tt | ss | ss_cold |
+|---|---|---|---|
+| vctrl at the trim of either block (V) | 1.1770 | 1.3614 | 1.1012 |
+| common-mode current into block 2, cm_offset_ua (uA) | -0.0261 | -0.0104 | -0.556 |
+| block 2's input common mode, input_shift_mv (mV) | -0.146 | -0.052 | -2.56 |
+| block 1's gain in the cascade, gain1 | 2.4952 | 2.4947 | 2.4960 |
+| block 2's gain, gain2 | 2.5010 | 2.5002 | 2.5227 |
+| block 2's gain against its trim, gain2_shift_pct (%) | 0.039 | 0.0076 | 0.908 |
+| gain of the cascade, gain_cascade | 6.2404 | 6.2373 | 6.2965 |
+| cascade against 6.25, gain_cascade_shift_pct (%) | -0.154 | -0.203 | 0.744 |
+
+The figures below are read from the first table, and the second moves none of
+them by more than 0.1 percentage point except the cascade at ss, whose loss
+grew from 0.13 to 0.20 %.
+
 Block 1's common-mode output offset is small at tt and ss, where the width
 compensation of M3 nulls it (block page, Offset), and block 2's gain moves by
 less than 0.1 % there. The study's table of levers, made before the width

@@ -151,137 +151,320 @@ take 89 core-minutes with rc, and the sign-off runs them once more, on one
 core, for the no_width_compensation fault. doc/ci_budget.md has the times of
 every bench.
 
-## First figures of the extracted block
+## Every row on the extracted block
 
-Every row of the specification at tt, ss and ff, on the block's schematic and
-on the extracted block with capacitance only and with wire resistance, all at
-commit a1626e8. The schematic column is `signoff sim signoff/cccs.toml tune
-supply startup ac noise thd thd_loaded mc --schematic`, the c column `signoff
-run signoff/cccs.toml` (the sign-off that CI runs), and the rc column `signoff
-run signoff/cccs_rc.toml --only spec`. The offset rows give the end of mean +/-
-3 sigma of 40 samples that lies further from zero.
+CI judges every row on the block as the sign-off extracts it with capacitance
+only, at tt, ss and ff. The table gives each figure on the block's schematic
+and on the extracted block, the shift between the two and the margin to the
+limit. Both come from runs at commit 1b256cc: `signoff sim signoff/cccs.toml
+tune supply startup ac noise thd thd_loaded mc --schematic` for the schematic
+and `signoff run signoff/cccs.toml` for the extracted block. The mc bench
+trims each of its 40 samples to a gain of 2.5 before it reads the offsets.
+The offset rows give the end of mean +/- 3 sigma that lies further from zero,
+and their shift compares magnitudes. The margin is the distance to the nearer
+limit, negative for a miss, and a shift past 1 dB, 1 degree, 0.1 uA or 2 % of
+the schematic's figure is marked. `tclsh doc/row_table.tcl compare
+signoff/cccs.limits.toml SCHEMATIC.csv EXTRACTED.csv` wrote the table from the
+spec/values.csv of the two runs.
 
-| Row | Limit | Corner | Schematic | Extracted, c | Extracted, rc |
+| Row | Limit | Corner, gain | Schematic | Extracted | Shift | Past 1 dB, 1 deg, 0.1 uA or 2 % | Margin |
+|---|---|---|---|---|---|---|---|
+| gain_span_low | at most 2.1 | tt | 0.0600 | 0.0600 | -0.0000 |  | 2.04 |
+| gain_span_low | at most 2.1 | ss | 0.0572 | 0.0572 | -0.0000 |  | 2.04 |
+| gain_span_low | at most 2.1 | ff | 0.0635 | 0.0635 | 0.0000 |  | 2.04 |
+| gain_span_high | at least 2.5 | tt | 4.66 | 4.70 | 0.04 |  | 2.20 |
+| gain_span_high | at least 2.5 | ss | 2.65 | 2.66 | 0.02 |  | 0.163 |
+| gain_span_high | at least 2.5 | ff | 8.49 | 8.63 | 0.13 |  | 6.13 |
+| gain_monotonic | at least 1 | tt | 1 | 1 | 0.00 |  | 0 |
+| gain_monotonic | at least 1 | ss | 1 | 1 | 0.00 |  | 0 |
+| gain_monotonic | at least 1 | ff | 1 | 1 | 0.00 |  | 0 |
+| phase_lag_12m | at most 30 deg | tt, 2.1 | 17.4 | 21.0 | 3.5 | yes | 9.03 |
+| phase_lag_12m | at most 30 deg | tt, 2.5 | 18.4 | 22.3 | 3.9 | yes | 7.74 |
+| phase_lag_12m | at most 30 deg | ss, 2.1 | 19.9 | 23.7 | 3.8 | yes | 6.32 |
+| phase_lag_12m | at most 30 deg | ss, 2.5 | 21.2 | 25.3 | 4.1 | yes | 4.72 |
+| phase_lag_12m | at most 30 deg | ff, 2.1 | 15.4 | 18.6 | 3.3 | yes | 11.4 |
+| phase_lag_12m | at most 30 deg | ff, 2.5 | 16.0 | 19.6 | 3.6 | yes | 10.4 |
+| thd_fft | at most -45 dB | tt, 2.1 | -61.5 | -61.2 | 0.4 |  | 16.2 |
+| thd_fft | at most -45 dB | tt, 2.5 | -53.7 | -53.6 | 0.2 |  | 8.57 |
+| thd_fft | at most -45 dB | ss, 2.1 | -54.6 | -54.5 | 0.2 |  | 9.49 |
+| thd_fft | at most -45 dB | ss, 2.5 | -50.2 | -50.1 | 0.2 |  | 5.08 |
+| thd_fft | at most -45 dB | ff, 2.1 | -67.0 | -65.6 | 1.3 | yes | 20.6 |
+| thd_fft | at most -45 dB | ff, 2.5 | -59.9 | -59.7 | 0.2 |  | 14.7 |
+| thd_poly | at most -45 dB | tt, 2.1 | -63.1 | -63.5 | -0.3 |  | 18.5 |
+| thd_poly | at most -45 dB | tt, 2.5 | -54.5 | -54.6 | -0.1 |  | 9.59 |
+| thd_poly | at most -45 dB | ss, 2.1 | -55.4 | -55.5 | -0.1 |  | 10.5 |
+| thd_poly | at most -45 dB | ss, 2.5 | -50.9 | -51.0 | -0.1 |  | 5.96 |
+| thd_poly | at most -45 dB | ff, 2.1 | -67.7 | -67.2 | 0.5 |  | 22.2 |
+| thd_poly | at most -45 dB | ff, 2.5 | -61.1 | -61.4 | -0.3 |  | 16.4 |
+| thd_agree | at most 3 dB | tt, 2.1 | 1.59 | 2.30 | 0.71 |  | 0.702 |
+| thd_agree | at most 3 dB | tt, 2.5 | 0.728 | 1.02 | 0.29 |  | 1.98 |
+| thd_agree | at most 3 dB | ss, 2.1 | 0.722 | 0.984 | 0.262 |  | 2.02 |
+| thd_agree | at most 3 dB | ss, 2.5 | 0.652 | 0.881 | 0.229 |  | 2.12 |
+| thd_agree | at most 3 dB | ff, 2.1 | 0.701 | 1.56 | 0.86 |  | 1.44 |
+| thd_agree | at most 3 dB | ff, 2.5 | 1.14 | 1.67 | 0.53 |  | 1.33 |
+| noise_1m | at most 20 pA/rtHz | tt, 2.1 | 5.59 | 5.60 | 0.01 |  | 14.4 |
+| noise_1m | at most 20 pA/rtHz | tt, 2.5 | 4.99 | 5.00 | 0.00 |  | 15.0 |
+| noise_1m | at most 20 pA/rtHz | ss, 2.1 | 6.05 | 6.05 | 0.01 |  | 13.9 |
+| noise_1m | at most 20 pA/rtHz | ss, 2.5 | 5.48 | 5.48 | 0.00 |  | 14.5 |
+| noise_1m | at most 20 pA/rtHz | ff, 2.1 | 5.23 | 5.24 | 0.01 |  | 14.8 |
+| noise_1m | at most 20 pA/rtHz | ff, 2.5 | 4.60 | 4.61 | 0.01 |  | 15.4 |
+| supply_current | at most 1.5 mA | tt | 0.362 | 0.362 | 0.000 |  | 1.14 |
+| supply_current | at most 1.5 mA | ss | 0.358 | 0.358 | 0.000 |  | 1.14 |
+| supply_current | at most 1.5 mA | ff | 0.363 | 0.363 | 0.000 |  | 1.14 |
+| startup | at least 1 | tt | 1 | 1 | 0.00 |  | 0 |
+| startup | at least 1 | ss | 1 | 1 | 0.00 |  | 0 |
+| startup | at least 1 | ff | 1 | 1 | 0.00 |  | 0 |
+| offset_diff | -3 to 3 uA | tt, 2.5 | -1.94 | 2.33 | 0.39 | yes | 0.673 |
+| offset_diff | -3 to 3 uA | ss, 2.5 | -1.96 | 2.46 | 0.50 | yes | 0.537 |
+| offset_diff | -3 to 3 uA | ff, 2.5 | -2.04 | 2.31 | 0.27 | yes | 0.686 |
+| offset_cm | -3 to 3 uA | tt, 2.5 | 0.840 | -0.796 | -0.044 |  | 2.20 |
+| offset_cm | -3 to 3 uA | ss, 2.5 | 0.779 | -0.706 | -0.073 |  | 2.29 |
+| offset_cm | -3 to 3 uA | ff, 2.5 | 0.974 | -0.891 | -0.083 |  | 2.11 |
+| thd_fft_loaded | at most -45 dB | tt, 2.1 | -60.1 | -59.8 | 0.3 |  | 14.8 |
+| thd_fft_loaded | at most -45 dB | tt, 2.5 | -52.9 | -52.7 | 0.1 |  | 7.73 |
+| thd_fft_loaded | at most -45 dB | ss, 2.1 | -53.8 | -53.6 | 0.1 |  | 8.64 |
+| thd_fft_loaded | at most -45 dB | ss, 2.5 | -49.5 | -49.4 | 0.1 |  | 4.37 |
+| thd_fft_loaded | at most -45 dB | ff, 2.1 | -67.7 | -66.3 | 1.4 | yes | 21.3 |
+| thd_fft_loaded | at most -45 dB | ff, 2.5 | -58.6 | -58.4 | 0.2 |  | 13.4 |
+| area | at most 20000 um2 (stretch) | the bounding box of cccs | - | 62587 | - | - | -42587 |
+| hd2 | at most -55 dB (stretch) | tt, 2.1 | -123 | -131 | -8 | yes | 76.3 |
+| hd2 | at most -55 dB (stretch) | tt, 2.5 | -123 | -131 | -8 | yes | 76.5 |
+| hd2 | at most -55 dB (stretch) | ss, 2.1 | -123 | -124 | -1 |  | 69.1 |
+| hd2 | at most -55 dB (stretch) | ss, 2.5 | -124 | -119 | 4 | yes | 64.4 |
+| hd2 | at most -55 dB (stretch) | ff, 2.1 | -123 | -115 | 9 | yes | 59.8 |
+| hd2 | at most -55 dB (stretch) | ff, 2.5 | -123 | -118 | 5 | yes | 63.3 |
+| halfpath_mismatch | none (stretch) | tt, 2.5 | 1.63 | 1.67 | 0.04 | yes | - |
+
+Every binding row passes at tt, ss and ff except cm_gain_shift, whose bench
+comes with the common-mode loop. The thinnest margins are gain_span_high at ss
+(0.163), thd_agree at tt and gain 2.1 (0.70 dB) and offset_diff at ss
+(0.54 uA).
+
+### Causes of the shifts
+
+The extracted netlist holds the schematic's devices (LVS matches them) and
+264 capacitors, and no resistor. Its DC operating point therefore differs from
+the schematic's only in the devices' junction areas and perimeters and in the
+diffusion resistance that the schematic gives Rmos through nrd and nrs, which
+the extraction leaves out (doc/cells_rmos.md). That raises gain_high by 0.6 to
+1.6 %, under the 2 % mark. Every marked shift has one of three causes.
+
+- **Phase lag, +3.3 to +4.1 degrees.** The wiring adds 164 fF to node X and
+  82 fF to the input node of each half, which slows the pole of each node.
+  The next section estimates the shift from these figures.
+- **thd_fft and thd_fft_loaded at ff and gain 2.1, +1.3 and +1.5 dB.** The
+  static fit moves by only 0.45 dB there. The rest is the current that node
+  X's capacitance draws at the third harmonic of X's swing, which the same
+  164 fF raises. At ff and gain 2.1 the static HD3 (-67.2 dB) is small, so
+  this dynamic term shows most there (thd_agree on the layout, below).
+- **offset_diff, +0.27 to +0.50 uA, and halfpath_mismatch, +0.04 percentage
+  points.** These are a second draw of the 40 samples, not the layout. The
+  extracted netlist lists the devices in another order, so each sample's
+  mismatch falls on other devices. With the schematic's instances in reverse
+  order (`tclsh tests/cases/reversed.tcl`, then `signoff sim
+  tests/cases/reversed.toml mc --schematic` at commit fdb40da), the same
+  circuit gives -2.24, -2.28 and -2.33 uA at tt, ss and ff, a move of
+  +0.30 uA from the schematic as listed without any change of circuit. A
+  40-sample sigma is itself uncertain by about 11 %, and the mean by sigma / sqrt(40), about 0.1 uA.
+
+| Run | tt mean, sigma (uA) | ss mean, sigma (uA) | ff mean, sigma (uA) |
+|---|---|---|---|
+| schematic | -0.002, 0.645 | -0.001, 0.653 | -0.004, 0.679 |
+| schematic, instances reversed | -0.260, 0.661 | -0.268, 0.670 | -0.261, 0.689 |
+| extracted | 0.114, 0.738 | 0.130, 0.778 | 0.102, 0.738 |
+
+HD2 reads -115 to -131 dB on the extracted block and -123 dB on the schematic,
+all below the bench's numerical floor of about -110 dB (doc/thd.md,
+Convergence), so its shifts carry no meaning.
+
+The extraction with wire resistance was not rerun on this layout. At commit
+a1626e8 it took 4 to 9 % off gain_high, leaving 2.542 at ss, and put HD2 at
+-74 to -80 dB (doc/design_review.rst, row B2).
+
+## Node X and the phase row
+
+The phase lag at 12 MHz comes from several poles well above 12 MHz, and two of
+them move with the wiring: node X and the input node. Node X is loaded by the
+conductance gm2 of M2, because a change of X's voltage changes M2's current,
+which the follower's loop returns to X. Its time constant is Cx / gm2. The
+input node is loaded by Rin to the signal ground, with a time constant
+Rin Cin. For a pole well above 12 MHz the lag it adds at f is 2 pi f tau, so
+the wiring adds
+
+    d(phase) = 2 pi f (dCx / gm2 + Rin dCin)
+
+where dCx and dCin are the wiring's capacitances, each counted by how far the
+net at its other end moves against the node. For a balanced signal xn moves
+opposite to xp, so a capacitor between them counts twice. The follower's
+output vop follows the input by the follower gain a, and X moves against it
+by 2 / (Rmos gm2) times as much, so a capacitor from xp to vop counts
+1 + Rmos gm2 / 2 and one to von 1 - Rmos gm2 / 2.
+
+We read the capacitances from the extracted netlist of commit 1b256cc (the
+sign-off's netlists/cccs.spice), and the small-signal figures from the
+operating point of the schematic trimmed to 2.5 at ss (`signoff sim
+tests/cases/benches.toml noise_op --schematic --corner ss --at
+gain_target=2.5` at commit fdb40da): gm2 = 0.362 mS, Rmos = 1 / 0.440 mS =
+2.27 kOhm, Rin = 2 x 2122.6 Ohm and a = 0.717 from M1's gm, gmbs and gds.
+X then moves 2.43 times as far as vop, the other way.
+
+| Node X (xp) to | C (fF) | counts | Input node (iinp) to | C (fF) | counts |
 |---|---|---|---|---|---|
-| gain_span_low | at most 2.1 | tt | 0.060 | 0.060 | 0.061 |
-| gain_span_low | at most 2.1 | ss | 0.058 | 0.058 | 0.058 |
-| gain_span_low | at most 2.1 | ff | 0.064 | 0.064 | 0.064 |
-| gain_span_high | at least 2.5 | tt | 4.641 | 4.685 | 4.383 |
-| gain_span_high | at least 2.5 | ss | 2.640 | 2.656 | 2.542 |
-| gain_span_high | at least 2.5 | ff | 8.465 | 8.599 | 7.712 |
-| gain_monotonic | at least 1 | tt | 1 | 1 | 1 |
-| gain_monotonic | at least 1 | ss | 1 | 1 | 1 |
-| gain_monotonic | at least 1 | ff | 1 | 1 | 1 |
-| phase_lag_12m | at most 30 deg | tt, gain 2.1 | 17.40 | 21.04 | 21.43 |
-| phase_lag_12m | at most 30 deg | tt, gain 2.5 | 18.34 | 22.31 | 22.72 |
-| phase_lag_12m | at most 30 deg | ss, gain 2.1 | 19.80 | 23.70 | 24.10 |
-| phase_lag_12m | at most 30 deg | ss, gain 2.5 | 21.05 | 25.29 | 25.70 |
-| phase_lag_12m | at most 30 deg | ff, gain 2.1 | 15.39 | 18.71 | 19.12 |
-| phase_lag_12m | at most 30 deg | ff, gain 2.5 | 16.07 | 19.73 | 20.15 |
-| thd_fft | at most -45 dB | tt, gain 2.1 | -62.91 | -62.28 | -59.27 |
-| thd_fft | at most -45 dB | tt, gain 2.5 | -54.64 | -54.40 | -52.61 |
-| thd_fft | at most -45 dB | ss, gain 2.1 | -55.25 | -55.03 | -53.63 |
-| thd_fft | at most -45 dB | ss, gain 2.5 | -50.75 | -50.53 | -49.49 |
-| thd_fft | at most -45 dB | ff, gain 2.1 | -65.67 | -64.57 | -66.93 |
-| thd_fft | at most -45 dB | ff, gain 2.5 | -61.39 | -60.92 | -57.55 |
-| thd_poly | at most -45 dB | tt, gain 2.1 | -65.17 | -65.55 | -60.85 |
-| thd_poly | at most -45 dB | tt, gain 2.5 | -55.54 | -55.67 | -53.51 |
-| thd_poly | at most -45 dB | ss, gain 2.1 | -56.09 | -56.19 | -54.51 |
-| thd_poly | at most -45 dB | ss, gain 2.5 | -51.49 | -51.55 | -50.33 |
-| thd_poly | at most -45 dB | ff, gain 2.1 | -66.08 | -65.69 | -70.15 |
-| thd_poly | at most -45 dB | ff, gain 2.5 | -63.02 | -63.33 | -58.71 |
-| thd_agree | at most 3 dB | tt, gain 2.1 | 2.260 | 3.262 | 1.587 |
-| thd_agree | at most 3 dB | tt, gain 2.5 | 0.903 | 1.274 | 0.899 |
-| thd_agree | at most 3 dB | ss, gain 2.1 | 0.841 | 1.159 | 0.883 |
-| thd_agree | at most 3 dB | ss, gain 2.5 | 0.744 | 1.015 | 0.839 |
-| thd_agree | at most 3 dB | ff, gain 2.1 | 0.404 | 1.117 | 3.220 |
-| thd_agree | at most 3 dB | ff, gain 2.5 | 1.625 | 2.406 | 1.161 |
-| noise_1m | at most 20 pA/rtHz | tt, gain 2.1 | 5.683 | 5.689 | 5.638 |
-| noise_1m | at most 20 pA/rtHz | tt, gain 2.5 | 5.064 | 5.069 | 5.025 |
-| noise_1m | at most 20 pA/rtHz | ss, gain 2.1 | 6.151 | 6.156 | 6.096 |
-| noise_1m | at most 20 pA/rtHz | ss, gain 2.5 | 5.562 | 5.566 | 5.514 |
-| noise_1m | at most 20 pA/rtHz | ff, gain 2.1 | 5.307 | 5.313 | 5.261 |
-| noise_1m | at most 20 pA/rtHz | ff, gain 2.5 | 4.658 | 4.664 | 4.621 |
-| supply_current | at most 1.5 mA | tt | 0.362 | 0.362 | 0.362 |
-| supply_current | at most 1.5 mA | ss | 0.357 | 0.357 | 0.358 |
-| supply_current | at most 1.5 mA | ff | 0.363 | 0.363 | 0.363 |
-| startup | at least 1 | tt | 1 | 1 | 1 |
-| startup | at least 1 | ss | 1 | 1 | 1 |
-| startup | at least 1 | ff | 1 | 1 | 1 |
-| offset_diff | within 3 uA | tt, gain 2.5 | -1.96 | -2.39 | 2.37 |
-| offset_diff | within 3 uA | ss, gain 2.5 | -1.99 | -2.51 | 2.48 |
-| offset_diff | within 3 uA | ff, gain 2.5 | -2.06 | -2.38 | 2.36 |
-| offset_cm | within 3 uA | tt, gain 2.5 | 0.82 | -0.94 | 0.98 |
-| offset_cm | within 3 uA | ss, gain 2.5 | -0.77 | -0.88 | 0.87 |
-| offset_cm | within 3 uA | ff, gain 2.5 | 0.98 | -1.02 | 1.14 |
-| thd_fft_loaded | at most -45 dB | tt, gain 2.1 | -61.44 | -60.96 | -58.10 |
-| thd_fft_loaded | at most -45 dB | tt, gain 2.5 | -53.77 | -53.55 | -51.82 |
-| thd_fft_loaded | at most -45 dB | ss, gain 2.1 | -54.38 | -54.19 | -52.82 |
-| thd_fft_loaded | at most -45 dB | ss, gain 2.5 | -50.03 | -49.83 | -48.79 |
-| thd_fft_loaded | at most -45 dB | ff, gain 2.1 | -66.66 | -65.34 | -66.26 |
-| thd_fft_loaded | at most -45 dB | ff, gain 2.5 | -60.03 | -59.67 | -56.49 |
-| hd2 | at most -55 dB (stretch) | tt, gain 2.1 | -123.5 | -112.3 | -77.24 |
-| hd2 | at most -55 dB (stretch) | tt, gain 2.5 | -123.4 | -111.7 | -75.13 |
-| hd2 | at most -55 dB (stretch) | ss, gain 2.1 | -123.4 | -112.5 | -75.64 |
-| hd2 | at most -55 dB (stretch) | ss, gain 2.5 | -123.4 | -111.1 | -73.87 |
-| hd2 | at most -55 dB (stretch) | ff, gain 2.1 | -123.4 | -109.7 | -79.94 |
-| hd2 | at most -55 dB (stretch) | ff, gain 2.5 | -123.4 | -109.9 | -77.07 |
-| halfpath_mismatch | none (3 sigma, %) | tt, gain 2.5 | 1.71 | 1.57 | -1.78 |
+| vss | 34.08 | 1 | vss | 27.06 | 1 |
+| xn | 29.70 | 2 | iinn | 22.93 | 2 |
+| vop | 28.86 | 1.41 | vop | 13.87 | 0.28 |
+| sip | 14.25 | 1 | xp | 12.44 | 2.74 |
+| vbp | 13.13 | 1 | sg | 4.07 | 1 |
+| iinp | 12.44 | 1.57 | xn | 1.24 | -0.74 |
+| von | 9.16 | 0.59 | others | 0.2 | 1 |
+| ncp | 8.11 | 1 | | | |
+| sin | 7.80 | 1 | | | |
+| vdd | 5.13 | 1 | | | |
+| others | 1.4 | 0.4 to 1 | | | |
+| total | 164.0, counted 208.3 | | total | 82.0, counted 114.7 | |
 
-Every binding row passes on both extractions except thd_agree, which misses at
-tt and gain 2.1 with capacitance only (3.26 dB) and at ff and 2.1 with wire
-resistance (3.22 dB), near the static null of HD3. The moves from the schematic
-that the next step has to explain are these: the phase lag at 12 MHz rises by
-3.3 to 4.7 degrees, the differential offset by 0.3 to 0.5 uA, gain_high with
-wire resistance falls by 4 to 9 %, and HD2 with wire resistance rises to -74 to
--80 dB. We have not analysed their causes in the extracted netlist yet, except
-for gain_high (Floorplan, above), and the review links HD2 to the wiring of
-vbp and vdd (doc/design_review.rst, row B2).
+| | dC (fF) | Resistance | Added lag at 12 MHz |
+|---|---|---|---|
+| node X | 208.3 | 1 / gm2 = 2.76 kOhm | 2.49 deg |
+| input node | 114.7 | Rin = 4.25 kOhm | 2.10 deg |
+| both, by hand | | | 4.59 deg |
+| ac bench, extracted less schematic, ss and gain 2.5 | | | 4.12 deg |
+
+The hand estimate is 1.11 times the bench's shift. It reads a little high
+because the small-angle form overstates each pole's lag by the factor
+1 + (f / fp)^2, and because the coupling between xp and iinp is counted at
+both of its ends. Node X and the input node add about equal shares, and the
+12 fF that the floorplan took off node X (Floorplan, above) is worth about
+0.14 degrees.
+
+## thd_agree on the layout
+
+The agreement of the FFT of the transient with the fit of the DC transfer was
+met on the schematic by moving the static HD3 null below gain 2.1 at tt
+(doc/thd.md, Static against dynamic distortion). On the first extracted
+block (commit 9475883) it missed at tt and gain 2.1, 3.26 dB against the
+3 dB limit, and at the crossing ss_rhigh, 4.02 dB. The FFT read -62.3 dB and
+the fit -65.5 dB, so the part of the transient that the static transfer does
+not explain, taken in quadrature, is about -65.1 dB, as large as the static
+HD3 itself.
+
+The cause is the wiring at node X. We ran the thd bench at tt on copies of the
+extracted netlist of commit 9475883 (`signoff sim` with the copy as the
+schematic, not committed):
+
+| Copy of the extracted netlist | thd_fft_db | thd_poly_db | thd_agree_db, tt and 2.1 |
+|---|---|---|---|
+| as extracted | -62.28 | -65.55 | 3.26 |
+| the 28 fF between xp and xn taken out | -62.56 | -65.55 | 2.99 |
+| every capacitor on xp or xn taken out (313 fF for both) | -63.37 | -65.55 | 2.18 |
+
+With X's wiring gone the agreement is back at the schematic's figure, and the
+fit does not move, because capacitance does not touch the DC transfer. The
+current that X's capacitance draws is taken from M2 and so from the output, and
+it carries the third harmonic of X's swing, which is the inverse of M2's square
+law. Its size goes as Cx times that swing, and the swing at the third harmonic
+goes as M2's overdrive. For a given gate area both fall with a lower W/L of M2
+and M3: Cx with W, and Cx times the overdrive as the square root of W. A lower
+W/L also raises M3's share of the static HD3 and moves the static null further
+below gain 2.1. M2's and M3's offset term stays as it is, because their gm
+falls as sqrt(W) while their sigma of Vth rises as 1 / sqrt(W).
+
+### Attempts
+
+| Attempt | Commit | tt, ss, ff: worst thd_agree | ss_rhigh, 2.1 | ff_hot, 2.1 | Other effects |
+|---|---|---|---|---|---|
+| as first laid out, M2 and M3 21.6/2 um | 9475883, crossings a1626e8 | 3.26 dB (tt, 2.1) | 4.02 dB | 2.71 dB | |
+| trial widths on the extracted netlist of 9475883, M3 scaled alike: 20/2 um | 9475883 | 2.33 dB (tt, 2.1) | 3.07 dB | 2.45 dB | netlist copies only |
+| the same, 19.2/2 um | 9475883 | 2.32 dB (ff, 2.1) | 2.74 dB | 2.33 dB | netlist copies only |
+| the same, 17.6/2 um | 9475883 | 3.34 dB (ff, 2.1) | 2.41 dB | 2.16 dB | netlist copies only, the ff null reaches gain 2.1 |
+| 1: M2 and M3 at 19.2/2 um through the sizing | 24d2b86 | 2.39 dB (tt, 2.1) | 3.35 dB | 2.66 dB | sources 140 to 160 um, Rmos 4.35 to 4.47 um, output window low side 34 to 24 mV at ss_rhigh |
+| 2: and the followers' sources next to the follower | 1b256cc | 2.30 dB (tt, 2.1) | 3.24 dB | 2.60 dB | node X 176 to 164 fF |
+| 3: narrower still, on the extracted netlist of 24d2b86: 16/2 um | 24d2b86 | 3.50 dB (ff, 2.1) | 2.97 dB | 2.43 dB | netlist copies only |
+| the same, 14.4/2 um | 24d2b86 | 3.77 dB (ff, 2.1) | 4.20 dB | 2.83 dB | ss no longer reaches 2.5, the trim fails |
+
+The trial widths ran the thd bench at tt, ss and ff and at the four crossings
+on copies of an extracted netlist in which the fingers of M2 and M3 and their
+junction areas were scaled, and the sized attempts through `signoff sim
+signoff/crossings.toml thd --corner tt,ss,ff,ss_cold,ff_hot,ss_rhigh,ff_rlow`
+at their commits. The figures of 1b256cc are those of the sign-off run in
+Every row on the extracted block and the crossing run below.
+
+Attempt 2 is the design. thd_agree now holds at tt, ss and ff with 0.70 dB to
+spare, and it also holds at ss_cold, ff_hot and ff_rlow. It misses at ss_rhigh
+and gain 2.1, by 0.24 dB, where it stays listed in signoff/pending. The width
+cannot clear both ss_rhigh and ff: the static null lies below gain 2.1 at
+ss_rhigh and inside the range at ff, and a narrower M2 moves both nulls down,
+so ss_rhigh gains only while the ff null walks onto gain 2.1 (17.6/2 and
+16/2 um). The remaining lever is the gate area of M2 and M3, which sets most of
+Cx. Halving it took the schematic's worst agreement to 1.72 dB but raised
+3 sigma of the differential offset to 2.91 uA (doc/thd.md), and the offset
+margin at the crossings is already nil (The crossings, below), so we stop here.
+The cost of attempt 2 is 10 mV of the output window's low side (24 mV left at
+ss_rhigh, doc/study_levels.md) and up to 1.2 dB of THD, which keeps 4.4 dB to
+the -45 dB limit at worst (thd_fft_loaded at ss and 2.5).
 
 ## The crossings
 
 Every bench was run once outside CI on the extracted block, with capacitance
-only, at the four crossings of signoff/crossings.toml: `signoff sim
-signoff/crossings.toml tune supply startup ac noise thd thd_loaded mc --corner
-ss_cold,ff_hot,ss_rhigh,ff_rlow` at commit a1626e8. The offset rows give the
-end of mean +/- 3 sigma that lies further from zero.
+only, at the four crossings of signoff/crossings.toml: `taskset -c 6,7
+signoff sim signoff/crossings.toml tune supply startup ac noise thd thd_loaded
+mc --corner ss_cold,ff_hot,ss_rhigh,ff_rlow` at commit 1b256cc, which took
+26 minutes on two cores. The offset rows give the end of mean +/- 3 sigma that
+lies further from zero. `tclsh doc/row_table.tcl columns
+signoff/cccs.limits.toml VALUES.csv ss_cold ff_hot ss_rhigh ff_rlow` wrote the
+table from the run's spec/values.csv.
 
 | Row | Limit | Gain | ss_cold | ff_hot | ss_rhigh | ff_rlow |
 |---|---|---|---|---|---|---|
-| gain_span_low | at most 2.1 | - | 0.063 | 0.058 | 0.061 | 0.060 |
-| gain_span_high | at least 2.5 | - | 5.104 | 3.453 | 3.507 | 6.475 |
+| gain_span_low | at most 2.1 | - | 0.0624 | 0.0574 | 0.0605 | 0.0595 |
+| gain_span_high | at least 2.5 | - | 5.14 | 3.47 | 3.52 | 6.50 |
 | gain_monotonic | at least 1 | - | 1 | 1 | 1 | 1 |
-| phase_lag_12m | at most 30 deg | 2.1 | 18.98 | 23.90 | 23.63 | 18.37 |
-| phase_lag_12m | at most 30 deg | 2.5 | 20.20 | 25.25 | 25.06 | 19.47 |
-| thd_fft | at most -45 dB | 2.1 | -60.72 | -55.72 | -60.32 | -62.52 |
-| thd_fft | at most -45 dB | 2.5 | -54.37 | -49.28 | -52.63 | -55.44 |
-| thd_poly | at most -45 dB | 2.1 | -62.47 | -58.43 | -64.34 | -64.28 |
-| thd_poly | at most -45 dB | 2.5 | -55.46 | -50.62 | -54.14 | -56.40 |
-| thd_agree | at most 3 dB | 2.1 | 1.755 | 2.705 | 4.019 | 1.759 |
-| thd_agree | at most 3 dB | 2.5 | 1.092 | 1.342 | 1.513 | 0.954 |
-| noise_1m | at most 20 pA/rtHz | 2.1 | 5.541 | 5.694 | 5.685 | 5.616 |
-| noise_1m | at most 20 pA/rtHz | 2.5 | 4.937 | 5.070 | 5.075 | 4.984 |
-| supply_current | at most 1.5 mA | - | 0.345 | 0.362 | 0.351 | 0.365 |
+| phase_lag_12m | at most 30 deg | 2.1 | 18.9 | 23.7 | 23.6 | 18.2 |
+| phase_lag_12m | at most 30 deg | 2.5 | 20.1 | 25.1 | 25.1 | 19.4 |
+| thd_fft | at most -45 dB | 2.1 | -59.6 | -56.2 | -59.8 | -61.3 |
+| thd_fft | at most -45 dB | 2.5 | -53.5 | -49.6 | -52.2 | -54.6 |
+| thd_poly | at most -45 dB | 2.1 | -60.9 | -58.8 | -63.0 | -62.6 |
+| thd_poly | at most -45 dB | 2.5 | -54.4 | -50.9 | -53.5 | -55.3 |
+| thd_agree | at most 3 dB | 2.1 | 1.32 | 2.60 | 3.24 | 1.27 |
+| thd_agree | at most 3 dB | 2.5 | 0.884 | 1.27 | 1.31 | 0.759 |
+| noise_1m | at most 20 pA/rtHz | 2.1 | 5.47 | 5.59 | 5.58 | 5.54 |
+| noise_1m | at most 20 pA/rtHz | 2.5 | 4.88 | 4.99 | 4.99 | 4.93 |
+| supply_current | at most 1.5 mA | - | 0.345 | 0.363 | 0.351 | 0.366 |
 | startup | at least 1 | - | 1 | 1 | 1 | 1 |
-| offset_diff | within 3 uA | 2.5 | -2.71 | -2.13 | -2.14 | -2.73 |
-| offset_cm | within 3 uA | 2.5 | -1.57 | 1.28 | -0.83 | -1.35 |
-| thd_fft_loaded | at most -45 dB | 2.1 | -59.97 | -54.18 | -57.96 | -61.76 |
-| thd_fft_loaded | at most -45 dB | 2.5 | -53.85 | -48.23 | -51.10 | -54.94 |
-| hd2 | at most -55 dB (stretch) | 2.1 | -113.9 | -110.6 | -109.6 | -114.7 |
-| hd2 | at most -55 dB (stretch) | 2.5 | -112.9 | -110.3 | -108.9 | -114.0 |
-| halfpath_mismatch | none (3 sigma, %) | 2.5 | 1.84 | 1.48 | 1.48 | 1.83 |
+| offset_diff | -3 to 3 uA | 2.5 | 2.67 | 2.06 | 2.06 | 2.69 |
+| offset_cm | -3 to 3 uA | 2.5 | -1.42 | 1.29 | 0.713 | -1.21 |
+| thd_fft_loaded | at most -45 dB | 2.1 | -58.9 | -54.5 | -57.4 | -60.6 |
+| thd_fft_loaded | at most -45 dB | 2.5 | -53.0 | -48.5 | -50.6 | -54.1 |
+| hd2 | at most -55 dB (stretch) | 2.1 | -159 | -124 | -124 | -139 |
+| hd2 | at most -55 dB (stretch) | 2.5 | -128 | -132 | -142 | -131 |
+| halfpath_mismatch | none (stretch) | 2.5 | 1.94 | 1.61 | 1.64 | 1.90 |
 
-One row misses. thd_agree reads 4.02 dB at ss_rhigh and gain 2.1, where the
-static HD3 is near its null, as at tt and 2.1. It is not mended yet.
+One row misses. thd_agree reads 3.24 dB at ss_rhigh and gain 2.1, 0.24 dB over
+its limit, where the static HD3 lies near its null. Three attempts lowered it
+from 4.02 dB (thd_agree on the layout, above), and it stays listed in
+signoff/pending with this figure. ss_rhigh is not made a corner of the
+configuration, because CI would then fail on a row that is known to miss there.
 
-The differential offset is close to its limit at ss_cold and ff_rlow. The same
-run at commit e2fc883, whose layout differs only in cccs_nsg (16 fingers of
-9 um then), gave -3.07 and -3.09 uA there, a miss, and this one gives -2.71 and
--2.73 uA. The extracted netlist numbers its devices anew with every layout, so
-each sample's mismatch falls on other devices, and the two runs are two
-draws of 40 samples. Their difference of about 0.35 uA is the spread of such a
-figure, not a change of design, so we read the offset margin at these
-crossings as nil. The crossings have not been run with wire resistance.
+The differential offset reads 2.67 and 2.69 uA at ss_cold and ff_rlow, the
+thinnest margins of any row. At commit e2fc883 the same crossings gave -3.07
+and -3.09 uA and at a1626e8 -2.71 and -2.73 uA. The extracted netlist numbers
+its devices anew with every layout, so each of these runs is another draw of
+40 samples, and the mean alone moves by about 0.1 uA between draws (Causes of
+the shifts, above). We read the offset margin at these two crossings as about
+nil. The crossings were not run with wire resistance.
+
+## The p-well junction of Rmos
+
+Row D4 of doc/design_review.rst and doc/cells_rmos.md (The extracted cell in
+the block) cover the kit's p-well to deep n-well diode on the body of Rmos,
+which Magic's extraction leaves out.
+
+## Two blocks in series
+
+doc/cascade.md runs two extracted blocks in series, each trimmed to 2.5 on its
+own. At commit 859f065 the second block's gain lies 0.039, 0.008 and 0.91 %
+above its own trim at tt, ss and ss_cold, from the first block's common-mode
+output offset (-0.03, -0.01 and -0.56 uA) that flows into its inputs.
 
 ## Matched nets
 

@@ -146,6 +146,6 @@ their overdrive and moves the static null below gain 2.1, so no point of the
 tuning range at tt sits on it, and the gate area falls by 10 %. It costs about
 1 dB of THD at each point and 7 mV of the low side of the output window
 (33.1 mV at ss with high sheet resistance, doc/study_levels.md), and it gains
-7 mV of M1's margin at ff hot. The gain reach at ss stayed at 2.61. The null will
-move again with layout parasitics, so the agreement has to be read again on the
-extracted block.
+7 mV of M1's margin at ff hot. The gain reach at ss stayed at 2.61. On the
+extracted block the wiring of node X raised the dynamic term again, and M2 and
+M3 are now 19.2/2 um (the block's layout page, thd_agree on the layout).
