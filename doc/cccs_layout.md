@@ -479,18 +479,18 @@ The device terminals are the nodes of the net that appear on a device line (X, M
 
 A pair fails when its two figures differ by more than 2 % of their mean or a floor, whichever is larger. The floor is 0.2 fF for capacitance and 0.2 ohm for resistance, so a via's worth of difference does not fail a pair of short nets. A net that is missing, has no capacitor, has no node of its own name, has no device terminal, or whose node reaches no terminal through its wires fails its pair with a line naming the net.
 
-`make matched` at commit a1626e8 prints the following, and no pair fails.
+`make matched` at commit e2e2d79 (the layout of 1b256cc) prints the following, and no pair fails.
 
 | Pair | C p (fF) | C n (fF) | C mismatch (%) | R p (ohm) | R n (ohm) | R mismatch (%) |
 |---|---|---|---|---|---|---|
 | iinp/iinn | 82.005 | 81.488 | +0.63 | 18.401 | 18.456 | -0.30 |
-| xp/xn | 170.325 | 171.205 | -0.51 | 9.832 | 9.838 | -0.06 |
-| vop/von | 146.392 | 146.506 | -0.08 | 7.280 | 7.285 | -0.06 |
-| sip/sin | 74.728 | 75.294 | -0.75 | 13.164 | 13.182 | -0.14 |
-| sop/son | 74.728 | 75.294 | -0.75 | 13.164 | 13.182 | -0.14 |
-| ncp/ncn | 75.930 | 76.539 | -0.80 | 19.868 | 19.868 | +0.00 |
-| pcp/pcn | 74.038 | 74.038 | +0.00 | 13.524 | 13.551 | -0.20 |
-| ioutp/ioutn | 34.557 | 34.557 | +0.00 | 17.628 | 17.628 | +0.00 |
+| xp/xn | 164.020 | 164.031 | -0.01 | 9.670 | 9.676 | -0.06 |
+| vop/von | 147.232 | 147.346 | -0.08 | 7.207 | 7.209 | -0.03 |
+| sip/sin | 83.422 | 83.986 | -0.67 | 13.326 | 13.344 | -0.14 |
+| sop/son | 83.287 | 83.850 | -0.67 | 13.326 | 13.344 | -0.14 |
+| ncp/ncn | 74.864 | 75.069 | -0.27 | 20.663 | 20.663 | +0.00 |
+| pcp/pcn | 79.902 | 79.911 | -0.01 | 13.434 | 13.463 | -0.22 |
+| ioutp/ioutn | 35.474 | 35.474 | -0.00 | 17.797 | 17.797 | +0.00 |
 
 The report's resistance does not cover every path that matters. It measures
 each net from its label to all its device terminals together, so it misses a
@@ -501,7 +501,7 @@ rows B2 and B4).
 At commit fd7b633 the two cccs_rdeg were drawn unmirrored, and the ends of
 sip and sin crossed the axis on separate tracks. Their capacitances then
 differed by 1.98 %, 0.014 fF inside the limit. Drawn mirrored, each end stays
-on its own side and shares its twin's track, and the difference is 0.75 %.
+on its own side and shares its twin's track, and the difference was 0.75 % at commit a1626e8 (0.67 % now).
 
 cccs_rin is not symmetric inside. Its a1 and b1 strips lie at different
 heights and its A ends sit on the outer bars, so the cell alone gave iinp and
