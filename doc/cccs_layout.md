@@ -243,11 +243,12 @@ comes with the common-mode loop. The thinnest margins are gain_span_high at ss
 ### Causes of the shifts
 
 The extracted netlist holds the schematic's devices (LVS matches them) and
-264 capacitors, and no resistor. Its DC operating point therefore differs from
+249 capacitors, and no resistor. Its DC operating point therefore differs from
 the schematic's only in the devices' junction areas and perimeters and in the
 diffusion resistance that the schematic gives Rmos through nrd and nrs, which
 the extraction leaves out (doc/cells_rmos.md). That raises gain_high by 0.6 to
-1.6 %, under the 2 % mark. Every marked shift has one of three causes.
+1.6 %, under the 2 % mark. Every marked shift but those of HD2 has one of
+three causes.
 
 - **Phase lag, +3.3 to +4.1 degrees.** The wiring adds 164 fF to node X and
   82 fF to the input node of each half, which slows the pole of each node.

@@ -5,6 +5,40 @@ the 8-core one it runs on now. Every part below has a budget in minutes on two
 cores, and a part that grows past its budget is split or cut back before it lands.
 The table is renewed whenever a bench, a cell or a fault is added.
 
+## Measured at commit aa88785
+
+M2 and M3 are resized and every row is judged on the block extracted with
+capacitance only. On a clean clone of that commit, with an empty HOME:
+
+| Part | What runs | Measured |
+|---|---|---|
+| whole CI, 2 cores | `taskset -c 0,1 bash .ci/run`, 776 tcltest cases | 1417 s (24 min), at most 0.89 GB |
+| spec, inside that run | every bench on the extracted block | 685 s |
+| faults, inside that run | six planted faults, no_width_compensation re-running the 120 mc runs | 646 s |
+| drc, lvs, pex, lef | 25 items each | 21 s, 13 s, 13 s and 10 s |
+
+The benches on the extracted block, each run's own time inside the 2-core
+sign-off, from the times of its run.log.cmd and run.log:
+
+| Bench | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|
+| tune | 3 | 19 | 57 |
+| supply | 3 | 1 | 4 |
+| startup | 3 | 7 | 20 |
+| ac | 6 | 5 | 31 |
+| noise | 6 | 5 | 32 |
+| thd | 6 | 40 | 238 |
+| thd_loaded | 6 | 47 | 283 |
+| mc | 120 | 6 | 663 |
+
+The two thd benches and the mc bench take 87 % of the spec, as at d062641, and
+each of their runs costs what it did there. We timed one thd run at tt and
+gain 2.1 alone on an idle core, with `rusage time` placed in a copy of its
+deck: 20 s in all, of which the transient takes 14.3 s, the trim and the DC
+sweep 1.6 s, and reading the netlist and the models the rest. The mc bench
+costs its 120 runs, each a trim and two DC points. Nothing was changed, and
+CI keeps 36 minutes of its 60 on two cores.
+
 ## Measured at commit d062641
 
 The block is laid out and every bench of the specification runs on its
