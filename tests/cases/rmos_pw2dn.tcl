@@ -72,11 +72,15 @@ if {[regsub -all {(?n)^\+ rs = \{900\*1e-12\}$} $model {+ rs = 900} model] != 1}
     error "the pw2dn model of $kit has not rs = {900*1e-12}"
 }
 regsub {^\.model diodeint} [string trimright $model] {.model pw2dn_rs} model
+regsub -all {(?n)^\+ (cj|cjsw) = .*$} $model {+ \1 = 0} uncharged
+set diode "dwell body vdd pw2dn_rs area=$area pj=$perimeter"
 
-# As Magic writes it, with the junction, and with the kit's subcircuit as is
+# As Magic writes it, with the junction, with its current alone, and with
+# the kit's subcircuit as is
 set variants [dict create \
     extracted {{} {}} \
-    diode [list $model "dwell body vdd pw2dn_rs area=$area pj=$perimeter"] \
+    diode [list $model $diode] \
+    leakage [list $uncharged $diode] \
     kit [list {} "xwell body vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=$area perim=$perimeter"]]
 dict for {variant lines} $variants {
     lassign $lines header device
