@@ -119,7 +119,7 @@ The first cut missed the offset row by a factor of two, so the architecture was 
      - With Rmos, a pair of res_xhigh_po resistors and the kit's p-well to deep n-well diode, the operating point put the p-well at 0.531 V with both Rmos terminals at 0.476 V, and with linear resistors it did not finish in 10 minutes. The diode alone behaves.
      - Medium for the extracted netlist, which will carry the diode.
      - The body-tie pair is res_high_po, not res_xhigh_po: on the block's schematic the res_xhigh_po model overflowed ("out of range for ^") during gmin stepping at ss and the tune run failed. The layout of cccs_rmos (doc/cells_rmos.md) puts the p-well over deep n-well with an n-tap ring on vdd, and Magic's extraction carries the junction as 72.5 fF from body to vdd and no diode device, so the schematic gets a vdd pin and no device.
-     - The tune bench with the extracted cccs_rmos in the block (tests/cases, commit cdb1017) converges at tt, ss and ff. gain_high moves by +0.96 %, +0.62 % and +1.59 %, and the gain at vctrl = 1 V by +0.14 to +0.27 %, all from the diffusion resistance that the schematic gives Rmos and the extraction leaves out. With the kit's p-well to deep n-well diode model added to the extracted cell, ngspice converged to a false operating point (the p-well at -0.59 V at ss and +1.21 V at ff, with currents that do not balance at the p-well), and with a 0 V source in series with the same diode every figure equals the extracted cell's. The cause of that false point is not found, and it is listed in signoff/pending under the operating-point study.
+     - The tune bench with the extracted cccs_rmos in the block (tests/cases, commit cdb1017) converges at tt, ss and ff. gain_high moves by +0.96 %, +0.62 % and +1.59 %, and the gain at vctrl = 1 V by +0.14 to +0.27 %, all from the diffusion resistance that the schematic gives Rmos and the extraction leaves out. The false operating point that the kit's p-well to deep n-well diode gave comes from the kit's combined model set, whose pw2dn subcircuit has rs = 900e-12 against an area in um2. That is a series resistance of 2e-12 Ohm, which leaves the p-well voltage to rounding. With the junction written as a diode with rs = 900 on the drawn p-well, `signoff sim tests/cases/rmos_pw2dn.toml` ran tune, ac and thd on the extracted block at tt and ss, at commit 34794f8. Every tune and ac figure equals the extraction's, thd_fft moves by at most 0.17 dB, and thd_agree reads 2.5 to 5.6 % lower because of the junction's capacitance (MOSFET resistor cell, The extracted cell in the block).
    * - D5
      - The offset budget left out the degeneration resistors' own mismatch. With the kit's coefficients (2.06 % um for the body, 6.3 % um for each head) a 7.5 kOhm, 1.41/31 um bar is off by about 0.3 %, or 0.11 uA of a 40 uA source, next to 0.17 uA from its threshold. The review's total came to 3 sigma of 2.47 uA, about 2.9 uA once a 40-sample sigma reads 18 % high.
      - Low. The offset row closes only narrowly.
@@ -238,7 +238,7 @@ The architecture's sections on the block layout and on the common-mode input cur
      - Magic extracts the p-well of Rmos over its deep n-well as about 47 fF of area capacitance, while the kit's pw2dn junction model gives 132 fF at tt and 167 fF at ss for the same well (394 um2, 87 um of edge). With the 47.7 kOhm of the body pair at ss and high sheet resistance, the sense pole of the loop falls from 43 MHz on the extracted block to 17 MHz with the junction, so a loop set to 60 degrees of margin on the extracted block keeps 34.
      - Medium. The loop could ring or oscillate in silicon while passing on the extracted netlist.
      - The loop's stability deck adds a pw2dn diode sized from the drawn p-well on the body node, anode on the p-well and cathode on the deep n-well at vdd, and the margin is held with it as well as on the extracted block.
-     - Not built yet: the stability deck comes with the common-mode loop. The false operating point that the diode gave on the extracted cccs_rmos (row D4) is still open in signoff/pending.
+     - Not built yet: the stability deck comes with the common-mode loop. Row D4 found the cause of the false operating point that the kit's diode gave, and tests/cases/rmos_pw2dn.tcl writes a diode that works. The drawn p-well is 491.4 um2 with 95.24 um of edge, and its junction is 160 fF at tt and 203 fF at ss at the operating point, more than the figures above assume.
    * - L3
      - The eight cells that hold both halves are 294 um tall stacked on the axis with no spacing, the M2/M3 row is 92 um wide and cccs_nsg alone was 114 um long. The box is then at least 0.027 mm2, while the 31 instances cover 0.0149 mm2 and would need a fill of 75 % to meet the 0.02 mm2 stretch row.
      - Medium, on a stretch row.

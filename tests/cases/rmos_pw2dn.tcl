@@ -58,10 +58,11 @@ set perimeter [format %.4f [expr {2 * ($width + $height)}]]
 
 # The sign-off loads the kit's combined models, where pw2dn is a subcircuit
 # whose diode has rs = 900e-12 with its area in um2. That is a series
-# resistance of 2e-12 Ohm, which leaves the p-well's node equation to rounding
-# (doc/cells_rmos.md). The sign-off also turns a D line on the kit's name into
-# a call of that subcircuit, so the diode variant copies its model under a
-# name of our own, with rs = 900 as in the kit's ngspice set (1.8 Ohm here).
+# resistance of 2e-12 Ohm, which leaves the p-well's node equation to
+# rounding (MOSFET resistor cell, The extracted cell in the block). The
+# sign-off also turns a D line on the kit's name into a call of that
+# subcircuit, so the diode variant copies its model under a name of our own,
+# with rs = 900 as in the kit's ngspice set (1.8 Ohm here).
 set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
     sky130A libs.tech combined continuous models_diodes.spice]
 if {![regexp {(?w)^\.subckt +sky130_fd_pr__model__parasitic__diode_pw2dn a c .*?^\.ends sky130_fd_pr__model__parasitic__diode_pw2dn$} [slurp $kit] cell]

@@ -1,5 +1,6 @@
 # The extracted block with the p-well to deep n-well junction of Rmos, one
-# variant of tests/cases/rmos_pw2dn.tcl at a time (doc/cells_rmos.md):
+# variant of tests/cases/rmos_pw2dn.tcl at a time (MOSFET resistor cell, The
+# extracted cell in the block):
 #   signoff sim tests/cases/rmos_pw2dn.toml tune --schematic --corner ss -D variant=diode
 # No row of the specification is judged here.
 include = "signoff/cccs.limits.toml"

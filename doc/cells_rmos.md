@@ -143,17 +143,139 @@ nrd and nrs give each end and the extraction leaves out: a scratch copy of
 the block's netlist with nrd and nrs taken off Rmos (not committed) gives
 gain_high of 2.6360 at ss and 8.5747 at ff, as the extracted cell does.
 
-With the diode, ngspice converges to an operating point that is wrong. A
-scratch deck through `signoff sim` (not committed) printed the p-well at
--0.588 V at ss and 1.206 V at ff, with vctrl = vdd and no input, where both
-buffer outputs sit at 0.45 V and 0.41 V. At ss 14.8 uA then flows into the
-p-well through each half of the body-tie pair, while the diode carries 9.8 pA,
-so the point breaks the current law at the p-well. With the 0 V source in
-series the p-well sits at 0.450 V, the diode carries 9.3 pA, and the gain is
-the extracted cell's to every printed digit. The junction itself does not
-move the gain. Setting vntol or abstol in the configuration did not change
-the wrong point, and we have not found what in the diode model lets ngspice
-stop there.
+With the kit's diode added this way, ngspice converged to an operating point
+that is wrong, with currents that do not balance at the p-well. The rest of
+this section gives the cause and the block's figures with a diode that works.
+
+### The p-well junction
+
+The junction is a diode with its anode on the p-well (body) and its cathode on
+the deep n-well, which the n-tap ring ties to vdd. The p-well is the hole of
+the n-well ring, 15.12 by 32.50 um, so 491.4 um2 with 95.24 um of edge. This
+is the rectangle that the earlier script took, the p-tap ring grown by its
+0.13 um spacing to the n-well, and the .ext that `signoff extract
+signoff/cccs.toml cccs_rmos` leaves in its run folder gives the p-well node
+the same area and perimeter. Of the 72.5 fF that the extraction puts between
+body and vdd, 59.0 fF is the p-well over the deep n-well at Magic's
+120 aF/um2, and the other 13.5 fF is coupling between the wiring of the two
+nets. The 47 fF, 394 um2 and 87 um in row L2 of the design review are
+therefore not the drawn well. At the operating point, with about 1 V of
+reverse bias, the kit's model makes the junction 160 fF at tt and 203 fF at
+ss (the scratch decks below), against 80.8 fF from body to vdd in the
+extracted block.
+
+### Why the operating point was false
+
+The sign-off loads the kit's combined model set. There,
+sky130_fd_pr__model__parasitic__diode_pw2dn is not a model but a subcircuit
+with ports a and c and parameters area and perim, around a level-3 diode whose
+model has rs = 900e-12. The X line of the earlier study was a correct call of
+it, and ngspice expanded it to
+
+```
+d.xdut.xwell.dsky130_fd_pr__model__parasitic__diode_pw2dn xdut.body vdd xdut.xwell:diodeint area=491.4 pj=95.24
+```
+
+ngspice scales the area of a level-3 diode by the square of its scale option,
+but the device reads back 491.4 as its area, and cj (3.824e-16 at tt) and js
+are per um2, so the area is taken in um2 as the model expects. The diode
+divides rs by its area, and `showmod` prints rs = 9e-10, so the series
+resistance is 1.8e-12 Ohm, or 5.5e11 S between the p-well and the diode's
+inner node. The last bit of that diagonal entry is worth 6.1e-5 S, while the
+two 17 kOhm halves of the body-tie pair give the p-well 1.2e-4 S of its own,
+and a step of one in the last digit of the p-well voltage drives 60 uA through
+the series resistance. The p-well's current law is then met only to some tens
+of uA, and the p-well voltage is left to rounding.
+
+Scratch decks made from the run folder of `signoff sim` (not committed) show
+this. With vctrl = vdd and no input, the p-well sat at 0.354 V at tt and
+0.696 V at ss, where both ends of Rmos were at 0.429 V and 0.446 V. Each half
+of the body-tie pair carried 0.93 uA and 3.56 uA, and the diode 1.2 pA and
+8.6 pA. The subcircuit alone, with 50 kOhm to a 0.45 V source, stopped with
+"singular matrix: check node p" after gmin and source stepping, and the same
+deck with rs = 900 gave 0.450 V. The 0 V source of diode_probe puts the large
+conductance on a node of its own, whose current the source's branch carries,
+which is why that variant agreed with the extracted cell.
+
+A D line on the kit's name does not help. The sign-off turned `dwell body vdd
+sky130_fd_pr__model__parasitic__diode_pw2dn area=491.4 pj=95.24` into an X
+call of the same subcircuit, which takes no pj, and in a scratch listing the
+diode's perimeter fell back to 1 um. tests/cases/rmos_pw2dn.tcl therefore copies the subcircuit's
+model under the name pw2dn_rs with rs = 900, the value of the kit's ngspice
+model set, which gives 1.8 Ohm for this well. Its capacitance still follows
+the corner through sw_pw_dnw_cj, as the subcircuit's does. The script places
+`dwell body vdd pw2dn_rs area=491.4 pj=95.24` on the Rmos body in the
+extracted block.
+
+### The block with the junction
+
+We ran the tune, ac and thd benches at tt and ss on the extracted block, with
+capacitance only, at commit 34794f8:
+
+```
+make
+signoff extract signoff/cccs.toml cccs
+tclsh tests/cases/rmos_pw2dn.tcl
+signoff sim signoff/cccs.toml BENCH --corner CORNER
+signoff sim tests/cases/rmos_pw2dn.toml BENCH --schematic --corner CORNER -D variant=VARIANT
+```
+
+BENCH is tune, ac and thd, CORNER is tt and ss, and VARIANT is extracted,
+diode and kit. ff was not run. The extracted variant, the block's netlist as
+Magic writes it, gave every figure of the sign-off's own extraction run to the
+printed digit, so the table shows the latter as the extraction. Every trim met
+its gain target, so gain_trim is left out.
+
+| Figure | tt, extraction | tt, diode | tt, kit | ss, extraction | ss, diode | ss, kit |
+|---|---|---|---|---|---|---|
+| tune.gain_low | 0.060477 | 0.060477 | 0.060431 | 0.057761 | 0.057761 | 0.057687 |
+| tune.gain_high | 4.6853 | 4.6853 | 4.5888 | 2.6558 | 2.6558 | 2.8897 |
+| tune.monotonic | 1 | 1 | 1 | 1 | 1 | 1 |
+| ac.vctrl_trim at 2.1 | 1.1299 | 1.1299 | 1.1449 | 1.2738 | 1.2738 | 1.2178 |
+| ac.phase_lag_deg at 2.1 | 21.037 | 21.037 | 21.198 | 23.704 | 23.704 | 23.144 |
+| ac.bandwidth_mhz at 2.1 | 52.12 | 52.12 | 51.643 | 44.392 | 44.391 | 45.734 |
+| ac.peaking_db at 2.1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ac.gain_lf at 2.1 | 2.0987 | 2.0987 | 2.0985 | 2.0998 | 2.0998 | 2.1001 |
+| ac.vctrl_trim at 2.5 | 1.1797 | 1.1797 | 1.1948 | 1.3632 | 1.3632 | 1.3066 |
+| ac.phase_lag_deg at 2.5 | 22.307 | 22.307 | 22.473 | 25.285 | 25.285 | 24.713 |
+| ac.bandwidth_mhz at 2.5 | 48.034 | 48.034 | 47.606 | 40.464 | 40.464 | 41.627 |
+| ac.peaking_db at 2.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ac.gain_lf at 2.5 | 2.4994 | 2.4994 | 2.4992 | 2.5003 | 2.5003 | 2.5004 |
+| thd.vctrl_trim at 2.1 | 1.1299 | 1.1299 | 1.1449 | 1.2738 | 1.2738 | 1.2178 |
+| thd.thd_fft_db at 2.1 | -62.285 | -62.451 | -55.942 | -55.031 | -55.078 | -56.522 |
+| thd.hd2_db at 2.1 | -112.3 | -112.42 | -78.441 | -112.52 | -112.56 | -76.058 |
+| thd.hd3_db at 2.1 | -62.522 | -62.718 | -56.359 | -55.033 | -55.081 | -56.691 |
+| thd.thd_poly_db at 2.1 | -65.547 | -65.547 | -68.621 | -56.189 | -56.189 | -55.698 |
+| thd.poly_residual_pct at 2.1 | 0.0024193 | 0.0024194 | 0.0028026 | 0.0005762 | 0.00057631 | 0.00011522 |
+| thd.thd_agree_db at 2.1 | 3.2624 | 3.0959 | 12.679 | 1.1588 | 1.1114 | 0.8237 |
+| thd.vctrl_trim at 2.5 | 1.1797 | 1.1797 | 1.1948 | 1.3632 | 1.3632 | 1.3066 |
+| thd.thd_fft_db at 2.5 | -54.396 | -54.467 | -52.332 | -50.53 | -50.555 | -51.89 |
+| thd.hd2_db at 2.5 | -111.7 | -111.76 | -82.917 | -111.09 | -111.11 | -89.377 |
+| thd.hd3_db at 2.5 | -54.405 | -54.478 | -52.414 | -50.531 | -50.555 | -51.951 |
+| thd.thd_poly_db at 2.5 | -55.669 | -55.669 | -56.357 | -51.546 | -51.546 | -51.864 |
+| thd.poly_residual_pct at 2.5 | 0.0011552 | 0.0011557 | 0.0014427 | 8.7286e-06 | 1.5051e-05 | 0.00025946 |
+| thd.thd_agree_db at 2.5 | 1.2736 | 1.202 | 4.0255 | 1.0154 | 0.9905 | 0.026251 |
+
+With the diode, every tune and ac figure equals the extraction's, but for
+0.001 MHz of bandwidth at ss. In thd, thd_poly does not move, while thd_fft
+reads 0.03 to 0.17 dB lower. That is within 1 %, but thd_agree, the
+difference of the two, reads 2.5 to 5.6 % lower (3.10 against 3.26 dB at tt
+and gain 2.1). The cause is the junction's capacitance on the p-well, which
+follows the common mode of the two buffer outputs in the transient. The
+leakage variant, the same diode with cj and cjsw at 0, gave the extraction's
+thd_fft, hd2, hd3 and thd_agree to within 0.0002 dB at both corners (commit
+4cbebf2, `signoff sim tests/cases/rmos_pw2dn.toml thd --schematic --corner
+CORNER -D variant=leakage`). The only other figure off by more than 1 % is
+poly_residual_pct at ss and gain 2.5, 1.5e-5 % against 8.7e-6 %, a residual
+of about 4 pA against 2 pA in a 25 uA fundamental. The leakage variant reads
+the same 1.5e-5 %, so the change comes from the junction's DC current, 8.8 pA
+at ss.
+
+The junction therefore leaves the block's DC behaviour and its small-signal
+response as the extraction has them, and makes thd_agree slightly better. The
+kit column shows the false point. gain_high is off by -2.1 % at tt and +8.8 %
+at ss, the trims move by 15 and -56 mV, and the FFT finds HD2 at -78 dB where
+the block has -112 dB.
 
 ## Area
 
