@@ -458,7 +458,13 @@ nil. The crossings were not run with wire resistance.
 
 Row D4 of doc/design_review.rst and doc/cells_rmos.md (The extracted cell in
 the block) cover the kit's p-well to deep n-well diode on the body of Rmos,
-which Magic's extraction leaves out.
+which Magic's extraction leaves out. The false operating point that the kit's
+diode gave comes from the series resistance of the kit's combined pw2dn model,
+1.8e-12 Ohm for this well. With a diode of rs = 900 on the drawn p-well
+(491.4 um2, 95.24 um of edge, anode on the p-well), the tune, ac and thd
+benches at tt and ss gave the extraction's tune and ac figures, and thd_agree
+2.5 to 5.6 % lower from the junction's capacitance. Those runs were made at
+commit 34794f8, on the layout before M2 and M3 were resized.
 
 ## Two blocks in series
 
