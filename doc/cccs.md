@@ -15,7 +15,10 @@ where k is the output mirror ratio and a the follower gain. Rmos follows vctrl,
 so A is tuned almost linearly. The topology is that of "A Continuously
 Adjustable Video-Frequency Current Amplifier for Filter Applications"
 (Section 2), with the low-output-resistance buffer its Section 3 recommends.
-The block is not laid out yet. This page states the rules it is built to.
+The block is laid out and runs through the sign-off on its extraction, and
+the block layout page gives every row on the extracted block (Every row on
+the extracted block). The run ends in SIGNOFF OPEN, with what is still unmet
+listed in signoff/pending.
 
 ## Ports
 
@@ -174,7 +177,10 @@ ac --schematic` at commit 45ccf2a) the phase lag at 12 MHz is 15.3 to 20.9
 degrees, worst at ss and gain 2.5, against the 30 degree limit. The
 -3 dB bandwidth is 50 to 79 MHz, and the gain shows no peaking. The lag grows
 with the gain, and stays below the 21.0 to 25.3 degrees that the
-operating-point study gave at vctrl = vdd (doc/study_offset.md).
+operating-point study gave at vctrl = vdd (doc/study_offset.md). On the
+extracted block (`signoff run signoff/cccs.toml` at commit 1b256cc) the lag
+is 18.6 to 25.3 degrees, worst at ss and gain 2.5 (doc/cccs_layout.md, Every
+row on the extracted block).
 
 ## Noise
 

@@ -91,7 +91,8 @@ sides of the axis.
 The generator checks its own metal for clearance to other nets before it writes
 the cell, and `make check` then checks the block (README, Checks).
 `signoff run` takes it through the kit's DRC, LVS with every instance
-flattened, and extraction with wire resistance.
+flattened, and extraction with capacitance only (wire resistance in
+signoff/cccs_rc.toml, outside CI).
 
 ## Area
 
