@@ -102,7 +102,7 @@ whether each is a centred cell, a per-half pair or a row of bias cells.
 `cacimo::generate_block` (cacimo/block.tcl) reads the instances and nets from
 xschem/cccs_sch.tcl, places the rows about the axis at x = 0 and routes every
 pin through the channels between them, so a resized cell moves its neighbours
-when `make` runs again. CI signs the block off on its extraction with
+when `make` runs again. CI runs the block's sign-off on its extraction with
 capacitance only, and signoff/cccs_rc.toml adds wire resistance for runs
 outside CI.
 
